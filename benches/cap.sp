@@ -1,0 +1,14 @@
+admittance of the rfin protection, pad and wiring included
+.include $ROOT/spice/wiring.sp
+
+* rfin held at its operating level, supply at vdd
+Vrfin rfin 0 dc 0.5 ac 1
+Vsupply vdd 0 {vdd}
+Xprotect rfin vdd 0 esd_rfin
+Xwiring rfin 0 rfin_wiring
+
+.control
+set num_threads=1
+.endc
+.include $ROOT/benches/methods/admittance.inc
+.end

@@ -1,0 +1,43 @@
+power-up, enable and a small 2.65 GHz tone through the lna
+.include $ROOT/benches/powered.inc
+.param tone_start=1.5u
+
+* -30 dBm from the port
+Vport port 0 dc 0 sin(0 0.02 2.65e9 {tone_start})
+
+.control
+set num_threads=1
+tran 10p 1.52u
+
+* settled supply power, reference included
+let average_from = 1.3u
+let average_to = 1.5u
+let average_wave = -i(vsupply)
+.endc
+.include $ROOT/benches/methods/average.inc
+.control
+let p_mw = (average_value + 100u)*v(supply)[length(time)-1]*1e3
+echo "p_mw = $&p_mw"
+
+* protection blocks' supply pins, before the tone
+set protection_pins = ( xprotect:vdd xprotect:vss xclamp:vdd xclamp:vss xoutput_protection:vdd xoutput_protection:vss )
+let protection_from = 1.3u
+let protection_to = 1.5u
+.endc
+.include $ROOT/benches/methods/protection_current.inc
+.control
+let iprot_ua = protection_sum*1e6
+echo "iprot_ua = $&iprot_ua"
+
+* gain of the tone into 50 ohm, from the source's emf
+let tone_wave = v(rfout)
+let tone_frequency = 2.65e9
+let tone_from = 1.504u
+let tone_cycles = 40
+.endc
+.include $ROOT/benches/methods/tone.inc
+.control
+let gain_db = 20*log10(2*tone_amplitude/0.02)
+echo "gain_db = $&gain_db"
+.endc
+.end

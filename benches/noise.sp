@@ -1,0 +1,27 @@
+noise figure of the lna at 2.65 GHz
+.include $ROOT/spice/lna_core.sp
+.include $ROOT/spice/lna.sp
+.include $ROOT/spice/bench_networks.sp
+
+* supply, reference and enable
+Vsupply supply 0 {vdd}
+Xfeed supply vdd supply_feed
+Iref 0 iref 100u
+Venable enable 0 {vdd}
+Renable enable en 1k
+
+* source and load are noiseless, the method adds the source's 290 K share
+Vport port 0 dc 0 ac 1
+Rsource port source 50 noisy=0
+Xinput source rfin input_network
+Xdut rfin rfout vdd 0 iref en lna
+Rload rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+.endc
+.include $ROOT/benches/methods/noise_figure.inc
+.control
+echo "nf_db = $&nf_db"
+.endc
+.end

@@ -1,0 +1,28 @@
+* powered lna, flat so that ngspice's .probe reaches the block pins
+.include $ROOT/spice/wiring.sp
+.include $ROOT/spice/lna_core_blocks.sp
+.include $ROOT/spice/lna_blocks.sp
+.include $ROOT/spice/bench_networks.sp
+
+* supply ramps in 100 ns, so the clamp fires and must release
+Vsupply supply 0 pwl(0 0 100n {vdd})
+Xfeed supply vdd supply_feed
+Vground vss 0 0
+
+* reference and enable are up before the supply, so rfin starts at its bias.
+* ngspice 45 stalls on the kit's dantenna card (tt 700 ns, nbv 48.9) when ddn's
+* reverse bias creeps through its first 80 mV, which a later enable would force
+Iref 0 iref 100u
+Venable enable 0 {vdd}
+Renable enable en 1k
+
+* 50 ohm port and load
+Rsource port source 50
+Xinput source rfin input_network
+Rload rfout 0 50
+
+* block pins
+.probe i(xprotect,2) i(xprotect,3) i(xclamp,1) i(xclamp,2)
+.probe i(xoutput_protection,2) i(xoutput_protection,3)
+.probe i(xamplifier,1)
+.options method=gear reltol=1e-4

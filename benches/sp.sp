@@ -1,0 +1,36 @@
+s-parameters of the lna, 0.1 to 10 GHz
+.include $ROOT/spice/lna_core.sp
+.include $ROOT/spice/lna.sp
+.include $ROOT/spice/bench_networks.sp
+
+* supply, reference and enable
+Vsupply supply 0 {vdd}
+Xfeed supply vdd supply_feed
+Iref 0 iref 100u
+Venable enable 0 {vdd}
+Renable enable en 1k
+
+* ports
+Vport port 0 dc 0 ac 1 portnum 1 z0 50
+Xinput port rfin input_network
+Xdut rfin rfout vdd 0 iref en lna
+Vload rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+sp dec 100 0.1e9 10e9 0
+.endc
+.include $ROOT/benches/methods/rollett.inc
+.control
+echo "kmin = $&kmin"
+sp lin 10 2.6e9 2.69e9 0
+let s21 = db(s_2_1)
+let s21_db = s21[5]
+let s11 = db(s_1_1)
+let s11_db = s11[5]
+let s21_ripple_db = vecmax(abs(s21 - s21_db))
+echo "s21_db = $&s21_db"
+echo "s11_db = $&s11_db"
+echo "s21_ripple_db = $&s21_ripple_db"
+.endc
+.end

@@ -1,0 +1,8 @@
+* blocks that lna adds around lna_core, also included flat by benches that probe block pins
+Xbias iref en rfin vcas vdd vss bias
+Xoutput_protection rfout vdd vss esd_rfout
+Xdecap vdd vss decap
+
+* on-chip spirals, lumped with q 10
+Xls s vss inductor_q10 l=1n
+Xld vdd d inductor_q10 l=6n

@@ -1,0 +1,5 @@
+* lna_core's blocks, also included flat by benches that probe block pins
+Xprotect rfin vdd vss esd_rfin
+Xwiring rfin vss rfin_wiring
+Xamplifier rfin s vcas d rfout vss cascode
+Xclamp vdd vss esd_clamp

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+RUNS = ROOT / "build" / "cases"
+MISSES = CASES / "misses"
+TIMEOUT_SECONDS = 600
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def attenuator_nf_db(celsius):
+    return 10 * math.log10(1 + (celsius + 273.15) / 290)
+
+
+# name: (deck, temperature in C, {figure: (low, high)}), or a window of None where the deck must fail
+CASE_TABLE = {
+    "hbm_short": ("hbm_short.sp", 27, {"ipeak_a": (1.2, 1.48)}),
+    "noise_attenuator_27": ("noise_attenuator.sp", 27,
+                            {"nf_db": (attenuator_nf_db(27) - 0.05, attenuator_nf_db(27) + 0.05)}),
+    "noise_attenuator_85": ("noise_attenuator.sp", 85,
+                            {"nf_db": (attenuator_nf_db(85) - 0.05, attenuator_nf_db(85) + 0.05)}),
+    "tone_attenuator": ("tone_attenuator.sp", 27, {"gain_db": (-3.06, -2.96)}),
+    "tone_past_end": ("tone_past_end.sp", 27, None),
+    "peak_positive": ("peak_positive.sp", 27, {"vpeak_v": (1.19, 1.21)}),
+    "peak_negative": ("peak_negative.sp", 27, {"vpeak_v": (1.19, 1.21)}),
+    "cycle_power": ("cycle_power_resistor.sp", 27,
+                    {"resistor_uw": (495.0, 505.0), "capacitor_uw": (-1.0, 1.0)}),
+    "rollett_attenuator": ("rollett_attenuator.sp", 27, {"kmin": (1.24, 1.26)}),
+    "average_resistor": ("average_resistor.sp", 27, {"current_ma": (0.89, 0.90)}),
+    "admittance_rc": ("admittance_rc.sp", 27, {"c_ff": (99.0, 101.0), "g_us": (99.0, 101.0)}),
+    "protection_current": ("protection_current.sp", 27, {"iprot_ua": (3.55, 3.65)}),
+}
+
+
+def parse_figures(text):
+    """Every 'name = value' line; a value that is no number is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError as error:
+            raise ValueError(f"{name} has no number: {value!r}") from error
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"{name} is not finite: {value}")
+    return figures
+
+
+def run_deck(name, deck, celsius):
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (CASES / deck).read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    (folder / "run.sp").write_text(f"{title}\n.temp {celsius}\n{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=TIMEOUT_SECONDS)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failed = result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE)
+    return bool(failed), log
+
+
+def judge(name, deck, celsius, windows):
+    try:
+        failed, log = run_deck(name, deck, celsius)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        return False, f"could not run: {error}"
+    if windows is None:
+        if failed:
+            return True, "failed as it must"
+        return False, "ran clean, but it must fail"
+    if failed:
+        return False, "ngspice reported an error; see build/cases/" + name + "/run.log"
+    try:
+        figures = parse_figures(log)
+    except ValueError as error:
+        return False, str(error)
+    notes = []
+    passed = True
+    for figure, (low, high) in windows.items():
+        if figure not in figures:
+            return False, f"{figure} was not printed"
+        value = figures[figure]
+        inside = low <= value <= high
+        passed = passed and inside
+        notes.append(f"{figure} = {value:.5g} (window {low:.5g} to {high:.5g})")
+    return passed, ", ".join(notes)
+
+
+def main():
+    listed = set()
+    if MISSES.exists():
+        listed = {line.split()[0] for line in MISSES.read_text().splitlines()
+                  if line.strip() and not line.startswith("#")}
+    passed = failed = missed = 0
+    for name, (deck, celsius, windows) in CASE_TABLE.items():
+        ok, note = judge(name, deck, celsius, windows)
+        if ok:
+            passed += 1
+            print(f"pass  {name}: {note}")
+        elif name in listed:
+            missed += 1
+            print(f"miss  {name}: {note} (listed in tests/cases/misses)")
+        else:
+            failed += 1
+            print(f"FAIL  {name}: {note}")
+    unknown = listed - set(CASE_TABLE)
+    for name in sorted(unknown):
+        failed += 1
+        print(f"FAIL  {name}: listed as a miss, but there is no such case")
+    print(f"{missed} listed misses")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+v {xschem version=3.4.8RC file_version=1.3
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
+T {hv devices throughout, because vdd reaches 2.5 v in hbm
+and lv leaks about 600 times more per um at fast_hot} -400 -220 0 0 0.2 0.2 {}
+T {trigger} -400 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -360 0 0 0 {name=Rt
+w=0.5e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -360 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -360 30 0 0 {name=l2 sig_type=std_logic lab=trig}
+T {97 kohm, rt ct near 190 ns} -270 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -360 200 0 0 {name=Ct
+model=cap_cmim
+w=36e-6
+l=36e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -360 170 0 0 {name=l3 sig_type=std_logic lab=trig}
+C {lab_pin.sym} -360 230 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {1.95 pF} -300 140 0 0 0.2 0.2 {}
+T {inverter chain} 0 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=P1
+l=0.45u
+w=16u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=trig}
+C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {strong, high trip point
+holds mn until trig nears vdd} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=N1
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 110 0 1 {name=l9 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -20 140 0 0 {name=l10 sig_type=std_logic lab=trig}
+C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 140 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {weak and long} 90 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=P2
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 290 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 320 0 0 {name=l14 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 350 0 1 {name=l15 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 20 320 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {small, release path} 90 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 460 0 0 {name=N2
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 430 0 1 {name=l17 sig_type=std_logic lab=n2}
+C {lab_pin.sym} -20 460 0 0 {name=l18 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 490 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 460 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {fast turn-on path} 90 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=P3
+l=0.45u
+w=400u
+ng=20
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 420 30 0 1 {name=l23 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 420 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {lifts mn gate to 0.6 v
+within 1 ns of an hbm edge} 490 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 140 0 0 {name=N3
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 110 0 1 {name=l25 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 380 140 0 0 {name=l26 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 420 170 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 140 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {weak pull-down, slow off
+stronger ones relax in the hbm tail} 490 120 0 0 0.2 0.2 {}
+T {clamp} 400 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MN
+l=0.45u
+w=5000u
+ng=200
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 370 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l30 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 420 430 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 400 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {about 1 ohm at vgs 1.2 v
+25 um fingers} 490 380 0 0 0.2 0.2 {}
