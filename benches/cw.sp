@@ -5,9 +5,6 @@
 * 1 W available from the port, starting on a positive half cycle
 Vport port 0 dc 0 sin(0 20 2.5e9 {interferer_start})
 
-* 4 us of hard diode conduction: a looser reltol keeps a corner near 15 minutes
-.options reltol=1e-3
-
 .control
 set num_threads=1
 tran 20p 5.51u
