@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) and
 
 The conductance of the RFIN protection at 2.65 GHz, pad and strap included, is 285 to 300 uS over the corners (`cap` bench).
 
-The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward resistance is kilohms, so the HBM and CW rows miss by orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card.
+The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The HBM figures come from `signoff sim signoff/lna.toml hbm_pg --corner tt`, because a whole run refuses the unpowered HBM benches while their rows give no reason for leaving out the corner's supply. The powered benches start with IREF and EN already up, so enable itself is not yet exercised in a transient (see the design notes). The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward resistance is kilohms, so the HBM and CW rows miss by orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card.
 
 ## Ports
 
@@ -73,4 +73,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem and th
 | `make signoff` | builds the netlists from xschem and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | runs the method cases in `tests/cases`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run takes about 32 minutes on 8 cores, most of it in the `cw` bench, whose slow_hot corner does not finish in the 30 minutes that signoff allows a run.

@@ -76,3 +76,9 @@ With Ddn in place, the powered transient stopped with "timestep too small" about
 ### HBM benches stop early
 
 The same card stops the HBM runs: PG at about 56 ns as Ddn's junction leaves breakdown, NG and NV within the first nanosecond and PV at 20 ns, where RFOUT's dantenna also takes part. The HBM benches run 50 ns, which holds the PG peak, and their rows stay pending until a transient reaches the end of the pulse.
+
+A whole `signoff run` also refuses the HBM benches at every corner, because they never use {vdd} and their rows give no reason for it. Single-corner runs of `signoff sim` do run them, and the figures in `signoff/pending` come from those.
+
+### CW bench run time
+
+The 4 us interferer takes about 18 minutes at tt and more than 30 minutes at slow_hot, where signoff ends the run. A looser reltol (1e-3) made slow_hot stop at the interferer's first cycle instead, so the powered benches keep 1e-4.
