@@ -23,7 +23,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) and
 | Noise figure at 2.65 GHz | at most 4.0 dB | 1.43 dB | slow_hot | schematic, `noise` | met |
 | S11 at 2.65 GHz | at most -7 dB | -12.9 dB | fast_cold | schematic, `sp` | met |
 | Peak RFIN under 30 dBm CW | at most 2.6 V | 46.7 V at tt; ngspice stops at the interferer's start at slow_cold, fast_cold and fast_hot | tt | schematic, `cw` | unmet |
-| Peak RFIN, HBM PG | at most 5.0 V | 1252 V in a run cut at 50 ns | tt | schematic, `hbm_pg` | unmet |
+| Peak RFIN, HBM PG | at most 5.0 V | 1252 V in a run cut at 50 ns (ngspice stops early at slow_hot, fast_hot and slow_cold) | tt | schematic, `hbm_pg` | unmet |
 | Peak RFIN, HBM NG, PV, NV | at most 5.0 V | no figure, ngspice stops early | | schematic | unmet |
 | Supply power | at most 14 mW | 8.71 mW in the worst of 10 mismatch samples (7.78 mW nominal) | tt | schematic, `func` | met |
 | Transient gain, tt | at least 12 dB | 17.0 dB | tt | schematic, `func` | met |
@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) and
 
 The conductance of the RFIN protection at 2.65 GHz, pad and strap included, is 285 to 300 uS over the corners (`cap` bench).
 
-The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The HBM figures come from `signoff sim signoff/lna.toml hbm_pg --corner tt`, because a whole run refuses the unpowered HBM benches while their rows give no reason for leaving out the corner's supply. The powered benches start with IREF and EN already up, so enable itself is not yet exercised in a transient (see the design notes). The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward resistance is kilohms, so the HBM and CW rows miss by orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card.
+The rows not met are listed in `signoff/pending`, each with its best figure and the reason. A whole run refuses the HBM rows themselves, because their decks leave out the corner's supply and the rows give no reason for it. The HBM figures come from the same decks, run for the gate-conduction rows. The powered benches start with IREF and EN already up, so enable itself is not yet exercised in a transient (see the design notes). The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward resistance is kilohms, so the HBM and CW rows miss by orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card.
 
 ## Ports
 

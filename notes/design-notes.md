@@ -77,7 +77,7 @@ With Ddn in place, the powered transient stopped with "timestep too small" about
 
 The same card stops the HBM runs: PG at about 56 ns as Ddn's junction leaves breakdown, NG and NV within the first nanosecond and PV at 20 ns, where RFOUT's dantenna also takes part. The HBM benches run 50 ns, which holds the PG peak, and their rows stay pending until a transient reaches the end of the pulse.
 
-A whole `signoff run` also refuses the HBM benches at every corner, because they never use {vdd} and their rows give no reason for it. Single-corner runs of `signoff sim` do run them, and the figures in `signoff/pending` come from those.
+In the whole run, PG also stops near 1 ns at slow_hot and fast_hot and at 24 ns at slow_cold. A whole `signoff run` refuses the locked HBM rows, because their decks never use {vdd} and the rows give no reason for it. The gate-conduction rows say why, so the same decks run for them, and the HBM figures in `signoff/pending` come from those runs.
 
 ### CW bench run time
 
