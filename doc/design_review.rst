@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - HBM benches built like the powered ones never fire the clamp, merge the PV and NV modes into PG and NG, and let Cdc absorb the pulse.
      - serious
      - Each HBM bench ties its reference pin to node 0, leaves the other supply floating and drives RFIN through the HBM network alone, started with ``uic``.
-     - ``tests/cases/hbm_short.sp`` (1.2 to 1.48 A), ``vfloat_v`` of each ``hbm`` bench. The benches run only in single-corner ``signoff sim`` runs for now, and stop early (see the design notes).
+     - ``tests/cases/hbm_short.sp`` (1.2 to 1.48 A), ``vfloat_v`` of each ``hbm`` bench. ngspice stops the HBM runs early on the kit's diode cards, and only PG gives figures, at tt and fast_cold (see the design notes).
    * - 6
      - The clamp fires on a fast power-up, and on release the 1 nH feed and 20 pF decap ring or oscillate through the clamp's loop.
      - serious
