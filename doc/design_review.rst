@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 6
      - The clamp fires on a fast power-up, and on release the 1 nH feed and 20 pF decap ring or oscillate through the clamp's loop.
      - serious
-     - decap carries a 6.7 ohm and 40 pF damper (rail Q 1.3 to 1.4). The clamp's trigger has a raised trip point and a weak pull-down, so it turns off once.
+     - decap carries a 6.7 ohm and 40 pF damper (rail Q 1.3 to 1.4 in an ac run of the supply with clamp and decap, made while sizing and not kept as a bench). The clamp's trigger has a raised trip point and a weak pull-down, so it turns off once.
      - ``func`` bench (100 ns supply ramp) at every corner, ``sp`` bench's ``kmin``.
    * - 7
      - The kit's default pad stacks Metal3 to TopMetal2 and is about 72 fF.
