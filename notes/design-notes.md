@@ -82,3 +82,7 @@ In the whole run, PG also stops near 1 ns at slow_hot and fast_hot and at 24 ns 
 ### CW bench run time
 
 The 4 us interferer takes about 18 minutes at tt and more than 30 minutes at slow_hot, where signoff ends the run. A looser reltol (1e-3) made slow_hot stop at the interferer's first cycle instead, so the powered benches keep 1e-4.
+
+## Attempts at missed limits
+
+No attempt has been made yet at the CW and HBM rows beyond the first sizing of the protection above. The three recorded attempts (size set by the noise figure at slow_hot, stripe geometry, and the split between Dup, the stack and Ddn) are still to come.
