@@ -7,7 +7,7 @@ netlists := $(blocks:%=build/netlist/%.spice)
 configurations := $(wildcard signoff/*.toml)
 xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test cases signoff clean
+.PHONY: all netlists test cases signoff crossings clean
 
 all: netlists
 
@@ -34,6 +34,20 @@ signoff: netlists
 	  echo "signoff run $$configuration"; \
 	  signoff run $$configuration || status=1; \
 	done; exit $$status
+
+# each block's shortest benches at the crossings of the specification's ranges, outside ci;
+# a missed row or a failed run is written to the record and does not stop the others
+crossing_corners := slow_cold fast_low_hot slow_fast_passives fast_slow_passives
+crossing_benches := cap sp noise func
+
+crossings: netlists
+	@mkdir -p build/sweeps; : > build/sweeps/crossings.txt
+	@for corner in $(crossing_corners); do for bench in $(crossing_benches); do \
+	  echo "== $$bench at $$corner" | tee -a build/sweeps/crossings.txt; \
+	  signoff sim sweeps/lna_sweeps.toml $$bench --corner $$corner --samples 0 >> build/sweeps/crossings.txt 2>&1 \
+	    || echo "run failed: $$bench at $$corner" | tee -a build/sweeps/crossings.txt; \
+	done; done
+	@grep -E '^(row|run failed)' build/sweeps/crossings.txt
 
 clean:
 	rm -rf build

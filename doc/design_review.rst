@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,63 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - serious
      - The CW row holds the mean of V(g,s) times the gate-pin current over whole cycles, which cancels the displacement current through Cgs but not conduction of either sign. It does not cancel the Miller current through Cgd, and at tt it reads -269 uW over the first 0.21 us of a shortened run, so the figure is still open.
      - ``cw`` bench's ``gate_power_uw`` (pending), ``tests/cases/cycle_power_resistor.sp``.
+   * - 16
+     - ngspice's level-1 diode scales IS by area but not IBV, so on the dantenna card the reverse current jumps about 180 times at a reverse bias of 78 mV. A slow crossing of that point stalls any transient, so NG and NV gave no HBM figure at any corner, PG and PV stopped early, and cw stopped in its first cycle at three corners.
+     - serious
+     - FIX@16
+     - COVER@16
+   * - 17
+     - The cw bench ran 4 us of interferer, which at slow_hot passed signoff's 30 minutes, so CI took 30 to 35 minutes.
+     - serious
+     - FIX@17
+     - COVER@17
+   * - 18
+     - The powered benches raise IREF and EN before the supply, so enable was never exercised, although the receiver switches the LNA every frame.
+     - serious
+     - FIX@18
+     - COVER@18
+   * - 19
+     - The gate_cw row kept Cgd's Miller current in its mean power, and the HBM gate-charge rows compared 50 ns of charge with the whole pulse, so neither could show conduction through M1's oxide.
+     - serious
+     - FIX@19
+     - COVER@19
+   * - 20
+     - The input match centred near 2.45 GHz, and the extracted pad, strap and gate wiring move it lower still.
+     - moderate
+     - FIX@20
+     - COVER@20
+   * - 21
+     - Cwell is an ideal capacitor inside esd_rfin, which LVS rejects, and Magic extracts no n-well to substrate capacitance, so 6 to 15 fF vanish once the cell is drawn.
+     - serious for rfin_cap
+     - esd_rfin is to get a fourth port on the stack's middle node, and the n-well estimate, scaled from the drawn well, is to move into lna_core with the layout.
+     - Not covered yet. The estimate still sits inside the schematic of esd_rfin, and the block is not drawn.
+   * - 22
+     - The cap bench adds its own pad and strap estimates, which would count twice once the layout holds them, and the gate wiring in the cascode cell is never counted.
+     - serious for rfin_cap
+     - The cap bench's pad and strap estimates are to go in the same change as esd_rfin's layout, and rfin_cap is to count every extracted wire on RFIN outside M1's gate.
+     - Not covered yet. No block is drawn.
+   * - 23
+     - Magic extracts each finger as a device, about 500 PSP instances against 11, so the extracted transients would pass CI's time.
+     - serious
+     - Each transient bench is to be timed on the extracted netlist before its layout takes effect, and finger groups folded back into one device each where CI would pass its time.
+     - Not covered yet. No block is drawn.
+   * - 24
+     - The planted fault ddn_stripe_length patches only the schematic, so it is no longer caught once esd_rfin simulates its layout.
+     - serious
+     - With esd_rfin's layout, the circuit fault moves to a block that stays schematic, or patches schematic and layout together.
+     - Not covered yet. ``ddn_stripe_length`` is caught by ``rfin_cap`` on the schematic.
+   * - 25
+     - The HBM runs stopped at 50 ns, before the clamp's trigger (190 ns) releases, so a clamp that relaxes and fires again on the pulse's tail was never seen.
+     - moderate
+     - FIX@25
+     - COVER@25
+   * - 26
+     - The model takes gm, Cgs and the protection from block runs but not Cout, which moves 10% with the cap corner and S21 by 0.3 to 0.6 dB.
+     - moderate
+     - The model is to take Cout and the drain node's capacitance from the block runs as well.
+     - Not covered yet. The model is not built.
+   * - 27
+     - The s21 row carried samples, which signoff judges at tt alone, so S21 at slow_hot, the least, was judged by no row.
+     - serious
+     - The s21 row holds at every corner, and a separate row, s21_mismatch, holds the ten fixed-seed samples at tt.
+     - ``sp`` bench at every corner and in ten mismatch samples at tt, rows ``s21`` and ``s21_mismatch``.
