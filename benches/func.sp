@@ -1,4 +1,4 @@
-power-up, enable and a small 2.65 GHz tone through the lna
+power-up with iref and en already up, then a small 2.65 GHz tone through the lna
 .include $ROOT/benches/powered.inc
 .param tone_start=1.5u
 

@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 11
      - M1's gate current at hundreds of volts may hold RFIN down through the oxide, a false pass.
      - open
-     - Project rows bound M1's gate conduction in the ``cw`` and ``hbm`` benches.
-     - Rows ``gate_cw`` and ``gate_hbm_*`` of the project's configuration.
+     - PSP's gate current is quasi-static, so M1's dc gate current with 2.6 V and 5.0 V on its gate, powered as in operation, bounds what the oxide carries whenever a peak meets its limit. Project rows hold it under 1% of the current that the CW and HBM sources push.
+     - ``gate`` bench, rows ``oxide_cw`` and ``oxide_hbm``, ``tests/cases/gate_resistor.sp``.
    * - 12
      - The stack's n-well to substrate junction and its vertical PNP are in no kit card and not extracted.
      - open
@@ -85,5 +85,5 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 15
      - A mean gate-pin current cancels when the oxide conducts both ways, so it cannot show clamping by the oxide under CW.
      - serious
-     - The CW row holds the mean of V(g,s) times the gate-pin current over whole cycles, which cancels the displacement current through Cgs but not conduction of either sign. It does not cancel the Miller current through Cgd, and at tt it reads -269 uW over the first 0.21 us of a shortened run, so the figure is still open.
-     - ``cw`` bench's ``gate_power_uw`` (pending), ``tests/cases/cycle_power_resistor.sp``.
+     - The mean of V(g,s) times the gate-pin current kept Cgd's Miller current, so it could not tell conduction from displacement. It was replaced by M1's dc gate current at the CW limit, which has no displacement term.
+     - ``gate`` bench, row ``oxide_cw``.

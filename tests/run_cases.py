@@ -35,6 +35,10 @@ CASE_TABLE = {
     "average_resistor": ("average_resistor.sp", 27, {"current_ma": (0.89, 0.90)}),
     "admittance_rc": ("admittance_rc.sp", 27, {"c_ff": (99.0, 101.0), "g_us": (99.0, 101.0)}),
     "protection_current": ("protection_current.sp", 27, {"iprot_ua": (3.55, 3.65)}),
+    "gate_resistor": ("gate_resistor.sp", 27, {"gate_low_ua": (2.58, 2.62), "gate_high_ua": (4.96, 5.04)}),
+    "gate_short_sweep": ("gate_short_sweep.sp", 27, None),
+    "wake_exponential": ("wake_exponential.sp", 27, {"wake_ns": (221.5, 224.5)}),
+    "wake_too_slow": ("wake_too_slow.sp", 27, None),
 }
 
 

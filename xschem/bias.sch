@@ -25,12 +25,6 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb w=0.5e-6 l=80e-6 model=rppd body=vss s
 C {lab_pin.sym} 600 -30 0 1 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 600 30 0 1 {name=l7 sig_type=std_logic lab=vg}
 T {about 41k, stays above 33k at bcs for the noise share} 670 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l8 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 200 0 0 {name=l9 sig_type=std_logic lab=en_n}
-C {lab_pin.sym} 20 230 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {holds iref near 35 mv when en is low} 90 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=Rc w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 1 {name=l12 sig_type=std_logic lab=en}
 C {lab_pin.sym} 300 230 0 1 {name=l13 sig_type=std_logic lab=vcas}
@@ -44,7 +38,9 @@ C {lab_pin.sym} 20 370 0 1 {name=l16 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -20 400 0 0 {name=l17 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 20 430 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {pulls vcas down when en is low} 90 360 0 0 0.2 0.2 {}
+T {pulls vcas down when en is low, which alone disables the stage.
+the mirror keeps running, so rfin stays at its bias and ddn's
+reverse knee near 78 mv, where ngspice stalls, is never crossed} 90 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l21 sig_type=std_logic lab=en}

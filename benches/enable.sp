@@ -1,0 +1,79 @@
+enable: the powered lna taken through en low, high and low, with a small 2.65 GHz tone after enable
+.include $ROOT/spice/wiring.sp
+.include $ROOT/spice/lna_core_blocks.sp
+.include $ROOT/spice/lna_blocks.sp
+.include $ROOT/spice/bench_networks.sp
+.param off_edge=1.5u on_edge=4.5u off_again_edge=7.1u
+.param tone_start=4.4u tone_stop={tone_start + 7023/2.65e9}
+
+* supply with reference and enable up, as in func
+Vsupply supply 0 pwl(0 0 100n {vdd})
+Xfeed supply vdd supply_feed
+Vground vss 0 0
+Iref 0 iref 100u
+
+* enable through 1 kohm with 1 ns edges
+Venable enable 0 pwl(0 {vdd} {off_edge} {vdd} {off_edge + 1n} 0 {on_edge} 0 {on_edge + 1n} {vdd}
++ {off_again_edge} {vdd} {off_again_edge + 1n} 0)
+Renable enable en 1k
+
+* -30 dBm from the port, ended by an equal tone in antiphase after whole cycles
+Vport port stop dc 0 sin(0 0.02 2.65e9 {tone_start})
+Vstop stop 0 dc 0 sin(0 -0.02 2.65e9 {tone_stop})
+Rsource port source 50
+Xinput source rfin input_network
+Rload rfout 0 50
+
+.options method=gear reltol=1e-4
+.save v(rfout) i(vsupply)
+
+.control
+set num_threads=1
+tran 10p 10u
+
+* disabled supply current 2.5 us after the edge, alone and with the reference
+let average_wave = -i(vsupply)
+let average_from = 4.0u
+let average_to = 4.5u
+.endc
+.include $ROOT/benches/methods/average.inc
+.control
+let vdd_off_ua = average_value*1e6
+let off_ua = vdd_off_ua + 100
+echo "vdd_off_ua = $&vdd_off_ua"
+echo "off_ua = $&off_ua"
+
+* gain of the tone into 50 ohm, from the source's emf
+let tone_wave = v(rfout)
+let tone_frequency = 2.65e9
+let tone_from = 7.0u
+let tone_cycles = 40
+.endc
+.include $ROOT/benches/methods/tone.inc
+.control
+let gain_db = 20*log10(2*tone_amplitude/0.02)
+echo "gain_db = $&gain_db"
+
+* wake-up to within 1 dB of that gain
+let wake_wave = v(rfout)
+let wake_frequency = 2.65e9
+let wake_cycles = 4
+let wake_edge = 4.5005u
+let wake_to = 7.0u
+let wake_reference = tone_amplitude
+.endc
+.include $ROOT/benches/methods/wake.inc
+.control
+let wake_us = wake_time*1e6
+echo "wake_us = $&wake_us"
+
+* disabled again after the tone
+let average_from = 9.6u
+let average_to = 10u
+.endc
+.include $ROOT/benches/methods/average.inc
+.control
+let off_again_ua = average_value*1e6 + 100
+echo "off_again_ua = $&off_again_ua"
+.endc
+.end

@@ -23,6 +23,14 @@ What this means for the rows:
 
 The cards' series resistance has no temperature coefficient, so the forward figures at slow_hot and fast_cold lie within 0.3% of those at tt. The kit's cards are written for reverse bias, and their forward conduction at amperes is far from a real ESD diode's.
 
+## Disabled state
+
+With EN low, MV and Rc pull vcas to VSS, so M2 turns off and the stage draws only leakage. The mirror keeps running, and RFIN stays at its operating level of about 0.62 V through Rb. The reference's 100 uA still flows, as it did when the mirror's gate was pulled down, because it comes from the system. Two things follow from keeping RFIN at its bias. Ddn's reverse bias never passes through its knee near 78 mV, where ngspice 45 stalls on the kit's dantenna card. The stage also wakes in about the time of the Rc Cc filter (85 ns) instead of several Rb Cdc (0.4 us each) while RFIN recharges.
+
+The enable bench takes the powered and settled LNA through EN low at 1.5 us, high at 4.5 us and low again at 7.1 us, with 1 ns edges through 1 kohm. Each measuring window starts 2.5 us after its edge. A -30 dBm tone runs from 4.4 us to 7.05 us, and the wake-up time is read from its fundamental in windows of four cycles, each dated by its end.
+
+M1's gate current is held by the gate bench, a dc sweep of RFIN from the 50 ohm port through Lg with the LNA powered and enabled. Cdc is left out there because it blocks the dc drive. PSP's gate current is quasi-static, so the current at 2.6 V and 5.0 V bounds what the oxide can carry whenever a peak meets its limit. Note that the gate current in the sweep flattens above about 3.3 V, so the figure at 5.0 V rests on the card's gate-current fit far outside the supply range it was written for.
+
 ## Design failures
 
 ### Stripes do not give four times the clamping
@@ -71,7 +79,11 @@ A source resistor given `temp=16.85` made noise as if at 317 K in ngspice 45, th
 
 ### ngspice stalls on the kit's dantenna card
 
-With Ddn in place, the powered transient stopped with "timestep too small" about 35 ns after enable. The same happens with a lone dantenna when its reverse bias creeps through the first 80 mV (three thermal voltages). Removing either the card's transit time (700 ns) or its breakdown emission coefficient (48.9) clears it, and a fast crossing passes, but neither tolerances, integration method nor gmin below 1e-7 helped in the full circuit. A start-up switch that bypassed Rb at enable did not help either and was removed. The powered benches now start with IREF and EN up, so the operating point puts RFIN at its bias before the supply ramps and RFIN never creeps through that region. The supply still ramps in 100 ns and the clamp still fires and releases. Enable itself is not exercised in a transient yet.
+With Ddn in place, the powered transient stopped with "timestep too small" about 35 ns after enable. The same happens with a lone dantenna when its reverse bias creeps through the first 80 mV (three thermal voltages). Removing either the card's transit time (700 ns) or its breakdown emission coefficient (48.9) clears it, and a fast crossing passes, but neither tolerances, integration method nor gmin below 1e-7 helped in the full circuit. A start-up switch that bypassed Rb at enable did not help either and was removed. The powered benches now start with IREF and EN up, so the operating point puts RFIN at its bias before the supply ramps and RFIN never creeps through that region. The supply still ramps in 100 ns and the clamp still fires and releases. The func and cw benches keep that order, because a reference raised after the supply would pull RFIN up through the knee. EN is raised with IREF there so that the rows they hold keep one set-up, and its edges are taken in the enable bench (see the disabled state below).
+
+### Disable pulled RFIN through the diode knee
+
+The first bias held the mirror's gate near 35 mV with MS while EN was low, so RFIN followed it down through Rb. In the enable bench at tt, ngspice stopped with "timestep too small" at 2.60 us, 1.1 us after EN fell, on Ddn's internal node. MS was removed, so EN low now only turns off the cascode gate and RFIN keeps its bias (see the disabled state above).
 
 ### HBM benches stop early
 
