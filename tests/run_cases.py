@@ -39,6 +39,7 @@ CASE_TABLE = {
     "gate_short_sweep": ("gate_short_sweep.sp", 27, None),
     "wake_exponential": ("wake_exponential.sp", 27, {"wake_ns": (221.5, 224.5)}),
     "wake_too_slow": ("wake_too_slow.sp", 27, None),
+    "wake_past_end": ("wake_past_end.sp", 27, None),
 }
 
 

@@ -79,7 +79,7 @@ A source resistor given `temp=16.85` made noise as if at 317 K in ngspice 45, th
 
 ### ngspice stalls on the kit's dantenna card
 
-With Ddn in place, the powered transient stopped with "timestep too small" about 35 ns after enable. The same happens with a lone dantenna when its reverse bias creeps through the first 80 mV (three thermal voltages). Removing either the card's transit time (700 ns) or its breakdown emission coefficient (48.9) clears it, and a fast crossing passes, but neither tolerances, integration method nor gmin below 1e-7 helped in the full circuit. A start-up switch that bypassed Rb at enable did not help either and was removed. The powered benches now start with IREF and EN up, so the operating point puts RFIN at its bias before the supply ramps and RFIN never creeps through that region. The supply still ramps in 100 ns and the clamp still fires and releases. The func and cw benches keep that order, because a reference raised after the supply would pull RFIN up through the knee. EN is raised with IREF there so that the rows they hold keep one set-up, and its edges are taken in the enable bench (see the disabled state below).
+With Ddn in place, the powered transient stopped with "timestep too small" about 35 ns after enable. The same happens with a lone dantenna when its reverse bias creeps through the first 80 mV (three thermal voltages). Removing either the card's transit time (700 ns) or its breakdown emission coefficient (48.9) clears it, and a fast crossing passes, but neither tolerances, integration method nor gmin below 1e-7 helped in the full circuit. A start-up switch that bypassed Rb at enable did not help either and was removed. The powered benches now start with IREF and EN up, so the operating point puts RFIN at its bias before the supply ramps and RFIN never creeps through that region. The supply still ramps in 100 ns and the clamp still fires and releases. The func and cw benches keep that order, because a reference raised after the supply would pull RFIN up through the knee. EN is raised with IREF there so that the rows they hold keep one set-up, and its edges are taken in the enable bench (see the disabled state above).
 
 ### Disable pulled RFIN through the diode knee
 
