@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 11
      - M1's gate current at hundreds of volts may hold RFIN down through the oxide, a false pass.
      - open
-     - Project rows bound M1's gate conduction in the ``cw`` and ``hbm`` benches.
-     - Rows ``gate_cw`` and ``gate_hbm_*`` of the project's configuration.
+     - PSP's gate current is quasi-static, so M1's dc gate current with 2.6 V and 5.0 V on its gate, powered as in operation, bounds what the oxide carries whenever a peak meets its limit. Project rows hold it under 1% of the current that the CW and HBM sources push.
+     - ``gate`` bench, rows ``oxide_cw`` and ``oxide_hbm``, ``tests/cases/gate_resistor.sp``.
    * - 12
      - The stack's n-well to substrate junction and its vertical PNP are in no kit card and not extracted.
      - open
@@ -85,8 +85,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 15
      - A mean gate-pin current cancels when the oxide conducts both ways, so it cannot show clamping by the oxide under CW.
      - serious
-     - The CW row holds the mean of V(g,s) times the gate-pin current over whole cycles, which cancels the displacement current through Cgs but not conduction of either sign. It does not cancel the Miller current through Cgd, and at tt it reads -269 uW over the first 0.21 us of a shortened run, so the figure is still open.
-     - ``cw`` bench's ``gate_power_uw`` (pending), ``tests/cases/cycle_power_resistor.sp``.
+     - The mean of V(g,s) times the gate-pin current kept Cgd's Miller current, so it could not tell conduction from displacement. It was replaced by M1's dc gate current at the CW limit, which has no displacement term.
+     - ``gate`` bench, row ``oxide_cw``.
    * - 16
      - ngspice's level-1 diode scales IS by area but not IBV, so on the dantenna card the reverse current jumps about 180 times at a reverse bias of 78 mV. A slow crossing of that point stalls any transient, so NG and NV gave no HBM figure at any corner, PG and PV stopped early, and cw stopped in its first cycle at three corners.
      - serious
@@ -100,13 +100,13 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 18
      - The powered benches raise IREF and EN before the supply, so enable was never exercised, although the receiver switches the LNA every frame.
      - serious
-     - FIX@18
-     - COVER@18
+     - An enable bench of its own takes the settled LNA through EN low, high and low, with each window 2.5 us after its edge. Disabling now pulls only vcas down and leaves the mirror running, so RFIN stays at its bias, Ddn never crosses its knee and the stage wakes in about the Rc Cc time. func keeps its order, and its deck says why.
+     - ``enable`` bench at every corner, rows ``disabled_current``, ``disabled_current_again`` and ``wake_up``, ``tests/cases/wake_exponential.sp``.
    * - 19
      - The gate_cw row kept Cgd's Miller current in its mean power, and the HBM gate-charge rows compared 50 ns of charge with the whole pulse, so neither could show conduction through M1's oxide.
      - serious
-     - FIX@19
-     - COVER@19
+     - M1's dc gate current with 2.6 V and 5.0 V on its gate, powered as in operation, replaces the five rows, because PSP's gate current is quasi-static.
+     - ``gate`` bench at every corner, rows ``oxide_cw`` and ``oxide_hbm``, ``tests/cases/gate_resistor.sp``.
    * - 20
      - The input match centred near 2.45 GHz, and the extracted pad, strap and gate wiring move it lower still.
      - moderate
