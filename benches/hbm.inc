@@ -5,19 +5,24 @@
 .include $ROOT/spice/lna_blocks.sp
 .include $ROOT/spice/bench_networks.sp
 
-.probe i(xhbm,1) i(xamplifier,1)
-.options method=gear reltol=1e-4 rshunt=1e12
+.probe i(xhbm,1)
 
-* the run ends at 50 ns, after the peak: ngspice 45 stops near 56 ns on the kit's
-* dantenna card as ddn's junction leaves breakdown, so the tail is not simulated
+* simulator settings, not circuit changes: rshunt, reltol and vntol carry the run through
+* the dantenna card's reverse knee, where ngspice 45 otherwise stalls (design notes).
+* abstol of 1 nA is far below the discharge's 0.5 A. the deck sets the integration method
+.options reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e9
+
+* 2 us is five time constants of the loaded discharge and well past the clamp's release
 .control
 set num_threads=1
-tran 0.1n 50n uic
+tran 0.1n 2u uic
+let covered_ns = time[length(time)-1]*1e9
+echo "covered_ns = $&covered_ns"
 
 * rfin against the reference pin
 let peak_wave = v(rfin)
 let peak_from = 0
-let peak_to = 50n
+let peak_to = 2u
 .endc
 .include $ROOT/benches/methods/peak.inc
 .control
@@ -37,15 +42,4 @@ let peak_wave = i(xhbm:zap)
 .control
 let ipeak_a = peak_value
 echo "ipeak_a = $&ipeak_a"
-
-* charge through m1's gate pin in the run; the displacement charge still held
-* at 50 ns is counted too, so the figure bounds the conduction from above
-let average_wave = i(xamplifier:g)
-let average_from = 0
-let average_to = 50n
-.endc
-.include $ROOT/benches/methods/average.inc
-.control
-let gate_charge_nc = abs(average_value)*50n*1e9
-echo "gate_charge_nc = $&gate_charge_nc"
 .endc

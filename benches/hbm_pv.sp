@@ -1,4 +1,5 @@
 2 kV hbm, rfin positive to vdd, vss floating
+.options method=gear
 Vreference vdd 0 0
 Xhbm rfin vdd hbm_network
 .control
