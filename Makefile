@@ -7,7 +7,7 @@ netlists := $(blocks:%=build/netlist/%.spice)
 configurations := $(wildcard signoff/*.toml)
 xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test cases signoff clean
+.PHONY: all netlists test cases signoff cw-record clean
 
 all: netlists
 
@@ -34,6 +34,21 @@ signoff: netlists
 	  echo "signoff run $$configuration"; \
 	  signoff run $$configuration || status=1; \
 	done; exit $$status
+
+# the cw interferer's 4 us record at every corner, outside ci, one corner after another
+corners := tt slow_hot slow_cold fast_cold fast_hot
+record := build/signoff/lna_sweeps.sim.cw_record/spec/cw_record
+
+cw-record: $(corners:%=build/cw_record/%.log)
+	@grep -H 'covered_ns\|vpeak\|exit' $^ || true
+
+build/cw_record/%.log: benches/cw_record.sp benches/powered.inc $(netlists)
+	@mkdir -p $(@D)
+	start=$$(date +%s); \
+	  signoff sim sweeps/lna_sweeps.toml cw_record --corner $* --samples 0 > $@.run 2>&1; \
+	  echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $@.run
+	-cp $(record)/$*/run.log build/cw_record/$*.ngspice.log
+	mv $@.run $@
 
 clean:
 	rm -rf build

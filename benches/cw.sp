@@ -5,14 +5,18 @@
 * 1 W available from the port, starting on a positive half cycle
 Vport port 0 dc 0 sin(0 20 2.5e9 {interferer_start})
 
+* 500 ns of interferer: the peak settles within its first 100 ns, and the 4 us record
+* (cw_record) gives the same peak
 .control
 set num_threads=1
-tran 20p 5.51u
+tran 20p 2u
+let covered_ns = time[length(time)-1]*1e9
+echo "covered_ns = $&covered_ns"
 
 * rfin over the whole interferer, from its first cycle
 let peak_wave = v(rfin)
 let peak_from = 1.5u
-let peak_to = 5.51u
+let peak_to = 2u
 .endc
 .include $ROOT/benches/methods/peak.inc
 .control
@@ -20,23 +24,11 @@ let vpeak_v = peak_value
 echo "vpeak_v = $&vpeak_v"
 
 * settling check over the last 10 ns
-let peak_from = 5.5u
+let peak_from = 1.99u
 .endc
 .include $ROOT/benches/methods/peak.inc
 .control
 let vpeak_late_v = peak_value
 echo "vpeak_late_v = $&vpeak_late_v"
-
-* m1's gate conduction, whole cycles from the first
-let power_voltage = v(rfin) - v(s)
-let power_current = i(xamplifier:g)
-let power_frequency = 2.5e9
-let power_from = 1.5u
-let power_cycles = 10000
-.endc
-.include $ROOT/benches/methods/cycle_power.inc
-.control
-let gate_power_uw = power_mean*1e6
-echo "gate_power_uw = $&gate_power_uw"
 .endc
 .end

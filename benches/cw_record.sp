@@ -1,0 +1,41 @@
+4 us settling record of the 30 dBm interferer at 2.5 GHz
+.include $ROOT/benches/powered.inc
+.param interferer_start=1.5u
+
+* 1 W available from the port, starting on a positive half cycle
+Vport port 0 dc 0 sin(0 20 2.5e9 {interferer_start})
+
+.control
+set num_threads=1
+tran 20p 5.51u
+let covered_ns = time[length(time)-1]*1e9
+echo "covered_ns = $&covered_ns"
+
+* rfin over the whole interferer, from its first cycle
+let peak_wave = v(rfin)
+let peak_from = 1.5u
+let peak_to = 5.51u
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let vpeak_v = peak_value
+echo "vpeak_v = $&vpeak_v"
+
+* the window that the cw bench covers in ci
+let peak_to = 2u
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let vpeak_early_v = peak_value
+echo "vpeak_early_v = $&vpeak_early_v"
+
+* settling check over the last 10 ns
+let peak_from = 5.5u
+let peak_to = 5.51u
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let vpeak_late_v = peak_value
+echo "vpeak_late_v = $&vpeak_late_v"
+.endc
+.end

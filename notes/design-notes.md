@@ -73,15 +73,71 @@ A source resistor given `temp=16.85` made noise as if at 317 K in ngspice 45, th
 
 With Ddn in place, the powered transient stopped with "timestep too small" about 35 ns after enable. The same happens with a lone dantenna when its reverse bias creeps through the first 80 mV (three thermal voltages). Removing either the card's transit time (700 ns) or its breakdown emission coefficient (48.9) clears it, and a fast crossing passes, but neither tolerances, integration method nor gmin below 1e-7 helped in the full circuit. A start-up switch that bypassed Rb at enable did not help either and was removed. The powered benches now start with IREF and EN up, so the operating point puts RFIN at its bias before the supply ramps and RFIN never creeps through that region. The supply still ramps in 100 ns and the clamp still fires and releases. Enable itself is not exercised in a transient yet.
 
-### HBM benches stop early
+### HBM benches and the dantenna knee
 
-The same card stops the HBM runs: PG at about 56 ns as Ddn's junction leaves breakdown, NG and NV within the first nanosecond and PV at 20 ns, where RFOUT's dantenna also takes part. The HBM benches run 50 ns, which holds the PG peak, and their rows stay pending until a transient reaches the end of the pulse.
+The same card stopped the first HBM runs: PG near 56 ns as Ddn's junction left breakdown, NG and NV within the first nanosecond and PV at 20 to 42 ns. The benches now run 2 us of the pulse, which is five time constants of the discharge into the protection (about 400 ns, against 150 ns into a short) and well past the clamp's trigger. They use rshunt=1e9, reltol=1e-3, abstol=1e-9 and vntol=1e-4, gear integration for PG, PV and NV and trapezoidal integration for NG, and each prints `covered_ns`, the simulated end time. These are simulator settings, and the circuit and the HBM network are unchanged. With them every bench reaches 2 us at every corner. The settings were found by trial, and the margin is thin, so a change to the protection can bring a stall back. A run that stops is an ngspice error, which signoff reports as a failed row.
 
-In the whole run, PG also stops near 1 ns at slow_hot and fast_hot and at 24 ns at slow_cold. A whole `signoff run` refuses the locked HBM rows, because their decks never use {vdd} and the rows give no reason for it. The gate-conduction rows say why, so the same decks run for them, and the HBM figures in `signoff/pending` come from those runs.
+Stalls met on the way:
 
-### CW bench run time
+- NV at tt, with reltol=1e-4 and the default abstol, crawled from 185 ns without ending, while the clamp's first inverter switched (n1 falling through 1 V above VSS). No dantenna junction was near its knee then (RFOUT's Ddn sat at -1.18 V). abstol=1e-9 carried it past, and it crawled again at 377 ns until reltol=1e-3 and vntol=1e-4 were added.
+- NG at fast_hot with gear stopped at 0.36 ns with "timestep too small" at the internal node of RFOUT's dantenna area diode (xoutput_protection.xddn). RFOUT is open and rings by 0.4 V either way through Cout in the first nanosecond, so that junction crosses its reverse knee at 78 mV. Trapezoidal integration passes it at every corner.
+- With trapezoidal integration, PG at fast_hot stopped at 1.15 ns (trouble at the reference source's branch, while RFIN rose through 240 V) and NV at slow_cold did not reach 2 us in 150 s, so those benches keep gear.
+- Without the abstol setting, NV at fast_cold crawled at 1.31 us. A 20 ps maximum step made things worse: PG stopped near 1.4 ns at slow_hot and fast_hot, and NG and NV crawled at tt, slow_cold and fast_cold.
 
-The 4 us interferer takes about 18 minutes at tt and more than 30 minutes at slow_hot, where signoff ends the run. A looser reltol (1e-3) made slow_hot stop at the interferer's first cycle instead, so the powered benches keep 1e-4.
+The clamp's first inverter flips between 200 and 300 ns. From about 300 ns to 1.3 us the clamp relaxes and fires again every 200 ns or so, and VDD to VSS spikes to 1.7 to 2.0 V (PG at tt, slow_cold and fast_cold, NV at tt). After that the rail decays smoothly, and the clamp's gate is still 0.62 to 0.77 V above VSS at 2 us. The spikes set `vfloat_v` of PG at slow_cold and fast_cold. They are far below any oxide limit, but they show that the fix described under "Clamp relaxation in the HBM tail" does not hold over the whole pulse.
+
+Results from the schematic, each made by `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` on three cores, with every run covering the full 2 us:
+
+| Bench | Corner | vpeak_v (V) | vfloat_v (V) | ipeak_a (A) | Run time (s) |
+|---|---|---|---|---|---|
+| hbm_pg | tt | 1252.5 | 1.7632 | 0.50577 | 5.5 |
+| hbm_pg | slow_hot | 1256.1 | 1.8931 | 0.50156 | 6.3 |
+| hbm_pg | slow_cold | 1252 | 1.928 | 0.50362 | 6.2 |
+| hbm_pg | fast_cold | 1249 | 1.7125 | 0.50984 | 5.3 |
+| hbm_pg | fast_hot | 1253.2 | 1.6814 | 0.50777 | 4.9 |
+| hbm_ng | tt | 1253.8 | 1.5426 | 0.48896 | 5.8 |
+| hbm_ng | slow_hot | 1256.3 | 1.6122 | 0.48628 | 5.0 |
+| hbm_ng | slow_cold | 1254.8 | 1.5694 | 0.48708 | 6.0 |
+| hbm_ng | fast_cold | 1250.6 | 1.3961 | 0.49208 | 5.6 |
+| hbm_ng | fast_hot | 1252.2 | 1.5125 | 0.49123 | 5.4 |
+| hbm_pv | tt | 1253.2 | 2.8581 | 0.50528 | 5.1 |
+| hbm_pv | slow_hot | 1256.9 | 3.1706 | 0.50102 | 7.0 |
+| hbm_pv | slow_cold | 1252.6 | 2.7737 | 0.50316 | 3.8 |
+| hbm_pv | fast_cold | 1249.6 | 2.6267 | 0.5094 | 3.8 |
+| hbm_pv | fast_hot | 1254 | 2.931 | 0.50725 | 4.0 |
+| hbm_nv | tt | 1254 | 2.3829 | 0.48878 | 3.9 |
+| hbm_nv | slow_hot | 1256.6 | 2.5789 | 0.48607 | 3.9 |
+| hbm_nv | slow_cold | 1255.1 | 2.4413 | 0.48689 | 3.9 |
+| hbm_nv | fast_cold | 1250.8 | 2.1913 | 0.49191 | 3.9 |
+| hbm_nv | fast_hot | 1252.5 | 2.3325 | 0.49105 | 3.9 |
+
+Each figure was checked against a tighter run with reltol=1e-4, the default abstol and vntol, rshunt=1e9 and the same integration method. Such runs reached 2 us for PG at tt, slow_cold and fast_cold and for PV at every corner, and there vpeak_v and ipeak_a agree within 0.01% and vfloat_v within 0.02%, except vfloat_v of PG at tt (1.763 V against 1.784 V, 1.2%). For NG at tt, slow_cold, fast_cold and fast_hot and NV at every corner, tighter runs of 100 ns (147 ns for NV at fast_cold, trapezoidal for NV at slow_cold) hold the peaks, and agree within 0.01% on vpeak_v and ipeak_a and within 0.25% on vfloat_v. No tighter run reached the peak for PG at slow_hot and fast_hot (stopped near 1.0 ns with either method) or NG at slow_hot (stopped at 0.4 ns), so those three figures rest on the looser settings alone.
+
+### CW bench run time and its stalls
+
+The 4 us interferer took about 17 minutes at tt. The peak does not need it: the negative peak reaches 46.45 V in the first 100 ns and creeps by 0.5% over the next microseconds. The cw bench in CI therefore runs 500 ns of interferer (2 us in all) and prints `covered_ns`, `vpeak_v` over the whole interferer and `vpeak_late_v` over its last 10 ns. At tt it gives 46.67 V in 132 s, and the 4 us record gives 46.70 V over the whole interferer and 46.67 V over the same first 500 ns. The two runs are the same deck up to 2 us. The other corners gave no figure to compare.
+
+At the other four corners the run stalls in the interferer's first cycles at Dup's dpantenna area diode (xprotect.xdup, the dparea card). At fast_cold it stopped at 1.50264 us, while RFIN fell from its +31 V peak through 19 V with 18 V forward across Dup. Slow_cold and fast_hot stop the same way at 1.50504 us and 1.50102 us, with "timestep too small". At slow_hot ngspice does not stop but crawls at 1.50048 us, and the bench carries `minutes = 10` so that this corner fails at the time-out instead of holding CI for signoff's 30 minutes. These settings did not help at slow_hot or slow_cold, each tried on a shortened run: trapezoidal integration, reltol=1e-3, itl4=100, gmin=1e-10, abstol=1e-9 with vntol=1e-4 and rshunt=1e9, and a 5 ps maximum step with rshunt=1e9. The last moved the slow_cold stall to Ddn's perimeter diode (xprotect.xddn) at 1.50665 us. A step count (`stop after 500000`) did not end the slow_hot crawl either, because the crawl accepts no time points.
+
+The 4 us record is the cw_record deck in the sweep configuration, which CI never runs. `make cw-record` runs it at the five corners one after another and writes each corner's output to build/cw_record. The figures below come from ngspice runs of the deck that `signoff sim sweeps/lna_sweeps.toml cw_record --corner CORNER --samples 0` writes, each in its own folder on three cores, on the schematic. `make cw-record` itself has not been run whole.
+
+| Corner | covered_ns | vpeak_v (V) | vpeak_early_v, first 500 ns (V) | vpeak_late_v (V) | Run time | Result |
+|---|---|---|---|---|---|---|
+| tt | 5510 | 46.70 | 46.67 | 46.69 | 1016 s | finished |
+| slow_hot | none printed | | | | stopped by hand after 9 minutes | crawled at 1.50048 us |
+| slow_cold | 1505.04 | | | | 16 s | timestep too small at xprotect.xdup |
+| fast_cold | 1502.64 | | | | 17 s | timestep too small at xprotect.xdup |
+| fast_hot | 1501.02 | | | | 20 s | timestep too small at xprotect.xdup |
+
+The cw bench in CI, by `signoff sim signoff/lna.toml cw --corner CORNER --samples 0`:
+
+| Corner | vpeak_v (V) | vpeak_late_v (V) | Run time | Result |
+|---|---|---|---|---|
+| tt | 46.67 | 46.67 | 132 s | finished, 2 us |
+| slow_hot | | | 60 s, in a run with the limit set to 1 minute | crawls at 1.50048 us, so the 10 minute limit ends it |
+| slow_cold | | | 16 s | stops at 1.50504 us at xprotect.xdup |
+| fast_cold | | | 15 s | stops at 1.50264 us at xprotect.xdup |
+| fast_hot | | | 16 s | stops at 1.50102 us at xprotect.xdup |
 
 ## Attempts at missed limits
 
