@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - HBM benches built like the powered ones never fire the clamp, merge the PV and NV modes into PG and NG, and let Cdc absorb the pulse.
      - serious
      - Each HBM bench ties its reference pin to node 0, leaves the other supply floating and drives RFIN through the HBM network alone, started with ``uic``.
-     - ``tests/cases/hbm_short.sp`` (1.2 to 1.48 A), ``vfloat_v`` of each ``hbm`` bench. ngspice stops the HBM runs early on the kit's diode cards, and only PG gives figures, at tt and fast_cold (see the design notes).
+     - ``tests/cases/hbm_short.sp`` (1.2 to 1.48 A), ``vfloat_v`` of each ``hbm`` bench. Each ``hbm`` bench runs 2 us at every corner, with simulator settings that carry it through the dantenna card's reverse knee (see the design notes).
    * - 6
      - The clamp fires on a fast power-up, and on release the 1 nH feed and 20 pF decap ring or oscillate through the clamp's loop.
      - serious
@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 9
      - The CW miss is one order, not two, and Ddn's 700 ns transit time makes CW settle over microseconds.
      - minor
-     - The ``cw`` bench runs 4 us of interferer and prints the peak over the whole interferer and over the last 10 ns.
-     - ``cw`` bench.
+     - The ``cw_record`` bench of the sweep configuration runs 4 us of interferer and prints the peak over the whole interferer and over the last 10 ns. The ``cw`` bench in CI runs the first 500 ns, whose peak at tt is within 0.06% of the 4 us figure.
+     - ``cw`` and ``cw_record`` benches.
    * - 10
      - The corner, attempt and layout work overruns the time planned for it.
      - serious for the schedule
