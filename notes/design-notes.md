@@ -119,7 +119,7 @@ The 4 us interferer took about 17 minutes at tt. The peak does not need it. In a
 
 At the other four corners the run stalls in the interferer's first cycles at Dup's dpantenna area diode (xprotect.xdup, the dparea card). At fast_cold it stopped at 1.50264 us, while RFIN fell from its +31 V peak through 19 V with 18 V forward across Dup. Slow_cold and fast_hot stop the same way at 1.50504 us and 1.50102 us, with "timestep too small". At slow_hot ngspice does not stop but crawls at 1.50048 us, and the bench carries `minutes = 10` so that this corner fails at the time-out instead of holding CI for signoff's 30 minutes. Each of these was tried on a run cut to 20 ns of interferer and failed within the first 4 ns. At slow_hot: trapezoidal integration, reltol=1e-3 (a stop at Dup), itl4=100, and abstol=1e-9 with vntol=1e-4 and rshunt=1e9. At slow_cold: gmin=1e-10, maxord=2, and a 5 ps maximum step with abstol=1e-9, vntol=1e-4 and rshunt=1e9. On a copy of the deck without the current probes, trapezoidal integration, abstol=1e-9 with vntol=1e-4, and a 5 ps step with rshunt=1e9 also stopped at slow_cold, the last at Ddn's perimeter diode (xprotect.xddn) at 1.50665 us. A step count (`stop after 500000`) did not end the slow_hot crawl either, because the crawl accepts no time points.
 
-A tighter reltol=1e-5 carried slow_cold through the whole 500 ns in 242 s and gave vpeak_v = 46.63 V. With the same setting tt crawled at 1.50122 us, fast_cold stopped at 1.50063 us at Ddn's perimeter diode (xprotect.xddn), and fast_hot and slow_hot stopped at 1.50044 us and 1.5004 us (trouble at the ground source's branch). Trapezoidal integration with reltol=1e-5 carried fast_cold through the whole 500 ns in 221 s and gave vpeak_v = 46.45 V, but stopped the same way at fast_hot and slow_hot. No single setting passes every corner, so the cw bench keeps the powered benches' reltol=1e-4, and the slow_cold and fast_cold figures come from runs of the same deck by hand, outside CI.
+A tighter reltol=1e-5 carried slow_cold through the whole 500 ns in 242 s and gave vpeak_v = 46.63 V. With the same setting tt crawled at 1.50122 us, fast_cold stopped at 1.50063 us at Ddn's perimeter diode (xprotect.xddn), and fast_hot and slow_hot stopped at 1.50044 us and 1.5004 us (trouble at the ground source's branch). Trapezoidal integration with reltol=1e-5 carried fast_cold through the whole 500 ns in 221 s and gave vpeak_v = 46.45 V. At tt it gave 46.66 V in 214 s, within 0.02% of the cw bench's 46.67 V, but it stopped at slow_cold (1.50062 us, at Dup) and the same way as gear at fast_hot and slow_hot. No single setting passes every corner, so the cw bench keeps the powered benches' reltol=1e-4, and the slow_cold and fast_cold figures come from runs of the same deck by hand, outside CI.
 
 The 4 us record is the cw_record deck in the sweep configuration, which CI never runs. `make cw-record` runs it at the five corners one after another and writes each corner's output to build/cw_record. The figures below come from ngspice runs of the deck that `signoff sim sweeps/lna_sweeps.toml cw_record --corner CORNER --samples 0` writes, each in its own folder on three cores, on the schematic. Of the make target only the fast_hot corner has been run (`make build/cw_record/fast_hot.log`), and it stopped at 1.50102 us in 14 s as below.
 
