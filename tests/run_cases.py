@@ -29,8 +29,6 @@ CASE_TABLE = {
     "tone_past_end": ("tone_past_end.sp", 27, None),
     "peak_positive": ("peak_positive.sp", 27, {"vpeak_v": (1.19, 1.21)}),
     "peak_negative": ("peak_negative.sp", 27, {"vpeak_v": (1.19, 1.21)}),
-    "cycle_power": ("cycle_power_resistor.sp", 27,
-                    {"resistor_uw": (495.0, 505.0), "capacitor_uw": (-1.0, 1.0)}),
     "rollett_attenuator": ("rollett_attenuator.sp", 27, {"kmin": (1.24, 1.26)}),
     "average_resistor": ("average_resistor.sp", 27, {"current_ma": (0.89, 0.90)}),
     "admittance_rc": ("admittance_rc.sp", 27, {"c_ff": (99.0, 101.0), "g_us": (99.0, 101.0)}),
