@@ -1,8 +1,8 @@
 admittance of the rfin protection, pad and wiring included
 .include $ROOT/spice/wiring.sp
 
-* rfin held at its operating level, supply at vdd
-Vrfin rfin 0 dc 0.5 ac 1
+* rfin held at its operating level (m1 gate at 0.62 V), supply at vdd
+Vrfin rfin 0 dc 0.62 ac 1
 Vsupply vdd 0 {vdd}
 Xprotect rfin vdd 0 esd_rfin
 Xwiring rfin 0 rfin_wiring
