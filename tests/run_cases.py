@@ -35,6 +35,11 @@ CASE_TABLE = {
     "average_resistor": ("average_resistor.sp", 27, {"current_ma": (0.89, 0.90)}),
     "admittance_rc": ("admittance_rc.sp", 27, {"c_ff": (99.0, 101.0), "g_us": (99.0, 101.0)}),
     "protection_current": ("protection_current.sp", 27, {"iprot_ua": (3.55, 3.65)}),
+    "path_resistor": ("path_resistor.sp", 27, {"path_v": (-134.2, -133.5), "path_ohm": (99.0, 101.0)}),
+    "path_resistor_dc": ("path_resistor_dc.sp", 27, {"low_v": (17.4, 17.6), "low_ohm": (49.5, 50.5),
+                                                     "high_v": (69.5, 70.5), "high_ohm": (198.0, 202.0)}),
+    "path_short": ("path_short.sp", 27, None),
+    "path_garbled": ("path_garbled.sp", 27, None),
 }
 
 
