@@ -4,13 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {l=22u, same forward resistance as the stack} 30 -130 0 0 0.2 0.2 {}
-T {l=54u, conducts as much as dup and the stack together} 230 110 0 0 0.2 0.2 {}
-T {l=44u each, re(y) of the whole block near 0.3 mS at 2.65 GHz} 430 40 0 0 0.2 0.2 {}
-T {every w=0.48u, the minimum stripe width of the kit's antenna diode cells} -160 340 0 0 0.2 0.2 {}
+T {80 islands, same forward conductance as the stack} 30 -130 0 0 0.2 0.2 {}
+T {160 islands, conducts as much as dup and the stack together} 230 110 0 0 0.2 0.2 {}
+T {160 islands each, the budget filled at about 150 fF (slow_hot) with pad and strap} 430 40 0 0 0.2 0.2 {}
+T {every diode is a 0.48 x 0.48 um island, the kit's minimum: its four corners add
+forward conductance and no capacitance. islands are repeated, never given m=} -160 340 0 0 0.2 0.2 {}
 T {ds1 and ds2 sit in separate n-wells. ds1's n-well (node well) to substrate
 has no kit card, so cwell is an estimate, dropped once the block is extracted} 430 240 0 0 0.2 0.2 {}
-T {2.24 x 44.6 um well, deep n-well card figures at 0.25 V} 620 150 0 0 0.2 0.2 {}
+T {14.8 um square well at 1 um island pitch with tap rows,
+deep n-well card figures at 0.25 V (0.0565 fF/um2, 0.429 fF/um)} 620 150 0 0 0.2 0.2 {}
 N -160 0 0 0 {lab=rfin}
 N 0 0 200 0 {lab=rfin}
 N 200 0 400 0 {lab=rfin}
@@ -29,32 +31,32 @@ N 400 210 400 300 {lab=vss}
 C {devices/iopin.sym} -160 0 0 1 {name=p1 lab=rfin}
 C {devices/iopin.sym} -160 -200 0 1 {name=p2 lab=vdd}
 C {devices/iopin.sym} -160 300 0 1 {name=p3 lab=vss}
-C {sg13g2_pr/dpantenna.sym} 0 -100 0 0 {name=Dup
+C {sg13g2_pr/dpantenna.sym} 0 -100 0 0 {name=Dup[79:0]
 model=dpantenna
-l=22u
+l=0.48u
 w=0.48u
 spiceprefix=X
 }
-C {sg13g2_pr/dantenna.sym} 200 150 0 0 {name=Ddn
+C {sg13g2_pr/dantenna.sym} 200 150 0 0 {name=Ddn[159:0]
 model=dantenna
-l=54u
+l=0.48u
 w=0.48u
 spiceprefix=X
 }
-C {sg13g2_pr/dpantenna.sym} 400 60 2 0 {name=Ds1
+C {sg13g2_pr/dpantenna.sym} 400 60 2 0 {name=Ds1[159:0]
 model=dpantenna
-l=44u
+l=0.48u
 w=0.48u
 spiceprefix=X
 }
-C {sg13g2_pr/dpantenna.sym} 400 180 2 0 {name=Ds2
+C {sg13g2_pr/dpantenna.sym} 400 180 2 0 {name=Ds2[159:0]
 model=dpantenna
-l=44u
+l=0.48u
 w=0.48u
 spiceprefix=X
 }
 C {devices/capa.sym} 560 150 0 0 {name=Cwell
 m=1
-value=46f}
+value=38f}
 C {devices/lab_pin.sym} 560 120 0 1 {name=l2 sig_type=std_logic lab=well}
 C {devices/lab_pin.sym} 560 180 0 1 {name=l3 sig_type=std_logic lab=vss}
