@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {80 islands, same forward conductance as the stack} 30 -130 0 0 0.2 0.2 {}
-T {160 islands, conducts as much as dup and the stack together} 230 110 0 0 0.2 0.2 {}
-T {160 islands each, the budget filled at about 150 fF (slow_hot) with pad and strap} 430 40 0 0 0.2 0.2 {}
+T {80 islands, kept from the filled budget} 30 -130 0 0 0.2 0.2 {}
+T {214 islands: the negative modes were the worst, so the stack's share moved here} 230 110 0 0 0.2 0.2 {}
+T {80 islands each, halved from the filled budget to pay for ddn} 430 40 0 0 0.2 0.2 {}
 T {every diode is a 0.48 x 0.48 um island, the kit's minimum: its four corners add
 forward conductance and no capacitance. islands are repeated, never given m=} -160 340 0 0 0.2 0.2 {}
 T {ds1 and ds2 sit in separate n-wells. ds1's n-well (node well) to substrate
 has no kit card, so cwell is an estimate, dropped once the block is extracted} 430 240 0 0 0.2 0.2 {}
-T {14.8 um square well at 1 um island pitch with tap rows,
+T {10.6 um square well at 1 um island pitch with tap rows,
 deep n-well card figures at 0.25 V (0.0565 fF/um2, 0.429 fF/um)} 620 150 0 0 0.2 0.2 {}
 N -160 0 0 0 {lab=rfin}
 N 0 0 200 0 {lab=rfin}
@@ -37,19 +37,19 @@ l=0.48u
 w=0.48u
 spiceprefix=X
 }
-C {sg13g2_pr/dantenna.sym} 200 150 0 0 {name=Ddn[159:0]
+C {sg13g2_pr/dantenna.sym} 200 150 0 0 {name=Ddn[213:0]
 model=dantenna
 l=0.48u
 w=0.48u
 spiceprefix=X
 }
-C {sg13g2_pr/dpantenna.sym} 400 60 2 0 {name=Ds1[159:0]
+C {sg13g2_pr/dpantenna.sym} 400 60 2 0 {name=Ds1[79:0]
 model=dpantenna
 l=0.48u
 w=0.48u
 spiceprefix=X
 }
-C {sg13g2_pr/dpantenna.sym} 400 180 2 0 {name=Ds2[159:0]
+C {sg13g2_pr/dpantenna.sym} 400 180 2 0 {name=Ds2[79:0]
 model=dpantenna
 l=0.48u
 w=0.48u
@@ -57,6 +57,6 @@ spiceprefix=X
 }
 C {devices/capa.sym} 560 150 0 0 {name=Cwell
 m=1
-value=38f}
+value=25f}
 C {devices/lab_pin.sym} 560 120 0 1 {name=l2 sig_type=std_logic lab=well}
 C {devices/lab_pin.sym} 560 180 0 1 {name=l3 sig_type=std_logic lab=vss}
