@@ -3,7 +3,8 @@ forward paths at rfin at the hbm peak current
 .include $ROOT/spice/lna.sp
 .include $ROOT/spice/bench_networks.sp
 
-.options rshunt=1e12
+* itl2 500: with the default 50 a sweep point near a diode knee stops the sweep at fast_hot
+.options rshunt=1e12 itl2=500
 
 * unpowered copies, one for each hbm mode: the reference pin is node 0 and the other supply floats
 * dc sweeps, so the clamp's rc trigger holds it off and pg and nv lose the path through it
