@@ -1,7 +1,8 @@
 * bench networks around the macro, never inside it
 
 * application input: dc block and external gate inductor
-.subckt input_network port rfin lg=7.5n
+* lg 5.6 nh puts the s11 minimum near 2.7 ghz at tt, so the extracted wiring can pull it to 2.65 ghz
+.subckt input_network port rfin lg=5.6n
 Cdc port lg_in 10p
 Xlg lg_in rfin inductor_q30 l={lg}
 .ends input_network
