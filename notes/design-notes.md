@@ -83,6 +83,103 @@ In the whole run, PG also stops near 1 ns at slow_hot and fast_hot and at 24 ns 
 
 The 4 us interferer takes about 18 minutes at tt and more than 30 minutes at slow_hot, where signoff ends the run. A looser reltol (1e-3) made slow_hot stop at the interferer's first cycle instead, so the powered benches keep 1e-4.
 
+### Current ramp on the paths bench
+
+A 20 ns current ramp into four unpowered copies of the lna crept at sub-picosecond steps. Driven one copy at a time with reltol 1e-3 it finished on the first cut, but on the 560 islands of attempt 2 it did not finish at tt in several minutes. The paths bench uses dc sweeps instead, and says that the clamp stays off in them.
+
+### DC sweep stopped at fast_hot
+
+On the first cut the PG sweep stopped at one point at fast_hot, after gmin and source stepping failed. The dc iteration limit was raised (itl2 500), which leaves the circuit alone.
+
+### Two splits with no operating point
+
+The splits of 80, 100 and 200 islands and of 60, 80 and 228 stopped the paths bench at its first operating point at tt, with rshunt 1e12 and no gmin setting. They were not tried again with the later settings, and attempt 3 uses the split of 80, 80 and 214.
+
+### S11 sweep and meas
+
+A `meas sp` with `find frequency when` in the match bench stopped ngspice 45 with a segmentation fault after the sweep. The bench prints the points alone, and the centre is read from them.
+
 ## Attempts at missed limits
 
-No attempt has been made yet at the CW and HBM rows beyond the first sizing of the protection above. The three recorded attempts (size set by the noise figure at slow_hot, stripe geometry, and the split between Dup, the stack and Ddn) are still to come.
+The CW and HBM rows were taken through three attempts at esd_rfin, each committed on its own. Every attempt keeps rfin_cap, nf, s11, s21 and stability met at the five corners. The figures below come from the schematic netlists. The small-signal rows were made with `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` (BENCH is cap, noise or sp), the paths with `signoff sim sweeps/lna_sweeps.toml paths --corner CORNER --samples 0` and the same for `paths_cw`. The cap bench holds RFIN at 0.62 V, the gate level of M1.
+
+The `paths` bench sweeps a dc current into RFIN of the unpowered lna, connected as the HBM benches connect it, and prints the RFIN voltage at 1.33 A and dV/dI over the last 5% before it. In dc the clamp's RC trigger holds MN off, so PG loses the path through Dup and the clamp, and NV the path through the clamp and Ddn, that a real pulse would fire. A 20 ns current ramp would keep the clamp on, but on the attempt 2 netlist it did not finish at tt in several minutes. `paths_cw` does the same at 0.35 A on the powered lna, with the supply feed and bias in place. The cards' forward resistance has no temperature term, so the paths move by about 1% over the corners. The unpowered operating point did not converge at fast_hot on the islands, so the bench now runs with rshunt 1e9, gmin and abstol 1e-10 and a dc iteration limit of 500. The fast_hot figures of attempt 2 and the slow_hot and fast_hot figures of attempt 3 were made with these settings. The rest were made before the change (rshunt 1e12, with the iteration limit only at the first cut's fast_hot). No corner was run both ways, but every attempt's figures lie within 1% of each other over the corners.
+
+On these cards every path is a sum of series resistances, and ngspice's reverse branch (breakdown near -20 V on dantenna, 10 to 12 V on dpantenna) also conducts through the same resistances. Ddn in breakdown therefore carries a large share of the positive modes, and Dup in breakdown a share of the negative ones. The junction models are coarse there, and the figures should be read as an estimate of the order of the miss.
+
+The five-corner HBM and CW transients of each attempt have not been run yet. The hbm_pg bench was not run on the attempts either.
+
+### Attempt 1, the first cut
+
+Stripes 0.48 um wide: Dup 22 um, Ddn 54 um, Ds1 and Ds2 44 um each, with a 46 fF estimate for Ds1's n-well.
+
+| Corner | c_ff | g_us | nf_db | s11_db | s21_db | kmin | PG V, ohm | PV V, ohm | NG V, ohm | NV V, ohm | CW + V, ohm | CW - V, ohm |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 94.7 | 295 | 1.18 | -13.5 | 17.20 | 1.71 | 3308, 2468 | 3305, 2471 | -3399, 2549 | -3416, 2549 | 888, 2463 | -905, 2540 |
+| slow_hot | 97.8 | 303 | 1.43 | -14.2 | 16.67 | 1.80 | 3333, 2484 | 3331, 2485 | -3421, 2564 | -3435, 2564 | 899, 2478 | -912, 2556 |
+| slow_cold | 92.1 | 288 | 0.94 | -13.8 | 17.26 | 1.85 | 3320, 2482 | 3319, 2482 | -3415, 2561 | -3431, 2561 | 888, 2474 | -909, 2552 |
+| fast_cold | 91.6 | 287 | 0.91 | -12.9 | 17.59 | 1.66 | 3281, 2454 | 3280, 2454 | -3374, 2531 | -3391, 2532 | 877, 2445 | -897, 2521 |
+| fast_hot | 97.3 | 301 | 1.38 | -13.0 | 17.07 | 1.61 | 3294, 2456 | 3292, 2457 | -3381, 2534 | -3394, 2535 | 888, 2449 | -901, 2525 |
+
+### Attempt 2, the budget filled with islands
+
+Per femtofarad, a minimum square island (0.48 by 0.48 um) gives about five times the forward conductance of a stripe, because its four corners add series conductance and no capacitance. Small ngspice runs on lone devices at tt gave these figures (capacitance at 100 MHz with the reverse bias of operation, forward slope at 1 to 20 mA, where the series resistance dominates).
+
+| Device | Capacitance | Forward conductance | Per fF |
+|---|---|---|---|
+| dantenna island | 0.242 fF | 10.4 uS | 43 uS |
+| dantenna 50 um stripe | 20.2 fF | 177 uS | 8.8 uS |
+| dpantenna island | 0.218 fF | 11.0 uS | 50 uS |
+| dpantenna 50 um stripe | 19.4 fF | 211 uS | 10.9 uS |
+
+The first cut's ratios were kept (Dup as conductive as the stack, Ddn as Dup and the stack together): 80 Dup islands, 160 each for Ds1 and Ds2, and 160 Ddn islands. The count was set by a sizing run at slow_hot, the worst corner for capacitance, to leave about 19 fF of the 170 fF for what extraction adds. The islands are repeated instances (bus-style names in xschem), and the netlist was checked to hold all 560. The n-well estimate was rescaled to a 14.8 um square well around Ds1's islands at 1 um pitch with tap rows (38 fF), with the card figures of the first estimate (0.0565 fF/um2 and 0.429 fF/um at 0.25 V, which give its 46 fF for the old 2.24 by 44.6 um well).
+
+| Corner | c_ff | g_us | nf_db | s11_db | s21_db | kmin | PG V, ohm | PV V, ohm | NG V, ohm | NV V, ohm | CW + V, ohm | CW - V, ohm |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 133.8 | 513 | 1.45 | -13.1 | 16.97 | 1.77 | 401, 291 | 399, 292 | -642, 476 | -662, 477 | 113, 292 | -175, 477 |
+| slow_hot | 151.1 | 534 | 1.76 | -13.9 | 16.39 | 1.88 | 402, 291 | 401, 292 | -643, 477 | -660, 478 | 113, 294 | -176, 478 |
+| slow_cold | 125.1 | 497 | 1.15 | -13.7 | 17.04 | 1.92 | 401, 291 | 400, 292 | -642, 477 | -662, 477 | 112, 291 | -175, 477 |
+| fast_cold | 124.3 | 493 | 1.12 | -12.4 | 17.38 | 1.72 | 401, 291 | 399, 291 | -641, 476 | -662, 477 | 112, 291 | -174, 476 |
+| fast_hot | 150.0 | 530 | 1.70 | -12.4 | 16.82 | 1.67 | 401, 290 | 401, 292 | -642, 476 | -658, 477 | 113, 293 | -175, 477 |
+
+The paths dropped by about eight times, and the negative modes (NV at -662 V) became the worst.
+
+### Attempt 3, the split set for NV
+
+At slow_hot a Ddn island costs about 0.32 fF, a Dup island 0.23 fF and a pair of stack islands, in series behind the well, 0.21 fF. NG and NV rest on Ddn's forward path, and Ddn in breakdown also carries part of PG and PV, so the stack's share was moved to Ddn: 80 Dup, 80 each for Ds1 and Ds2, and 214 Ddn islands at the same capacitance. The well estimate follows the smaller stack (10.6 um square, 25 fF). A split of 80, 100 and 200, and one of 60, 80 and 228, stopped the paths bench at its operating point at tt, so they have no figure.
+
+| Corner | c_ff | g_us | nf_db | s11_db | s21_db | kmin | PG V, ohm | PV V, ohm | NG V, ohm | NV V, ohm | CW + V, ohm | CW - V, ohm |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 131.8 | 488 | 1.42 | -13.1 | 17.00 | 1.76 | 391, 281 | 389, 282 | -525, 391 | -545, 392 | 112, 282 | -142, 391 |
+| slow_hot | 151.7 | 506 | 1.72 | -14.0 | 16.42 | 1.87 | 392, 281 | 392, 282 | -525, 391 | -543, 392 | 113, 285 | -142, 391 |
+| slow_cold | 122.6 | 473 | 1.13 | -13.7 | 17.07 | 1.91 | 390, 281 | 389, 282 | -525, 391 | -545, 391 | 111, 281 | -142, 391 |
+| fast_cold | 121.8 | 470 | 1.10 | -12.5 | 17.41 | 1.71 | 390, 281 | 388, 282 | -524, 390 | -545, 392 | 111, 281 | -141, 390 |
+| fast_hot | 150.7 | 502 | 1.67 | -12.4 | 16.85 | 1.66 | 391, 280 | 391, 282 | -524, 390 | -541, 391 | 113, 284 | -142, 391 |
+
+Attempt 3 is kept, because its worst mode (NV, -545 V at 1.33 A) is the lowest of the three and every other row is met. The five protection rows stay unmet by two orders of magnitude on these cards.
+
+## Input match
+
+With attempt 3 in place the input match centred near 2.45 GHz at tt (S11 of -18.5 dB there and -13.1 dB at 2.65 GHz). The external gate inductor was cut from 7.5 nH to 5.6 nH, which puts the S11 minimum at 2.70 GHz at tt, so the wiring that extraction adds can pull it down to 2.65 GHz. M1's width and Ls were left as they are, because S11 at 2.65 GHz stays below -12 dB at every corner. The `match` bench prints S11 from 2.4 to 2.9 GHz (`signoff sim sweeps/lna_sweeps.toml match --corner CORNER --samples 0`).
+
+| Frequency | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| 2.40 GHz | -9.7 dB | -9.2 dB | -10.0 dB |
+| 2.50 GHz | -11.8 dB | -10.9 dB | -12.7 dB |
+| 2.60 GHz | -13.3 dB | -12.2 dB | -14.9 dB |
+| 2.65 GHz | -13.7 dB | -12.6 dB | -15.3 dB |
+| 2.70 GHz | -13.8 dB | -13.0 dB | -15.2 dB |
+| 2.80 GHz | -13.6 dB | -13.4 dB | -14.1 dB |
+| 2.90 GHz | -13.2 dB | -13.6 dB | -13.0 dB |
+
+Lg from 7.5 nH down to 5.4 nH moves the minimum from 2.45 to 2.75 GHz at tt, and the depth falls from -18.5 dB to -13.3 dB because the real part of the input then sits above 50 ohm.
+
+| Corner | nf_db | s11_db | s21_db | kmin | s21_ripple_db |
+|---|---|---|---|---|---|
+| tt | 1.19 | -13.7 | 17.09 | 1.74 | 0.14 |
+| slow_hot | 1.47 | -12.6 | 16.41 | 1.85 | 0.17 |
+| slow_cold | 0.94 | -12.4 | 17.07 | 1.88 | 0.16 |
+| fast_cold | 0.90 | -15.3 | 17.60 | 1.69 | 0.08 |
+| fast_hot | 1.41 | -15.9 | 17.06 | 1.64 | 0.10 |
+
+The func bench at tt, with the kept protection and Lg at 5.6 nH, gives 7.74 mW of supply power, 16.9 dB of transient gain and 0.038 uA of protection current (`signoff sim signoff/lna.toml func --corner tt --samples 0`). The func bench was not run at the other corners, and the cw and HBM benches were not run on the new match.
