@@ -4,7 +4,8 @@ forward paths at rfin at the hbm peak current
 .include $ROOT/spice/bench_networks.sp
 
 * itl2 500: with the default 50 a sweep point near a diode knee stops the sweep at fast_hot
-.options rshunt=1e12 itl2=500
+* rshunt 1e9, gmin and abstol 1e-10: the unpowered operating point does not converge at fast_hot otherwise
+.options rshunt=1e9 itl2=500 gmin=1e-10 abstol=1e-10
 
 * unpowered copies, one for each hbm mode: the reference pin is node 0 and the other supply floats
 * dc sweeps, so the clamp's rc trigger holds it off and pg and nv lose the path through it

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {80 islands, kept from the filled budget} 30 -130 0 0 0.2 0.2 {}
-T {214 islands: the negative modes were the worst, so the stack's share moved here} 230 110 0 0 0.2 0.2 {}
-T {80 islands each, halved from the filled budget to pay for ddn} 430 40 0 0 0.2 0.2 {}
+T {80 islands, pv and the clamp path in pg, kept from the filled budget} 30 -130 0 0 0.2 0.2 {}
+T {214 islands, most of the budget: ng and nv had the highest peaks, and ddn carries both} 230 110 0 0 0.2 0.2 {}
+T {80 islands each, the fast path in pg and cw, halved to pay for ddn} 430 40 0 0 0.2 0.2 {}
 T {every diode is a 0.48 x 0.48 um island, the kit's minimum: its four corners add
 forward conductance and no capacitance. islands are repeated, never given m=} -160 340 0 0 0.2 0.2 {}
 T {ds1 and ds2 sit in separate n-wells. ds1's n-well (node well) to substrate
