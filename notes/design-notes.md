@@ -107,7 +107,7 @@ The `paths` bench sweeps a dc current into RFIN of the unpowered lna, connected 
 
 On these cards every path is a sum of series resistances, and ngspice's reverse branch (breakdown near -20 V on dantenna, 10 to 12 V on dpantenna) also conducts through the same resistances. Ddn in breakdown therefore carries a large share of the positive modes, and Dup in breakdown a share of the negative ones. The junction models are coarse there, and the figures should be read as an estimate of the order of the miss.
 
-The five-corner HBM and CW transients of each attempt have not been run yet. The hbm_pg bench was not run on the attempts either.
+The five-corner HBM and CW transients of each attempt have not been run yet. The hbm_pg bench was run once at tt on each attempt, with its 50 ns window (`signoff sim signoff/lna.toml hbm_pg --corner tt --samples 0`). On the first cut it gave 1252 V at 0.51 A. On attempts 2 and 3 it did not finish within 15 minutes and was stopped, so it gives no figure for the islands.
 
 ### Attempt 1, the first cut
 
