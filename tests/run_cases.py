@@ -38,6 +38,11 @@ CASE_TABLE = {
     "wake_exponential": ("wake_exponential.sp", 27, {"wake_ns": (221.5, 224.5)}),
     "wake_too_slow": ("wake_too_slow.sp", 27, None),
     "wake_past_end": ("wake_past_end.sp", 27, None),
+    "path_resistor": ("path_resistor.sp", 27, {"path_v": (-134.2, -133.5), "path_ohm": (99.0, 101.0)}),
+    "path_resistor_dc": ("path_resistor_dc.sp", 27, {"low_v": (17.4, 17.6), "low_ohm": (49.5, 50.5),
+                                                     "high_v": (69.5, 70.5), "high_ohm": (198.0, 202.0)}),
+    "path_short": ("path_short.sp", 27, None),
+    "path_garbled": ("path_garbled.sp", 27, None),
 }
 
 
