@@ -2,6 +2,9 @@
 .include $ROOT/benches/powered.inc
 .param interferer_start=1.5u
 
+* the cw bench's settings, so that both decks are the same up to 2 us
+.options reltol=1e-3 gmin=1e-7
+
 * 1 W available from the port, starting on a positive half cycle
 Vport port 0 dc 0 sin(0 20 2.5e9 {interferer_start})
 

@@ -87,7 +87,7 @@ The first bias held the mirror's gate near 35 mV with MS while EN was low, so RF
 
 ### HBM benches and the dantenna knee
 
-The same card stopped the first HBM runs: PG near 56 ns as Ddn's junction left breakdown, NG and NV within the first nanosecond and PV at 20 to 42 ns. The benches now run 2 us of the pulse, which is five time constants of the discharge into the protection (about 400 ns, against 150 ns into a short) and well past the clamp's trigger. They use rshunt=1e9, reltol=1e-3, abstol=1e-9 and vntol=1e-4, gear integration for PG, PV and NV and trapezoidal integration for NG, and each prints `covered_ns`, the simulated end time. These are simulator settings, and the circuit and the HBM network are unchanged. With them every bench reaches 2 us at every corner. The settings were found by trial, and the margin is thin, so a change to the protection can bring a stall back. A run that stops is an ngspice error, which signoff reports as a failed row.
+The same card stopped the first HBM runs: PG near 56 ns as Ddn's junction left breakdown, NG and NV within the first nanosecond and PV at 20 to 42 ns. The benches now run 2 us of the pulse, which is five time constants of the discharge into the protection (about 400 ns, against 150 ns into a short) and well past the clamp's trigger. They use rshunt=1e9, reltol=1e-3, abstol=1e-9 and vntol=1e-4, gear integration for PG, PV and NV and trapezoidal integration for NG, and each prints `covered_ns`, the simulated end time. These are simulator settings, and the circuit and the HBM network are unchanged. With them every bench reached 2 us at every corner on the first cut. The settings were found by trial, and the margin is thin, so a change to the protection can bring a stall back. A run that stops is an ngspice error, which signoff reports as a failed row.
 
 Stalls met on the way:
 
@@ -125,6 +125,35 @@ Results from the schematic, each made by `signoff sim signoff/lna.toml BENCH --c
 
 Each figure was checked against a tighter run with reltol=1e-4, the default abstol and vntol, rshunt=1e9 and the same integration method. Such runs reached 2 us for PG at tt, slow_cold and fast_cold and for PV at every corner, and there vpeak_v and ipeak_a agree within 0.01% and vfloat_v within 0.02%, except vfloat_v of PG at tt (1.763 V against 1.784 V, 1.2%). For NG at tt, slow_cold, fast_cold and fast_hot and NV at every corner, tighter runs of 100 ns (147 ns for NV at fast_cold, trapezoidal for NV at slow_cold) hold the peaks, and agree within 0.01% on vpeak_v and ipeak_a and within 0.25% on vfloat_v. No tighter run reached the peak for PG at slow_hot and fast_hot (stopped near 1.0 ns with either method) or NG at slow_hot (stopped at 0.4 ns), so those three figures rest on the looser settings alone.
 
+On the islands of attempt 3 the positive modes stalled again. PG at tt crawled at 46.6 ps with steps of about 4 fs, while RFIN rose through 0.96 V, and did not end in 4 minutes. In a copy of the deck with Ddn's 214 islands swapped to dpantenna, for that test alone, the run finished in seconds, so the crawl is on Ddn's dantenna islands. Trapezoidal integration, reltol=1e-4, trtol=40 and chgtol=1e-11 each crawled at the same point. PV with the first-cut settings finished at slow_cold and fast_cold but not within 5 minutes at tt, slow_hot and fast_hot. A gmin of 1e-8 carried PG and PV through at tt, slow_cold and fast_cold, but PG at slow_hot crawled near 0.2 ns with either integration method. hbm_pg and hbm_pv therefore add gmin=1e-7 to the common settings, with gear integration. NG and NV keep the first-cut settings, which finish at every corner on the islands. Every bench carries `minutes = 5`, so a stall fails its row in 5 minutes instead of 30.
+
+gmin=1e-7 puts 100 nS across every junction, and it lowers the peak a little. Against gmin=1e-8 on the same deck, PG's vpeak_v is 0.44% lower at tt (302.44 V against 303.78 V) and 0.22% lower at slow_cold and fast_cold, and PV's is 0.44% lower at tt and 0.22% lower at slow_cold and fast_cold. PV with the default gmin at slow_cold and fast_cold (305.754 V and 305.008 V) agrees with gmin=1e-8 within 0.003%. The HBM figures of PG and PV below may therefore read up to about 0.5% low, which does not matter against a miss of 60 times. NG and NV were not rerun with tighter settings on the islands.
+
+Results on the islands (attempt 3, Lg 5.6 nH) from the schematic, by `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, run three to five at a time on cores 0 to 4 with `--out` per batch. Every run covers the full 2 us (covered_ns = 2000).
+
+| Bench | Corner | vpeak_v (V) | vfloat_v (V) | ipeak_a (A) | Run time (s) |
+|---|---|---|---|---|---|
+| hbm_pg | tt | 302.44 | 1.868 | 1.0396 | 15 |
+| hbm_pg | slow_hot | 302.70 | 2.012 | 1.0394 | 15 |
+| hbm_pg | slow_cold | 302.53 | 1.934 | 1.0395 | 15 |
+| hbm_pg | fast_cold | 302.13 | 1.727 | 1.0397 | 15 |
+| hbm_pg | fast_hot | 302.30 | 1.793 | 1.0397 | 15 |
+| hbm_ng | tt | 390.71 | 1.272 | 0.9872 | 22 |
+| hbm_ng | slow_hot | 391.19 | 1.339 | 0.9869 | 22 |
+| hbm_ng | slow_cold | 390.74 | 1.305 | 0.9871 | 23 |
+| hbm_ng | fast_cold | 390.13 | 1.143 | 0.9875 | 20 |
+| hbm_ng | fast_hot | 390.58 | 1.232 | 0.9873 | 26 |
+| hbm_pv | tt | 305.13 | 4.605 | 1.0380 | 15 |
+| hbm_pv | slow_hot | 305.74 | 5.180 | 1.0376 | 16 |
+| hbm_pv | slow_cold | 305.06 | 4.375 | 1.0380 | 15 |
+| hbm_pv | fast_cold | 304.31 | 3.772 | 1.0385 | 16 |
+| hbm_pv | fast_hot | 305.11 | 4.771 | 1.0380 | 14 |
+| hbm_nv | tt | 392.00 | 2.435 | 0.9864 | 18 |
+| hbm_nv | slow_hot | 392.64 | 2.652 | 0.9860 | 18 |
+| hbm_nv | slow_cold | 392.07 | 2.498 | 0.9864 | 16 |
+| hbm_nv | fast_cold | 391.27 | 2.228 | 0.9868 | 18 |
+| hbm_nv | fast_hot | 391.86 | 2.381 | 0.9865 | 17 |
+
 ### CW bench run time and its stalls
 
 The 4 us interferer took about 17 minutes at tt. The peak does not need it. In a 4 us run at tt of a copy of the deck without the current probes, the negative peak reached 46.45 V in the first 100 ns and crept by 0.5% over the next microseconds. The cw bench in CI therefore runs 500 ns of interferer (2 us in all) and prints `covered_ns`, `vpeak_v` over the whole interferer and `vpeak_late_v` over its last 10 ns. At tt it gives 46.67 V in 132 s, and the 4 us record gives 46.70 V over the whole interferer and 46.67 V over the same first 500 ns. The two runs are the same deck up to 2 us. The other corners gave no figure to compare.
@@ -152,6 +181,20 @@ The cw bench in CI, by `signoff sim signoff/lna.toml cw --corner CORNER --sample
 | slow_cold | | | 16 s | stops at 1.50504 us at xprotect.xdup |
 | fast_cold | | | 15 s | stops at 1.50264 us at xprotect.xdup |
 | fast_hot | | | 16 s | stops at 1.50102 us at xprotect.xdup |
+
+On the islands of attempt 3, with Lg at 5.6 nH, the bench as it stood stopped at tt at 1.50193 us, in the interferer's first cycle, with "timestep too small" at the internal node of a Ddn island's area diode (d.xprotect.xddn[0].d1#internal), after 62 s. The cw bench and the cw_record deck now add gmin=1e-7 and reltol=1e-3 to the powered benches' settings, and the cw bench carries `minutes = 8`. With gmin=1e-8 and reltol=1e-3, tt (27.39 V), slow_cold (27.36 V) and fast_cold (27.49 V) finished, but slow_hot and fast_hot stopped at 1.5021 us and 1.50051 us with "timestep too small" at RFOUT's dantenna area diode (d.xoutput_protection.xddn.d1#internal). With reltol=1e-4 and gmin=1e-8 the interferer ran at about 1 ns per second, far too slow for CI. The settings leave the circuit, the port and the interferer as they are.
+
+The figures on the islands come from the schematic, by `signoff sim signoff/lna.toml cw --corner CORNER --samples 0`, four or five runs at a time on cores 0 to 4. Every run covers the whole 500 ns of interferer (covered_ns = 2000).
+
+| Corner | vpeak_v (V) | vpeak_late_v (V) | Run time (s) |
+|---|---|---|---|
+| tt | 27.47 | 27.23 | 266 |
+| slow_hot | 27.41 | 27.13 | 256 |
+| slow_cold | 27.53 | 27.23 | 278 |
+| fast_cold | 27.59 | 27.28 | 284 |
+| fast_hot | 27.46 | 27.16 | 247 |
+
+A tighter run at tt (the same deck with reltol=1e-4 and gmin=1e-8, run by hand in 668 s) gave 27.43 V and 27.24 V, so the bench reads 0.14% high on vpeak_v and 0.06% low on vpeak_late_v there. The gmin=1e-8 runs above agree with the bench within 0.6% at slow_cold and 0.4% at fast_cold. The 4 us record was not run with the new settings.
 
 ### Current ramp on the paths bench
 
