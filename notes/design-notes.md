@@ -220,7 +220,7 @@ The `paths` bench sweeps a dc current into RFIN of the unpowered lna, connected 
 
 On these cards every path is a sum of series resistances, and ngspice's reverse branch (breakdown near -20 V on dantenna, 10 to 12 V on dpantenna) also conducts through the same resistances. Ddn in breakdown therefore carries a large share of the positive modes, and Dup in breakdown a share of the negative ones. The junction models are coarse there, and the figures should be read as an estimate of the order of the miss.
 
-The five-corner HBM and CW transients of each attempt have not been run yet. The hbm_pg bench was run once at tt on each attempt, with its 50 ns window (`signoff sim signoff/lna.toml hbm_pg --corner tt --samples 0`). On the first cut it gave 1252 V at 0.51 A. On attempts 2 and 3 it did not finish within 15 minutes and was stopped, so it gives no figure for the islands.
+The HBM and cw transients of each attempt were run at the five corners with one bench set, the settings described under "HBM benches and the dantenna knee" and "CW bench run time and its stalls" (gmin=1e-7 for PG, PV and cw, reltol=1e-3 for cw). Attempts 1 and 2 were run in scratch worktrees of their own commits, with those benches and the signoff configuration copied over, and with the bench networks of those commits (Lg 7.5 nH). Each figure comes from the schematic, by `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` (BENCH is hbm_pg, hbm_ng, hbm_pv, hbm_nv or cw). In the tables vpeak_v is given in volts with covered_ns in parentheses, and the HBM figures are magnitudes. An HBM run covers 2000 ns and a cw run 2000 ns, of which the last 500 ns are interferer. Before these settings the hbm_pg bench was run once at tt on each attempt with its old 50 ns window. On the first cut it gave 1252 V at 0.51 A, and on attempts 2 and 3 it crawled at 47 ps.
 
 ### Attempt 1, the first cut
 
@@ -269,6 +269,16 @@ At slow_hot a Ddn island costs about 0.32 fF, a Dup island 0.23 fF and a pair of
 | fast_cold | 121.8 | 470 | 1.10 | -12.5 | 17.41 | 1.71 | 390, 281 | 388, 282 | -524, 390 | -545, 392 | 111, 281 | -141, 390 |
 | fast_hot | 150.7 | 502 | 1.67 | -12.4 | 16.85 | 1.66 | 391, 280 | 391, 282 | -524, 390 | -541, 391 | 113, 284 | -142, 391 |
 
+Transients on the kept design (Lg 5.6 nH), from the runs listed under "HBM benches and the dantenna knee" and "CW bench run time and its stalls":
+
+| Corner | hbm_pg | hbm_ng | hbm_pv | hbm_nv | cw vpeak_v | cw vpeak_late_v |
+|---|---|---|---|---|---|---|
+| tt | 302.4 (2000) | 390.7 (2000) | 305.1 (2000) | 392.0 (2000) | 27.47 (2000) | 27.23 |
+| slow_hot | 302.7 (2000) | 391.2 (2000) | 305.7 (2000) | 392.6 (2000) | 27.41 (2000) | 27.13 |
+| slow_cold | 302.5 (2000) | 390.7 (2000) | 305.1 (2000) | 392.1 (2000) | 27.53 (2000) | 27.23 |
+| fast_cold | 302.1 (2000) | 390.1 (2000) | 304.3 (2000) | 391.3 (2000) | 27.59 (2000) | 27.28 |
+| fast_hot | 302.3 (2000) | 390.6 (2000) | 305.1 (2000) | 391.9 (2000) | 27.46 (2000) | 27.16 |
+
 Attempt 3 is kept, because its worst mode (NV, -545 V at 1.33 A) is the lowest of the three and every other row is met. The five protection rows stay unmet by two orders of magnitude on these cards.
 
 ## Input match
@@ -295,4 +305,4 @@ Lg from 7.5 nH down to 5.4 nH moves the minimum from 2.45 to 2.75 GHz at tt, and
 | fast_cold | 0.90 | -15.3 | 17.60 | 1.69 | 0.08 |
 | fast_hot | 1.41 | -15.9 | 17.06 | 1.64 | 0.10 |
 
-The func bench at tt, with the kept protection and Lg at 5.6 nH, gives 7.74 mW of supply power, 16.9 dB of transient gain and 0.038 uA of protection current (`signoff sim signoff/lna.toml func --corner tt --samples 0`). The func bench was not run at the other corners, and the cw and HBM benches were not run on the new match.
+The func bench at tt, with the kept protection and Lg at 5.6 nH, gives 7.74 mW of supply power, 16.9 dB of transient gain and 0.038 uA of protection current (`signoff sim signoff/lna.toml func --corner tt --samples 0`). The func bench was not run at the other corners. The cw and HBM figures of the kept design, with Lg at 5.6 nH, are given under attempt 3.
