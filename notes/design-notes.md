@@ -127,7 +127,7 @@ Each figure was checked against a tighter run with reltol=1e-4, the default abst
 
 On the islands of attempt 3 the positive modes stalled again. PG at tt crawled at 46.6 ps with steps of about 4 fs, while RFIN rose through 0.96 V, and did not end in 4 minutes. In a copy of the deck with Ddn's 214 islands swapped to dpantenna, for that test alone, the run finished in seconds, so the crawl is on Ddn's dantenna islands. Trapezoidal integration, reltol=1e-4, trtol=40 and chgtol=1e-11 each crawled at the same point. PV with the first-cut settings finished at slow_cold and fast_cold but not within 5 minutes at tt, slow_hot and fast_hot. A gmin of 1e-8 carried PG and PV through at tt, slow_cold and fast_cold, but PG at slow_hot crawled near 0.2 ns with either integration method. hbm_pg and hbm_pv therefore add gmin=1e-7 to the common settings, with gear integration. NG and NV keep the first-cut settings, which finish at every corner on the islands. Every bench carries `minutes = 5`, so a stall fails its row in 5 minutes instead of 30.
 
-gmin=1e-7 puts 100 nS across every junction, and it lowers the peak a little. Against gmin=1e-8 on the same deck, PG's vpeak_v is 0.44% lower at tt (302.44 V against 303.78 V) and 0.22% lower at slow_cold and fast_cold, and PV's is 0.44% lower at tt and 0.22% lower at slow_cold and fast_cold. PV with the default gmin at slow_cold and fast_cold (305.754 V and 305.008 V) agrees with gmin=1e-8 within 0.003%. The HBM figures of PG and PV below may therefore read up to about 0.5% low, which does not matter against a miss of 60 times. NG and NV were not rerun with tighter settings on the islands.
+gmin=1e-7 puts 100 nS across every junction, and it lowers the peak a little. Against gmin=1e-8 on the same deck, PG's vpeak_v is 0.44% lower at tt (302.44 V against 303.78 V) and 0.22% lower at slow_cold and fast_cold, and PV's is 0.44% lower at tt and 0.22% lower at slow_cold and fast_cold. PV with the default gmin at slow_cold and fast_cold (305.754 V and 305.008 V) agrees with gmin=1e-8 within 0.003%. The HBM figures of PG and PV below may therefore read up to about 0.5% low, which does not matter against a miss of 60 times. NG and NV keep their figures under tighter settings at tt (reltol=1e-4, the default abstol and vntol, rshunt=1e9, the same integration method). NG stopped at 1509 ns with "timestep too small" at the reference source's branch and NV crawled at 198 ns, so both were compared over the part they cover (1 us and 100 ns), which holds the peak. vpeak_v and ipeak_a agree within 0.001% and vfloat_v within 0.2%. No tighter runs of NG and NV were made at the other corners.
 
 Results on the islands (attempt 3, Lg 5.6 nH) from the schematic, by `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, run three to five at a time on cores 0 to 4 with `--out` per batch. Every run covers the full 2 us (covered_ns = 2000).
 
