@@ -234,6 +234,16 @@ Stripes 0.48 um wide: Dup 22 um, Ddn 54 um, Ds1 and Ds2 44 um each, with a 46 fF
 | fast_cold | 91.6 | 287 | 0.91 | -12.9 | 17.59 | 1.66 | 3281, 2454 | 3280, 2454 | -3374, 2531 | -3391, 2532 | 877, 2445 | -897, 2521 |
 | fast_hot | 97.3 | 301 | 1.38 | -13.0 | 17.07 | 1.61 | 3294, 2456 | 3292, 2457 | -3381, 2534 | -3394, 2535 | 888, 2449 | -901, 2525 |
 
+The cw bench of the current set was run on attempt 1 in a scratch worktree of its commit (Lg 7.5 nH), in 69 to 89 s per corner. Its HBM figures at the five corners are those of the first-cut table under "HBM benches and the dantenna knee", made with the settings of that time (no gmin setting). At tt, slow_cold and fast_cold the cw figures agree within 0.2% with the earlier runs (46.67 V with reltol=1e-4, 46.63 V and 46.45 V by hand with reltol=1e-5), which used no gmin setting.
+
+| Corner | cw vpeak_v | cw vpeak_late_v |
+|---|---|---|
+| tt | 46.70 (2000) | 46.69 |
+| slow_hot | 46.79 (2000) | 46.79 |
+| slow_cold | 46.73 (2000) | 46.73 |
+| fast_cold | 46.41 (2000) | 46.41 |
+| fast_hot | 46.50 (2000) | 46.50 |
+
 ### Attempt 2, the budget filled with islands
 
 Per femtofarad, a minimum square island (0.48 by 0.48 um) gives about five times the forward conductance of a stripe, because its four corners add series conductance and no capacitance. Small ngspice runs on lone devices at tt gave these figures (capacitance at 100 MHz with the reverse bias of operation, forward slope at 1 to 20 mA, where the series resistance dominates).
@@ -256,6 +266,16 @@ The first cut's ratios were kept (Dup as conductive as the stack, Ddn as Dup and
 | fast_hot | 150.0 | 530 | 1.70 | -12.4 | 16.82 | 1.67 | 401, 290 | 401, 292 | -642, 476 | -658, 477 | 113, 293 | -175, 477 |
 
 The paths dropped by about eight times, and the negative modes (NV at -662 V) became the worst.
+
+Transients of attempt 2 (Lg 7.5 nH), run in a scratch worktree of its commit. PG at fast_hot stopped at 1963.32 ns with "timestep too small" at the internal node of RFOUT's dantenna area diode (d.xoutput_protection.xddn.d1#internal), so the bench printed no peak there. RFOUT is open in the HBM benches, and late in the tail its Ddn creeps through the reverse knee. The cw runs took 280 to 370 s and the HBM runs 19 to 31 s, five at a time.
+
+| Corner | hbm_pg | hbm_ng | hbm_pv | hbm_nv | cw vpeak_v | cw vpeak_late_v |
+|---|---|---|---|---|---|---|
+| tt | 309.5 (2000) | 459.5 (2000) | 312.1 (2000) | 460.6 (2000) | 32.50 (2000) | 32.47 |
+| slow_hot | 309.8 (2000) | 460.2 (2000) | 312.7 (2000) | 461.5 (2000) | 32.58 (2000) | 32.56 |
+| slow_cold | 309.6 (2000) | 459.5 (2000) | 312.1 (2000) | 460.6 (2000) | 32.67 (2000) | 32.67 |
+| fast_cold | 309.2 (2000) | 458.6 (2000) | 311.3 (2000) | 459.6 (2000) | 32.32 (2000) | 32.32 |
+| fast_hot | stopped (1963.32) | 459.4 (2000) | 312.1 (2000) | 460.5 (2000) | 32.24 (2000) | 32.21 |
 
 ### Attempt 3, the split set for NV
 
