@@ -158,7 +158,7 @@ Results on the islands (attempt 3, Lg 5.6 nH) from the schematic, by `signoff si
 
 The 4 us interferer took about 17 minutes at tt. The peak does not need it. In a 4 us run at tt of a copy of the deck without the current probes, the negative peak reached 46.45 V in the first 100 ns and crept by 0.5% over the next microseconds. The cw bench in CI therefore runs 500 ns of interferer (2 us in all) and prints `covered_ns`, `vpeak_v` over the whole interferer and `vpeak_late_v` over its last 10 ns. At tt it gives 46.67 V in 132 s, and the 4 us record gives 46.70 V over the whole interferer and 46.67 V over the same first 500 ns. The two runs are the same deck up to 2 us. The other corners gave no figure to compare.
 
-At the other four corners the run stalls in the interferer's first cycles at Dup's dpantenna area diode (xprotect.xdup, the dparea card). At fast_cold it stopped at 1.50264 us, while RFIN fell from its +31 V peak through 19 V with 18 V forward across Dup. Slow_cold and fast_hot stop the same way at 1.50504 us and 1.50102 us, with "timestep too small". At slow_hot ngspice does not stop but crawls at 1.50048 us, and the bench carries `minutes = 10` so that this corner fails at the time-out instead of holding CI for signoff's 30 minutes. Each of these was tried on a run cut to 20 ns of interferer and failed within the first 4 ns. At slow_hot: trapezoidal integration, reltol=1e-3 (a stop at Dup), itl4=100, and abstol=1e-9 with vntol=1e-4 and rshunt=1e9. At slow_cold: gmin=1e-10, maxord=2, and a 5 ps maximum step with abstol=1e-9, vntol=1e-4 and rshunt=1e9. On a copy of the deck without the current probes, trapezoidal integration, abstol=1e-9 with vntol=1e-4, and a 5 ps step with rshunt=1e9 also stopped at slow_cold, the last at Ddn's perimeter diode (xprotect.xddn) at 1.50665 us. A step count (`stop after 500000`) did not end the slow_hot crawl either, because the crawl accepts no time points.
+At the other four corners the run stalls in the interferer's first cycles at Dup's dpantenna area diode (xprotect.xdup, the dparea card). At fast_cold it stopped at 1.50264 us, while RFIN fell from its +31 V peak through 19 V with 18 V forward across Dup. Slow_cold and fast_hot stop the same way at 1.50504 us and 1.50102 us, with "timestep too small". At slow_hot ngspice does not stop but crawls at 1.50048 us, and the bench then carried `minutes = 10` so that this corner failed at the time-out instead of holding CI for signoff's 30 minutes. Each of these was tried on a run cut to 20 ns of interferer and failed within the first 4 ns. At slow_hot: trapezoidal integration, reltol=1e-3 (a stop at Dup), itl4=100, and abstol=1e-9 with vntol=1e-4 and rshunt=1e9. At slow_cold: gmin=1e-10, maxord=2, and a 5 ps maximum step with abstol=1e-9, vntol=1e-4 and rshunt=1e9. On a copy of the deck without the current probes, trapezoidal integration, abstol=1e-9 with vntol=1e-4, and a 5 ps step with rshunt=1e9 also stopped at slow_cold, the last at Ddn's perimeter diode (xprotect.xddn) at 1.50665 us. A step count (`stop after 500000`) did not end the slow_hot crawl either, because the crawl accepts no time points.
 
 A tighter reltol=1e-5 carried slow_cold through the whole 500 ns in 242 s and gave vpeak_v = 46.63 V. With the same setting tt crawled at 1.50122 us, fast_cold stopped at 1.50063 us at Ddn's perimeter diode (xprotect.xddn), and fast_hot and slow_hot stopped at 1.50044 us and 1.5004 us (trouble at the ground source's branch). Trapezoidal integration with reltol=1e-5 carried fast_cold through the whole 500 ns in 221 s and gave vpeak_v = 46.45 V. At tt it gave 46.66 V in 214 s, within 0.02% of the cw bench's 46.67 V, but it stopped at slow_cold (1.50062 us, at Dup) and the same way as gear at fast_hot and slow_hot. No single setting passes every corner, so the cw bench keeps the powered benches' reltol=1e-4, and the slow_cold and fast_cold figures come from runs of the same deck by hand, outside CI.
 
@@ -194,7 +194,7 @@ The figures on the islands come from the schematic, by `signoff sim signoff/lna.
 | fast_cold | 27.59 | 27.28 | 284 |
 | fast_hot | 27.46 | 27.16 | 247 |
 
-A tighter run at tt (the same deck with reltol=1e-4 and gmin=1e-8, run by hand in 668 s) gave 27.43 V and 27.24 V, so the bench reads 0.14% high on vpeak_v and 0.06% low on vpeak_late_v there. The gmin=1e-8 runs above agree with the bench within 0.6% at slow_cold and 0.4% at fast_cold. The 4 us record was not run with the new settings.
+A tighter run at tt (the same deck with reltol=1e-4 and gmin=1e-8, run by hand in 668 s) gave 27.43 V and 27.24 V, so the bench reads 0.14% high on vpeak_v and 0.06% low on vpeak_late_v there. The gmin=1e-8 runs above agree with the bench within 0.6% at slow_cold and 0.4% at fast_cold. The 4 us record was not run with the new settings. With them the first cut finishes at every corner (see attempt 1).
 
 ### Current ramp on the paths bench
 
