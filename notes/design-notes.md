@@ -125,7 +125,7 @@ Results from the schematic, each made by `signoff sim signoff/lna.toml BENCH --c
 
 Each figure was checked against a tighter run with reltol=1e-4, the default abstol and vntol, rshunt=1e9 and the same integration method. Such runs reached 2 us for PG at tt, slow_cold and fast_cold and for PV at every corner, and there vpeak_v and ipeak_a agree within 0.01% and vfloat_v within 0.02%, except vfloat_v of PG at tt (1.763 V against 1.784 V, 1.2%). For NG at tt, slow_cold, fast_cold and fast_hot and NV at every corner, tighter runs of 100 ns (147 ns for NV at fast_cold, trapezoidal for NV at slow_cold) hold the peaks, and agree within 0.01% on vpeak_v and ipeak_a and within 0.25% on vfloat_v. No tighter run reached the peak for PG at slow_hot and fast_hot (stopped near 1.0 ns with either method) or NG at slow_hot (stopped at 0.4 ns), so those three figures rest on the looser settings alone.
 
-On the islands of attempt 3 the positive modes stalled again. PG at tt crawled at 46.6 ps with steps of about 4 fs, while RFIN rose through 0.96 V, and did not end in 4 minutes. In a copy of the deck with Ddn's 214 islands swapped to dpantenna, for that test alone, the run finished in seconds, so the crawl is on Ddn's dantenna islands. Trapezoidal integration, reltol=1e-4, trtol=40 and chgtol=1e-11 each crawled at the same point. PV with the first-cut settings finished at slow_cold and fast_cold but not within 5 minutes at tt, slow_hot and fast_hot. A gmin of 1e-8 carried PG and PV through at tt, slow_cold and fast_cold, but PG at slow_hot crawled near 0.2 ns with either integration method. hbm_pg and hbm_pv therefore add gmin=1e-7 to the common settings, with gear integration. NG and NV keep the first-cut settings, which finish at every corner on the islands. Every bench carries `minutes = 5`, so a stall fails its row in 5 minutes instead of 30.
+On the islands of attempt 3 the positive modes stalled again. PG at tt crawled at 46.6 ps with steps of about 4 fs, while RFIN rose through 0.96 V, and did not end in 4 minutes. In a copy of the deck with Ddn's 214 islands swapped to dpantenna, for that test alone, the run finished in seconds, so the crawl is on Ddn's dantenna islands. Trapezoidal integration, reltol=1e-4, trtol=40 and chgtol=1e-11 each crawled at the same point. PV with the first-cut settings finished at slow_cold and fast_cold but not within 5 minutes at tt, slow_hot and fast_hot. A gmin of 1e-8 carried PG and PV through at tt, slow_cold and fast_cold, but PG at slow_hot crawled near 0.2 ns with either integration method, and PG and PV at slow_hot and fast_hot did not finish within 5 minutes. hbm_pg and hbm_pv therefore add gmin=1e-7 to the common settings, with gear integration. NG and NV keep the first-cut settings, which finish at every corner on the islands. Every bench carries `minutes = 5`, so a stall fails its row in 5 minutes instead of 30.
 
 gmin=1e-7 puts 100 nS across every junction, and it lowers the peak a little. Against gmin=1e-8 on the same deck, PG's vpeak_v is 0.44% lower at tt (302.44 V against 303.78 V) and 0.22% lower at slow_cold and fast_cold, and PV's is 0.44% lower at tt and 0.22% lower at slow_cold and fast_cold. PV with the default gmin at slow_cold and fast_cold (305.754 V and 305.008 V) agrees with gmin=1e-8 within 0.003%. The HBM figures of PG and PV below may therefore read up to about 0.5% low, which does not matter against a miss of 60 times. NG and NV keep their figures under tighter settings at tt (reltol=1e-4, the default abstol and vntol, rshunt=1e9, the same integration method). NG stopped at 1509 ns with "timestep too small" at the reference source's branch and NV crawled at 198 ns, so both were compared over the part they cover (1 us and 100 ns), which holds the peak. vpeak_v and ipeak_a agree within 0.001% and vfloat_v within 0.2%. No tighter runs of NG and NV were made at the other corners.
 
@@ -267,7 +267,7 @@ The first cut's ratios were kept (Dup as conductive as the stack, Ddn as Dup and
 
 The paths dropped by about eight times, and the negative modes (NV at -662 V) became the worst.
 
-Transients of attempt 2 (Lg 7.5 nH), run in a scratch worktree of its commit. PG at fast_hot stopped at 1963.32 ns with "timestep too small" at the internal node of RFOUT's dantenna area diode (d.xoutput_protection.xddn.d1#internal), so the bench printed no peak there. RFOUT is open in the HBM benches, and late in the tail its Ddn creeps through the reverse knee. The cw runs took 280 to 370 s and the HBM runs 19 to 31 s, five at a time.
+Transients of attempt 2 (Lg 7.5 nH), run in a scratch worktree of its commit. PG at fast_hot stopped at 1963.32 ns with "timestep too small" at the internal node of RFOUT's dantenna area diode (d.xoutput_protection.xddn.d1#internal), so the bench printed no peak there. RFOUT is open in the HBM benches, and this is the junction that stopped NG at fast_hot on the first cut. RFOUT's voltage at the stall was not looked at. The cw runs took 280 to 370 s and the HBM runs 19 to 31 s, five at a time.
 
 | Corner | hbm_pg | hbm_ng | hbm_pv | hbm_nv | cw vpeak_v | cw vpeak_late_v |
 |---|---|---|---|---|---|---|
