@@ -4,8 +4,8 @@
 
 * ddn's dantenna islands stop ngspice in the interferer's first cycle with the default gmin
 * (timestep too small at 1.502 us at tt), and rfout's ddn stops slow_hot and fast_hot with 1e-8.
-* 100 nS across each junction carries the run at every corner, and
-* reltol=1e-3 keeps 500 ns of interferer near 4 minutes on the 454 islands
+* 100 nS across each junction carries every corner, and reltol=1e-3 keeps 500 ns of
+* interferer near 4 minutes on the 454 islands
 .options reltol=1e-3 gmin=1e-7
 
 * 1 W available from the port, starting on a positive half cycle
