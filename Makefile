@@ -35,34 +35,23 @@ signoff: netlists
 	  signoff run $$configuration || status=1; \
 	done; exit $$status
 
-# each block's shortest benches at the crossings of the specification's ranges, outside ci;
-# a missed row or a failed run is written to the record and does not stop the others
-crossing_corners := slow_cold fast_low_hot slow_fast_passives fast_slow_passives
-crossing_benches := cap sp noise func
+# records too long for ci, each run once with its corners side by side; a missed row or a
+# failed run is written to the record and does not stop the make
+crossing_corners := slow_cold,fast_low_hot,slow_fast_passives,fast_slow_passives
+crossing_benches := cap sp noise gate func enable
+corners := tt,slow_hot,slow_cold,fast_cold,fast_hot
 
 crossings: netlists
-	@mkdir -p build/sweeps; : > build/sweeps/crossings.txt
-	@for corner in $(crossing_corners); do for bench in $(crossing_benches); do \
-	  echo "== $$bench at $$corner" | tee -a build/sweeps/crossings.txt; \
-	  signoff sim sweeps/lna_sweeps.toml $$bench --corner $$corner --samples 0 >> build/sweeps/crossings.txt 2>&1 \
-	    || echo "run failed: $$bench at $$corner" | tee -a build/sweeps/crossings.txt; \
-	done; done
-	@grep -E '^(row|run failed)' build/sweeps/crossings.txt
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/lna_sweeps.toml $(crossing_benches) --corner $(crossing_corners) --samples 0 \
+	  --out build/sweeps/crossings > build/sweeps/crossings.txt 2>&1
+	@grep -E '^row' build/sweeps/crossings.txt
 
-# the cw interferer's 4 us record at every corner, outside ci, one corner after another
-corners := tt slow_hot slow_cold fast_cold fast_hot
-record := build/signoff/lna_sweeps.sim.cw_record/spec/cw_record
-
-cw-record: $(corners:%=build/cw_record/%.log)
-	@grep -H 'covered_ns\|vpeak\|exit' $^ || true
-
-build/cw_record/%.log: benches/cw_record.sp benches/powered.inc $(netlists)
-	@mkdir -p $(@D)
-	start=$$(date +%s); \
-	  signoff sim sweeps/lna_sweeps.toml cw_record --corner $* --samples 0 > $@.run 2>&1; \
-	  echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $@.run
-	-cp $(record)/$*/run.log build/cw_record/$*.ngspice.log
-	mv $@.run $@
+cw-record: netlists
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/lna_sweeps.toml cw_record --corner $(corners) --samples 0 -j 5 \
+	  --out build/sweeps/cw_record > build/sweeps/cw_record.txt 2>&1
+	@cat build/sweeps/cw_record.txt
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 1
      - The antenna-diode cards put a series resistance in series with each junction, so at 2.65 GHz the protection is a lossy shunt. Sized by capacitance alone, it costs 0.4 to 0.6 dB of noise figure and pulls S11 to about -5 dB.
      - serious
-     - The protection is sized by its conductance at 2.65 GHz (about 0.3 mS in esd_rfin) and M1 is 300 um, so Lg is 7.5 nH.
+     - The protection is sized by its conductance at 2.65 GHz as well as its capacitance (0.47 to 0.51 mS in esd_rfin, noise figure at most 1.47 dB), and M1 is 300 um, so Lg is 5.6 nH.
      - ``cap`` bench (``g_us``), ``noise`` and ``sp`` benches at every corner.
    * - 2
      - Rb of 5 kohm shunts the gate and adds 0.15 to the noise factor before the protection.
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 12
      - The stack's n-well to substrate junction and its vertical PNP are in no kit card and not extracted.
      - open
-     - The n-well's capacitance is an estimate (46 fF) inside esd_rfin. The junction's conduction and the PNP are not modelled, and the datasheet will say so.
+     - The n-well's capacitance is an estimate (25 fF for the island stack) inside esd_rfin. The junction's conduction and the PNP are not modelled, and the datasheet will say so.
      - Not covered.
    * - 13
      - The assembled lna_core gets DRC only, so a misplaced cell that leaves RFIN open would pass every row.
@@ -90,13 +90,13 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 16
      - ngspice's level-1 diode scales IS by area but not IBV, so on the dantenna card the reverse current jumps about 180 times at a reverse bias of 78 mV. A slow crossing of that point stalls any transient, so NG and NV gave no HBM figure at any corner, PG and PV stopped early, and cw stopped in its first cycle at three corners.
      - serious
-     - FIX@16
-     - COVER@16
+     - Each HBM bench runs with simulator settings (rshunt, reltol, abstol, vntol, and the integration method by mode) that carry it through the knee, checked against tighter runs where those finish. Disabling keeps RFIN at its bias, so the enable bench never crosses the knee. What still stalls is listed in ``signoff/pending`` with its node.
+     - ``hbm_pg``, ``hbm_ng``, ``hbm_pv``, ``hbm_nv`` and ``cw`` benches at every corner, each printing ``covered_ns``.
    * - 17
      - The cw bench ran 4 us of interferer, which at slow_hot passed signoff's 30 minutes, so CI took 30 to 35 minutes.
      - serious
-     - FIX@17
-     - COVER@17
+     - The ``cw`` bench in CI runs 500 ns of interferer, and the 4 us record moved to the ``cw_record`` bench of the sweep configuration, run by ``make cw-record``.
+     - CI time, and the comparison of the two runs in the design notes.
    * - 18
      - The powered benches raise IREF and EN before the supply, so enable was never exercised, although the receiver switches the LNA every frame.
      - serious
@@ -110,8 +110,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 20
      - The input match centred near 2.45 GHz, and the extracted pad, strap and gate wiring move it lower still.
      - moderate
-     - FIX@20
-     - COVER@20
+     - Lg was cut from 7.5 nH to 5.6 nH with the kept protection, which puts the S11 minimum at 2.70 GHz at tt and leaves room for the wiring that extraction adds. S11 at 2.65 GHz is -12.4 to -15.9 dB over the corners.
+     - ``sp`` bench at every corner, ``match`` bench of the sweep configuration (S11 from 2.4 to 2.9 GHz). Not yet run on the extracted core.
    * - 21
      - Cwell is an ideal capacitor inside esd_rfin, which LVS rejects, and Magic extracts no n-well to substrate capacitance, so 6 to 15 fF vanish once the cell is drawn.
      - serious for rfin_cap
