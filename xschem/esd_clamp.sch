@@ -129,3 +129,79 @@ C {lab_pin.sym} 420 430 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {about 1 ohm at vgs 1.2 v
 25 um fingers} 490 380 0 0 0.2 0.2 {}
+T {edge hold} 800 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rf
+w=0.5e-6
+l=19e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 30 0 0 {name=l34 sig_type=std_logic lab=fast}
+T {9.8 kohm, rf cf near 11 ns} 890 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=Cf
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 170 0 0 {name=l35 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 800 230 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {1 pF, large against pf's gate
+so that its cgs cannot lift fast} 860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Pf
+l=0.45u
+w=80u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l38 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1220 30 0 1 {name=l39 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1220 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {on above about 50 v/us, an hbm edge is near 2 v/ns
+the 100 ns power-up ramp lags fast by only 0.13 v
+wide, to charge ch within a few ns} 1290 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=Ch
+model=cap_cmim
+w=36e-6
+l=36e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 170 0 0 {name=l41 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1200 230 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {1.95 pF} 1260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rh
+w=0.5e-6
+l=770e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 370 0 0 {name=l43 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1200 430 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {390 kohm, rh ch near 760 ns
+holds past the hbm tail at bcs} 1290 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=Nh
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 370 0 1 {name=l45 sig_type=std_logic lab=trig}
+C {lab_pin.sym} 780 400 0 0 {name=l46 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 820 430 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 400 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {keeps trig low while hold is up,
+so the trigger restarts after the tail} 890 440 0 0 0.2 0.2 {}
