@@ -56,7 +56,7 @@ The rows not met are listed in `signoff/pending`, each with its best figure and 
 | cascode | `xschem/cascode.sch` | M1 and M2, 300 um each in 2 um fingers, Cout 0.49 pF |
 | bias | `xschem/bias.sch` | MB 1:75 mirror, Rb 41 kohm rppd, Cf 2 pF, vcas filter, enable switches |
 | esd_rfin | `xschem/esd_rfin.sch` | Dup, Ddn, Ds1 and Ds2 as 0.48 um stripes, stack n-well estimate |
-| esd_clamp | `xschem/esd_clamp.sch` | Rt Ct trigger (190 ns), three hv inverters, MN 5000 um hv |
+| esd_clamp | `xschem/esd_clamp.sch` | Rt Ct trigger (190 ns), three hv inverters, MN 5000 um hv, and an edge-set hold (Rf Cf near 11 ns, Rh Ch near 760 ns) that keeps the trigger low through an HBM tail |
 | esd_rfout | `xschem/esd_rfout.sch` | dpantenna to VDD and dantenna from VSS, 30 um each |
 | decap | `xschem/decap.sch` | 20 pF of cap_cmim with a 6.7 ohm and 40 pF damper |
 | lna_core | `spice/lna_core.sp` | esd_rfin, cascode, esd_clamp and the RFIN wire loads |
