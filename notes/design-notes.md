@@ -94,8 +94,9 @@ Results from the schematic with the hold. The HBM rail figure is the largest VDD
 | func | fast_hot | gain_db 16.93, p_mw 9.616, iprot_ua 0.131 |
 | sp | tt | kmin 1.736, s21_db 17.09, s11_db -13.71 |
 | enable | tt | off_ua 100.01 (vdd_off_ua 0.010), off_again_ua 100.01, wake_us 0.095, gain_db 16.95 |
+| enable | fast_hot | off_ua 100.69 (vdd_off_ua 0.687), off_again_ua 100.69, wake_us 0.060, gain_db 16.92 |
 
-Not run with the hold: hbm_pg at any corner to its end, hbm_ng and hbm_pv, hbm_nv at the other corners through signoff, enable at slow_hot, slow_cold, fast_cold and fast_hot, and the power row's ten mismatch samples.
+Not run with the hold: hbm_pg at any corner to its end (a scratch copy at tt had not reached 2 us after 45 minutes and was stopped), hbm_ng and hbm_pv, hbm_nv at the other corners through signoff, enable at slow_hot, slow_cold and fast_cold, and the power row's ten mismatch samples.
 
 ### Clamp pull-down too weak
 
