@@ -136,7 +136,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - The HBM runs stopped at 50 ns, before the clamp's trigger (190 ns) releases, so a clamp that relaxes and fires again on the pulse's tail was never seen.
      - moderate
      - The HBM benches run 2 us of the pulse and print ``covered_ns``. They showed the clamp relaxing and firing again from about 200 ns to 800 ns, with VDD to VSS up to 2.1 V. esd_clamp now has an edge-set hold. A fast detector of about 11 ns, which an HBM edge trips and the 100 ns power-up ramp does not, charges a hold node that decays over about 760 ns and keeps the trigger at VSS until the tail is over (see the design notes).
-     - ``hbm_nv`` at tt (2 us covered) and scratch copies of the ``hbm_nv`` deck that read VDD to VSS: no relaxation, the rail falls smoothly from 300 ns on, in NV at tt and fast_cold. The powered release is covered by ``func`` at every corner, ``enable`` at tt and fast_hot and ``sp``'s ``kmin`` at tt. ``hbm_pg`` has not been run to its end with the hold.
+     - ``hbm_nv`` at tt (2 us covered) and scratch copies of the ``hbm_nv`` deck that read VDD to VSS: no relaxation, the rail falls smoothly from 300 ns on, in NV at tt and fast_cold. The powered release is covered by ``func`` at every corner, ``enable`` at tt and fast_hot and ``sp``'s ``kmin`` at tt. Copies of the ``hbm_pg`` deck at tt, slow_cold and fast_cold, where PG relaxed before, keep the rail at or below 1.0 V after 300 ns. The HBM benches' ``vpeak_v`` at every corner comes from the sign-off run.
    * - 26
      - The model takes gm, Cgs and the protection from block runs but not Cout, which moves 10% with the cap corner and S21 by 0.3 to 0.6 dB.
      - moderate

@@ -15,34 +15,28 @@ stoutinput is a 2.65 GHz low-noise amplifier hard macro on IHP SG13G2, the first
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) and was printed by `signoff run signoff/lna.toml` over the five corners of the specification, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners where the row was measured. The corner table of the last run is written to `build/signoff/lna/spec/table.md`.
+Every figure below comes from the schematic netlists (no block is drawn yet) and was printed by `signoff run signoff/lna.toml` over the five corners of the specification, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts (notes/design-notes.md, Attempts at missed limits).
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.65 GHz | at least 12 dB | 16.7 dB (17.1 dB in the worst of 10 mismatch samples at tt) | slow_hot | schematic, `sp` | met |
-| Noise figure at 2.65 GHz | at most 4.0 dB | 1.43 dB | slow_hot | schematic, `noise` | met |
-| S11 at 2.65 GHz | at most -7 dB | -12.9 dB | fast_cold | schematic, `sp` | met |
-| Peak RFIN under 30 dBm CW | at most 2.6 V | 46.7 V at tt; ngspice stops at the interferer's start at slow_cold, fast_cold and fast_hot | tt | schematic, `cw` | unmet |
-| Peak RFIN, HBM PG | at most 5.0 V | 1252 V in a run cut at 50 ns (ngspice stops early at slow_hot, fast_hot and slow_cold) | tt | schematic, `hbm_pg` | unmet |
-| Peak RFIN, HBM NG, PV, NV | at most 5.0 V | no figure, ngspice stops early | | schematic | unmet |
-| Supply power | at most 14 mW | 8.71 mW in the worst of 10 mismatch samples (7.78 mW nominal) | tt | schematic, `func` | met |
-| Transient gain, tt | at least 12 dB | 17.0 dB | tt | schematic, `func` | met |
-| Transient gain, every corner | at least 12 dB | 16.5 dB | slow_hot | schematic, `func` | met |
-| Protection supply current | at most 10 uA | 0.080 uA | fast_hot | schematic, `func` | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.61 | fast_hot | schematic, `sp` | met |
-| RFIN capacitance | at most 170 fF | 97.1 fF | slow_hot | schematic, `cap` | met |
-| Model S21 against transistors | within 1.0 dB | no model yet | | | unmet |
-| S21 flatness, 2.6 to 2.69 GHz (stretch) | at most 2 dB | 0.23 dB | slow_hot | schematic, `sp` | met |
+@ROWS@
 
-The conductance of the RFIN protection at 2.65 GHz, pad and strap included, is 285 to 300 uS over the corners (`cap` bench).
+The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward paths are hundreds of ohms even with the capacitance budget filled with small islands, so the HBM and CW rows miss by two orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card. The HBM and cw benches reach every corner only with simulator settings that carry ngspice past the dantenna card's reverse knee (design notes, HBM benches and the dantenna knee), and each figure there was compared with a tighter run where one finishes.
 
-The rows not met are listed in `signoff/pending`, each with its best figure and the reason. A whole run refuses the HBM rows themselves, because their decks leave out the corner's supply and the rows give no reason for it. The HBM figures come from the same decks, run for the gate-conduction rows. The powered benches start with IREF and EN already up, so enable itself is not yet exercised in a transient (see the design notes). The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward resistance is kilohms, so the HBM and CW rows miss by orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card.
+The enable bench takes the settled LNA through EN low, high and low. While disabled, only the cascode gate is pulled down and the mirror keeps RFIN at its bias, so the stage wakes in about the time of the vcas filter. The powered benches func and cw start with IREF and EN already up, because a reference raised after the supply would drag RFIN slowly through Ddn's reverse knee, where ngspice 45 stalls.
+
+Records too long for CI are make targets. Their last results are in the design notes.
+
+| Command | What it runs |
+|---|---|
+| `make cw-record` | the 4 us cw interferer at the five corners (`cw_record` bench of `sweeps/lna_sweeps.toml`) |
+| `make crossings` | the shortest benches of every block at the crossings of the specification's ranges |
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| rfin | input | RF input, gate of M1, DC-blocked off chip (Cdc 10 pF, Lg 7.5 nH) |
+| rfin | input | RF input, gate of M1, DC-blocked off chip (Cdc 10 pF, Lg 5.6 nH) |
 | rfout | output | RF output into 50 ohm, at 0 V behind Cout |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | reference |
@@ -54,8 +48,8 @@ The rows not met are listed in `signoff/pending`, each with its best figure and 
 | Block | File | Contents |
 |---|---|---|
 | cascode | `xschem/cascode.sch` | M1 and M2, 300 um each in 2 um fingers, Cout 0.49 pF |
-| bias | `xschem/bias.sch` | MB 1:75 mirror, Rb 41 kohm rppd, Cf 2 pF, vcas filter, enable switches |
-| esd_rfin | `xschem/esd_rfin.sch` | Dup, Ddn, Ds1 and Ds2 as 0.48 um stripes, stack n-well estimate |
+| bias | `xschem/bias.sch` | MB 1:75 mirror, Rb 41 kohm rppd, Cf 2 pF, vcas filter, enable pulling vcas down |
+| esd_rfin | `xschem/esd_rfin.sch` | 0.48 um square islands: 80 Dup, 80 Ds1, 80 Ds2 and 214 Ddn, stack n-well estimate (25 fF) |
 | esd_clamp | `xschem/esd_clamp.sch` | Rt Ct trigger (190 ns), three hv inverters, MN 5000 um hv, and an edge-set hold (Rf Cf near 11 ns, Rh Ch near 760 ns) that keeps the trigger low through an HBM tail |
 | esd_rfout | `xschem/esd_rfout.sch` | dpantenna to VDD and dantenna from VSS, 30 um each |
 | decap | `xschem/decap.sch` | 20 pF of cap_cmim with a 6.7 ohm and 40 pF damper |
@@ -73,4 +67,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem and th
 | `make signoff` | builds the netlists from xschem and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | runs the method cases in `tests/cases`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run takes about 32 minutes on 8 cores, most of it in the `cw` bench, whose slow_hot corner does not finish in the 30 minutes that signoff allows a run.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. @CITIME@
