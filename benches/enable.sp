@@ -4,7 +4,8 @@ enable: the powered lna taken through en low, high and low, with a small 2.65 GH
 .include $ROOT/spice/lna_blocks.sp
 .include $ROOT/spice/bench_networks.sp
 .param off_edge=1.5u on_edge=4.5u off_again_edge=7.1u
-.param tone_start=4.4u tone_stop={tone_start + 7023/2.65e9}
+.param wake_start=4.4u wake_stop={wake_start + 2385/2.65e9}
+.param gain_start=6.9u gain_stop={gain_start + 398/2.65e9}
 
 * supply with reference and enable up, as in func
 Vsupply supply 0 pwl(0 0 100n {vdd})
@@ -17,19 +18,23 @@ Venable enable 0 pwl(0 {vdd} {off_edge} {vdd} {off_edge + 1n} 0 {on_edge} 0 {on_
 + {off_again_edge} {vdd} {off_again_edge + 1n} 0)
 Renable enable en 1k
 
-* -30 dBm from the port, ended by an equal tone in antiphase after whole cycles
-Vport port stop dc 0 sin(0 0.02 2.65e9 {tone_start})
-Vstop stop 0 dc 0 sin(0 -0.02 2.65e9 {tone_stop})
+* -30 dBm from the port across the enable edge, and again 2.5 us after it for the
+* enabled gain; each burst ends on an equal tone in antiphase after whole cycles.
+* the gap between bursts lets the time step grow, which keeps the run near 5 minutes
+Vport port wake_end dc 0 sin(0 0.02 2.65e9 {wake_start})
+Vwake_stop wake_end gain_in dc 0 sin(0 -0.02 2.65e9 {wake_stop})
+Vgain gain_in gain_end dc 0 sin(0 0.02 2.65e9 {gain_start})
+Vgain_stop gain_end 0 dc 0 sin(0 -0.02 2.65e9 {gain_stop})
 Rsource port source 50
 Xinput source rfin input_network
 Rload rfout 0 50
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1
 .save v(rfout) i(vsupply)
 
 .control
 set num_threads=1
-tran 10p 10u
+tran 10p 10u 0 100p
 
 * disabled supply current 2.5 us after the edge, alone and with the reference
 let average_wave = -i(vsupply)
@@ -59,7 +64,7 @@ let wake_wave = v(rfout)
 let wake_frequency = 2.65e9
 let wake_cycles = 4
 let wake_edge = 4.5005u
-let wake_to = 7.0u
+let wake_to = 5.25u
 let wake_reference = tone_amplitude
 .endc
 .include $ROOT/benches/methods/wake.inc

@@ -27,7 +27,11 @@ The cards' series resistance has no temperature coefficient, so the forward figu
 
 With EN low, MV and Rc pull vcas to VSS, so M2 turns off and the stage draws only leakage. The mirror keeps running, and RFIN stays at its operating level of about 0.62 V through Rb. The reference's 100 uA still flows, as it did when the mirror's gate was pulled down, because it comes from the system. Two things follow from keeping RFIN at its bias. Ddn's reverse bias never passes through its knee near 78 mV, where ngspice 45 stalls on the kit's dantenna card. The stage also wakes in about the time of the Rc Cc filter (85 ns) instead of several Rb Cdc (0.4 us each) while RFIN recharges.
 
-The enable bench takes the powered and settled LNA through EN low at 1.5 us, high at 4.5 us and low again at 7.1 us, with 1 ns edges through 1 kohm. Each measuring window starts 2.5 us after its edge. A -30 dBm tone runs from 4.4 us to 7.05 us, and the wake-up time is read from its fundamental in windows of four cycles, each dated by its end.
+The enable bench takes the powered and settled LNA through EN low at 1.5 us, high at 4.5 us and low again at 7.1 us, with 1 ns edges through 1 kohm. Each measuring window starts 2.5 us after its edge. A -30 dBm tone runs in two bursts, from 4.4 us to 5.3 us across the enable edge and from 6.9 us to 7.05 us for the enabled gain 2.5 us after the edge. The wake-up time is read from the first burst's fundamental in windows of four cycles, each dated by its end, against the gain of the second.
+
+### Enable bench too slow on the islands
+
+With the island protection the enable bench, then one tone from 4.4 us to 7.05 us and the 10 ps maximum step that its print step implies, passed signoff's 30 minutes at four corners in a whole sign-off run. The tone now comes in the two bursts above, and the run takes a 100 ps maximum step with trtol=1, so the step grows between bursts and the error control keeps it short inside them. At tt this took 316 s and gave gain_db 16.99, wake_us 0.0949 and off_ua 100.01 (`signoff sim signoff/lna.toml enable --corner tt --samples 0`), against gain_db 16.95 from the func bench with its 10 ps step. With the default trtol the same set-up took 230 s but read the gain 0.3 dB low (16.64 dB), from the integration's damping of the tone at the longer steps the looser error control allowed.
 
 M1's gate current is held by the gate bench, a dc sweep of RFIN from the 50 ohm port through Lg with the LNA powered and enabled. Cdc is left out there because it blocks the dc drive. PSP's gate current is quasi-static, so the current at 2.6 V and 5.0 V bounds what the oxide can carry whenever a peak meets its limit. Note that the gate current in the sweep flattens above about 3.3 V, so the figure at 5.0 V rests on the card's gate-current fit far outside the supply range it was written for.
 
@@ -198,7 +202,7 @@ At the other four corners the run stalls in the interferer's first cycles at Dup
 
 A tighter reltol=1e-5 carried slow_cold through the whole 500 ns in 242 s and gave vpeak_v = 46.63 V. With the same setting tt crawled at 1.50122 us, fast_cold stopped at 1.50063 us at Ddn's perimeter diode (xprotect.xddn), and fast_hot and slow_hot stopped at 1.50044 us and 1.5004 us (trouble at the ground source's branch). Trapezoidal integration with reltol=1e-5 carried fast_cold through the whole 500 ns in 221 s and gave vpeak_v = 46.45 V. At tt it gave 46.66 V in 214 s, within 0.02% of the cw bench's 46.67 V, but it stopped at slow_cold (1.50062 us, at Dup) and the same way as gear at fast_hot and slow_hot. No single setting passes every corner, so the cw bench keeps the powered benches' reltol=1e-4, and the slow_cold and fast_cold figures come from runs of the same deck by hand, outside CI.
 
-The 4 us record is the cw_record deck in the sweep configuration, which CI never runs. `make cw-record` runs it at the five corners one after another and writes each corner's output to build/cw_record. The figures below come from ngspice runs of the deck that `signoff sim sweeps/lna_sweeps.toml cw_record --corner CORNER --samples 0` writes, each in its own folder on three cores, on the schematic. Of the make target only the fast_hot corner has been run (`make build/cw_record/fast_hot.log`), and it stopped at 1.50102 us in 14 s as below.
+The 4 us record is the cw_record deck in the sweep configuration, which CI never runs. `make cw-record` runs it at the five corners side by side and writes the output to build/sweeps. The figures below come from ngspice runs of the deck that `signoff sim sweeps/lna_sweeps.toml cw_record --corner CORNER --samples 0` writes, each in its own folder on three cores, on the schematic. Of the make target only the fast_hot corner has been run (`make build/cw_record/fast_hot.log`), and it stopped at 1.50102 us in 14 s as below.
 
 | Corner | covered_ns | vpeak_v (V) | vpeak_early_v, first 500 ns (V) | vpeak_late_v (V) | Run time | Result |
 |---|---|---|---|---|---|---|
@@ -218,7 +222,7 @@ The cw bench in CI, by `signoff sim signoff/lna.toml cw --corner CORNER --sample
 | fast_cold | | | 15 s | stops at 1.50264 us at xprotect.xdup |
 | fast_hot | | | 16 s | stops at 1.50102 us at xprotect.xdup |
 
-On the islands of attempt 3, with Lg at 5.6 nH, the bench as it stood stopped at tt at 1.50193 us, in the interferer's first cycle, with "timestep too small" at the internal node of a Ddn island's area diode (d.xprotect.xddn[0].d1#internal), after 62 s. The cw bench and the cw_record deck now add gmin=1e-7 and reltol=1e-3 to the powered benches' settings, and the cw bench carries `minutes = 8`. With gmin=1e-8 and reltol=1e-3, tt (27.39 V), slow_cold (27.36 V) and fast_cold (27.49 V) finished, but slow_hot and fast_hot stopped at 1.5021 us and 1.50051 us with "timestep too small" at RFOUT's dantenna area diode (d.xoutput_protection.xddn.d1#internal). With reltol=1e-4 and gmin=1e-8 the interferer ran at about 1 ns per second, far too slow for CI. The settings leave the circuit, the port and the interferer as they are.
+On the islands of attempt 3, with Lg at 5.6 nH, the bench as it stood stopped at tt at 1.50193 us, in the interferer's first cycle, with "timestep too small" at the internal node of a Ddn island's area diode (d.xprotect.xddn[0].d1#internal), after 62 s. The cw bench and the cw_record deck now add gmin=1e-7 and reltol=1e-3 to the powered benches' settings, and the cw bench carries a time limit (see below). With gmin=1e-8 and reltol=1e-3, tt (27.39 V), slow_cold (27.36 V) and fast_cold (27.49 V) finished, but slow_hot and fast_hot stopped at 1.5021 us and 1.50051 us with "timestep too small" at RFOUT's dantenna area diode (d.xoutput_protection.xddn.d1#internal). With reltol=1e-4 and gmin=1e-8 the interferer ran at about 1 ns per second, far too slow for CI. The settings leave the circuit, the port and the interferer as they are.
 
 The figures on the islands come from the schematic, by `signoff sim signoff/lna.toml cw --corner CORNER --samples 0`, four or five runs at a time on cores 0 to 4. Every run covers the whole 500 ns of interferer (covered_ns = 2000).
 
@@ -230,7 +234,17 @@ The figures on the islands come from the schematic, by `signoff sim signoff/lna.
 | fast_cold | 27.59 | 27.28 | 284 |
 | fast_hot | 27.46 | 27.16 | 247 |
 
-A tighter run at tt (the same deck with reltol=1e-4 and gmin=1e-8, run by hand in 668 s) gave 27.43 V and 27.24 V, so the bench reads 0.14% high on vpeak_v and 0.06% low on vpeak_late_v there. The gmin=1e-8 runs above agree with the bench within 0.6% at slow_cold and 0.4% at fast_cold. The 4 us record was not run with the new settings. With them the first cut finishes at every corner (see attempt 1).
+A tighter run at tt (the same deck with reltol=1e-4 and gmin=1e-8, run by hand in 668 s) gave 27.43 V and 27.24 V, so the bench reads 0.14% high on vpeak_v and 0.06% low on vpeak_late_v there. The gmin=1e-8 runs above agree with the bench within 0.6% at slow_cold and 0.4% at fast_cold. The 4 us record was run once on the kept design with the clamp's hold, by `make cw-record` (all five corners side by side with the sign-off run of the same design and other runs on the machine, about 53 minutes). Every corner covered the whole 5.51 us, and at every corner the peak over the 4 us equals the peak over the first 500 ns, the window of the cw bench in CI. The last 10 ns sit 1.0 to 1.4% lower, so the peak does not grow as Ddn's stored charge builds up.
+
+| Corner | covered_ns | vpeak_v over 4 us (V) | vpeak_early_v, first 500 ns (V) | vpeak_late_v, last 10 ns (V) |
+|---|---|---|---|---|
+| tt | 5510 | 27.50 | 27.50 | 27.23 |
+| slow_hot | 5510 | 27.47 | 27.47 | 27.10 |
+| slow_cold | 5510 | 27.44 | 27.44 | 27.23 |
+| fast_cold | 5510 | 27.57 | 27.57 | 27.27 |
+| fast_hot | 5510 | 27.45 | 27.45 | 27.15 |
+
+In the first sign-off run of this design the cw bench's 8 minute limit ended every corner, because the machine was shared with the 4 us record and with the enable bench's five slow runs. The limit is now 15 minutes.
 
 ### Current ramp on the paths bench
 
