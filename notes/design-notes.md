@@ -351,6 +351,27 @@ Transients on the kept design (Lg 5.6 nH), from the runs listed under "HBM bench
 
 Attempt 3 is kept, because its worst mode (NV, -545 V at 1.33 A) is the lowest of the three and every other row is met. The five protection rows stay unmet by two orders of magnitude on these cards.
 
+## Crossings
+
+Each block's shortest benches were run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on the kept design with the clamp's hold (schematic). The crossings are slow_cold itself (ss, 1.08 V, -40 C), ff at 1.08 V and 85 C with bcs passives (fast_low_hot), ss transistors at 1.08 V and 85 C with bcs passives (slow_fast_passives), and ff transistors at 1.32 V and -40 C with wcs passives (fast_slow_passives). The benches were cap (esd_rfin), sp and noise (cascode, bias, decap, esd_rfout), gate (cascode and bias in dc), func (esd_clamp and decap at power-up) and enable (bias). Every row that these benches feed was met at all four crossings, so no crossing row was added.
+
+| Row | Worst at the crossings | Where |
+|---|---|---|
+| s21 | 16.72 dB | fast_low_hot |
+| nf | 1.48 dB | slow_fast_passives |
+| s11 | -12.42 dB | slow_cold |
+| stability | 1.683 | fast_low_hot |
+| rfin_cap | 151.7 fF | fast_low_hot |
+| s21_flat (stretch) | 0.18 dB | fast_slow_passives |
+| function_tt and function | 16.58 dB | fast_low_hot |
+| protection_off | 0.123 uA | fast_low_hot |
+| oxide_cw | 5.13 uA | fast_low_hot |
+| oxide_hbm | 14.9 uA | fast_low_hot |
+| disabled_current and disabled_current_again | 100.6 uA | fast_low_hot |
+| wake_up | 0.160 us | slow_cold |
+
+The power row holds at the typical corner with its ten mismatch samples, which a crossing run leaves out.
+
 ## Input match
 
 With attempt 3 in place the input match centred near 2.45 GHz at tt (S11 of -18.5 dB there and -13.1 dB at 2.65 GHz). The external gate inductor was cut from 7.5 nH to 5.6 nH, which puts the S11 minimum at 2.70 GHz at tt, so the wiring that extraction adds can pull it down to 2.65 GHz. M1's width and Ls were left as they are, because S11 at 2.65 GHz stays below -12 dB at every corner. The `match` bench prints S11 from 2.4 to 2.9 GHz (`signoff sim sweeps/lna_sweeps.toml match --corner CORNER --samples 0`).
