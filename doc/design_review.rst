@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - The cw bench ran 4 us of interferer, which at slow_hot passed signoff's 30 minutes, so CI took 30 to 35 minutes.
      - serious
      - The ``cw`` bench in CI runs 500 ns of interferer, and the 4 us record moved to the ``cw_record`` bench of the sweep configuration, run by ``make cw-record``.
-     - CI time, and the comparison of the two runs in the design notes.
+     - CI time (21 minutes for a whole ``.ci/run`` on 8 cores), and the comparison of the two runs at every corner in the design notes.
    * - 18
      - The powered benches raise IREF and EN before the supply, so enable was never exercised, although the receiver switches the LNA every frame.
      - serious

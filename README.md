@@ -15,11 +15,32 @@ stoutinput is a 2.65 GHz low-noise amplifier hard macro on IHP SG13G2, the first
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) and was printed by `signoff run signoff/lna.toml` over the five corners of the specification, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts (notes/design-notes.md, Attempts at missed limits).
+Every figure below comes from the schematic netlists (no block is drawn yet) and was printed by `signoff run signoff/lna.toml` over the five corners of the specification, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts (design notes, Attempts at missed limits).
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-@ROWS@
+| S21 at 2.65 GHz | at least 12 dB | 16.41 dB | slow_hot | schematic, `sp` | met |
+| S21 in 10 mismatch samples | at least 12 dB | 17.02 dB | tt, sample 2 | schematic, `sp` | met |
+| Noise figure at 2.65 GHz | at most 4.0 dB | 1.47 dB | slow_hot | schematic, `noise` | met |
+| S11 at 2.65 GHz | at most -7 dB | -12.42 dB | slow_cold | schematic, `sp` | met |
+| Peak RFIN under 30 dBm CW | at most 2.6 V | 27.57 V | fast_cold | schematic, `cw` | unmet, three attempts recorded |
+| Peak RFIN, HBM PG | at most 5.0 V | 302.7 V | slow_hot | schematic, `hbm_pg` | unmet, three attempts recorded |
+| Peak RFIN, HBM NG | at most 5.0 V | 391.2 V | slow_hot | schematic, `hbm_ng` | unmet, three attempts recorded |
+| Peak RFIN, HBM PV | at most 5.0 V | 305.7 V | slow_hot | schematic, `hbm_pv` | unmet, three attempts recorded |
+| Peak RFIN, HBM NV | at most 5.0 V | 392.6 V | slow_hot | schematic, `hbm_nv` | unmet, three attempts recorded |
+| Supply power | at most 14 mW | 8.35 mW in the worst of 10 mismatch samples | tt | schematic, `func` | met |
+| Transient gain, tt | at least 12 dB | 16.95 dB | tt | schematic, `func` | met |
+| Transient gain, every corner | at least 12 dB | 16.22 dB | slow_hot | schematic, `func` | met |
+| Protection supply current | at most 10 uA | 0.131 uA | fast_hot | schematic, `func` | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.64 | fast_hot | schematic, `sp` | met |
+| RFIN capacitance | at most 170 fF | 151.7 fF | slow_hot | schematic, `cap` | met |
+| Model S21 against transistors | within 1.0 dB | no model yet | | | unmet |
+| S21 flatness, 2.6 to 2.69 GHz (stretch) | at most 2 dB | 0.17 dB | slow_hot | schematic, `sp` | met |
+| M1's dc gate current at 2.6 V (project) | at most 3.5 mA | 4.6 uA | fast_hot | schematic, `gate` | met |
+| M1's dc gate current at 5.0 V (project) | at most 13.3 mA | 14.8 uA | fast_hot | schematic, `gate` | met |
+| Supply current with EN low, reference included (project) | at most 200 uA | 100.7 uA | fast_hot | schematic, `enable` | met |
+| The same after an enabled period (project) | at most 200 uA | 100.7 uA | fast_hot | schematic, `enable` | met |
+| Wake-up to within 1 dB of the enabled gain (project) | at most 7 us | 0.160 us | slow_cold | schematic, `enable` | met |
 
 The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward paths are hundreds of ohms even with the capacitance budget filled with small islands, so the HBM and CW rows miss by two orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card. The HBM and cw benches reach every corner only with simulator settings that carry ngspice past the dantenna card's reverse knee (design notes, HBM benches and the dantenna knee), and each figure there was compared with a tighter run where one finishes.
 
@@ -67,4 +88,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem and th
 | `make signoff` | builds the netlists from xschem and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | runs the method cases in `tests/cases`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. @CITIME@
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run took 21 minutes on 8 cores. With the island protection the `enable` and `cw` benches take about 5 minutes a corner, so a machine with 2 cores needs about four times as long.
