@@ -39,8 +39,8 @@ C {lab_pin.sym} -20 400 0 0 {name=l17 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 20 430 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {pulls vcas down when en is low, which alone disables the stage.
-the mirror keeps running, so rfin stays at its bias and ddn's
-reverse knee near 78 mv, where ngspice stalls, is never crossed} 90 360 0 0 0.2 0.2 {}
+the mirror keeps running, so rfin stays at its bias and the stage
+wakes in the vcas filter's time, not in several rb cdc} 90 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l21 sig_type=std_logic lab=en}
