@@ -177,7 +177,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1200 170 0 0 {name=l41 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1200 230 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {1.95 pF} 1260 140 0 0 0.2 0.2 {}
+T {1.95 pF, sets the hold time with rh} 1260 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rh
 w=0.5e-6
 l=770e-6

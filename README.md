@@ -88,4 +88,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem and th
 | `make signoff` | builds the netlists from xschem and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | runs the method cases in `tests/cases`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run took 21 minutes on 8 cores. With the island protection the `enable` and `cw` benches take about 5 minutes a corner, so a machine with 2 cores needs about four times as long.
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run took 21 minutes on 8 cores. With the island protection the `enable` and `cw` benches take about 5 minutes a corner, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run).
