@@ -9,10 +9,8 @@ T {214 islands, most of the budget: ng and nv had the highest peaks, and ddn car
 T {80 islands each, the fast path in pg and cw, halved to pay for ddn} 430 40 0 0 0.2 0.2 {}
 T {every diode is a 0.48 x 0.48 um island, the kit's minimum: its four corners add
 forward conductance and no capacitance. islands are repeated, never given m=} -160 340 0 0 0.2 0.2 {}
-T {ds1 and ds2 sit in separate n-wells. ds1's n-well (node well) to substrate
-has no kit card, so cwell is an estimate, dropped once the block is extracted} 430 240 0 0 0.2 0.2 {}
-T {10.6 um square well at 1 um island pitch with tap rows,
-deep n-well card figures at 0.25 V (0.0565 fF/um2, 0.429 fF/um)} 620 150 0 0 0.2 0.2 {}
+T {ds1 and ds2 sit in separate n-wells. ds1's n-well is the stack port: no kit card
+covers its junction to the substrate, so its estimate sits at the level above} 430 240 0 0 0.2 0.2 {}
 N -160 0 0 0 {lab=rfin}
 N 0 0 200 0 {lab=rfin}
 N 200 0 400 0 {lab=rfin}
@@ -21,9 +19,10 @@ N 200 0 200 120 {lab=rfin}
 N 400 0 400 30 {lab=rfin}
 N -160 -200 0 -200 {lab=vdd}
 N 0 -200 0 -130 {lab=vdd}
-N 400 90 400 120 {lab=well}
-N 400 120 400 150 {lab=well}
-C {devices/lab_pin.sym} 400 120 0 1 {name=l1 sig_type=std_logic lab=well}
+N 400 90 400 120 {lab=stack}
+N 400 120 400 150 {lab=stack}
+N 400 120 560 120 {lab=stack}
+C {devices/iopin.sym} 560 120 0 0 {name=p4 lab=stack}
 N -160 300 200 300 {lab=vss}
 N 200 300 400 300 {lab=vss}
 N 200 180 200 300 {lab=vss}
@@ -55,8 +54,3 @@ l=0.48u
 w=0.48u
 spiceprefix=X
 }
-C {devices/capa.sym} 560 150 0 0 {name=Cwell
-m=1
-value=25f}
-C {devices/lab_pin.sym} 560 120 0 1 {name=l2 sig_type=std_logic lab=well}
-C {devices/lab_pin.sym} 560 180 0 1 {name=l3 sig_type=std_logic lab=vss}

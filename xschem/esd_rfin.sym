@@ -14,11 +14,14 @@ L 4 -60 40 -60 -40 {}
 L 4 -80 0 -60 0 {}
 L 4 0 -60 0 -40 {}
 L 4 0 40 0 60 {}
+L 4 60 0 80 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=rfin dir=inout}
 B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=stack dir=inout}
 T {@symname} -35 -6 0 0 0.2 0.2 {}
 T {@name} 65 -55 0 0 0.2 0.2 {}
 T {rfin} -55 -15 0 0 0.15 0.15 {}
 T {vdd} 5 -35 0 0 0.15 0.15 {}
 T {vss} 5 25 0 0 0.15 0.15 {}
+T {stack} 25 -15 0 0 0.15 0.15 {}
