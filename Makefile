@@ -11,7 +11,7 @@ xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 all: netlists
 
-netlists: $(netlists)
+netlists: $(netlists) build/netlist/cascode_reference.sp
 
 # one cell at a time: parallel xschem runs can cut a netlist short
 .NOTPARALLEL:
@@ -22,8 +22,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# m1 and m2 alone, for the cap bench to take m1's own gate out of rfin's admittance
+build/netlist/cascode_reference.sp: build/netlist/cascode.spice
+	sed -n -e 's/^XM1 [^ ]* [^ ]* [^ ]* [^ ]* /Xreference_m1 reference_inner gate 0 0 /p' \
+	  -e 's/^XM2 [^ ]* [^ ]* [^ ]* [^ ]* /Xreference_m2 0 vcas reference_inner 0 /p' $< > $@
+	@test $$(grep -c '^Xreference_m[12] .* sg13_lv_nmos ' $@) = 2 || { echo "no m1 and m2 in $<"; rm -f $@; exit 1; }
+
 cases:
 	python3 tests/run_cases.py
+	python3 tests/fold_cases.py
 
 test: netlists cases
 	$(MAKE) signoff

@@ -1,4 +1,4 @@
-admittance of the rfin protection, pad and wiring included
+admittance of the rfin protection with the stack well and every wire on rfin outside m1's gate
 .include $ROOT/spice/wiring.sp
 
 * rfin held at its operating level (m1 gate at 0.62 V), supply at vdd
@@ -8,8 +8,16 @@ Xprotect rfin vdd 0 stack esd_rfin
 Xwell stack 0 stack_well
 Xwiring rfin 0 rfin_wiring
 
+* m2 on with both ends at 0, so m1 sits at vds 0
+Vcascode vcas 0 {vdd}
+Xamplifier rfin 0 vcas 0 0 0 cascode
+
+* m1 and m2 as the cascode's schematic gives them, biased alike, so m1's own gate drops out
+Vreference gate 0 dc 0.62 ac 1
+.include $ROOT/build/netlist/cascode_reference.sp
+
 .control
 set num_threads=1
 .endc
-.include $ROOT/benches/methods/admittance.inc
+.include $ROOT/benches/methods/admittance_less_reference.inc
 .end

@@ -3,6 +3,10 @@ Xbias iref en rfin vcas vdd vss bias
 Xoutput_protection rfout vdd vss esd_rfout
 Xdecap vdd vss decap
 
+* wire loads and the stack well, which no extraction gives
+Xwiring rfin vss rfin_wiring
+Xwell stack vss stack_well
+
 * on-chip spirals, lumped with q 10
 Xls s vss inductor_q10 l=1n
 Xld vdd d inductor_q10 l=6n

@@ -1,7 +1,5 @@
-* drawn core: input protection, cascode pair and supply clamp
-* the fifth port is the cascode's out, which is rfout at the level above
-.include wiring.sp
-
-.subckt lna_core rfin s vcas d rfout vdd vss
+* drawn core: input protection, cascode pair and supply clamp, exactly as its layout holds them.
+* the stack well's estimate sits in lna, because an ideal element here would fail the core's lvs
+.subckt lna_core rfin stack s vcas d rfout vdd vss
 .include lna_core_blocks.sp
 .ends lna_core

@@ -1,6 +1,4 @@
 * lna_core's blocks, also included flat by benches that probe block pins
 Xprotect rfin vdd vss stack esd_rfin
-Xwell stack vss stack_well
-Xwiring rfin vss rfin_wiring
 Xamplifier rfin s vcas d rfout vss cascode
 Xclamp vdd vss esd_clamp

@@ -1,0 +1,3 @@
+.subckt pair a b
+C0 a b 1f
+.ends

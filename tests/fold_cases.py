@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+RUNS = ROOT / "build" / "cases" / "fold"
+FOLD = ROOT / "layout" / "fold_fingers.py"
+
+
+def run(name):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    target = RUNS / f"{name}.spice"
+    target.unlink(missing_ok=True)
+    result = subprocess.run([sys.executable, str(FOLD), str(CASES / f"{name}.spice"), str(target)],
+                            capture_output=True, text=True)
+    return result.returncode, target.read_text() if target.exists() else ""
+
+
+def parameters(line):
+    return {key: float(text) for key, text in (word.split("=") for word in line.split() if "=" in word)
+            if key != "l"}
+
+
+def near(value, expected):
+    return abs(value - expected) <= 1e-3 * abs(expected)
+
+
+def fold_fingers():
+    code, text = run("fold_fingers")
+    if code != 0:
+        return False, f"exit {code}"
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    if len(lines) != 2:
+        return False, f"{len(lines)} transistors after folding, not 2"
+    m1 = lines[0].split()
+    if m1[:6] != ["X0", "inner", "g", "s", "vss", "sg13_lv_nmos"]:
+        return False, f"terminals {m1[:6]}"
+    got = parameters(lines[0])
+    expected = {"w": 8e-6, "ng": 4, "as": 3.2e-12, "ad": 1.6e-12, "ps": 17.6e-6, "pd": 11.2e-6}
+    wrong = [f"{key} {got.get(key)} for {want}" for key, want in expected.items()
+             if key not in got or not near(got[key], want)]
+    if wrong:
+        return False, ", ".join(wrong)
+    if "C0 g vss 12.5f" not in text:
+        return False, "the capacitor was not copied"
+    return True, "4 fingers into w=8u ng=4, areas and perimeters summed with the swapped finger turned"
+
+
+def must_fail(name):
+    code, text = run(name)
+    if code == 0 or text:
+        return False, "ran clean, but it must fail"
+    return True, "failed as it must"
+
+
+def main():
+    failed = 0
+    for name, check in (("fold_fingers", fold_fingers), ("fold_garbled", lambda: must_fail("fold_garbled")),
+                        ("fold_none", lambda: must_fail("fold_none"))):
+        ok, note = check()
+        failed += not ok
+        print(f"{'pass ' if ok else 'FAIL '} {name}: {note}")
+    print(f"{3 - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
