@@ -11,7 +11,13 @@ xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 all: netlists
 
-netlists: $(netlists) build/netlist/cascode_reference.sp
+netlists: $(netlists) build/netlist/cascode_reference.sp build/netlist/lna_core.spice
+
+# lna_core with its leaves, for the core's lvs and benches
+core_leaves := $(addprefix build/netlist/,esd_rfin.spice cascode.spice esd_clamp.spice)
+build/netlist/lna_core.spice: spice/lna_core.sp spice/lna_core_blocks.sp $(core_leaves)
+	cat $(core_leaves) > $@
+	sed '/^\.include lna_core_blocks.sp/r spice/lna_core_blocks.sp' spice/lna_core.sp | grep -v '^\.include' >> $@
 
 # one cell at a time: parallel xschem runs can cut a netlist short
 .NOTPARALLEL:
