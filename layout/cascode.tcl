@@ -33,32 +33,57 @@ proc draw_cascode {} {
     select top cell
     erase *
 
-    # two-finger units: m1 with gate heads on both ends, m2 with heads on top only
+    # two-finger units; m1's gate heads sit on both ends, m2's on one end only
     set common {w 2 l 0.13 nf 2 m 1 guard 0 gate_ring 0 conn_gates 0 viagate 0 doports 0
         diffcov 80 viasrc 75 viadrn 75}
     set gm_unit [cascode_generate gm_unit sg13_lv_nmos {*}$common topc 1 botc 1]
-    set cas_unit [cascode_generate cas_unit sg13_lv_nmos {*}$common topc 1 botc 0]
-    set dummy [cascode_generate dummy sg13_lv_nmos w 2 l 0.13 nf 1 m 1 guard 0 \
-        gate_ring 0 conn_gates 0 viagate 0 topc 0 botc 1 viasrc 0 viadrn 0 doports 0]
+    set cas_up [cascode_generate cas_up sg13_lv_nmos {*}$common topc 1 botc 0]
+    set cas_down [cascode_generate cas_down sg13_lv_nmos {*}$common topc 0 botc 1]
+    set dummy {w 2 l 0.13 nf 1 m 1 guard 0 gate_ring 0 conn_gates 0 viagate 0 viasrc 0 viadrn 0 doports 0}
+    set dummy_up [cascode_generate dummy_up sg13_lv_nmos {*}$dummy topc 1 botc 0]
+    set dummy_down [cascode_generate dummy_down sg13_lv_nmos {*}$dummy topc 0 botc 1]
     set cout [cascode_generate cout cap_cmim w 18 l 18 doports 0]
 
-    # row geometry, with each row's diffusion from y to y + 2
+    # rows face the cascode gate side (up or down) towards a tap strip, and pairs of rows
+    # share the gate heads between them; each row's diffusion runs from y to y + 2
     set width 46.0
     set x0 8.0
     set pitch 1.02
     set units 30
-    set rows 5
-    set row_pitch 5.0
-    set y0 43.0
+    set y0 45.0
+    set rows [list [list $y0 down]]
+    foreach {gap side} {2.44 up 5.6 down 2.44 up 5.0 up} {
+        set y [expr {[lindex $rows end 0] + $gap}]
+        lappend rows [list $y $side]
+    }
+    set y_top [lindex $rows end 0]
     set x_end [expr {$x0 + ($units - 1) * $pitch + 1.32}]
-    set y_top [expr {$y0 + ($rows - 1) * $row_pitch}]
     set gate_spine {5.0 6.0}
     set cas_spine {40.5 41.3}
     set vss_spine {42.0 43.5}
     set strips {source {0.27 0.6} inner {0.83 1.17} drain {1.4 1.73}}
+    set heads {}
+    set taps {}
 
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$y0 + $row * $row_pitch}]
+    foreach row $rows {
+        lassign $row y side
+        if {$side eq "up"} {
+            set cas_unit $cas_up
+            set cas_y [expr {$y + 2.22}]
+            set bus_y [expr {$y + 3.15}]
+            set tap_y [expr {$y + 3.8}]
+            set dummy $dummy_up
+            set dummy_y [expr {$y - 0.18}]
+        } else {
+            set cas_unit $cas_down
+            set cas_y [expr {$y - 0.22}]
+            set bus_y [expr {$y - 1.15}]
+            set tap_y [expr {$y - 1.8}]
+            set dummy $dummy_down
+            set dummy_y [expr {$y - 0.37}]
+        }
+        lappend heads [format %.3f [expr {$y - 0.22}]] [format %.3f [expr {$y + 2.22}]]
+        lappend taps [format %.3f $tap_y]
 
         # units share their end diffusion, the inner node
         for {set unit 0} {$unit < $units} {incr unit} {
@@ -66,19 +91,13 @@ proc draw_cascode {} {
             set centre [expr {$x + 0.66}]
             if {$unit % 2 == 0} {
                 cascode_place $gm_unit $x [expr {$y - 0.37}]
-                foreach {low high} {2.11 2.37 -0.37 -0.11} {
-                    cascode_rect m1 [expr {$centre - 0.385}] [expr {$y + $low}] \
-                        [expr {$centre + 0.385}] [expr {$y + $high}]
-                    cascode_rect via1 [expr {$centre - 0.1}] [expr {$y + $low + 0.03}] \
-                        [expr {$centre + 0.1}] [expr {$y + $high - 0.03}]
-                }
                 set strip source
             } else {
-                cascode_place $cas_unit $x [expr {$y - 0.18}]
-                cascode_rect m1 [expr {$centre - 0.385}] [expr {$y + 2.11}] \
-                    [expr {$centre + 0.385}] [expr {$y + 2.37}]
-                cascode_rect m1 [expr {$centre - 0.13}] [expr {$y + 2.37}] \
-                    [expr {$centre + 0.13}] [expr {$y + 3.0}]
+                cascode_place $cas_unit $x [expr {$y - 0.18 - ($side eq "down" ? 0.19 : 0)}]
+                cascode_rect m1 [expr {$centre - 0.385}] [expr {$cas_y - 0.13}] \
+                    [expr {$centre + 0.385}] [expr {$cas_y + 0.13}]
+                cascode_rect m1 [expr {$centre - 0.13}] [expr {min($cas_y, $bus_y)}] \
+                    [expr {$centre + 0.13}] [expr {max($cas_y, $bus_y)}]
                 set strip drain
             }
             set middle [expr {$y + [lindex [dict get $strips $strip] 0] + 0.165}]
@@ -91,21 +110,20 @@ proc draw_cascode {} {
                 [expr {$centre + 0.1}] [expr {$y + 1.1}]
         }
 
-        # dummies, tied down to the tap strip below the row
-        foreach x [list [expr {$x0 - 1.07}] [expr {$x_end + 0.26}]] {
-            cascode_place $dummy $x [expr {$y - 0.37}]
-            cascode_rect m1 $x [expr {$y - 1.4}] [expr {$x + 0.81}] [expr {$y + 1.93}]
-        }
+        # cascode gate bus on metal1, onto metal2 past the last unit
+        cascode_rect m1 [expr {$x0 + 1.0}] [expr {$bus_y - 0.15}] \
+            [expr {$x_end - 0.53}] [expr {$bus_y + 0.15}]
+        cascode_rect via1 [expr {$x_end - 0.78}] [expr {$bus_y - 0.1}] \
+            [expr {$x_end - 0.58}] [expr {$bus_y + 0.1}]
+        cascode_rect m2 [expr {$x_end - 0.83}] [expr {$bus_y - 0.15}] \
+            [lindex $cas_spine 1] [expr {$bus_y + 0.15}]
 
-        # gate buses on metal2, cascode gate bus on metal1
-        foreach {low high} {2.12 2.36 -0.36 -0.12} {
-            cascode_rect m2 [lindex $gate_spine 0] [expr {$y + $low}] \
-                [expr {$x_end - 0.3}] [expr {$y + $high}]
+        # dummies, tied to the tap strip
+        foreach x [list [expr {$x0 - 1.07}] [expr {$x_end + 0.26}]] {
+            cascode_place $dummy $x $dummy_y
+            cascode_rect m1 $x [expr {min($y + 0.07, $tap_y - 0.2)}] \
+                [expr {$x + 0.81}] [expr {max($y + 1.93, $tap_y + 0.2)}]
         }
-        cascode_rect m1 [expr {$x0 + 1.0}] [expr {$y + 3.0}] \
-            [lindex $cas_spine 1] [expr {$y + 3.3}]
-        cascode_rect via1 [expr {[lindex $cas_spine 0] + 0.1}] [expr {$y + 3.05}] \
-            [expr {[lindex $cas_spine 1] - 0.1}] [expr {$y + 3.25}]
 
         # source, inner and drain strips on metal3
         foreach {name span} $strips {
@@ -114,26 +132,53 @@ proc draw_cascode {} {
         }
     }
 
+    # gate heads, one bar and via per m1 unit and one metal2 bus per line of heads
+    foreach head [lsort -unique -real $heads] {
+        for {set unit 0} {$unit < $units} {incr unit 2} {
+            set centre [expr {$x0 + $unit * $pitch + 0.66}]
+            cascode_rect m1 [expr {$centre - 0.385}] [expr {$head - 0.13}] \
+                [expr {$centre + 0.385}] [expr {$head + 0.13}]
+            cascode_rect via1 [expr {$centre - 0.1}] [expr {$head - 0.1}] \
+                [expr {$centre + 0.1}] [expr {$head + 0.1}]
+        }
+        cascode_rect m2 [lindex $gate_spine 0] [expr {$head - 0.12}] \
+            [expr {$x_end - 0.3}] [expr {$head + 0.12}]
+    }
+
+    # where two rows share their heads, the cascode and dummy gates' ends meet: join them
+    foreach head [lsort -real $heads] {
+        if {[llength [lsearch -all $heads $head]] < 2} continue
+        set gates [list [expr {$x0 - 1.07 + 0.405}] [expr {$x_end + 0.26 + 0.405}]]
+        for {set unit 1} {$unit < $units} {incr unit 2} {
+            set centre [expr {$x0 + $unit * $pitch + 0.66}]
+            lappend gates [expr {$centre - 0.255}] [expr {$centre + 0.255}]
+        }
+        foreach x $gates {
+            cascode_rect poly [expr {$x - 0.065}] [expr {$head - 0.12}] \
+                [expr {$x + 0.065}] [expr {$head + 0.12}]
+        }
+    }
+
     # inner strips joined at the right end of the rows
     cascode_rect m3 [expr {$x_end + 0.3}] [expr {$y0 + 0.83}] [expr {$x_end + 0.7}] [expr {$y_top + 1.17}]
 
-    # substrate tap strips between the rows
-    for {set row 0} {$row <= $rows} {incr row} {
-        set y [expr {$y0 + $row * $row_pitch}]
-        cascode_rect psd 6.5 [expr {$y - 1.45}] [lindex $vss_spine 1] [expr {$y - 0.95}]
-        cascode_rect psc 6.65 [expr {$y - 1.3}] [expr {[lindex $vss_spine 1] - 0.15}] [expr {$y - 1.1}]
-        cascode_rect m1 6.6 [expr {$y - 1.4}] [lindex $vss_spine 1] [expr {$y - 1.0}]
-        cascode_rect via1 [expr {[lindex $vss_spine 0] + 0.1}] [expr {$y - 1.3}] \
-            [expr {[lindex $vss_spine 1] - 0.1}] [expr {$y - 1.1}]
+    # substrate tap strips
+    foreach tap [lsort -unique -real $taps] {
+        cascode_rect psd 6.5 [expr {$tap - 0.25}] [lindex $vss_spine 1] [expr {$tap + 0.25}]
+        cascode_rect psc 6.65 [expr {$tap - 0.1}] [expr {[lindex $vss_spine 1] - 0.15}] [expr {$tap + 0.1}]
+        cascode_rect m1 6.6 [expr {$tap - 0.2}] [lindex $vss_spine 1] [expr {$tap + 0.2}]
+        cascode_rect via1 [expr {[lindex $vss_spine 0] + 0.1}] [expr {$tap - 0.1}] \
+            [expr {[lindex $vss_spine 1] - 0.1}] [expr {$tap + 0.1}]
     }
+    set tap_top [expr {[lindex [lsort -real $taps] end] + 0.2}]
 
     # vss spine down to the rail
-    cascode_rect m2 [lindex $vss_spine 0] 1.0 [lindex $vss_spine 1] [expr {$y_top + $row_pitch - 1.0}]
+    cascode_rect m2 [lindex $vss_spine 0] 1.0 [lindex $vss_spine 1] $tap_top
     cascode_rect via2 [expr {[lindex $vss_spine 0] + 0.1}] 1.0 [expr {[lindex $vss_spine 1] - 0.1}] 9.0
     cascode_rect m3 0 0 $width 10
 
     # source and drain straps on metal4, the source plate on metal5
-    set above [expr {$y_top + $row_pitch}]
+    set above [expr {$tap_top + 1.0}]
     set straps 12
     set strap_pitch [expr {($x_end - $x0 - 1.6) / ($straps - 1)}]
     for {set strap 0} {$strap < $straps} {incr strap} {
@@ -146,8 +191,8 @@ proc draw_cascode {} {
             set span [dict get $strips drain]
             cascode_rect m4 $x [expr {$y0 + [lindex $span 0]}] [expr {$x + 1.6}] [expr {$above + 2.0}]
         }
-        for {set row 0} {$row < $rows} {incr row} {
-            set y [expr {$y0 + $row * $row_pitch + [lindex $span 0] + 0.065}]
+        foreach row $rows {
+            set y [expr {[lindex $row 0] + [lindex $span 0] + 0.065}]
             cascode_rect via3 [expr {$x + 0.1}] $y [expr {$x + 1.5}] [expr {$y + 0.2}]
         }
     }
@@ -156,13 +201,15 @@ proc draw_cascode {} {
     cascode_rect m5 $x0 [expr {$y0 + [lindex $source 0]}] 44.0 [expr {$y_top + [lindex $source 1]}]
 
     # cascode gate spine up to its pad on topmetal1
-    cascode_rect m2 [lindex $cas_spine 0] [expr {$y0 + 3.0}] [lindex $cas_spine 1] [expr {$above + 2.5}]
+    cascode_rect m2 [lindex $cas_spine 0] [expr {$y0 - 1.3}] [lindex $cas_spine 1] [expr {$above + 2.5}]
     cascode_stack [expr {[lindex $cas_spine 0] + 0.1}] [expr {$above + 0.4}] \
         [expr {[lindex $cas_spine 1] - 0.1}] [expr {$above + 2.4}] 2 3
     cascode_stack 40.0 $above 43.5 [expr {$above + 2.5}] 3 6
 
     # gate: topmetal1 strap from the left edge down to the metal2 spine
-    cascode_rect m2 [lindex $gate_spine 0] [expr {$y0 - 0.36}] [lindex $gate_spine 1] [expr {$y_top + 2.36}]
+    set heads [lsort -real $heads]
+    cascode_rect m2 [lindex $gate_spine 0] [expr {[lindex $heads 0] - 0.12}] \
+        [lindex $gate_spine 1] [expr {[lindex $heads end] + 0.12}]
     cascode_stack 4.5 53.5 6.5 56.5 2 6
     cascode_rect m6 0 53 7.0 57
 
