@@ -19,10 +19,12 @@ proc cascode_place {cell x y} {
     getcell $cell
 }
 
+# generated cells get names of their own, so cells merged from other GDS files cannot clash
 proc cascode_generate {instance device args} {
     box values 0 0 0 0
     magic::gencell sg13g2::$device $instance {*}$args
-    set cell [instance list celldef $instance]
+    set cell cascode_$instance
+    cellname rename [instance list celldef $instance] $cell
     select cell $instance
     delete
     return $cell
@@ -34,8 +36,10 @@ proc draw_cascode {} {
     erase *
 
     # two-finger units; m1's gate heads sit on both ends, m2's on one end only
+    # source and drain metal is cut to 60% of the finger to keep it clear of the gate
+    # heads and buses, whose coupling counts against the input capacitance
     set common {w 2 l 0.13 nf 2 m 1 guard 0 gate_ring 0 conn_gates 0 viagate 0 doports 0
-        diffcov 80 viasrc 75 viadrn 75}
+        diffcov 60 viasrc 60 viadrn 60}
     set gm_unit [cascode_generate gm_unit sg13_lv_nmos {*}$common topc 1 botc 1]
     set cas_up [cascode_generate cas_up sg13_lv_nmos {*}$common topc 1 botc 0]
     set cas_down [cascode_generate cas_down sg13_lv_nmos {*}$common topc 0 botc 1]
@@ -61,7 +65,7 @@ proc draw_cascode {} {
     set gate_spine {5.0 6.0}
     set cas_spine {40.5 41.3}
     set vss_spine {42.0 43.5}
-    set strips {source {0.27 0.6} inner {0.83 1.17} drain {1.4 1.73}}
+    set strips {source {0.463 0.673} inner {0.883 1.093} drain {1.303 1.513}}
     set heads {}
     set taps {}
 
@@ -100,14 +104,14 @@ proc draw_cascode {} {
                     [expr {$centre + 0.13}] [expr {max($cas_y, $bus_y)}]
                 set strip drain
             }
-            set middle [expr {$y + [lindex [dict get $strips $strip] 0] + 0.165}]
+            set middle [expr {$y + [lindex [dict get $strips $strip] 0] + 0.105}]
             cascode_rect via2 [expr {$centre - 0.1}] [expr {$middle - 0.1}] \
                 [expr {$centre + 0.1}] [expr {$middle + 0.1}]
         }
         for {set unit 0} {$unit <= $units} {incr unit} {
             set centre [expr {$x0 + $unit * $pitch + 0.15}]
-            cascode_rect via2 [expr {$centre - 0.1}] [expr {$y + 0.9}] \
-                [expr {$centre + 0.1}] [expr {$y + 1.1}]
+            cascode_rect via2 [expr {$centre - 0.1}] [expr {$y + 0.888}] \
+                [expr {$centre + 0.1}] [expr {$y + 1.088}]
         }
 
         # cascode gate bus on metal1, onto metal2 past the last unit
@@ -159,8 +163,8 @@ proc draw_cascode {} {
         }
     }
 
-    # inner strips joined at the right end of the rows
-    cascode_rect m3 [expr {$x_end + 0.3}] [expr {$y0 + 0.83}] [expr {$x_end + 0.7}] [expr {$y_top + 1.17}]
+    # every shared diffusion is a node of its own until the inner strips join them
+    cascode_rect m3 [expr {$x_end + 0.3}] [expr {$y0 + 0.883}] [expr {$x_end + 0.7}] [expr {$y_top + 1.093}]
 
     # substrate tap strips
     foreach tap [lsort -unique -real $taps] {
@@ -179,20 +183,20 @@ proc draw_cascode {} {
 
     # source and drain straps on metal4, the source plate on metal5
     set above [expr {$tap_top + 1.0}]
-    set straps 12
+    set straps 13
     set strap_pitch [expr {($x_end - $x0 - 1.6) / ($straps - 1)}]
     for {set strap 0} {$strap < $straps} {incr strap} {
         set x [expr {$x0 + $strap * $strap_pitch}]
         if {$strap % 2 == 0} {
             set span [dict get $strips source]
             cascode_rect m4 $x [expr {$y0 + [lindex $span 0]}] [expr {$x + 1.6}] [expr {$y_top + [lindex $span 1]}]
-            cascode_rect via4 [expr {$x + 0.1}] [expr {$y0 + 0.4}] [expr {$x + 1.5}] [expr {$y_top + 0.5}]
+            cascode_rect via4 [expr {$x + 0.1}] [expr {$y0 + [lindex $span 0] + 0.1}] [expr {$x + 1.5}] [expr {$y_top + [lindex $span 1] - 0.1}]
         } else {
             set span [dict get $strips drain]
             cascode_rect m4 $x [expr {$y0 + [lindex $span 0]}] [expr {$x + 1.6}] [expr {$above + 2.0}]
         }
         foreach row $rows {
-            set y [expr {[lindex $row 0] + [lindex $span 0] + 0.065}]
+            set y [expr {[lindex $row 0] + [lindex $span 0] + 0.005}]
             cascode_rect via3 [expr {$x + 0.1}] $y [expr {$x + 1.5}] [expr {$y + 0.2}]
         }
     }
@@ -219,6 +223,7 @@ proc draw_cascode {} {
     cascode_stack 10.5 [expr {$above + 0.2}] 13.5 [expr {$above + 1.8}] 4 6
     cascode_rect m6 10.05 [expr {$above - 0.25}] 20.0 [expr {$cap_y + 3.0}]
     cascode_rect m5 35.2 [expr {$cap_y + 9.0}] 44.0 [expr {$cap_y + 13.0}]
+    cascode_rect m6 34.0 [expr {$cap_y + 14.0}] 43.95 [expr {$cap_y + 17.0}]
 
     # ports
     set cas_pad [expr {$above - 0.45}]
@@ -226,7 +231,7 @@ proc draw_cascode {} {
         g m6 0 53 2 57 \
         s m5 42.0 50.0 44.0 58.0 \
         vcas m6 42.0 $cas_pad 43.95 [expr {$cas_pad + 3.4}] \
-        d m6 10.05 [expr {$cap_y - 1.0}] 14.0 [expr {$cap_y + 3.0}] \
+        d m6 42.0 [expr {$cap_y + 14.0}] 43.95 [expr {$cap_y + 17.0}] \
         out m5 42.0 [expr {$cap_y + 9.0}] 44.0 [expr {$cap_y + 13.0}] \
         vss m3 0 0 $width 10] {
         cascode_rect $layer $x1 $y1 $x2 $y2
