@@ -6,12 +6,18 @@ blocks := cascode bias esd_rfin esd_clamp esd_rfout decap
 netlists := $(blocks:%=build/netlist/%.spice)
 configurations := $(wildcard signoff/*.toml)
 xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists test cases signoff crossings cw-record clean
+drawn := esd_rfin cascode esd_clamp
+layouts := $(drawn:%=build/layout/%.gds)
+folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice)
+
+.PHONY: all netlists layout extracted test cases signoff crossings cw-record clean
 
 all: netlists
 
-netlists: $(netlists) build/netlist/cascode_reference.sp build/netlist/lna_core.spice
+netlists: $(netlists) build/netlist/lna_core.spice
 
 # lna_core with its leaves, for the core's lvs and benches
 core_leaves := $(addprefix build/netlist/,esd_rfin.spice cascode.spice esd_clamp.spice)
@@ -28,11 +34,30 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# m1 and m2 alone, for the cap bench to take m1's own gate out of rfin's admittance
-build/netlist/cascode_reference.sp: build/netlist/cascode.spice
-	sed -n -e 's/^XM1 [^ ]* [^ ]* [^ ]* [^ ]* /Xreference_m1 reference_inner gate 0 0 /p' \
-	  -e 's/^XM2 [^ ]* [^ ]* [^ ]* [^ ]* /Xreference_m2 0 vcas reference_inner 0 /p' $< > $@
-	@test $$(grep -c '^Xreference_m[12] .* sg13_lv_nmos ' $@) = 2 || { echo "no m1 and m2 in $<"; rm -f $@; exit 1; }
+# one magic run draws every cell; magic leaves rppd's extblock out of the gds
+layout: $(layouts)
+
+$(layouts) &: $(wildcard layout/*.tcl) layout/add_extblock.py layout/esd_rfin_pad.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(magicrc) layout/lna_core.tcl < /dev/null
+	for gds in $(layouts); do $(PYTHON_EXE) layout/add_extblock.py $$gds || exit 1; done
+	$(PYTHON_EXE) layout/esd_rfin_pad.py build/layout/esd_rfin.gds
+
+# magic's finger-by-finger transistors folded back, one device a group, for the lna benches
+extracted: $(folded) build/folded/cascode_reference.sp
+
+build/folded/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@mkdir -p $(@D)
+	python3 layout/fold_fingers.py build/extracted/$*.spice $@
+
+# m1 and m2 as simulated, on nets of their own, for the cap bench to take m1's own gate out
+build/folded/cascode_reference.sp: build/folded/cascode.spice
+	awk '$$6 == "sg13_lv_nmos" && ($$3 == "g" || $$3 == "vcas") { \
+	  line = "Xreference_" NR; \
+	  for (i = 2; i <= 5; i++) line = line " " ($$i == "g" ? "gate" : $$i == "vcas" ? "vcas" : $$i == "inner" ? "reference_inner" : "0"); \
+	  for (i = 6; i <= NF; i++) line = line " " $$i; print line }' $< > $@
+	@test $$(grep -c ' sg13_lv_nmos ' $@) = 2 || { echo "no single m1 and m2 in $<"; rm -f $@; exit 1; }
 
 cases:
 	python3 tests/run_cases.py
@@ -41,7 +66,7 @@ cases:
 test: netlists cases
 	$(MAKE) signoff
 
-signoff: netlists
+signoff: netlists layout extracted
 	@status=0; for configuration in $(configurations); do \
 	  case $$configuration in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$configuration"; \

@@ -6,15 +6,14 @@ Vrfin rfin 0 dc 0.62 ac 1
 Vsupply vdd 0 {vdd}
 Xprotect rfin vdd 0 stack esd_rfin
 Xwell stack 0 stack_well
-Xwiring rfin 0 rfin_wiring
 
 * m2 on with both ends at 0, so m1 sits at vds 0
 Vcascode vcas 0 {vdd}
 Xamplifier rfin 0 vcas 0 0 0 cascode
 
-* m1 and m2 as the cascode's schematic gives them, biased alike, so m1's own gate drops out
+* m1 and m2 as simulated, biased alike, so m1's own gate drops out
 Vreference gate 0 dc 0.62 ac 1
-.include $ROOT/build/netlist/cascode_reference.sp
+.include $ROOT/build/folded/cascode_reference.sp
 
 .control
 set num_threads=1

@@ -3,8 +3,7 @@ Xbias iref en rfin vcas vdd vss bias
 Xoutput_protection rfout vdd vss esd_rfout
 Xdecap vdd vss decap
 
-* wire loads and the stack well, which no extraction gives
-Xwiring rfin vss rfin_wiring
+* the stack well, which no extraction gives
 Xwell stack vss stack_well
 
 * on-chip spirals, lumped with q 10
