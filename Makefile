@@ -10,7 +10,7 @@ magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 drawn := esd_rfin cascode esd_clamp
-layouts := $(drawn:%=build/layout/%.gds)
+layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
 folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice)
 
 .PHONY: all netlists layout extracted test cases signoff crossings cw-record clean
@@ -41,7 +41,7 @@ $(layouts) &: $(wildcard layout/*.tcl) layout/add_extblock.py layout/esd_rfin_pa
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(magicrc) layout/lna_core.tcl < /dev/null
 	for gds in $(layouts); do $(PYTHON_EXE) layout/add_extblock.py $$gds || exit 1; done
-	$(PYTHON_EXE) layout/esd_rfin_pad.py build/layout/esd_rfin.gds
+	for gds in build/layout/esd_rfin.gds build/layout/lna_core.gds; do $(PYTHON_EXE) layout/esd_rfin_pad.py $$gds || exit 1; done
 
 # magic's finger-by-finger transistors folded back, one device a group, for the lna benches
 extracted: $(folded) build/folded/cascode_reference.sp

@@ -269,13 +269,13 @@ proc draw_esd_clamp {} {
     esd_clamp_rect m6 30.0 55.0 82.4 57.4
     esd_clamp_rect m6 60.0 78.8 113.4 81.2
 
-    # ports
-    box values 0 100 $width $height
-    label vdd c metal3
-    port make 1
-    box values 0 0 $width 10
-    label vss c metal3
-    port make 2
+    # ports, kept for the core's labels
+    foreach {name x0 y0 x1 y1} [list vdd 0 100 $width $height vss 0 0 $width 10] {
+        box values $x0 $y0 $x1 $y1
+        label $name c metal3
+        port make
+        set ::cell_ports(esd_clamp,$name) [list metal3 $x0 $y0 $x1 $y1]
+    }
 
     file mkdir build/layout
     gds write build/layout/esd_clamp.gds
