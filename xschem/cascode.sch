@@ -11,13 +11,13 @@ C {iopin.sym} -400 -340 0 0 {name=p3 lab=vcas}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=d}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=inner}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {300u for the gate cap that sets lg near 7.5n, 2u fingers} 90 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M2 l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {300u for the gate cap that sets lg near 7.5n, 10u fingers} 90 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M2 l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l4 sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 -160 0 0 {name=l5 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 -130 0 1 {name=l6 sig_type=std_logic lab=inner}
