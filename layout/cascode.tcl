@@ -30,6 +30,42 @@ proc cascode_generate {instance device args} {
     return $cell
 }
 
+# contacts of a unit's three diffusion columns redrawn over bands along the finger: the two end
+# columns (inner, shared with the neighbouring units) over the inner band, the centre one over
+# the band of ROLE
+proc cascode_contacts {cell bands role} {
+    load $cell
+    select clear
+    box values -10um -10um 10um 10um
+    select area ndiff
+    set bottom [lindex [select bbox] 1]
+    select clear
+    foreach {centre name} [list -0.51 inner 0.0 $role 0.51 inner] {
+        set left [expr {$centre - 0.08}]
+        set right [expr {$centre + 0.08}]
+        box values [format %.3fum [expr {$centre - 0.15}]] [format %.3fum [expr {$bottom + 0.06}]] \
+            [format %.3fum [expr {$centre + 0.15}]] [format %.3fum [expr {$bottom + 9.94}]]
+        erase ndc
+        erase m1
+        cascode_rect ndiff $left [expr {$bottom + 0.06}] $right [expr {$bottom + 9.94}]
+        lassign [dict get $bands $name] low high
+        cascode_rect ndc $left [expr {$bottom + $low}] $right [expr {$bottom + $high}]
+        cascode_rect m1 [expr {$centre - 0.13}] [expr {$bottom + $low - 0.05}] \
+            [expr {$centre + 0.13}] [expr {$bottom + $high + 0.05}]
+    }
+    load cascode
+}
+
+# via column from a contact strip's metal1 up to a bus on metal TOP
+proc cascode_column {centre y1 y2 top} {
+    for {set level 2} {$level < $top} {incr level} {
+        cascode_rect m$level [expr {$centre - 0.15}] [expr {$y1 - 0.1}] [expr {$centre + 0.15}] [expr {$y2 + 0.1}]
+    }
+    for {set level 1} {$level < $top} {incr level} {
+        cascode_rect via$level [expr {$centre - 0.1}] $y1 [expr {$centre + 0.1}] $y2
+    }
+}
+
 proc draw_cascode {} {
     load cascode
     select top cell
@@ -42,12 +78,20 @@ proc draw_cascode {} {
 
     # two-finger units in one row; m1's gate heads sit on both ends, m2's on the top end only
     set common [list w $finger l 0.13 nf 2 m 1 guard 0 gate_ring 0 conn_gates 0 viagate 0 doports 0 \
-        diffcov 60 viasrc 60 viadrn 60]
+        diffcov 100 viasrc 0 viadrn 0]
     set gm_unit [cascode_generate gm_unit sg13_lv_nmos {*}$common topc 1 botc 1]
     set cas_unit [cascode_generate cas_unit sg13_lv_nmos {*}$common topc 1 botc 0]
     set dummy [cascode_generate dummy sg13_lv_nmos w $finger l 0.13 nf 1 m 1 guard 0 gate_ring 0 \
         conn_gates 0 viagate 0 viasrc 0 viadrn 0 doports 0 topc 1 botc 0]
     set cout [cascode_generate cout cap_cmim w 18 l 18 doports 0]
+
+    # contact bands along the finger, from its bottom edge: inner only over a short stub at the
+    # bottom, then source, then drain at the top, so that no two of the three nets run side by
+    # side on metal1 and inner needs nothing above metal1. The partial contacts cost some
+    # diffusion resistance, so the source band is the longest
+    set bands [dict create inner {0.7 0.95} source {1.5 5.2} drain {7.5 9.5}]
+    cascode_contacts $gm_unit $bands source
+    cascode_contacts $cas_unit $bands drain
 
     set width 46.0
     set x0 8.0
@@ -62,15 +106,8 @@ proc draw_cascode {} {
     set gate_spine {5.0 6.0}
     set vss_spine {42.0 43.5}
     set drain_riser {40.6 41.8}
-
-    # source, inner and drain strips on metal3 across the middle of the fingers
-    set band [expr {$finger * 0.2}]
-    set strip [expr {($finger * 0.6 - 0.6) / 3.0}]
-    set strips {}
-    foreach name {source inner drain} {
-        lappend strips $name [list $band [expr {$band + $strip}]]
-        set band [expr {$band + $strip + 0.3}]
-    }
+    set source_bus [list [expr {$y + 2.1}] [expr {$y + 3.3}]]
+    set drain_bus [list [expr {$y + 8.25}] [expr {$y + 8.75}]]
 
     # units share their end diffusion, the inner node
     for {set unit 0} {$unit < $units} {incr unit} {
@@ -78,30 +115,30 @@ proc draw_cascode {} {
         set centre [expr {$x + 0.66}]
         if {$unit % 2 == 0} {
             cascode_place $gm_unit $x [expr {$y - 0.37}]
-            set name source
+            cascode_column $centre [expr {[lindex $source_bus 0] + 0.1}] [expr {[lindex $source_bus 1] - 0.1}] 3
         } else {
             cascode_place $cas_unit $x [expr {$y - 0.18}]
             cascode_rect m1 [expr {$centre - 0.385}] [expr {$top + 0.09}] \
                 [expr {$centre + 0.385}] [expr {$top + 0.35}]
             cascode_rect m1 [expr {$centre - 0.13}] [expr {$top + 0.22}] \
                 [expr {$centre + 0.13}] $cas_bus
-            set name drain
+            cascode_column $centre [expr {[lindex $drain_bus 0] + 0.05}] [expr {[lindex $drain_bus 1] - 0.05}] 5
         }
-        lassign [dict get $strips $name] low high
-        cascode_rect via2 [expr {$centre - 0.1}] [expr {$y + $low + 0.1}] \
-            [expr {$centre + 0.1}] [expr {$y + $high - 0.1}]
     }
-    lassign [dict get $strips inner] low high
-    for {set unit 0} {$unit <= $units} {incr unit} {
-        set centre [expr {$x0 + $unit * $pitch + 0.15}]
-        cascode_rect via2 [expr {$centre - 0.1}] [expr {$y + $low + 0.1}] \
-            [expr {$centre + 0.1}] [expr {$y + $high - 0.1}]
-    }
-    foreach {name span} $strips {
-        lassign $span low high
-        set right [expr {$name eq "drain" ? [lindex $drain_riser 1] : $x_end}]
-        cascode_rect m3 $x0 [expr {$y + $low}] $right [expr {$y + $high}]
-    }
+
+    # inner stubs joined by one metal1 bar across the bottom of the fingers
+    lassign [dict get $bands inner] low high
+    cascode_rect m1 [expr {$x0 + 0.02}] [expr {$y + $low - 0.05}] [expr {$x_end - 0.02}] [expr {$y + $high + 0.05}]
+
+    # source bus on metal3 across the source band, widened past the row to the s pin
+    cascode_rect m3 [expr {$x0 + 0.36}] [lindex $source_bus 0] 44.0 [lindex $source_bus 1]
+    cascode_rect m3 [expr {$x_end + 0.3}] [expr {$y + 1.6}] 44.0 [expr {$y + 4.8}]
+
+    # drain bus on metal5, only 0.5 um wide because its edges set most of what d still couples
+    # to g and s; its few ohms do not matter in the drain
+    cascode_rect m5 [expr {$x0 + 1.3}] [lindex $drain_bus 0] [lindex $drain_riser 1] [lindex $drain_bus 1]
+    cascode_rect via4 [expr {[lindex $drain_riser 0] + 0.1}] [expr {[lindex $drain_bus 0] + 0.1}] \
+        [expr {[lindex $drain_riser 1] - 0.1}] [expr {[lindex $drain_bus 1] - 0.1}]
 
     # cascode gate bus on metal1, out to the vcas pin on metal2
     cascode_rect m1 [expr {$x0 + 1.0}] [expr {$cas_bus - 0.15}] [expr {$x_end - 0.53}] [expr {$cas_bus + 0.15}]
@@ -146,43 +183,30 @@ proc draw_cascode {} {
     cascode_rect via2 [expr {[lindex $vss_spine 0] + 0.1}] 1.0 [expr {[lindex $vss_spine 1] - 0.1}] 9.0
     cascode_rect m3 0 0 $width 10
 
-    # source straps on metal4 between the heads, under a source plate on metal5
-    lassign [dict get $strips source] low high
-    set plate_low [expr {$y + $low}]
-    set plate_high [expr {$y + [lindex [dict get $strips drain] 1]}]
-    set straps 8
-    set strap_pitch [expr {($x_end - $x0 - 1.6) / ($straps - 1)}]
-    for {set strap 0} {$strap < $straps} {incr strap} {
-        set x [expr {$x0 + $strap * $strap_pitch}]
-        cascode_rect m4 $x $plate_low [expr {$x + 1.6}] $plate_high
-        cascode_rect via3 [expr {$x + 0.1}] [expr {$y + $low + 0.1}] [expr {$x + 1.5}] [expr {$y + $high - 0.1}]
-        cascode_rect via4 [expr {$x + 0.1}] [expr {$plate_low + 0.1}] [expr {$x + 1.5}] [expr {$plate_high - 0.1}]
-    }
-    cascode_rect m5 $x0 $plate_low 44.0 $plate_high
-
     # drain riser on metal4 at the right end, up to the output capacitor's top plate
     set cap_y [expr {[lindex $taps 1] + 3.0}]
-    lassign [dict get $strips drain] low high
-    cascode_rect via3 [expr {[lindex $drain_riser 0] + 0.1}] [expr {$y + $low + 0.1}] \
-        [expr {[lindex $drain_riser 1] - 0.1}] [expr {$y + $high - 0.1}]
-    cascode_rect m4 {*}[lindex $drain_riser 0] [expr {$y + $low}] [lindex $drain_riser 1] [expr {$cap_y + 16.5}]
+    cascode_rect m4 {*}[lindex $drain_riser 0] [lindex $drain_bus 0] [lindex $drain_riser 1] [expr {$cap_y + 16.5}]
     cascode_stack [expr {[lindex $drain_riser 0] + 0.1}] [expr {$cap_y + 14.5}] \
         [expr {[lindex $drain_riser 1] - 0.1}] [expr {$cap_y + 16.5}] 4 6
     cascode_place $cout 16.0 $cap_y
     cascode_rect m5 35.2 [expr {$cap_y + 9.0}] 40.0 [expr {$cap_y + 13.0}]
     cascode_rect m6 34.0 [expr {$cap_y + 14.0}] 43.95 [expr {$cap_y + 17.0}]
 
-    # ports
+    # vcas pad at the end of its line
+    cascode_rect m2 42.0 [expr {$cas_bus - 0.75}] 44.0 [expr {$cas_bus + 0.75}]
+
+    # ports, kept for the core's labels
     foreach {name layer x1 y1 x2 y2} [list \
-        g m6 0 53 2 57 \
-        s m5 42.0 $plate_low 44.0 $plate_high \
-        vcas m2 42.0 [expr {$cas_bus - 0.15}] 44.0 [expr {$cas_bus + 0.15}] \
-        d m6 42.0 [expr {$cap_y + 14.0}] 43.95 [expr {$cap_y + 17.0}] \
-        out m5 36.0 [expr {$cap_y + 9.0}] 40.0 [expr {$cap_y + 13.0}] \
-        vss m3 0 0 $width 10] {
+        g metal6 0 53 2 57 \
+        s metal3 42.0 [expr {$y + 1.6}] 44.0 [expr {$y + 4.8}] \
+        vcas metal2 42.0 [expr {$cas_bus - 0.75}] 44.0 [expr {$cas_bus + 0.75}] \
+        d metal6 42.0 [expr {$cap_y + 14.0}] 43.95 [expr {$cap_y + 17.0}] \
+        out metal5 36.0 [expr {$cap_y + 9.0}] 40.0 [expr {$cap_y + 13.0}] \
+        vss metal3 0 0 $width 10] {
         cascode_rect $layer $x1 $y1 $x2 $y2
         label $name c $layer
         port make
+        set ::cell_ports(cascode,$name) [list $layer $x1 $y1 $x2 $y2]
     }
 
     select top cell
