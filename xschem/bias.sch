@@ -11,7 +11,7 @@ C {iopin.sym} -400 -340 0 0 {name=p3 lab=vg}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=vcas}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
