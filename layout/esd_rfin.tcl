@@ -11,60 +11,129 @@ proc esd_rfin_frame {layer x0 y0 x1 y1 width} {
     esd_rfin_paint $layer [expr {$x1 - $width}] $y0 $x1 $y1
 }
 
-# move an instance so that its bounding box starts at (x, y)
-proc esd_rfin_place {name x y} {
+# a box grown by the same margin on every side
+proc esd_rfin_grow {box margin} {
+    lassign $box x0 y0 x1 y1
+    list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+}
+
+# the generator's island pitch is the island plus one 0.72 um line of its tap grid
+proc esd_rfin_pitch {side} {
+    expr {$side + 0.72}
+}
+
+# longest walk along an uncontacted tap grid of nx by ny islands to the ring's contacts;
+# LU.d1 grows the contacts through the connected diffusion, so the 6 um it allows is
+# walked along the grid lines, not taken straight
+proc esd_rfin_reach {nx ny px py} {
+    set worst 0.0
+    for {set k 0} {$k <= $nx} {incr k} {
+        for {set j 0} {$j <= $ny} {incr j} {
+            if {$k > 0 && $k < $nx && $j < $ny} {
+                set across [expr {$py / 2 + min($k, $nx - $k) * $px}]
+                set along [expr {min($j + 0.5, $ny - $j - 0.5) * $py}]
+                set worst [expr {max($worst, min($across, $along))}]
+            }
+            if {$j > 0 && $j < $ny && $k < $nx} {
+                set across [expr {$px / 2 + min($j, $ny - $j) * $py}]
+                set along [expr {min($k + 0.5, $nx - $k - 0.5) * $px}]
+                set worst [expr {max($worst, min($across, $along))}]
+            }
+        }
+    }
+    expr {$worst + 0.45}
+}
+
+# split a group into blocks of at most 8 columns, as many as the tap grid's reach allows;
+# each column is at most column um long, and the last column may be short
+proc esd_rfin_shape {count width length column} {
+    set px [esd_rfin_pitch $width]
+    set py [esd_rfin_pitch $length]
+    set rows [expr {max(1, int($column / $py + 1e-6))}]
+    set columns [expr {int(ceil(double($count) / $rows))}]
+    set rows [expr {int(ceil(double($count) / $columns))}]
+    set most 1
+    while {$most < 8 && [esd_rfin_reach [expr {$most + 1}] $rows $px $py] <= 5.9} {
+        incr most
+    }
+    set blocks [expr {int(ceil(double($columns) / $most))}]
+    set shape {}
+    for {set b 0} {$b < $blocks} {incr b} {
+        set nx [expr {$columns / $blocks + ($b < $columns % $blocks)}]
+        set last [expr {$b == $blocks - 1 ? $count - ($columns - 1) * $rows : $rows}]
+        lappend shape $nx $rows $last
+    }
+    return $shape
+}
+
+# generated diode array with its bounding box centred on (x, y); the tap grid is left
+# without contacts and Metal1, which beside every rfin column cost about 0.3 fF an island
+proc esd_rfin_array {device name x y nx ny width length} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name w $width l $length nx $nx ny $ny doverlap 1 doports 0 \
+        elc 0 erc 0 etc 0 ebc 0 full_metal 0 vias 1
     select cell $name
     set bbox [box values]
-    move e [format %.3fum [expr {$x - [lindex $bbox 0]}]]
-    move n [format %.3fum [expr {$y - [lindex $bbox 1]}]]
+    move e [format %.3fum [expr {$x - ([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]]
+    move n [format %.3fum [expr {$y - ([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]]
     select clear
 }
 
-# generated diode array with its first island centred on (x, y); the tap grid is left
-# without contacts and Metal1, which beside every rfin column cost about 0.3 fF an island
-proc esd_rfin_array {device name x y nx ny} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name w 0.48 l 0.48 nx $nx ny $ny doverlap 1 doports 0 \
-        elc 0 erc 0 etc 0 ebc 0 full_metal 0 vias 1
-    esd_rfin_place $name [expr {$x - 1.06}] [expr {$y - 1.06}]
+# nx columns of ny islands from (x, y) at the lower left, the last column holding only
+# last islands about the middle; returns the grid box (the tap grid's outer centre line)
+# and each column's centre and island span
+proc esd_rfin_block {device name x y nx ny last width length} {
+    set px [esd_rfin_pitch $width]
+    set py [esd_rfin_pitch $length]
+    set full [expr {$last < $ny ? $nx - 1 : $nx}]
+    if {$full > 0} {
+        esd_rfin_array $device $name [expr {$x + ($full - 1) * $px / 2}] [expr {$y + ($ny - 1) * $py / 2}] \
+            $full $ny $width $length
+    }
+    set columns {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend columns [expr {$x + $i * $px}] $y [expr {$y + ($ny - 1) * $py}]
+    }
+    if {$last < $ny} {
+        set xc [expr {$x + ($nx - 1) * $px}]
+        set y0 [expr {$y + (($ny - $last) / 2) * $py}]
+        set y1 [expr {$y0 + ($last - 1) * $py}]
+        esd_rfin_array $device ${name}_last $xc [expr {($y0 + $y1) / 2}] 1 $last $width $length
+        set columns [lreplace $columns end-2 end $xc $y0 $y1]
+    }
+    set grid [list [expr {$x - $px / 2}] [expr {$y - $py / 2}] \
+        [expr {$x + ($nx - 0.5) * $px}] [expr {$y + ($ny - 0.5) * $py}]]
+    return [list $grid $columns]
 }
 
 # 1 um tap ring over the generator's outer ring; its Metal1 keeps to the outer 0.6 um
-proc esd_rfin_ring {tap contact x y nx ny} {
-    set x1 [expr {$x + ($nx - 1) * 1.2}]
-    set y1 [expr {$y + ($ny - 1) * 1.2}]
-    set outer [list [expr {$x - 1.45}] [expr {$y - 1.45}] [expr {$x1 + 1.45}] [expr {$y1 + 1.45}]]
-    esd_rfin_frame $tap {*}$outer 1.0
-    esd_rfin_frame metal1 {*}$outer 0.6
-    esd_rfin_frame $contact [expr {$x - 1.35}] [expr {$y - 1.35}] [expr {$x1 + 1.35}] [expr {$y1 + 1.35}] 0.4
+proc esd_rfin_ring {tap contact grid} {
+    esd_rfin_frame $tap {*}[esd_rfin_grow $grid 0.85] 1.0
+    esd_rfin_frame metal1 {*}[esd_rfin_grow $grid 0.85] 0.6
+    esd_rfin_frame $contact {*}[esd_rfin_grow $grid 0.75] 0.4
 }
 
-# n-well over a dpantenna array and its ring, and a substrate tap ring outside
-proc esd_rfin_well {x y nx ny} {
-    set x1 [expr {$x + ($nx - 1) * 1.2}]
-    set y1 [expr {$y + ($ny - 1) * 1.2}]
-    esd_rfin_paint nwell [expr {$x - 1.76}] [expr {$y - 1.76}] [expr {$x1 + 1.76}] [expr {$y1 + 1.76}]
-    set outer [list [expr {$x - 3.26}] [expr {$y - 3.26}] [expr {$x1 + 3.26}] [expr {$y1 + 3.26}]]
-    esd_rfin_frame psd {*}$outer 1.0
-    esd_rfin_frame metal1 {*}$outer 1.0
-    esd_rfin_frame psc [expr {$x - 3.16}] [expr {$y - 3.16}] [expr {$x1 + 3.16}] [expr {$y1 + 3.16}] 0.8
+# n-well over a dpantenna block and its ring, and a substrate tap ring outside
+proc esd_rfin_well {grid} {
+    esd_rfin_paint nwell {*}[esd_rfin_grow $grid 1.16]
+    esd_rfin_frame psd {*}[esd_rfin_grow $grid 2.66] 1.0
+    esd_rfin_frame metal1 {*}[esd_rfin_grow $grid 2.66] 1.0
+    esd_rfin_frame psc {*}[esd_rfin_grow $grid 2.56] 0.8
 }
 
 # Metal2 down each island column over the generator's via pads
-proc esd_rfin_columns {x y nx ny} {
-    set y0 [expr {$y - 0.215}]
-    set y1 [expr {$y + ($ny - 1) * 1.2 + 0.215}]
-    for {set i 0} {$i < $nx} {incr i} {
-        set xc [expr {$x + $i * 1.2}]
-        esd_rfin_paint metal2 [expr {$xc - 0.17}] $y0 [expr {$xc + 0.17}] $y1
+proc esd_rfin_columns {columns length {top ""}} {
+    set end [expr {$length / 2 - 0.025}]
+    foreach {xc y0 y1} $columns {
+        set y1 [expr {$top eq "" ? $y1 + $end : $top}]
+        esd_rfin_paint metal2 [expr {$xc - 0.17}] [expr {$y0 - $end}] [expr {$xc + 0.17}] $y1
     }
 }
 
-# one via stack to TopMetal1 on the middle island of each column
-proc esd_rfin_stacks {x y nx ny} {
-    set ym [expr {$y + int($ny / 2) * 1.2}]
-    for {set i 0} {$i < $nx} {incr i} {
-        set xc [expr {$x + $i * 1.2}]
+# one via stack to TopMetal1 at the middle of each column
+proc esd_rfin_stacks {columns} {
+    foreach {xc y0 y1} $columns {
+        set ym [expr {($y0 + $y1) / 2}]
         foreach layer {metal2 metal3 metal4 metal5} {
             esd_rfin_paint $layer [expr {$xc - 0.31}] [expr {$ym - 0.42}] [expr {$xc + 0.31}] [expr {$ym + 0.42}]
         }
@@ -75,64 +144,144 @@ proc esd_rfin_stacks {x y nx ny} {
     }
 }
 
+# Metal2 from a ring's lower side down to the vss rail
+proc esd_rfin_vss_strap {ring x0 x1} {
+    esd_rfin_paint metal2 $x0 1 $x1 [expr {$ring + 0.6}]
+    esd_rfin_paint via2 $x0 4 $x1 9
+    esd_rfin_paint via1 $x0 [expr {$ring + 0.1}] $x1 [expr {$ring + 0.5}]
+}
+
 proc draw_esd_rfin {} {
+    # island width, length and count of each group, as in the schematic
+    set ddn_width 0.48
+    set ddn_length 0.48
+    set ddn_count 214
+    set dup_width 0.48
+    set dup_length 0.48
+    set dup_count 80
+    set ds1_width 0.48
+    set ds1_length 0.48
+    set ds1_count 80
+    set ds2_width 0.48
+    set ds2_length 0.48
+    set ds2_count 80
+
+    # longest column of islands that one via stack serves, which sets each group's current
+    # per stack: 16 islands in ddn and 10 in the others, as first drawn
+    set ddn_column 19.2
+    set dup_column 12.0
+    set ds1_column 12.0
+    set ds2_column 12.0
+
+    set pad_side 80.0
+    set tab 7.0
+
     set pad_x 10.0
-    set width [expr {$pad_x + 158.0}]
+    set middle 55.0
 
     load esd_rfin -silent
 
     # pad: the generator's square pad with TopMetal2 alone, then a tab for the TopVia2 drop;
-    # neighbours keep 2 um from the edge, so the pad sits 10 um in (Pad.d1R)
+    # neighbours keep 2 um from the edge, so the pad sits 10 um in, and the tab is the
+    # 7 um exit length of Pad.fR
     box values 0 0 0 0
-    magic::gencell sg13g2::bondpad pad width 80 height 80 depth 1 shape square
-    esd_rfin_place pad $pad_x 15
-    set tab_x [expr {$pad_x + 80}]
-    esd_rfin_paint metal7 $tab_x 50 [expr {$tab_x + 8}] 60
-    esd_rfin_paint metal6 [expr {$tab_x + 0.5}] 50 [expr {$tab_x + 8}] 60
-    esd_rfin_paint via6 [expr {$tab_x + 1}] 50.5 [expr {$tab_x + 7.5}] 59.5
+    magic::gencell sg13g2::bondpad pad width $pad_side height $pad_side depth 1 shape square
+    select cell pad
+    set bbox [box values]
+    move e [format %.3fum [expr {$pad_x - [lindex $bbox 0]}]]
+    move n [format %.3fum [expr {$middle - $pad_side / 2 - [lindex $bbox 1]}]]
+    select clear
+    set tab_x [expr {$pad_x + $pad_side}]
+    esd_rfin_paint metal7 $tab_x 50 [expr {$tab_x + $tab}] 60
+    esd_rfin_paint metal6 [expr {$tab_x + 0.5}] 50 [expr {$tab_x + $tab}] 60
+    esd_rfin_paint via6 [expr {$tab_x + 1}] 50.5 [expr {$tab_x + $tab - 0.5}] 59.5
 
-    # ddn: 8 x 14 and 6 x 17 islands, each array in its own ptap ring; no point of
-    # the uncontacted tap grid may lie more than 6 um from a contact (LU.d1)
-    set ddn_x [expr {$tab_x + 12.8}]
-    set ddn2_x [expr {$ddn_x + 7 * 1.2 + 2.9}]
-    foreach {name x nx ny} [list ddn1 $ddn_x 8 14 ddn2 $ddn2_x 6 17] {
-        set y [expr {55.0 - ($ny - 1) * 0.6}]
-        esd_rfin_array dantenna $name $x $y $nx $ny
-        esd_rfin_ring psd psc $x $y $nx $ny
-        esd_rfin_columns $x $y $nx $ny
-        esd_rfin_stacks $x $y $nx $ny
+    # ddn blocks, each in its own ptap ring, the rings abutting; the first ring keeps
+    # 11.2 um from the pad (Pad.d1R)
+    set rfin {}
+    set edge [expr {$tab_x + 11.4}]
+    set px [esd_rfin_pitch $ddn_width]
+    set py [esd_rfin_pitch $ddn_length]
+    set index 0
+    foreach {nx ny last} [esd_rfin_shape $ddn_count $ddn_width $ddn_length $ddn_column] {
+        set x [expr {$edge + 0.85 + $px / 2}]
+        set y [expr {$middle - ($ny - 1) * $py / 2}]
+        lassign [esd_rfin_block dantenna ddn_[incr index] $x $y $nx $ny $last $ddn_width $ddn_length] grid columns
+        esd_rfin_ring psd psc $grid
+        esd_rfin_columns $columns $ddn_length
+        lappend rfin {*}$columns
+        lassign [esd_rfin_grow $grid 0.85] x0 y0 x1
+        esd_rfin_vss_strap $y0 [expr {$x0 + 1.15}] [expr {$x1 - 1.15}]
+        set edge $x1
     }
 
-    # dup, ds1 and ds2: 8 x 10 islands each in its own n-well (ds1's is the stack node);
-    # neighbours share the ptap ring between them
-    set row 49.6
-    set dup_x [expr {$ddn2_x + 11.8}]
-    set ds1_x [expr {$dup_x + 13.92}]
-    set ds2_x [expr {$ds1_x + 13.92}]
-    foreach {name x} [list dup $dup_x ds1 $ds1_x ds2 $ds2_x] {
-        esd_rfin_array dpantenna $name $x $row 8 10
-        esd_rfin_ring nsd nsc $x $row 8 10
-        esd_rfin_well $x $row 8 10
-        esd_rfin_columns $x $row 8 10
+    # dup, ds1 and ds2 blocks, each in its own n-well (ds1's is the stack node);
+    # neighbours share the ptap ring between them, the first with the last ddn block
+    set edge [expr {$edge - 1.0}]
+    set stack_tops {}
+    set ds1_grids {}
+    set ds2_columns {}
+    foreach group {dup ds1 ds2} {
+        set width [set ${group}_width]
+        set length [set ${group}_length]
+        set px [esd_rfin_pitch $width]
+        set py [esd_rfin_pitch $length]
+        set index 0
+        foreach {nx ny last} [esd_rfin_shape [set ${group}_count] $width $length [set ${group}_column]] {
+            set x [expr {$edge + 2.66 + $px / 2}]
+            set y [expr {$middle - ($ny - 1) * $py / 2}]
+            lassign [esd_rfin_block dpantenna ${group}_[incr index] $x $y $nx $ny $last $width $length] grid columns
+            esd_rfin_ring nsd nsc $grid
+            esd_rfin_well $grid
+            lassign [esd_rfin_grow $grid 2.66] x0 y0 x1
+            esd_rfin_vss_strap $y0 [expr {$x0 + 1.1}] [expr {$x1 - 1.1}]
+            lassign [esd_rfin_grow $grid 0.85] ring_x0 ring_y0 ring_x1 ring_y1
+            switch $group {
+                dup {
+                    esd_rfin_columns $columns $length
+                    lappend rfin {*}$columns
+                    esd_rfin_paint metal2 [expr {$ring_x0 + 1.25}] [expr {$ring_y1 - 0.65}] [expr {$ring_x1 - 1.25}] 109
+                    esd_rfin_paint via1 [expr {$ring_x0 + 1.25}] [expr {$ring_y1 - 0.5}] [expr {$ring_x1 - 1.25}] [expr {$ring_y1 - 0.1}]
+                    esd_rfin_paint via2 [expr {$ring_x0 + 1.25}] 101 [expr {$ring_x1 - 1.25}] 109
+                }
+                ds1 {
+                    esd_rfin_columns $columns $length
+                    lappend rfin {*}$columns
+                    lappend ds1_grids $grid
+                    lappend stack_tops $ring_y1
+                }
+                ds2 {
+                    # the well ties to its ptap ring
+                    esd_rfin_frame metal1 {*}[esd_rfin_grow $grid 2.66] 2.41
+                    lappend ds2_columns {*}$columns
+                    lappend stack_tops $ring_y1
+                }
+            }
+            set edge [expr {$x1 - 1.0}]
+            if {$group eq "ds1" && $index == 1} {
+                set stack_label [list [expr {$ring_x0 + 0.05}] [expr {$middle - 1}] [expr {$ring_x0 + 0.55}] [expr {$middle + 1}]]
+            }
+        }
     }
-    esd_rfin_stacks $dup_x $row 8 10
-    esd_rfin_stacks $ds1_x $row 8 10
+    set width [expr {ceil(($edge + 1.0 + 2.5) * 10) / 10}]
 
-    # strap: 10 um wide from the pad over the rfin diodes, 4 um past them
-    set strap_end [expr {$ds1_x + 9.2}]
+    # stack bus along the top of the ds1 and ds2 n-rings: ds1's rings climb to it and
+    # ds2's anode columns run on up to it
+    set bus [expr {[tcl::mathfunc::max {*}$stack_tops] + 0.05}]
+    foreach grid $ds1_grids {
+        lassign [esd_rfin_grow $grid 0.85] x0 y0 x1 y1
+        esd_rfin_paint metal2 $x0 [expr {$y1 - 0.65}] $x1 $bus
+        esd_rfin_paint via1 [expr {$x0 + 0.1}] [expr {$y1 - 0.5}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    }
+    esd_rfin_columns $ds2_columns $ds2_length $bus
+    lassign [esd_rfin_grow [lindex $ds1_grids 0] 0.85] bus_x0
+    esd_rfin_paint metal2 $bus_x0 [expr {$bus - 0.7}] [expr {[lindex $ds2_columns end-2] + 0.17}] $bus
+
+    # strap: 10 um wide from the pad to the last rfin column, then the 4 um floorplan strap
+    esd_rfin_stacks $rfin
+    set strap_end [expr {[lindex $rfin end-2] + 0.8}]
     esd_rfin_paint metal6 [expr {$tab_x + 0.5}] 50 $strap_end 60
     esd_rfin_paint metal6 $strap_end 53 $width 57
-
-    # ds2's anode columns run on up to the stack bus on ds1's ring
-    for {set i 0} {$i < 8} {incr i} {
-        set xc [expr {$ds2_x + $i * 1.2}]
-        esd_rfin_paint metal2 [expr {$xc - 0.17}] [expr {$row + 10.8}] [expr {$xc + 0.17}] 61.9
-    }
-    esd_rfin_paint metal2 [expr {$ds1_x - 1.45}] 61.2 [expr {$ds2_x + 8.57}] 61.9
-    esd_rfin_paint via1 [expr {$ds1_x - 1.35}] 61.35 [expr {$ds1_x + 9.75}] 61.75
-
-    # ds2's well ties to its ptap ring
-    esd_rfin_frame metal1 [expr {$ds2_x - 3.26}] [expr {$row - 3.26}] [expr {$ds2_x + 11.66}] [expr {$row + 14.06}] 2.41
 
     # rails
     esd_rfin_paint metal3 0 0 $width 10
@@ -146,28 +295,12 @@ proc draw_esd_rfin {} {
     esd_rfin_paint via1 2.4 1.2 [expr {$width - 2.4}] 2.8
     esd_rfin_paint via2 2.4 1.2 [expr {$width - 2.4}] 2.8
 
-    # vss straps from the tap rings down to the rail
-    set straps [list $ddn_x [expr {$ddn_x + 8.4}] 45.75 $ddn2_x [expr {$ddn2_x + 6.0}] 43.95]
-    foreach x [list $dup_x $ds1_x $ds2_x] {
-        lappend straps [expr {$x + 0.5}] [expr {$x + 7.9}] [expr {$row - 3.26}]
-    }
-    foreach {x0 x1 ring} $straps {
-        esd_rfin_paint metal2 $x0 1 $x1 [expr {$ring + 0.6}]
-        esd_rfin_paint via2 $x0 4 $x1 9
-        esd_rfin_paint via1 $x0 [expr {$ring + 0.1}] $x1 [expr {$ring + 0.5}]
-    }
-
-    # vdd strap from dup's n-well ring up to the rail
-    esd_rfin_paint metal2 [expr {$dup_x + 1}] 61.2 [expr {$dup_x + 7.4}] 109
-    esd_rfin_paint via1 [expr {$dup_x + 1}] 61.35 [expr {$dup_x + 7.4}] 61.75
-    esd_rfin_paint via2 [expr {$dup_x + 1}] 101 [expr {$dup_x + 7.4}] 109
-
     # ports
     foreach {name layer x0 y0 x1 y1} [list \
         rfin metal6 [expr {$width - 2}] 53 $width 57 \
         vdd metal3 0 100 $width 110 \
         vss metal3 0 0 $width 10 \
-        stack metal1 [expr {$ds1_x - 1.4}] 52 [expr {$ds1_x - 0.9}] 58] {
+        stack metal1 {*}$stack_label] {
         box values ${x0}um ${y0}um ${x1}um ${y1}um
         label $name c $layer
         select clear
@@ -175,6 +308,16 @@ proc draw_esd_rfin {} {
         port make
         port class inout
     }
+
+    # ds1's drawn n-well, for the stack well's estimate at the level above
+    set area 0.0
+    set perimeter 0.0
+    foreach grid $ds1_grids {
+        lassign [esd_rfin_grow $grid 1.16] x0 y0 x1 y1
+        set area [expr {$area + ($x1 - $x0) * ($y1 - $y0)}]
+        set perimeter [expr {$perimeter + 2 * ($x1 - $x0 + $y1 - $y0)}]
+    }
+    puts [format "esd_rfin: %.2f x 110 um, ds1 n-well %.1f um2 with a %.1f um perimeter" $width $area $perimeter]
 
     select top cell
     file mkdir build/layout
