@@ -155,16 +155,16 @@ proc draw_esd_rfin {} {
     # island width, length and count of each group, as in the schematic
     set ddn_width 0.48
     set ddn_length 0.48
-    set ddn_count 214
+    set ddn_count 190
     set dup_width 0.48
     set dup_length 0.48
-    set dup_count 80
+    set dup_count 72
     set ds1_width 0.48
     set ds1_length 0.48
-    set ds1_count 80
+    set ds1_count 72
     set ds2_width 0.48
     set ds2_length 0.48
-    set ds2_count 80
+    set ds2_count 72
 
     # longest column of islands that one via stack serves, which sets each group's current
     # per stack: 16 islands in ddn and 10 in the others, as first drawn
@@ -173,7 +173,8 @@ proc draw_esd_rfin {} {
     set ds1_column 12.0
     set ds2_column 12.0
 
-    set pad_side 80.0
+    # 60 um pad: an 80 um one costs 12 fF more of the 170 fF on rfin
+    set pad_side 60.0
     set tab 7.0
 
     set pad_x 10.0
@@ -307,6 +308,7 @@ proc draw_esd_rfin {} {
         select area label
         port make
         port class inout
+        set ::cell_ports(esd_rfin,$name) [list $layer $x0 $y0 $x1 $y1]
     }
 
     # ds1's drawn n-well, for the stack well's estimate at the level above

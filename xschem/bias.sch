@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {1:75 to m1, same finger width and length} 90 -40 0 0 0.2 0.2 {}
+T {one 5u finger, same length as m1: m1's 10u fingers carry more per um, and about 6.3 mA flows at tt} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cf model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l4 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 300 30 0 1 {name=l5 sig_type=std_logic lab=vss}
