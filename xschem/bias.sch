@@ -11,12 +11,12 @@ C {iopin.sym} -400 -340 0 0 {name=p3 lab=vg}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=vcas}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {1:75 to m1, same finger width and length} 90 -40 0 0 0.2 0.2 {}
+T {one 5u finger, same length as m1: m1's 10u fingers carry more per um, and about 6.3 mA flows at tt} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cf model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l4 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 300 30 0 1 {name=l5 sig_type=std_logic lab=vss}
