@@ -1,8 +1,8 @@
 * bench networks around the macro, never inside it
 
 * application input: dc block and external gate inductor
-* lg 5.6 nh puts the s11 minimum near 2.7 ghz at tt, so the extracted wiring can pull it to 2.65 ghz
-.subckt input_network port rfin lg=5.6n
+* lg 8.0 nh puts the s11 minimum near 2.65 ghz at tt on the extracted core
+.subckt input_network port rfin lg=8.0n
 Cdc port lg_in 10p
 Xlg lg_in rfin inductor_q30 l={lg}
 .ends input_network
