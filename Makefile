@@ -34,14 +34,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# one magic run draws every cell; magic leaves rppd's extblock out of the gds
+# one magic run draws every cell and writes the core; magic leaves rppd's extblock and the
+# whole pad's mark out, and the leaves' gds are split from the finished core
 layout: $(layouts)
 
-$(layouts) &: $(wildcard layout/*.tcl) layout/add_extblock.py layout/esd_rfin_pad.py
+$(layouts) &: $(wildcard layout/*.tcl) layout/finish_gds.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(magicrc) layout/lna_core.tcl < /dev/null
-	for gds in $(layouts); do $(PYTHON_EXE) layout/add_extblock.py $$gds || exit 1; done
-	for gds in build/layout/esd_rfin.gds build/layout/lna_core.gds; do $(PYTHON_EXE) layout/esd_rfin_pad.py $$gds || exit 1; done
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/lna_core.gds $(drawn)
 
 # magic's finger-by-finger transistors folded back, one device a group, for the lna benches
 extracted: $(folded) build/folded/cascode_reference.sp

@@ -208,8 +208,4 @@ proc draw_cascode {} {
         port make
         set ::cell_ports(cascode,$name) [list $layer $x1 $y1 $x2 $y2]
     }
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/cascode.gds
 }

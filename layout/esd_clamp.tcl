@@ -276,7 +276,4 @@ proc draw_esd_clamp {} {
         port make
         set ::cell_ports(esd_clamp,$name) [list metal3 $x0 $y0 $x1 $y1]
     }
-
-    file mkdir build/layout
-    gds write build/layout/esd_clamp.gds
 }

@@ -320,8 +320,4 @@ proc draw_esd_rfin {} {
         set perimeter [expr {$perimeter + 2 * ($x1 - $x0 + $y1 - $y0)}]
     }
     puts [format "esd_rfin: %.2f x 110 um, ds1 n-well %.1f um2 with a %.1f um perimeter" $width $area $perimeter]
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/esd_rfin.gds
 }
