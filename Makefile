@@ -13,7 +13,7 @@ drawn := esd_rfin cascode esd_clamp
 layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
 folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice)
 
-.PHONY: all netlists layout extracted test cases signoff crossings cw-record clean
+.PHONY: all netlists layout extracted layout-plot test cases signoff crossings cw-record clean
 
 all: netlists
 
@@ -42,6 +42,10 @@ $(layouts) &: $(wildcard layout/*.tcl) layout/finish_gds.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(magicrc) layout/lna_core.tcl < /dev/null
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/lna_core.gds $(drawn)
+
+# the committed picture of the core for the readme
+layout-plot: build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/lna_core_layout.png
 
 # magic's finger-by-finger transistors folded back, one device a group, for the lna benches
 extracted: $(folded) build/folded/cascode_reference.sp
