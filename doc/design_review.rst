@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -110,28 +110,28 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 20
      - The input match centred near 2.45 GHz, and the extracted pad, strap and gate wiring move it lower still.
      - moderate
-     - Lg was cut from 7.5 nH to 5.6 nH with the kept protection, which puts the S11 minimum at 2.70 GHz at tt and leaves room for the wiring that extraction adds. S11 at 2.65 GHz is -12.4 to -15.9 dB over the corners.
-     - ``sp`` bench at every corner, ``match`` bench of the sweep configuration (S11 from 2.4 to 2.9 GHz). Not yet run on the extracted core.
+     - Lg was first cut from 7.5 nH to 5.6 nH on the schematic. The drawn core has less input capacitance than the schematic, and S11 at 2.65 GHz fell to -6.9 dB at slow_cold, so Lg is now 8.0 nH, which puts the minimum near 2.65 GHz at tt on the extracted core.
+     - ``sp`` bench at every corner on the extracted cells, ``match`` bench of the sweep configuration (S11 from 2.4 to 2.9 GHz).
    * - 21
      - Cwell is an ideal capacitor inside esd_rfin, which LVS rejects, and Magic extracts no n-well to substrate capacitance, so 6 to 15 fF vanish once the cell is drawn.
      - serious for rfin_cap
-     - esd_rfin is to get a fourth port on the stack's middle node, and the n-well estimate, scaled from the drawn well, is to move into lna_core with the layout.
-     - Not covered yet. The estimate still sits inside the schematic of esd_rfin, and the block is not drawn.
+     - esd_rfin has a fourth port, stack, on the stack's middle node. The estimate (30 fF, from the drawn well's 156.4 um2 and 50.1 um, which ``make layout`` prints) sits in lna beside lna_core, because an ideal element inside lna_core would fail the core's LVS (case 28).
+     - ``cap`` bench on the extracted esd_rfin with the estimate, LVS of esd_rfin and lna_core.
    * - 22
      - The cap bench adds its own pad and strap estimates, which would count twice once the layout holds them, and the gate wiring in the cascode cell is never counted.
      - serious for rfin_cap
-     - The cap bench's pad and strap estimates are to go in the same change as esd_rfin's layout, and rfin_cap is to count every extracted wire on RFIN outside M1's gate.
-     - Not covered yet. No block is drawn.
+     - The pad and strap estimates went in the change that gave esd_rfin its layout. The cap bench now holds the extracted cascode with its gate on RFIN and subtracts a copy of M1 and M2 cut from the simulated netlist, so rfin_cap counts every extracted wire on RFIN outside M1's gate.
+     - ``cap`` bench on the extracted cells at every corner, ``tests/cases/admittance_reference_rc.sp``.
    * - 23
      - Magic extracts each finger as a device, about 500 PSP instances against 11, so the extracted transients would pass CI's time.
      - serious
-     - Each transient bench is to be timed on the extracted netlist before its layout takes effect, and finger groups folded back into one device each where CI would pass its time.
-     - Not covered yet. No block is drawn.
+     - func at tt was timed on the extracted netlist before the layout keys landed: 180 s with the fingers folded, unfinished after 20 minutes without. ``make extracted`` folds the cascode's and the clamp's fingers (``layout/fold_fingers.py``), and signoff/lna.toml gives the folded netlists as the cells' extraction. esd_rfin is not folded, because each island is its own device in the schematic too.
+     - CI time, ``tests/cases/fold_fingers.spice`` and the other fold cases.
    * - 24
      - The planted fault ddn_stripe_length patches only the schematic, so it is no longer caught once esd_rfin simulates its layout.
      - serious
-     - With esd_rfin's layout, the circuit fault moves to a block that stays schematic, or patches schematic and layout together.
-     - Not covered yet. ``ddn_stripe_length`` is caught by ``rfin_cap`` on the schematic.
+     - The fault patches the schematic and the layout script's one island length together, and the drawn cell stays DRC-clean and LVS-matched with 4.8 um islands.
+     - Faults check of signoff/lna.toml: ``ddn_stripe_length`` caught by ``rfin_cap`` on the extracted esd_rfin.
    * - 25
      - The HBM runs stopped at 50 ns, before the clamp's trigger (190 ns) releases, so a clamp that relaxes and fires again on the pulse's tail was never seen.
      - moderate
@@ -147,3 +147,68 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - serious
      - The s21 row holds at every corner, and a separate row, s21_mismatch, holds the ten fixed-seed samples at tt.
      - ``sp`` bench at every corner and in ten mismatch samples at tt, rows ``s21`` and ``s21_mismatch``.
+   * - 28
+     - lna_core's LVS runs against spice/lna_core.sp, so the stack well's estimate, an ideal capacitor, cannot sit inside lna_core as the plan put it.
+     - serious
+     - lna_core carries esd_rfin's stack port out, and the estimate sits in lna beside it. spice/lna_core.sp holds the three drawn leaves and nothing else.
+     - LVS of lna_core (signoff/lna_core.toml).
+   * - 29
+     - The model is to take M1's Cgs from the extracted cascode's port admittances, which hold the gate wiring that rfin_cap already counts, so the model could count that wiring twice.
+     - moderate
+     - The model is to take the protection's admittance from the cap bench's subtraction, or subtract the extracted cascode rather than the reference pair.
+     - Not covered yet. The model is not built.
+   * - 30
+     - rfin_cap is taken from each leaf's own extraction, so coupling across the cells' shared edges (pad to clamp, strap into the cascode) appears only in the assembled extraction.
+     - moderate
+     - Nothing but the rails and the strap comes within 2 um of a shared edge, and the pad sits 11.2 um from a neighbour's active area.
+     - Core bench on the assembled extraction and on the leaves' extractions, both finger by finger: 645.4 fF and 645.7 fF at tt (design notes, The drawn core).
+   * - 31
+     - A reference pair cut from the schematic would differ from the simulated M1 by whatever LVS lets through (1% in size), which goes straight into rfin_cap.
+     - moderate
+     - The reference pair is cut by make from the folded netlist that the benches simulate, so it holds the same devices, and only the wiring remains.
+     - ``cap`` bench; ``build/folded/cascode_reference.sp`` is built from ``build/folded/cascode.spice``.
+   * - 32
+     - A folded or extracted esd_rfin that listed its ports in another order would put Ds2 and the well estimate on the wrong net with no error.
+     - moderate
+     - signoff writes each extraction with the schematic's port order, the fold copies the .subckt line as it is, and stack is labelled in esd_rfin and at the top of lna_core.
+     - LVS of esd_rfin and lna_core, ``tests/cases/fold_fingers.spice``.
+   * - 33
+     - ddn_stripe_length makes the islands ten times longer, and at the old pitch the layout would overlap or leave the cell, so DRC or LVS would fail before rfin_cap could catch it.
+     - moderate
+     - The layout script draws every array from one island size and count a group, so the patched cell is 257.6 um wide, DRC-clean and LVS-matched.
+     - The patched cell was run once outside CI: DRC and LVS passed, and protection_cap read 591.8 to 621.7 fF. Faults check of signoff/lna.toml.
+   * - 34
+     - Summing as and ad over fingers whose drain and source are reversed would mix the junctions of s and the inner node.
+     - minor
+     - The fold turns a reversed finger's as, ad, ps and pd round before summing.
+     - ``tests/cases/fold_fingers.spice`` (one reversed finger with unequal as and ad), ``fold_garbled.spice`` and ``fold_none.spice``, which must fail.
+   * - 35
+     - The stack well's estimate is a fixed number, which does not follow a resized stack or the cap corner.
+     - minor
+     - ``make layout`` prints the drawn well's area and perimeter, from which the estimate is set (30 fF for 156.4 um2 and 50.1 um). No card gives its corner spread, so it stays fixed over the corners.
+     - Not covered by a check. The estimate is written into spice/wiring.sp from the printed well.
+   * - 36
+     - A layout fault that shifts the cascode vertically by less than 4 um leaves the strap connected, and with the core bench's supply unset Dup would conduct.
+     - minor
+     - The planted fault moves the cascode 3 um to the right, which opens the strap and the VSS rail, and the core bench powers VDD and holds d, vcas and s.
+     - Faults check of signoff/lna_core.toml: ``cascode_off_strap`` caught by LVS.
+   * - 37
+     - With the cell's source, inner and drain strips side by side on Metal3, the extraction held 67.6 fF from d to inner, which bypasses M2, and Kmin fell to 0.71 at slow_hot.
+     - serious
+     - The inner diffusions are contacted over a short stub at the foot of the fingers and joined on Metal1 only, with source and drain on buses of their own: 1.9 fF from d to inner, Kmin 1.67 at slow_hot. The partial contacts add diffusion resistance that a capacitance-only extraction cannot show.
+     - ``sp`` bench (``kmin``) at every corner on the extracted cascode. The added diffusion resistance is not covered.
+   * - 38
+     - With the three cells first drawn, rfin_cap read 241.7 fF at slow_hot, of which 70.7 fF was the cascode's gate net.
+     - serious
+     - M1 and M2 in 30 fingers of 10 um (gate net 22.3 fF), a 60 um pad, and 11% fewer islands in every group (72, 72, 72 and 190), which raises the HBM and CW peaks.
+     - ``cap`` bench at every corner on the extracted cells.
+   * - 39
+     - After the cascode's fingers went from 2 to 10 um, the mirror's 2 um fingers no longer matched M1's, and the stage drew 10.7 mW at tt.
+     - moderate
+     - MB is one 5 um finger, which restores 7.70 mW at tt. The ratio now rests partly on the narrow-width difference between 5 and 10 um fingers.
+     - ``func`` bench (``power`` row at tt with ten mismatch samples).
+   * - 40
+     - Simulated finger by finger, the kit's model gives the 10 um device 32% more gate capacitance than the same device with ng=30, and the lna's func bench at tt had not finished after 20 minutes.
+     - serious
+     - The lna benches simulate the cascode and the clamp with their fingers folded, which the kit's model describes through ng. The analog configurations of the cells and the core keep Magic's extraction.
+     - CI time; the numbers are in the design notes (Fingers simulated one by one).

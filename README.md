@@ -15,32 +15,32 @@ stoutinput is a 2.65 GHz low-noise amplifier hard macro on IHP SG13G2, the first
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) and was printed by `signoff run signoff/lna.toml` over the five corners of the specification, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts (design notes, Attempts at missed limits).
+esd_rfin, cascode and esd_clamp are drawn, and every row below is simulated on their extraction, with the cascode's and the clamp's fingers folded into one device a group (`make extracted`). bias, esd_rfout and decap are not drawn and stay schematic, which is why signoff marks most rows "met on the schematic". The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn wiring leaves (design notes, The kept split once drawn).
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.65 GHz | at least 12 dB | 16.41 dB | slow_hot | schematic, `sp` | met |
-| S21 in 10 mismatch samples | at least 12 dB | 17.02 dB | tt, sample 2 | schematic, `sp` | met |
-| Noise figure at 2.65 GHz | at most 4.0 dB | 1.47 dB | slow_hot | schematic, `noise` | met |
-| S11 at 2.65 GHz | at most -7 dB | -12.42 dB | slow_cold | schematic, `sp` | met |
-| Peak RFIN under 30 dBm CW | at most 2.6 V | 27.57 V | fast_cold | schematic, `cw` | unmet, three attempts recorded |
-| Peak RFIN, HBM PG | at most 5.0 V | 302.7 V | slow_hot | schematic, `hbm_pg` | unmet, three attempts recorded |
-| Peak RFIN, HBM NG | at most 5.0 V | 391.2 V | slow_hot | schematic, `hbm_ng` | unmet, three attempts recorded |
-| Peak RFIN, HBM PV | at most 5.0 V | 305.7 V | slow_hot | schematic, `hbm_pv` | unmet, three attempts recorded |
-| Peak RFIN, HBM NV | at most 5.0 V | 392.6 V | slow_hot | schematic, `hbm_nv` | unmet, three attempts recorded |
-| Supply power | at most 14 mW | 8.35 mW in the worst of 10 mismatch samples | tt | schematic, `func` | met |
-| Transient gain, tt | at least 12 dB | 16.95 dB | tt | schematic, `func` | met |
-| Transient gain, every corner | at least 12 dB | 16.22 dB | slow_hot | schematic, `func` | met |
-| Protection supply current | at most 10 uA | 0.131 uA | fast_hot | schematic, `func` | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.64 | fast_hot | schematic, `sp` | met |
-| RFIN capacitance | at most 170 fF | 151.7 fF | slow_hot | schematic, `cap` | met |
+| S21 at 2.65 GHz | at least 12 dB | 18.08 dB | slow_hot | extracted core, `sp` | met |
+| S21 in 10 mismatch samples | at least 12 dB | 18.62 dB | tt, sample 10 | extracted core, `sp` | met |
+| Noise figure at 2.65 GHz | at most 4.0 dB | 1.66 dB | slow_hot | extracted core, `noise` | met |
+| S11 at 2.65 GHz | at most -7 dB | -11.25 dB | slow_cold | extracted core, `sp` | met |
+| Peak RFIN under 30 dBm CW | at most 2.6 V | 30.30 V | fast_cold | extracted core, `cw` | unmet, three attempts recorded |
+| Peak RFIN, HBM PG | at most 5.0 V | 332.4 V | slow_hot | extracted core, `hbm_pg` | unmet, three attempts recorded |
+| Peak RFIN, HBM NG | at most 5.0 V | 429.0 V | slow_hot | extracted core, `hbm_ng` | unmet, three attempts recorded |
+| Peak RFIN, HBM PV | at most 5.0 V | 335.4 V | slow_hot | extracted core, `hbm_pv` | unmet, three attempts recorded |
+| Peak RFIN, HBM NV | at most 5.0 V | 430.4 V | slow_hot | extracted core, `hbm_nv` | unmet, three attempts recorded |
+| Supply power | at most 14 mW | 8.35 mW in the worst of 10 mismatch samples | tt | extracted core, `func` | met |
+| Transient gain, tt | at least 12 dB | 18.57 dB | tt | extracted core, `func` | met |
+| Transient gain, every corner | at least 12 dB | 17.90 dB | slow_hot | extracted core, `func` | met |
+| Protection supply current | at most 10 uA | 0.127 uA | slow_hot | extracted core, `func` | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.55 | fast_hot | extracted core, `sp` | met |
+| RFIN capacitance | at most 170 fF | 166.7 fF | slow_hot | extracted core, `cap` | met |
 | Model S21 against transistors | within 1.0 dB | no model yet | | | unmet |
-| S21 flatness, 2.6 to 2.69 GHz (stretch) | at most 2 dB | 0.17 dB | slow_hot | schematic, `sp` | met |
-| M1's dc gate current at 2.6 V (project) | at most 3.5 mA | 4.6 uA | fast_hot | schematic, `gate` | met |
-| M1's dc gate current at 5.0 V (project) | at most 13.3 mA | 14.8 uA | fast_hot | schematic, `gate` | met |
-| Supply current with EN low, reference included (project) | at most 200 uA | 100.7 uA | fast_hot | schematic, `enable` | met |
-| The same after an enabled period (project) | at most 200 uA | 100.7 uA | fast_hot | schematic, `enable` | met |
-| Wake-up to within 1 dB of the enabled gain (project) | at most 7 us | 0.160 us | slow_cold | schematic, `enable` | met |
+| S21 flatness, 2.6 to 2.69 GHz (stretch) | at most 2 dB | 0.14 dB | slow_hot | extracted core, `sp` | met |
+| M1's dc gate current at 2.6 V (project) | at most 3.5 mA | 4.8 uA | fast_hot | extracted core, `gate` | met |
+| M1's dc gate current at 5.0 V (project) | at most 13.3 mA | 15.2 uA | fast_hot | extracted core, `gate` | met |
+| Supply current with EN low, reference included (project) | at most 200 uA | 101.2 uA | fast_hot | extracted core, `enable` | met |
+| The same after an enabled period (project) | at most 200 uA | 101.2 uA | fast_hot | extracted core, `enable` | met |
+| Wake-up to within 1 dB of the enabled gain (project) | at most 7 us | 0.141 us | slow_cold | extracted core, `enable` | met |
 
 The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward paths are hundreds of ohms even with the capacitance budget filled with small islands, so the HBM and CW rows miss by two orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card. The HBM and cw benches reach every corner only with simulator settings that carry ngspice past the dantenna card's reverse knee (design notes, HBM benches and the dantenna knee), and each figure there was compared with a tighter run where one finishes.
 
@@ -57,7 +57,7 @@ Records too long for CI are make targets. Their last results are in the design n
 
 | Port | Direction | Function |
 |---|---|---|
-| rfin | input | RF input, gate of M1, DC-blocked off chip (Cdc 10 pF, Lg 5.6 nH) |
+| rfin | input | RF input, gate of M1, DC-blocked off chip (Cdc 10 pF, Lg 8.0 nH) |
 | rfout | output | RF output into 50 ohm, at 0 V behind Cout |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | reference |
@@ -66,26 +66,47 @@ Records too long for CI are make targets. Their last results are in the design n
 
 ## Blocks
 
-| Block | File | Contents |
-|---|---|---|
-| cascode | `xschem/cascode.sch` | M1 and M2, 300 um each in 2 um fingers, Cout 0.49 pF |
-| bias | `xschem/bias.sch` | MB 1:75 mirror, Rb 41 kohm rppd, Cf 2 pF, vcas filter, enable pulling vcas down |
-| esd_rfin | `xschem/esd_rfin.sch` | 0.48 um square islands: 80 Dup, 80 Ds1, 80 Ds2 and 214 Ddn, stack n-well estimate (25 fF) |
-| esd_clamp | `xschem/esd_clamp.sch` | Rt Ct trigger (190 ns), three hv inverters, MN 5000 um hv, and an edge-set hold (Rf Cf near 11 ns, Rh Ch near 760 ns) that keeps the trigger low through an HBM tail |
-| esd_rfout | `xschem/esd_rfout.sch` | dpantenna to VDD and dantenna from VSS, 30 um each |
-| decap | `xschem/decap.sch` | 20 pF of cap_cmim with a 6.7 ohm and 40 pF damper |
-| lna_core | `spice/lna_core.sp` | esd_rfin, cascode, esd_clamp and the RFIN wire loads |
-| lna | `spice/lna.sp` | lna_core, bias, esd_rfout, decap, Ls 1 nH and Ld 6 nH |
+| Block | Schematic | Layout | Contents |
+|---|---|---|---|
+| cascode | `xschem/cascode.sch` | `layout/cascode.tcl` | M1 and M2, 300 um each in 30 fingers of 10 um sharing the inner diffusion, Cout 0.49 pF |
+| bias | `xschem/bias.sch` | not drawn | MB one 5 um finger, Rb 41 kohm rppd, Cf 2 pF, vcas filter, enable pulling vcas down |
+| esd_rfin | `xschem/esd_rfin.sch` | `layout/esd_rfin.tcl` | 60 um TopMetal2 pad, strap, 0.48 um square islands: 72 Dup, 72 Ds1, 72 Ds2 and 190 Ddn |
+| esd_clamp | `xschem/esd_clamp.sch` | `layout/esd_clamp.tcl` | Rt Ct trigger (190 ns), three hv inverters, MN 5000 um hv, and an edge-set hold (Rf Cf near 11 ns, Rh Ch near 760 ns) that keeps the trigger low through an HBM tail |
+| esd_rfout | `xschem/esd_rfout.sch` | not drawn | dpantenna to VDD and dantenna from VSS, 30 um each |
+| decap | `xschem/decap.sch` | not drawn | 20 pF of cap_cmim with a 6.7 ohm and 40 pF damper |
+| lna_core | `spice/lna_core.sp` | `layout/lna_core.tcl` | esd_rfin, cascode and esd_clamp, abutting |
+| lna | `spice/lna.sp` | not drawn | lna_core, bias, esd_rfout, decap, Ls 1 nH, Ld 6 nH and the stack well's estimate (30 fF) |
 
 The lumped inductors are in `spice/inductors.sp`, because the kit has no inductor model. The bench networks (port, supply feed, HBM network) are in `spice/bench_networks.sp`.
 
+## Layout
+
+![lna_core](doc/lna_core_layout.png)
+
+The core is 334 by 110 um: esd_clamp, esd_rfin and cascode abut left to right on a common Metal3 VSS rail, with the VDD rail across the clamp and esd_rfin and the RFIN strap running on TopMetal1 from the pad over the diode arrays into M1's gate. `make layout` draws every cell with the kit's device generators in one Magic run of `layout/lna_core.tcl` and writes the GDS to `build/layout/`. `layout/finish_gds.py` then adds what Magic leaves out (EXTBlock over the rppd resistors and the mark over the whole pad) and splits each cell's GDS from the core's. The picture above is written from that GDS by `make layout-plot`.
+
+Each drawn block and the assembled core has a configuration of kind analog, with DRC in the kit's KLayout deck, LVS and extraction, and one row on the block alone. All four ended in SIGNOFF PASS in the runs made for this layout (extracted, three corners each).
+
+| Configuration | Row | Limit | Worst value |
+|---|---|---|---|
+| `signoff/esd_rfin.toml` | protection_cap, esd_rfin alone with its pad, strap and diodes | at most 145 fF | 141.1 fF at slow_hot |
+| `signoff/cascode.toml` | cascode_gm at 100 MHz, gate at 0.62 V | at least 46 mS | 66.4 mS at slow_hot |
+| `signoff/esd_clamp.toml` | clamp_off, clamp current 10 us after a 10 ns supply edge | at most 1 uA | 0.0018 uA at slow_hot |
+| `signoff/lna_core.toml` | core_input_cap, RFIN of the assembled core in operation | at least 400 fF | 645.4 fF at tt |
+
+The lna benches simulate esd_rfin as signoff extracts it and the cascode and the clamp from `build/folded/`, where `layout/fold_fingers.py` has folded Magic's finger-by-finger transistors back into one device a group with summed widths, junction areas and perimeters. Finger by finger the kit's model gives the input device 32% more gate capacitance, and the transients would take many times longer (design notes, Fingers simulated one by one).
+
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem and the `signoff` sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic, KLayout's Python module (`PYTHON_EXE`) and the `signoff` sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlists from xschem and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | runs the method cases in `tests/cases`, then `make signoff` |
+| `make netlists` | writes the schematic netlists from xschem into `build/netlist/` |
+| `make layout` | draws the core in Magic and writes its GDS and each cell's into `build/layout/` |
+| `make extracted` | extracts the cascode and the clamp and folds their fingers into `build/folded/` |
+| `make layout-plot` | writes `doc/lna_core_layout.png` from the core's GDS |
+| `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the method and fold cases in `tests/`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run took 21 minutes on 8 cores. With the island protection the `enable` and `cw` benches take about 5 minutes a corner, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run).
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. The lna configuration alone took 18 minutes on 8 cores on the drawn core, and the four analog configurations about 3 minutes together. With the island protection the `enable` and `cw` benches take 6 to 7 minutes at tt, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run).

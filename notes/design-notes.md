@@ -47,11 +47,11 @@ Stripes of 25, 60 and 50 um gave 0.278 mS alone, but 0.337 mS at slow_hot once a
 
 ### The stack's n-well load could not live in the level above
 
-esd_rfin's ports are rfin, vdd and vss, so nothing above it can reach the middle node of the stack. The n-well to substrate capacitance (46 fF, a 2.24 by 44.6 um well with the kit's deep n-well figures at 0.25 V) is therefore an estimate inside the schematic, next to Ds1, and goes when the block is extracted. No kit card models this junction's conduction.
+While esd_rfin had only the ports rfin, vdd and vss, nothing above it could reach the middle node of the stack, so the n-well to substrate estimate sat inside the schematic next to Ds1. An ideal capacitor inside a drawn leaf fails its LVS, and one inside lna_core would fail the core's. esd_rfin now has a fourth port, stack, lna_core carries it out, and the estimate sits in lna beside the core (`spice/wiring.sp`). No kit card models this junction's conduction.
 
 ### Pad estimate
 
-An 80 um TopMetal2 pad comes to 31 fF by Magic's extraction coefficients, not the 25 fF first assumed. The wire-load estimate uses 31 fF.
+An 80 um TopMetal2 pad came to 31 fF by Magic's extraction coefficients, not the 25 fF first assumed, and the schematic's wire-load estimate used 31 fF until the pad was drawn. The drawn pad is 60 um (see The drawn core).
 
 ### Rb below 33 kohm at bcs
 
@@ -262,6 +262,30 @@ The splits of 80, 100 and 200 islands and of 60, 80 and 228 stopped the paths be
 
 A `meas sp` with `find frequency when` in the match bench stopped ngspice 45 with a segmentation fault after the sweep. The bench prints the points alone, and the centre is read from them.
 
+### Drawn wiring over the RFIN budget
+
+With the three cells first drawn, rfin_cap read 241.7 fF at slow_hot against 170 fF (`signoff sim` of the cap bench with every cell's layout). The pad with its tab took 32.8 fF, the strap 11 fF, the wiring of the 454 islands 24 fF, the cascode's gate net 70.7 fF and the diodes 101 fF. Three changes brought it back. The cascode moved from 150 fingers of 2 um to 30 of 10 um, with its gate buses on Metal3, which took the gate net from 70.7 to 22.3 fF (from 31.1 fF at 6 um and 26.5 fF at 7.5 um). The pad went from 80 to 60 um (30.4 to 18.5 fF). The islands went from 80, 80, 80 and 214 to 72, 72, 72 and 190, the same cut of about 11% in each group, at about 0.29 fF an island at slow_hot with its wiring. rfin_cap then read 166.7 fF at slow_hot and 140.0 fF at fast_cold. The strap stays 10 um wide from the pad over the arrays, because narrowing it to 4 um saves only 1.7 fF.
+
+### Cascode drain coupled to its inner node
+
+The first 10 um drawing ran the source, inner and drain strips side by side on Metal3 across the fingers. Its extraction held 67.6 fF from d to inner and 72.2 fF from inner to s, and Kmin fell to 0.71 at slow_hot, because the d to inner capacitance bypasses M2. With that capacitor alone deleted from the extraction Kmin was 1.49. The inner diffusions are now contacted over a 0.25 um stub at the foot of the fingers and joined on Metal1 only, the source is contacted from 1.5 to 5.2 um along the finger and the drain from 7.5 to 9.5 um, each on a bus of its own. The extraction now holds 1.86 fF from d to inner, 3.2 fF from inner to s and 1.8 fF from d to s, and Kmin is 1.67 at slow_hot. The partial contacts add diffusion resistance in series with the source and drain. A capacitance-only extraction cannot show it, and it was not estimated by simulation.
+
+### Mirror fingers after the cascode was refingered
+
+At the same 0.62 V on the gate, 300 um of sg13_lv_nmos in 10 um fingers carries 10.6 mA where 2 um fingers carried 7.4 mA, so with MB still in 2 um fingers the stage drew 10.7 mW at tt. MB is now one 5 um finger, which gives 7.70 mW at tt, as the 2 um design drew (7.74 mW), from `signoff sim` of the func bench at tt. MB's finger is half as wide as M1's, so the ratio is set by the widths and the remaining narrow-width difference, not by equal fingers.
+
+### Fingers simulated one by one
+
+Magic extracts each finger as a device of its own. On the first drawing (310 fingers in the cascode and 271 in the clamp) the func bench at tt took 180 s with those fingers folded (`make extracted`) and had not finished after 20 minutes on Magic's own extraction, when it was stopped. On the final cells it takes 185 s folded. The kit's model also gives a different device. One instance of w=300u ng=30 has 360 fF of gate capacitance at 0.62 V and VDS 1.2 V, and thirty instances of w=10u ng=1 have 476 fF, with the same 107 mS of gm (a plain ngspice run on the kit's tt models). The folded netlist describes the drawn 30-finger device as the kit's model takes a multi-finger device, through ng. On the extracted core the input capacitance is 645.7 fF finger by finger and 480.0 fF folded at tt (core bench).
+
+### Magic drops rppd's pSD on a second write
+
+A Magic session that wrote esd_clamp's GDS and then the core's wrote the core's rppd cells without pSD, so neither LVS nor extraction found the clamp's resistors in the core. The same happens when one cell is written twice. The session now writes the core's GDS alone, and `layout/finish_gds.py` splits each leaf's GDS from it, after adding EXTBlock over each rppd and marking the whole pad metal as pad.
+
+### Magic's findlabel in the core script
+
+In one batch session that had drawn several cells, `findlabel` in a loaded leaf left the box where it was ("The box is not in the same coordinate system as the window"), so the core's labels landed on other cells' pins. Each cell script now records its port rectangles as it labels them, and the core script labels the top cell from that record.
+
 ## Attempts at missed limits
 
 The CW and HBM rows were taken through three attempts at esd_rfin, each committed on its own. Every attempt keeps rfin_cap, nf, s11, s21 and stability met at the five corners. The figures below come from the schematic netlists. The small-signal rows were made with `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` (BENCH is cap, noise or sp), the paths with `signoff sim sweeps/lna_sweeps.toml paths --corner CORNER --samples 0` and the same for `paths_cw`. The cap bench holds RFIN at 0.62 V, the gate level of M1.
@@ -351,6 +375,18 @@ Transients on the kept design (Lg 5.6 nH), from the runs listed under "HBM bench
 
 Attempt 3 is kept, because its worst mode (NV, -545 V at 1.33 A) is the lowest of the three and every other row is met. The five protection rows stay unmet by two orders of magnitude on these cards.
 
+### The kept split once drawn
+
+Drawing the core put wiring on RFIN that the schematic's estimates left out (see Drawn wiring over the RFIN budget), so every group of attempt 3 lost about 11% of its islands (72 Dup, 72 Ds1, 72 Ds2, 190 Ddn) to keep rfin_cap at 166.7 fF. This is no new attempt, only attempt 3 scaled to the budget that extraction leaves. The figures come from a whole `signoff run signoff/lna.toml` on the extracted cells, with vpeak_v in volts and covered_ns in parentheses.
+
+| Corner | hbm_pg | hbm_ng | hbm_pv | hbm_nv | cw vpeak_v | cw vpeak_late_v |
+|---|---|---|---|---|---|---|
+| tt | 332.1 (2000) | 428.5 (2000) | 334.7 (2000) | 429.7 (2000) | 30.16 (2000) | 30.15 |
+| slow_hot | 332.4 (2000) | 429.0 (2000) | 335.4 (2000) | 430.4 (2000) | 29.98 (2000) | 29.97 |
+| slow_cold | 332.2 (2000) | 428.5 (2000) | 334.6 (2000) | 429.8 (2000) | 30.07 (2000) | 30.07 |
+| fast_cold | 331.7 (2000) | 427.8 (2000) | 333.8 (2000) | 428.9 (2000) | 30.30 (2000) | 30.28 |
+| fast_hot | 331.9 (2000) | 428.3 (2000) | 334.7 (2000) | 429.5 (2000) | 30.15 (2000) | 30.15 |
+
 ## Crossings
 
 Each block's shortest benches were run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on the kept design with the clamp's hold (schematic). The crossings are slow_cold itself (ss, 1.08 V, -40 C), ff at 1.08 V and 85 C with bcs passives (fast_low_hot), ss transistors at 1.08 V and 85 C with bcs passives (slow_fast_passives), and ff transistors at 1.32 V and -40 C with wcs passives (fast_slow_passives). The benches were cap (esd_rfin), sp and noise (cascode, bias, decap, esd_rfout), gate (cascode and bias in dc), func (esd_clamp and decap at power-up) and enable (bias). Every row that these benches feed was met at all four crossings, so no crossing row was added.
@@ -397,3 +433,29 @@ Lg from 7.5 nH down to 5.4 nH moves the minimum from 2.45 to 2.75 GHz at tt, and
 | fast_hot | 1.41 | -15.9 | 17.06 | 1.64 | 0.10 |
 
 The func bench at tt, with the kept protection and Lg at 5.6 nH, gives 7.74 mW of supply power, 16.9 dB of transient gain and 0.038 uA of protection current (`signoff sim signoff/lna.toml func --corner tt --samples 0`). The func bench was not run at the other corners. The cw and HBM figures of the kept design, with Lg at 5.6 nH, are given under attempt 3.
+
+### Re-centred on the extracted core
+
+On the drawn core the input capacitance is lower than the schematic's (a 60 um pad, fewer islands, and the kit's model of the 10 um fingers), and with Lg at 5.6 nH S11 at 2.65 GHz read -6.93 dB at slow_cold. Lg is now 8.0 nH. From the `match` bench at tt, slow_cold and fast_hot, 6.4, 7.0, 7.6 and 8.2 nH gave -9.2, -10.5, -11.7 and -12.6 dB at 2.65 GHz at tt, and 8.2 nH put the minimum at 2.62 GHz. With 8.0 nH the sp and noise benches gave, on the extracted cells (`signoff sim signoff/lna.toml sp noise`):
+
+| Corner | nf_db | s11_db | s21_db | kmin | s21_ripple_db |
+|---|---|---|---|---|---|
+| tt | 1.37 | -12.40 | 18.70 | 1.62 | 0.11 |
+| slow_hot | 1.66 | -11.71 | 18.08 | 1.70 | 0.14 |
+| slow_cold | 1.08 | -11.25 | 18.74 | 1.72 | 0.14 |
+| fast_cold | 1.06 | -13.39 | 19.13 | 1.59 | 0.04 |
+| fast_hot | 1.62 | -14.12 | 18.61 | 1.55 | 0.07 |
+
+## The drawn core
+
+esd_rfin, cascode and esd_clamp are drawn by `make layout`, which runs `layout/lna_core.tcl` in one Magic session. That script sources one file a cell (`layout/esd_clamp.tcl`, `layout/esd_rfin.tcl`, `layout/cascode.tcl`), each drawing its devices with the kit's generators, then places the three abutting, left to right, on a common VSS rail and labels the core's ports over the cells' own pins. The core is 334 by 110 um. The VSS rail is Metal3 from y 0 to 10 across all three cells, the VDD rail Metal3 from y 100 to 110 across the clamp and esd_rfin, and the rfin strap crosses into the cascode on TopMetal1 from y 53 to 57.
+
+| Cell | Size | Drawing |
+|---|---|---|
+| esd_clamp | 120 x 110 um | MN in two arrays of 100 fingers of 25 um under Ct and Ch, with eight 2.7 um straps to each rail; resistors as straight rppd segments joined by metal; substrate taps beside each array and under the rails |
+| esd_rfin | 143.5 x 110 um | 60 um TopMetal2 pad with nothing beneath, a 10 um TopMetal1 strap over the arrays narrowing to 4 um, each group's islands centred on the strap's line; Dup, Ds1 and Ds2 each in an n-well of its own with an ntap ring, Ddn in ptap rings, one via stack a column of islands |
+| cascode | 46 x 84.7 um | one row of 30 M1 and 30 M2 fingers of 10 um sharing the inner diffusion, M1's gate contacted at both ends on Metal3 buses, a dummy at each end, Cout above |
+
+Each leaf has a configuration of kind analog (`signoff/esd_rfin.toml`, `signoff/cascode.toml`, `signoff/esd_clamp.toml`) with DRC, LVS, extraction and one row on the block alone, and `signoff/lna_core.toml` checks the assembled core against `spice/lna_core.sp` and its leaves, with the row core_input_cap and the planted layout fault cascode_off_strap. The lna benches simulate esd_rfin's extraction as signoff makes it and the cascode's and the clamp's with their fingers folded (`make extracted`).
+
+Coupling across the cells' edges was checked with the core bench on the assembled extraction and on the leaves' extractions finger by finger: 645.4 fF and 645.7 fF at tt.
