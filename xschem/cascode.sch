@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=inner}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {300u for the gate cap that sets lg near 7.5n, 10u fingers} 90 -40 0 0 0.2 0.2 {}
+T {300u for the gate cap that sets lg near 8n; 10u fingers keep the drawn gate wiring near 21 fF of the rfin budget} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M2 l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l4 sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 -160 0 0 {name=l5 sig_type=std_logic lab=vcas}
