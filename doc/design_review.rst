@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 1
      - The antenna-diode cards put a series resistance in series with each junction, so at 2.65 GHz the protection is a lossy shunt. Sized by capacitance alone, it costs 0.4 to 0.6 dB of noise figure and pulls S11 to about -5 dB.
      - serious
-     - The protection is sized by its conductance at 2.65 GHz as well as its capacitance (0.47 to 0.51 mS in esd_rfin, noise figure at most 1.47 dB), and M1 is 300 um, so Lg is 5.6 nH.
+     - The protection is sized by its conductance at 2.65 GHz as well as its capacitance (0.42 to 0.45 mS on the extracted esd_rfin, noise figure at most 1.66 dB), and M1 is 300 um, so Lg is 8.0 nH.
      - ``cap`` bench (``g_us``), ``noise`` and ``sp`` benches at every corner.
    * - 2
      - Rb of 5 kohm shunts the gate and adds 0.15 to the noise factor before the protection.
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 12
      - The stack's n-well to substrate junction and its vertical PNP are in no kit card and not extracted.
      - open
-     - The n-well's capacitance is an estimate (25 fF for the island stack) inside esd_rfin. The junction's conduction and the PNP are not modelled, and the datasheet will say so.
+     - The n-well's capacitance is an estimate (30 fF, from the drawn well) in lna, on esd_rfin's stack port. The junction's conduction and the PNP are not modelled, and the datasheet will say so.
      - Not covered.
    * - 13
      - The assembled lna_core gets DRC only, so a misplaced cell that leaves RFIN open would pass every row.

@@ -15,7 +15,7 @@ stoutinput is a 2.65 GHz low-noise amplifier hard macro on IHP SG13G2, the first
 
 ## Results
 
-esd_rfin, cascode and esd_clamp are drawn, and every row below is simulated on their extraction, with the cascode's and the clamp's fingers folded into one device a group (`make extracted`). bias, esd_rfout and decap are not drawn and stay schematic, which is why signoff marks most rows "met on the schematic". The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn wiring leaves (design notes, The kept split once drawn).
+esd_rfin, cascode and esd_clamp are drawn, and every row below is simulated on their extraction, with the cascode's and the clamp's fingers folded into one device a group (`make extracted`). bias, esd_rfout and decap are not drawn and stay schematic, which is why signoff marks most rows "met on the schematic". The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification, and the CI run of commit 81a3e6e printed the same table, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn wiring leaves (design notes, The kept split once drawn).
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -109,4 +109,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | runs the method and fold cases in `tests/`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. The lna configuration alone took 18 minutes on 8 cores on the drawn core, and the four analog configurations about 3 minutes together. With the island protection the `enable` and `cw` benches take 6 to 7 minutes at tt, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run).
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of commit 81a3e6e took 19.5 minutes on 8 cores, of which the lna configuration's benches took 17.6 minutes and the four analog configurations about 2 minutes together. With the island protection the `enable` and `cw` benches take 6 to 7 minutes at tt, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run).
