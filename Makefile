@@ -13,7 +13,7 @@ drawn := esd_rfin cascode esd_clamp
 layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
 folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice)
 
-.PHONY: all netlists layout extracted layout-plot test cases signoff crossings cw-record clean
+.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record clean
 
 all: netlists
 
@@ -24,6 +24,17 @@ core_leaves := $(addprefix build/netlist/,esd_rfin.spice cascode.spice esd_clamp
 build/netlist/lna_core.spice: spice/lna_core.sp spice/lna_core_blocks.sp $(core_leaves)
 	cat $(core_leaves) > $@
 	sed '/^\.include lna_core_blocks.sp/r spice/lna_core_blocks.sp' spice/lna_core.sp | grep -v '^\.include' >> $@
+
+# the model's packages, pinned with every dependency, in a python of the project's own
+venv := build/venv
+python := $(venv)/bin/python
+
+venv: $(venv)/installed
+
+$(venv)/installed: model/requirements.txt
+	python3 -m venv $(venv)
+	$(python) -m pip install --quiet --no-deps --require-virtualenv -r model/requirements.txt
+	touch $@
 
 # one cell at a time: parallel xschem runs can cut a netlist short
 .NOTPARALLEL:
