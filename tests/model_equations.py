@@ -1,0 +1,506 @@
+#!/usr/bin/env python3
+import copy
+import json
+import math
+import pathlib
+import sys
+import tempfile
+import traceback
+
+import numpy as np
+import skrf
+from scipy import special
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import amplifier  # noqa: E402
+
+CASE = json.loads((ROOT / "tests" / "cases" / "model_parameters.json").read_text())
+FREQUENCY_HZ = np.linspace(1.0e9, 5.0e9, 401)
+OMEGA0 = 2 * math.pi * 2.65e9
+
+
+def cascode_admittance(frequency_hz, cgs, gm, tau, cgd, gout, cd, cout, cx):
+    omega = 2 * np.pi * np.asarray(frequency_hz)
+    y = np.zeros((len(omega), 3, 3), dtype=complex)
+    y[:, 0, 0] = 1j * omega * cgs
+    y[:, 0, 1] = -1j * omega * cgd
+    y[:, 1, 0] = gm * np.exp(-1j * omega * tau)
+    y[:, 1, 1] = gout + 1j * omega * (cd + cout)
+    y[:, 1, 2] = -1j * omega * cout
+    y[:, 2, 1] = -1j * omega * cout
+    y[:, 2, 2] = 1j * omega * (cout + cx)
+    return y
+
+
+def diode_with_resistance(voltage, saturation, ideality_vt, resistance):
+    exponent = (voltage + saturation * resistance) / ideality_vt
+    argument = saturation * resistance / ideality_vt * np.exp(exponent)
+    return ideality_vt / resistance * special.lambertw(argument).real - saturation
+
+
+def protection_iv(case, vdd, thermal_v):
+    iv = case["protection_iv"]
+    voltage = np.linspace(iv["low_v"], iv["high_v"], iv["points"])
+    saturation = iv["saturation_a"]
+    stack = diode_with_resistance(voltage, saturation, iv["stack_ideality"] * thermal_v, iv["stack_ohm"])
+    up = diode_with_resistance(voltage - vdd, saturation, thermal_v, iv["up_ohm"])
+    down = -diode_with_resistance(-voltage, saturation, thermal_v, iv["down_ohm"])
+    return voltage, stack + up + down
+
+
+def put_complex(parameters, key, values):
+    parameters[key + "_real"] = np.real(values).tolist()
+    parameters[key + "_imag"] = np.imag(values).tolist()
+
+
+def build_parameters(case=CASE, frequency_hz=FREQUENCY_HZ):
+    """The bench's flat dictionary, fabricated from the chosen values of a case."""
+    omega = 2 * np.pi * frequency_hz
+    cascode = case["cascode"]
+    temp_k = case["temp_c"] + 273.15
+    parameters = {
+        "corner": case["corner"],
+        "vdd_v": case["vdd_v"],
+        "temp_c": case["temp_c"],
+        "frequency_hz": frequency_hz.tolist(),
+    }
+    for key in ("gate_v", "cascode_gate_v", "drain_v", "drain_current_a"):
+        parameters["cascode." + key] = cascode[key]
+    put_complex(parameters, "cascode.y", cascode_admittance(
+        frequency_hz, cascode["cgs_f"], cascode["gm_s"], cascode["tau_s"], cascode["cgd_f"],
+        cascode["gout_s"], cascode["cd_f"], cascode["cout_f"], cascode["cx_f"]))
+    parameters["cascode.drain_noise_a2_hz"] = np.full(
+        len(frequency_hz), 4 * amplifier.BOLTZMANN * temp_k * cascode["gamma"] * cascode["gm_s"]).tolist()
+
+    def series_rc(esr, capacitance):
+        return 1 / (esr + 1 / (1j * omega * capacitance))
+
+    protection = case["protection"]
+    put_complex(parameters, "protection.y", series_rc(protection["esr_ohm"], protection["c_f"]))
+    bias = case["bias"]
+    put_complex(parameters, "bias.y", 1 / bias["r_ohm"] + 1j * omega * bias["c_f"])
+    parameters["bias.dc_resistance_ohm"] = bias["dc_resistance_ohm"]
+    output = case["output_protection"]
+    put_complex(parameters, "output_protection.y", series_rc(output["esr_ohm"], output["c_f"]))
+
+    thermal_v = amplifier.BOLTZMANN * temp_k / amplifier.ELECTRON_CHARGE
+    voltage, current = protection_iv(case, case["vdd_v"], thermal_v)
+    parameters["protection_iv.voltage_v"] = voltage.tolist()
+    parameters["protection_iv.current_a"] = current.tolist()
+    parameters["clamp.delay_s"] = case["clamp"]["delay_s"]
+    for key, value in case["passives"].items():
+        parameters["passives." + key] = value
+    return parameters
+
+
+def ideal_case(cgs=1e-12, gm=0.05, ls=1e-9):
+    """A lossless stage without protection, Lg tuned by equation (2) and Cdc out of the way."""
+    case = copy.deepcopy(CASE)
+    case["cascode"].update(cgs_f=cgs, gm_s=gm, tau_s=0.0, cgd_f=0.0, gout_s=0.0, gamma=0.0)
+    case["protection"] = {"c_f": 1e-30, "esr_ohm": 0.0}
+    case["bias"] = {"r_ohm": 1e30, "c_f": 0.0, "dc_resistance_ohm": case["bias"]["dc_resistance_ohm"]}
+    case["output_protection"] = {"c_f": 1e-30, "esr_ohm": 0.0}
+    case["passives"].update(cdc_f=1.0, ls_h=ls, lg_h=1 / (OMEGA0 ** 2 * cgs) - ls, lg_q=1e15, onchip_q=1e15)
+    return case
+
+
+def close(value, expected, relative=1e-6, absolute=0.0):
+    if not abs(value - expected) <= max(relative * abs(expected), absolute):
+        raise AssertionError(f"{value!r} is not {expected!r}")
+
+
+def raises(function, *words):
+    try:
+        function()
+    except ValueError as error:
+        message = str(error)
+        for word in words:
+            if word not in message:
+                raise AssertionError(f"message {message!r} does not name {word!r}")
+        return
+    raise AssertionError("no ValueError was raised")
+
+
+# stage parameters
+
+def test_stage_recovered():
+    stage = amplifier.stage_parameters(build_parameters())
+    cascode = CASE["cascode"]
+    close(stage.cgs_f, cascode["cgs_f"])
+    close(stage.gm_s, cascode["gm_s"])
+    close(stage.tau_s, cascode["tau_s"])
+    close(stage.cgd_f, cascode["cgd_f"])
+    close(stage.gout_s, cascode["gout_s"])
+    close(stage.cout_f, cascode["cout_f"])
+    close(stage.cd_f, cascode["cd_f"])
+    close(stage.cx_f, cascode["cx_f"])
+    close(stage.gamma, cascode["gamma"])
+
+
+def test_stage_nested_dictionary():
+    flat = build_parameters()
+    nested = {}
+    for key, value in flat.items():
+        node = nested
+        *parents, leaf = key.split(".")
+        for parent in parents:
+            node = node.setdefault(parent, {})
+        node[leaf] = value
+    close(amplifier.stage_parameters(nested).gm_s, CASE["cascode"]["gm_s"])
+
+
+def test_gamma_follows_temperature():
+    parameters = build_parameters()
+    parameters["temp_c"] = 85.0
+    close(amplifier.stage_parameters(parameters).gamma,
+          CASE["cascode"]["gamma"] * (27 + 273.15) / (85 + 273.15))
+
+
+# input match
+
+def test_kim_equations():
+    match = amplifier.input_match(build_parameters())
+    cgs, gm, ls, lg = 0.23e-12, 0.06, 1e-9, 8e-9
+    ctotal = (1 / (10 + 1 / (1j * OMEGA0 * 0.167e-12))).imag / OMEGA0
+    close(match["ctotal_f"], ctotal)
+    close(ctotal, 0.16687e-12, relative=1e-4)
+    close(match["rs_ohm"], (cgs / (cgs + ctotal)) ** 2 * ls * gm / cgs)
+    close(match["rs_ohm"], 87.6, relative=2e-3)
+    close(match["f0_hz"], 1 / (2 * math.pi * math.sqrt((lg + ls) * (cgs + ctotal))))
+    close(match["f0_hz"], 2.661e9, relative=1e-3)
+
+
+def test_lossless_real_part():
+    case = ideal_case()
+    parameters = build_parameters(case)
+    impedance = amplifier.input_impedance(parameters, [2.0e9, 2.65e9, 3.5e9])
+    for value in impedance:
+        close(value.real, 0.05 * 1e-9 / 1e-12, relative=1e-6)
+
+
+def test_lossless_match_at_resonance():
+    parameters = build_parameters(ideal_case())
+    close(amplifier.input_match(parameters)["f0_hz"], 2.65e9, relative=1e-9)
+    network = amplifier.s_parameters(parameters, [2.65e9])
+    if abs(network.s[0, 0, 0]) > 1e-6:
+        raise AssertionError(f"|S11| is {abs(network.s[0, 0, 0])} at the resonance")
+
+
+def test_lossless_s11_as_series_rlc():
+    case = ideal_case()
+    parameters = build_parameters(case)
+    frequency = np.array([2.0e9, 2.5e9, 3.0e9])
+    omega = 2 * np.pi * frequency
+    cgs, ls, lg = 1e-12, 1e-9, case["passives"]["lg_h"]
+    impedance = 50 + 1j * omega * (lg + ls) + 1 / (1j * omega * cgs) + 1 / (1j * omega * 1.0)
+    expected = (impedance - 50) / (impedance + 50)
+    s11 = amplifier.s_parameters(parameters, frequency).s[:, 0, 0]
+    for value, known in zip(s11, expected):
+        close(value, known, relative=1e-6)
+    if abs(s11[0]) < 0.3:
+        raise AssertionError("S11 off resonance is too small to test anything")
+
+
+def test_lossless_s21_known():
+    case = ideal_case()
+    parameters = build_parameters(case)
+    cascode = case["cascode"]
+    frequency = np.array([2.0e9, 2.65e9, 3.2e9])
+    omega = 2 * np.pi * frequency
+    cgs, gm, ls, lg = 1e-12, 0.05, 1e-9, case["passives"]["lg_h"]
+    ld, cd, cout, cx = case["passives"]["ld_h"], cascode["cd_f"], cascode["cout_f"], cascode["cx_f"]
+    emf = 1.0
+    gate_current = emf / (100 + 1j * omega * (lg + ls) + 1 / (1j * omega * cgs) + 1 / (1j * omega * 1.0))
+    drain_current = gm * gate_current / (1j * omega * cgs)
+    load = 1 / (1j * omega * cx + 1 / 50)
+    outside = 1j * omega * cd + 1 / (1j * omega * ld) + 1 / (1 / (1j * omega * cout) + load)
+    drain_v = -drain_current / outside
+    out_v = drain_v * load / (1 / (1j * omega * cout) + load)
+    expected = 2 * out_v / emf
+    s21 = amplifier.s_parameters(parameters, frequency).s[:, 1, 0]
+    for value, known in zip(s21, expected):
+        close(value, known, relative=1e-6)
+
+
+def test_nodal_agrees_with_network():
+    parameters = build_parameters()
+    frequency = np.linspace(1.0e9, 5.0e9, 41)
+    network = amplifier.s_parameters(parameters, frequency)
+    nodal = amplifier.nodal_s21(parameters, frequency)
+    for value, known in zip(network.s[:, 1, 0], nodal):
+        close(value, known, relative=1e-8)
+
+
+def test_degeneration_lowers_gain():
+    parameters = build_parameters()
+    more = build_parameters()
+    more["passives.ls_h"] = 2e-9
+    first = amplifier.s_parameters(parameters, [2.65e9]).s_db[0, 1, 0]
+    second = amplifier.s_parameters(more, [2.65e9]).s_db[0, 1, 0]
+    if not second < first - 1:
+        raise AssertionError(f"S21 {second} dB with 2 nH is not below {first} dB with 1 nH")
+
+
+# noise figure
+
+def noiseless_case():
+    case = ideal_case()
+    case["cascode"]["gout_s"] = 1e-3
+    case["cascode"]["cgd_f"] = 5e-15
+    return case
+
+
+def test_nf_zero_without_added_noise():
+    nf = amplifier.noise_figure_db(build_parameters(noiseless_case()), [1.5e9, 2.65e9, 4.0e9])
+    for value in nf:
+        close(value, 0.0, absolute=1e-9)
+
+
+def shunt_case(conductance, celsius):
+    case = noiseless_case()
+    case["temp_c"] = celsius
+    case["bias"]["r_ohm"] = 1 / conductance
+    case["passives"]["lg_h"] = 1e-15
+    return case
+
+
+def test_nf_of_shunt_conductance():
+    for celsius in (16.85, 85.0):
+        parameters = build_parameters(shunt_case(0.02, celsius))
+        case = shunt_case(0.02, celsius)
+        omega = 2 * math.pi * np.array([2.0e9, 2.65e9])
+        branch = 50 + 1j * omega * case["passives"]["lg_h"] + 1 / (1j * omega * 1.0)
+        source_share = (1 / branch).real
+        expected = 10 * np.log10(1 + (celsius + 273.15) / 290 * 0.02 / source_share)
+        nf = amplifier.noise_figure_db(parameters, [2.0e9, 2.65e9])
+        for value, known in zip(nf, expected):
+            close(value, known, relative=1e-6)
+    close(amplifier.noise_figure_db(build_parameters(shunt_case(0.02, 16.85)), [2.65e9])[0],
+          10 * math.log10(2), relative=1e-6)
+
+
+def test_nf_extra_shunt_carries_only_its_shot_noise():
+    parameters = build_parameters(shunt_case(1e-30, 16.85))
+    close(amplifier.noise_figure_db(parameters, [2.65e9], rfin_extra_s=0.02)[0], 0.0, absolute=1e-9)
+    current = 1e-3
+    shot = 2 * amplifier.ELECTRON_CHARGE * current
+    expected = 10 * math.log10(1 + shot / (4 * amplifier.BOLTZMANN * 290 / 50))
+    nf = amplifier.noise_figure_db(parameters, [2.65e9], rfin_extra_s=0.02, rfin_extra_noise_a2_hz=shot)[0]
+    close(nf, expected, relative=1e-6)
+
+
+def test_nf_channel_noise_known():
+    # matched by gm Ls / Cgs = 50 ohm with no other loss, half the channel noise reaches the drain
+    # and F = 1 + gamma gm Rs (omega0 / omega_t)^2 T / 290
+    case = noiseless_case()
+    case["cascode"]["gamma"] = 1.0
+    case["cascode"]["gout_s"] = 0.0
+    case["cascode"]["cgd_f"] = 0.0
+    nf = amplifier.noise_figure_db(build_parameters(case), [2.65e9])[0]
+    omega_t = 0.05 / 1e-12
+    excess = 0.05 * 50 * (OMEGA0 / omega_t) ** 2 * (27 + 273.15) / 290
+    close(nf, 10 * math.log10(1 + excess), relative=1e-6)
+
+
+def test_nf_fabricated_range():
+    nf = amplifier.noise_figure_db(build_parameters(), [2.65e9])[0]
+    if not 0.5 < nf < 4.0:
+        raise AssertionError(f"NF {nf} dB of the fabricated stage is out of reason")
+
+
+def test_extra_rfin_noise_raises_nf():
+    parameters = build_parameters()
+    plain = amplifier.noise_figure_db(parameters, [2.65e9])[0]
+    noisy = amplifier.noise_figure_db(parameters, [2.65e9], rfin_extra_noise_a2_hz=1e-22)[0]
+    if not noisy > plain + 0.1:
+        raise AssertionError(f"shot noise at rfin moved NF only from {plain} to {noisy}")
+
+
+# describing function
+
+def test_resistor_describing_function():
+    voltage = np.linspace(-3, 6, 901)
+    for amplitude in (0.0, 0.1, 1.0, 4.0, 12.0):
+        figures = amplifier.describing_function(voltage, voltage / 200.0, amplitude, 0.5)
+        close(figures["g1_s"], 1 / 200.0, relative=1e-9)
+        close(figures["gavg_s"], 1 / 200.0, relative=1e-9)
+        close(figures["i0_a"], 0.5 / 200.0, relative=1e-9)
+
+
+def test_half_wave_describing_function():
+    voltage = np.linspace(-3, 6, 9001)
+    current = np.maximum(voltage, 0) / 100.0
+    figures = amplifier.describing_function(voltage, current, 2.0, 0.0)
+    close(figures["g1_s"], 1 / 200.0, relative=1e-4)
+    close(figures["i0_a"], 2.0 / (math.pi * 100.0), relative=1e-4)
+    close(figures["gavg_s"], 1 / 200.0, relative=2e-3)
+
+
+def test_diode_describing_function():
+    voltage = np.linspace(-3, 6, 20001)
+    saturation, vt = 1e-9, 0.1
+    current = saturation * (np.exp(voltage / vt) - 1)
+    for amplitude, offset in ((0.05, 0.2), (0.3, 0.5), (0.8, 0.1)):
+        figures = amplifier.describing_function(voltage, current, amplitude, offset)
+        a = amplitude / vt
+        scale = saturation * math.exp(offset / vt)
+        close(figures["g1_s"], 2 * scale * special.i1(a) / amplitude, relative=1e-4)
+        close(figures["i0_a"], scale * special.i0(a) - saturation, relative=1e-4)
+        close(figures["gavg_s"], scale / vt * special.i0(a), relative=1e-4)
+
+
+# interferer
+
+def test_interferer_linear_protection():
+    case = ideal_case()
+    case["bias"]["dc_resistance_ohm"] = 10e3
+    parameters = build_parameters(case)
+    resistance = 500.0
+    voltage = np.linspace(-3, 6, 91)
+    parameters["protection_iv.voltage_v"] = voltage.tolist()
+    parameters["protection_iv.current_a"] = (voltage / resistance).tolist()
+    put_complex(parameters, "protection.y", np.full(len(FREQUENCY_HZ), 1 / resistance + 0j))
+
+    omega = 2 * math.pi * 2.5e9
+    lg = case["passives"]["lg_h"]
+    gate = 1 / (1 / (1j * omega * 1e-12) + 1j * omega * 1e-9 + 0.05 * 1e-9 / 1e-12)
+    drive = 50 + 1j * omega * lg + 1 / (1j * omega * 1.0)
+    rows = amplifier.interferer(parameters, [0.0, 10.0, 31.0])
+    for row in rows:
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (row["level_dbm"] / 10))
+        close(row["amplitude_v"], emf / abs(1 + drive * (1 / resistance + gate)), relative=1e-6)
+        close(row["offset_v"], 0.62 / (1 + 10e3 / resistance), relative=1e-6)
+        close(row["g1_s"], 1 / resistance, relative=1e-6)
+        close(row["gavg_s"], 1 / resistance, relative=1e-6)
+        close(row["peak_v"], row["offset_v"] + row["amplitude_v"], relative=1e-12)
+
+
+def test_interferer_diodes():
+    parameters = build_parameters()
+    rows = amplifier.interferer(parameters, [0.0, 10.0, 20.0, 31.0])
+    peaks = [row["peak_v"] for row in rows]
+    if not all(later > earlier for earlier, later in zip(peaks, peaks[1:])):
+        raise AssertionError(f"rfin peaks do not rise with the level: {peaks}")
+    low = amplifier.describing_function(parameters["protection_iv.voltage_v"],
+                                        parameters["protection_iv.current_a"], 0.0, 0.62)
+    if not rows[-1]["g1_s"] > 100 * max(low["g1_s"], 1e-12):
+        raise AssertionError("the protection does not conduct at 31 dBm")
+    if not rows[-1]["offset_v"] < 0.62:
+        raise AssertionError("the rectified current does not pull rfin's bias down")
+    if not rows[-1]["s21_db"] < rows[0]["s21_db"]:
+        raise AssertionError("the conducting protection does not lower S21")
+    if rows[0]["clamp_follows"]:
+        raise AssertionError("a 1.5 ns clamp is said to follow a 400 ps interferer")
+
+
+def test_clamp_quarter_period():
+    parameters = build_parameters()
+    parameters["clamp.delay_s"] = 50e-12
+    row = amplifier.interferer(parameters, [0.0])[0]
+    close(row["period_s"], 400e-12)
+    if not row["clamp_follows"]:
+        raise AssertionError("a 50 ps clamp is said not to follow a 400 ps interferer")
+
+
+def test_worst_in_both_orders():
+    rows = [
+        {"level_dbm": 10.0, "peak_v": 1.5, "s21_db": 15.0, "nf_db": 2.0},
+        {"level_dbm": 20.0, "peak_v": 3.5, "s21_db": 9.0, "nf_db": 5.0},
+        {"level_dbm": 30.0, "peak_v": 2.5, "s21_db": 12.0, "nf_db": 3.0},
+    ]
+    for order in (rows, rows[::-1]):
+        worst = amplifier.interferer_worst(order)
+        close(worst["peak_v"], 3.5)
+        close(worst["peak_level_dbm"], 20.0)
+        close(worst["s21_least_db"], 9.0)
+        close(worst["nf_most_db"], 5.0)
+    raises(lambda: amplifier.interferer_worst([]), "no interferer")
+    raises(lambda: amplifier.interferer_worst([{"level_dbm": 0.0, "peak_v": float("nan"),
+                                               "s21_db": 1.0, "nf_db": 1.0}]), "peak_v")
+
+
+# touchstone
+
+def test_touchstone_round_trip():
+    parameters = build_parameters()
+    with tempfile.TemporaryDirectory() as folder:
+        path = amplifier.write_touchstone(parameters, folder)
+        read = skrf.Network(str(path))
+    network = amplifier.s_parameters(parameters)
+    if read.s.shape != (401, 2, 2):
+        raise AssertionError(f"touchstone holds {read.s.shape}")
+    if not np.allclose(read.s, network.s, rtol=1e-9, atol=1e-12):
+        raise AssertionError("touchstone S differs from the model")
+    close(read.f[0], 1.0e9)
+
+
+# garbled input
+
+def test_missing_key():
+    parameters = build_parameters()
+    del parameters["protection.y_imag"]
+    raises(lambda: amplifier.s_parameters(parameters), "protection.y_imag", "missing")
+
+
+def test_wrong_length():
+    parameters = build_parameters()
+    parameters["protection.y_real"] = parameters["protection.y_real"][:-1]
+    raises(lambda: amplifier.figures(parameters), "protection.y_real")
+    parameters = build_parameters()
+    parameters["cascode.drain_noise_a2_hz"] = parameters["cascode.drain_noise_a2_hz"][:200]
+    raises(lambda: amplifier.figures(parameters), "cascode.drain_noise_a2_hz")
+
+
+def test_nan():
+    parameters = build_parameters()
+    parameters["cascode.y_imag"][100][1][0] = float("nan")
+    raises(lambda: amplifier.stage_parameters(parameters), "cascode.y_imag", "NaN")
+    parameters = build_parameters()
+    parameters["passives.lg_h"] = float("nan")
+    raises(lambda: amplifier.figures(parameters), "passives.lg_h")
+
+
+def test_text_in_table():
+    parameters = build_parameters()
+    parameters["bias.y_real"][3] = "garbled"
+    raises(lambda: amplifier.figures(parameters), "bias.y_real")
+
+
+def test_non_monotonic_grid():
+    parameters = build_parameters()
+    grid = parameters["frequency_hz"]
+    grid[10], grid[11] = grid[11], grid[10]
+    raises(lambda: amplifier.figures(parameters), "frequency_hz", "increasing")
+    parameters = build_parameters()
+    raises(lambda: amplifier.s_parameters(parameters, [2.7e9, 2.6e9]), "increasing")
+    raises(lambda: amplifier.s_parameters(parameters, [0.5e9, 2.6e9]), "leaves")
+
+
+def test_iv_not_increasing():
+    parameters = build_parameters()
+    parameters["protection_iv.voltage_v"][5] = parameters["protection_iv.voltage_v"][4]
+    raises(lambda: amplifier.interferer(parameters, [0.0]), "protection_iv.voltage_v")
+
+
+def main():
+    tests = [(name, function) for name, function in globals().items()
+             if name.startswith("test_") and callable(function)]
+    passed = failed = 0
+    for name, function in tests:
+        try:
+            function()
+        except Exception:
+            failed += 1
+            print(f"FAIL  {name}")
+            print(traceback.format_exc().rstrip())
+        else:
+            passed += 1
+            print(f"pass  {name}")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
