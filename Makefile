@@ -13,7 +13,7 @@ drawn := esd_rfin cascode esd_clamp
 layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
 folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice)
 
-.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record clean
+.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer clean
 
 all: netlists
 
@@ -74,14 +74,17 @@ build/folded/cascode_reference.sp: build/folded/cascode.spice
 	  for (i = 6; i <= NF; i++) line = line " " $$i; print line }' $< > $@
 	@test $$(grep -c ' sg13_lv_nmos ' $@) = 2 || { echo "no single m1 and m2 in $<"; rm -f $@; exit 1; }
 
-cases:
+cases: venv
 	python3 tests/run_cases.py
 	python3 tests/fold_cases.py
+	$(python) tests/model_equations.py
+	$(python) tests/model_measurements.py
+	$(python) tests/model_bench.py
 
 test: netlists cases
 	$(MAKE) signoff
 
-signoff: netlists layout extracted
+signoff: netlists layout extracted venv
 	@status=0; for configuration in $(configurations); do \
 	  case $$configuration in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$configuration"; \
@@ -105,6 +108,15 @@ cw-record: netlists
 	-signoff sim sweeps/lna_sweeps.toml cw_record --corner $(corners) --samples 0 -j 5 \
 	  --out build/sweeps/cw_record > build/sweeps/cw_record.txt 2>&1
 	@cat build/sweeps/cw_record.txt
+
+# the model's interferer sweep at the five corners, block runs included; the record keeps
+# a failed corner as a failed line
+interferer: netlists layout extracted venv
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/lna_sweeps.toml model --corner $(corners) --samples 0 -j 5 \
+	  --out build/sweeps/model > build/sweeps/model.txt 2>&1
+	-$(python) model/record.py build/sweeps/model > build/sweeps/interferer.md
+	@cat build/sweeps/model.txt build/sweeps/interferer.md
 
 clean:
 	rm -rf build

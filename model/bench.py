@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+import csv
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import amplifier
+import blocks
+
+NOISE_POINTS = 41
+
+
+def s21_error_db(model_db, transistor_db):
+    """Magnitude of the model's S21 error against the transistors, in dB."""
+    for name, value in (("model", model_db), ("transistor", transistor_db)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} S21 is not a finite number: {value!r}")
+    return abs(model_db - transistor_db)
+
+
+def transistor_noise_deck():
+    return f"""
+* the lna flat as in the transistor run; source and load are noiseless, and the source's
+* share is added at exactly 290 K
+Vsupply supply 0 {{vdd}}
+Xfeed supply vdd supply_feed
+Vground vss 0 0
+Iref 0 iref {blocks.IREF_A}
+Venable enable 0 {{vdd}}
+Renable enable en 1k
+Vport port 0 dc 0 ac 1
+Rsource port source {blocks.PORT_OHM} noisy=0
+Xinput source rfin input_network
+Rload rfout 0 {blocks.PORT_OHM} noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+noise v(rfout) vport lin {NOISE_POINTS} {blocks.FREQUENCY_START_HZ:.6e} {blocks.FREQUENCY_STOP_HZ:.6e}
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*{blocks.PORT_OHM}))
+wrdata transistor_noise.txt nf_db
+.endc
+"""
+
+
+def transistor_noise(folder, header, netlist):
+    runs = blocks.Runs(folder, header, netlist)
+    runs.run("transistor_noise", "noise figure of the lna against frequency", transistor_noise_deck(),
+             ("transistor_noise.txt",), ("wiring.sp", "lna_core_blocks.sp", "lna_blocks.sp", "bench_networks.sp"))
+    table = blocks.read_table(runs.path("transistor_noise.txt"), 2)
+    expected = np.linspace(blocks.FREQUENCY_START_HZ, blocks.FREQUENCY_STOP_HZ, NOISE_POINTS)
+    blocks.check_grid(table[:, 0], expected)
+    return table
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" for value in row])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        parameters = blocks.environment_parameters()
+        (folder / "parameters.json").write_text(json.dumps(parameters))
+        noise = transistor_noise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+        frequency = np.asarray(parameters["frequency_hz"])
+        network = amplifier.s_parameters(parameters, frequency)
+        model_nf = amplifier.noise_figure_db(parameters, frequency)
+        transistor = (np.asarray(parameters["transistor.s_real"])
+                      + 1j * np.asarray(parameters["transistor.s_imag"]))
+        write_csv(folder / "model_sweep.csv",
+                  ["frequency_hz", "model_s21_db", "model_s11_db", "model_nf_db",
+                   "transistor_s21_db", "transistor_s11_db"],
+                  zip(frequency, network.s_db[:, 1, 0], network.s_db[:, 0, 0], model_nf,
+                      20 * np.log10(np.abs(transistor[:, 1, 0])), 20 * np.log10(np.abs(transistor[:, 0, 0]))))
+        write_csv(folder / "transistor_noise.csv", ["frequency_hz", "transistor_nf_db"], noise)
+
+        rows = amplifier.interferer(parameters)
+        write_csv(folder / "interferer.csv",
+                  ["level_dbm", "rfin_peak_v", "rfin_bias_v", "rfin_amplitude_v", "conductance_ms",
+                   "average_conductance_ms", "s21_db", "s11_db", "nf_db"],
+                  ([row["level_dbm"], row["peak_v"], row["offset_v"], row["amplitude_v"], row["g1_s"] * 1e3,
+                    row["gavg_s"] * 1e3, row["s21_db"], row["s11_db"], row["nf_db"]] for row in rows))
+        worst = amplifier.interferer_worst(rows)
+        at_30 = next(row for row in rows if row["level_dbm"] == 30)
+
+        model = amplifier.figures(parameters)
+        stage = amplifier.stage_parameters(parameters)
+        match = amplifier.input_match(parameters)
+        error = s21_error_db(float(model["s21_db"]), float(parameters["transistor.s21_db"]))
+    except (blocks.MeasurementError, OSError, ValueError, KeyError, StopIteration) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+    printed = {
+        "s21_err_db": error,
+        "model_s21_db": model["s21_db"],
+        "model_nf_db": model["nf_db"],
+        "model_s11_db": model["s11_db"],
+        "transistor_s21_db": parameters["transistor.s21_db"],
+        "transistor_s11_db": parameters["transistor.s11_db"],
+        "input_real_ohm": match["rs_ohm"],
+        "input_resonance_ghz": match["f0_hz"] / 1e9,
+        "gm_ms": stage.gm_s * 1e3,
+        "cgs_ff": stage.cgs_f * 1e15,
+        "cout_ff": stage.cout_f * 1e15,
+        "drain_cap_ff": stage.cd_f * 1e15,
+        "gamma": stage.gamma,
+        "protection_cap_ff": match["ctotal_f"] * 1e15,
+        "clamp_delay_ns": parameters["clamp.delay_s"] * 1e9,
+        "interferer_peak_v": at_30["peak_v"],
+        "interferer_s21_db": at_30["s21_db"],
+        "interferer_nf_db": at_30["nf_db"],
+        "interferer_least_s21_db": worst["s21_least_db"],
+    }
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

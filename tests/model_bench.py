@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench
+import record
+
+results = []
+
+
+def case(name, function):
+    try:
+        function()
+    except AssertionError as error:
+        results.append((name, False, str(error)))
+    else:
+        results.append((name, True, ""))
+
+
+def raises(function, *arguments):
+    try:
+        function(*arguments)
+    except (ValueError, OSError):
+        return True
+    return False
+
+
+def error_both_orders():
+    assert abs(bench.s21_error_db(18.25, 17.0) - 1.25) < 1e-12
+    assert abs(bench.s21_error_db(17.0, 18.25) - 1.25) < 1e-12
+    assert abs(bench.s21_error_db(-3.0, 2.0) - 5.0) < 1e-12
+
+
+def error_garbled():
+    assert raises(bench.s21_error_db, float("nan"), 17.0)
+    assert raises(bench.s21_error_db, 17.0, "17.0")
+    assert raises(bench.s21_error_db, None, 17.0)
+
+
+def bench_without_run_folder():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    with tempfile.TemporaryDirectory() as folder:
+        environment["SIGNOFF_DIR"] = folder
+        result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=environment,
+                                capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0, "bench.py passed without its signoff environment"
+    assert "s21_err_db" not in result.stdout, "bench.py printed a figure without a simulation"
+
+
+HEADER = "level_dbm,rfin_peak_v,rfin_bias_v,rfin_amplitude_v,conductance_ms,average_conductance_ms,s21_db,s11_db,nf_db\n"
+
+
+def write_corner(root, corner, rows):
+    folder = Path(root) / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    (folder / "interferer.csv").write_text(HEADER + "".join(rows))
+
+
+def record_picks_worst_corner():
+    for order in ((("tt", "18.0"), ("slow_hot", "16.0")), (("tt", "16.0"), ("slow_hot", "18.0"))):
+        with tempfile.TemporaryDirectory() as root:
+            for corner, gain in order:
+                write_corner(root, corner, [f"30,12.0,0.6,11.4,1.0,2.0,{gain},-10,2.0\n"])
+            text = record.record(root, ["tt", "slow_hot"])
+            least = dict(order)
+            worst_corner = min(least, key=lambda corner: float(least[corner]))
+            assert f"least S21 16.00 dB at {worst_corner}" in text, text
+
+
+def record_marks_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as root:
+        write_corner(root, "tt", ["30,12.0,0.6,11.4,1.0,2.0,18.0,-10,2.0\n"])
+        write_corner(root, "fast_hot", ["30,12.0,0.6,eleven,1.0,2.0,18.0,-10,2.0\n"])
+        text = record.record(root, ["tt", "slow_hot", "fast_hot"])
+        assert "slow_hot | failed" in text, text
+        assert "fast_hot | failed" in text, text
+        assert record.failed(text)
+
+
+case("s21 error, both orders", error_both_orders)
+case("s21 error, garbled figures", error_garbled)
+case("model bench without its run folder", bench_without_run_folder)
+case("interferer record, worst corner in both orders", record_picks_worst_corner)
+case("interferer record, missing and garbled corners", record_marks_missing_and_garbled)
+
+for name, passed, message in results:
+    print(f"{'pass' if passed else 'FAIL'} {name}" + (f": {message}" if message else ""))
+failures = sum(1 for _, passed, _ in results if not passed)
+print(f"{len(results) - failures} passed, {failures} failed")
+sys.exit(1 if failures else 0)
