@@ -1,0 +1,657 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+FREQUENCY_START_HZ = 1.0e9
+FREQUENCY_STOP_HZ = 5.0e9
+FREQUENCY_POINTS = 401
+FIGURE_FREQUENCY_HZ = 2.65e9
+PORT_OHM = 50.0
+IREF_A = 100e-6
+
+RUN_TIMEOUT_S = 300
+LOG_FAULT = re.compile(r"\berror\b|timestep too small", re.IGNORECASE)
+
+# the sense resistor is small against the drain's own impedance, and its share is divided out
+SENSE_OHM = 1.0
+
+BIAS_STEP_V = 5e-3
+
+# a dc sweep passes ddn's reverse knee at 78 mV, where only a slow transient stalls
+PROTECTION_SWEEP_START_V = -3.0
+PROTECTION_SWEEP_STOP_V = 6.0
+PROTECTION_SWEEP_STEP_V = 2e-3
+
+# a 500 ps edge through 2 ohm and the feed's 1 nH is as fast as a hot plug on the board,
+# far inside the trigger's 190 ns, so the clamp fires at the corner's own supply
+CLAMP_FEED_OHM = 2.0
+CLAMP_FEED_H = 1e-9
+CLAMP_EDGE_START_S = 1e-9
+CLAMP_EDGE_S = 500e-12
+CLAMP_STOP_S = 40e-9
+CLAMP_STEP_S = 5e-12
+
+SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+                "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def expected_frequency():
+    return np.linspace(FREQUENCY_START_HZ, FREQUENCY_STOP_HZ, FREQUENCY_POINTS)
+
+
+def sweep_card(kind):
+    return f"{kind} lin {FREQUENCY_POINTS} {FREQUENCY_START_HZ:.6e} {FREQUENCY_STOP_HZ:.6e}"
+
+
+# ngspice output
+
+def check_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no ngspice log")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if LOG_FAULT.search(line):
+            raise MeasurementError(f"{path}:{number}: {line.strip()}")
+
+
+def run_ngspice(deck, timeout_s=RUN_TIMEOUT_S):
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired as error:
+            raise MeasurementError(f"{deck}: ngspice ran past {timeout_s} s") from error
+    if result.returncode != 0:
+        raise MeasurementError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    check_log(log)
+    return time.monotonic() - start
+
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: cut short in its last line")
+    lines = text.splitlines()
+    names = lines[0].split() if lines else []
+    if not names or re.match(r"^[-+.\d]", names[0]):
+        raise MeasurementError(f"{path}:1: no line of vector names")
+    if len(names) != columns:
+        raise MeasurementError(f"{path}:1: {len(names)} names, expected {columns}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: no number in {line.strip()!r}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}:{number}: not finite: {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"{path}: no data")
+    return np.array(rows)
+
+
+def read_values(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*([\w.()#:]+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: unreadable line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: no number in {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: not finite: {line.strip()!r}")
+        values[match.group(1).lower()] = value
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
+def check_grid(frequency, expected=None):
+    expected = expected_frequency() if expected is None else np.asarray(expected)
+    frequency = np.asarray(frequency)
+    if frequency.shape != expected.shape:
+        raise MeasurementError(f"{len(frequency)} sweep points, expected {len(expected)}")
+    tolerance = 1e-6*float(np.min(np.abs(np.diff(expected)))) if len(expected) > 1 else 1e-6*abs(expected[0])
+    if not np.allclose(frequency, expected, rtol=0, atol=tolerance):
+        worst = int(np.argmax(np.abs(frequency - expected)))
+        raise MeasurementError(f"sweep point {frequency[worst]:.6e} where {expected[worst]:.6e} was expected")
+    return frequency
+
+
+def complex_columns(table, count, first=1):
+    if table.shape[1] != first + 2*count:
+        raise MeasurementError(f"{table.shape[1]} columns, expected {first + 2*count}")
+    return [table[:, first + 2*k] + 1j*table[:, first + 2*k + 1] for k in range(count)]
+
+
+def read_complex(path, count, expected=None):
+    table = read_table(path, 1 + 2*count)
+    frequency = check_grid(table[:, 0], expected)
+    return frequency, complex_columns(table, count)
+
+
+# arithmetic
+
+def admittance_from_currents(currents, drive_v=1.0):
+    # ngspice's branch current flows into a source's positive node, so the current into the
+    # port that the source holds is its negative
+    return -np.asarray(currents, dtype=complex)/drive_v
+
+
+def s_from_admittance(admittance, z0=PORT_OHM):
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.ndim <= 1:
+        return (1 - z0*admittance)/(1 + z0*admittance)
+    identity = np.eye(admittance.shape[-1])
+    return np.linalg.solve((identity + z0*admittance).swapaxes(-1, -2),
+                           (identity - z0*admittance).swapaxes(-1, -2)).swapaxes(-1, -2)
+
+
+def s_matrix(s11, s21, s12, s22):
+    return np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
+
+
+def index_at(frequency, target):
+    index = int(np.argmin(np.abs(np.asarray(frequency) - target)))
+    if abs(frequency[index] - target) > 1.0:
+        raise MeasurementError(f"{target:.6e} Hz is not on the grid")
+    return index
+
+
+def db(value):
+    return 20*math.log10(abs(value))
+
+
+def noise_current_from_sense(sense_v_rthz, sense_ohm, shunt_admittance):
+    # the node's own admittance takes a share of the noise current beside the sense resistor
+    return np.asarray(sense_v_rthz)**2*np.abs(1/sense_ohm + np.asarray(shunt_admittance))**2
+
+
+def first_crossing(time_s, wave, level):
+    time_s = np.asarray(time_s)
+    wave = np.asarray(wave)
+    above = wave >= level
+    if above.size == 0 or above[0]:
+        raise MeasurementError(f"the wave starts at or above {level:.4g}")
+    hits = np.nonzero(above)[0]
+    if hits.size == 0:
+        raise MeasurementError(f"the wave never reaches {level:.4g}")
+    k = int(hits[0])
+    return time_s[k - 1] + (level - wave[k - 1])*(time_s[k] - time_s[k - 1])/(wave[k] - wave[k - 1])
+
+
+def turn_on_delay(time_s, supply_v, clamp_a):
+    final = supply_v[-1]
+    if final <= 0:
+        raise MeasurementError(f"the supply ends at {final:.4g} V")
+    edge = first_crossing(time_s, supply_v, final/2)
+    peak = float(np.max(clamp_a))
+    if peak <= 0:
+        raise MeasurementError("the clamp carries no current")
+    return first_crossing(time_s, clamp_a, peak/2) - edge, peak
+
+
+def dc_resistance(voltage_v, current_a):
+    slope = np.polyfit(np.asarray(voltage_v), np.asarray(current_a), 1)[0]
+    if not math.isfinite(slope) or slope <= 0:
+        raise MeasurementError(f"the dc slope is {slope:.4g} A/V")
+    return 1/slope
+
+
+# passives from the project's spice files
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?\w*", text.strip(), re.IGNORECASE)
+    if not match:
+        raise MeasurementError(f"{text!r} is no spice number")
+    scale = SPICE_SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1))*scale
+
+
+def find_line(path, pattern, what):
+    for line in Path(path).read_text().splitlines():
+        match = re.match(pattern, line.strip(), re.IGNORECASE)
+        if match:
+            return match
+    raise MeasurementError(f"{path}: no {what} found")
+
+
+def inductor_q(path, cell):
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise MeasurementError(f"{path}: no subcircuit {cell}")
+    match = re.search(r"^R\w*\s+\S+\s+\S+\s+\{2\*3\.14159265\*(\S+?)\*l/(\S+?)\}", body.group(0),
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"{path}: no series resistance 2 pi f l/q in {cell}")
+    return spice_number(match.group(2)), spice_number(match.group(1))
+
+
+def read_passives(spice=SPICE):
+    networks = spice / "bench_networks.sp"
+    lna_blocks = spice / "lna_blocks.sp"
+    inductors = spice / "inductors.sp"
+    for path in (networks, lna_blocks, inductors):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: missing")
+
+    lg = find_line(networks, r"^\.subckt\s+input_network\b.*\blg\s*=\s*(\S+)", "input_network lg default")
+    cdc = find_line(networks, r"^Cdc\s+\S+\s+\S+\s+(\S+)", "Cdc")
+    lg_cell = find_line(networks, r"^Xlg\s+\S+\s+\S+\s+(\w+)", "Xlg")
+    ls = find_line(lna_blocks, r"^Xls\s+\S+\s+\S+\s+(\w+)\s+l\s*=\s*(\S+)", "Xls")
+    ld = find_line(lna_blocks, r"^Xld\s+\S+\s+\S+\s+(\w+)\s+l\s*=\s*(\S+)", "Xld")
+
+    lg_q, lg_frequency = inductor_q(inductors, lg_cell.group(1))
+    ls_q, ls_frequency = inductor_q(inductors, ls.group(1))
+    ld_q, ld_frequency = inductor_q(inductors, ld.group(1))
+    if ls_q != ld_q:
+        raise MeasurementError(f"Ls has q {ls_q} and Ld q {ld_q}, the model takes one on-chip q")
+    if len({lg_frequency, ls_frequency, ld_frequency}) != 1:
+        raise MeasurementError("the inductors' q are given at different frequencies")
+
+    return {
+        "passives.cdc_f": spice_number(cdc.group(1)),
+        "passives.lg_h": spice_number(lg.group(1)),
+        "passives.lg_q": lg_q,
+        "passives.ls_h": spice_number(ls.group(2)),
+        "passives.ld_h": spice_number(ld.group(2)),
+        "passives.onchip_q": ls_q,
+        "passives.q_frequency_hz": lg_frequency,
+    }
+
+
+# decks
+
+def deck_text(title, header, netlist, body, includes=()):
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{SPICE / name}"' for name in includes]
+    return "\n".join(lines) + "\n\n" + body.strip() + "\n.end\n"
+
+
+def transistor_deck():
+    return f"""
+* the lna flat, so that .probe reaches the cascode's drain pin
+Vsupply supply 0 {{vdd}}
+Xfeed supply vdd supply_feed
+Vground vss 0 0
+Iref 0 iref {IREF_A}
+Venable enable 0 {{vdd}}
+Renable enable en 1k
+Vport port 0 dc 0 ac 1 portnum 1 z0 {PORT_OHM}
+Xinput port rfin input_network
+Vload rfout 0 dc 0 ac 0 portnum 2 z0 {PORT_OHM}
+* m2 carries m1's drain current out of the cascode's d pin
+.probe i(xamplifier,4)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let gate_v = v(rfin)
+let cascode_gate_v = v(vcas)
+let drain_v = v(d)
+let source_v = v(s)
+let drain_current_a = i(xamplifier:d)
+print gate_v cascode_gate_v drain_v source_v drain_current_a > operating_point.txt
+{sweep_card("sp")}
+wrdata transistor_s.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+"""
+
+
+def cascode_admittance_deck(gate_v, cascode_gate_v, drain_v):
+    return f"""
+Vg g 0 dc {gate_v:.9g} ac 0
+Vd d 0 dc {drain_v:.9g} ac 0
+Vout out 0 dc 0 ac 0
+Vcas vcas 0 dc {cascode_gate_v:.9g}
+Xcell g 0 vcas d out 0 cascode
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let cell_current_a = -i(vd)
+print cell_current_a > cascode_op.txt
+alter @vg[acmag]=1
+{sweep_card("ac")}
+wrdata cascode_g.txt i(vg) i(vd) i(vout)
+alter @vg[acmag]=0
+alter @vd[acmag]=1
+{sweep_card("ac")}
+wrdata cascode_d.txt i(vg) i(vd) i(vout)
+alter @vd[acmag]=0
+alter @vout[acmag]=1
+{sweep_card("ac")}
+wrdata cascode_out.txt i(vg) i(vd) i(vout)
+.endc
+"""
+
+
+def cascode_noise_deck(gate_v, cascode_gate_v, drain_v, cell_current_a):
+    held_v = drain_v + cell_current_a*SENSE_OHM
+    return f"""
+* the drain source is raised by the sense resistor's drop, so d sits at its operating level
+Vg g 0 dc {gate_v:.9g} ac 1
+Vd held 0 dc {held_v:.9g}
+Rsense held d {SENSE_OHM} noisy=0
+Vout out 0 dc 0
+Vcas vcas 0 dc {cascode_gate_v:.9g}
+Xcell g 0 vcas d out 0 cascode
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{sweep_card("noise v(d,held) vg")}
+setplot noise1
+wrdata cascode_noise.txt onoise_spectrum
+.endc
+"""
+
+
+def protection_deck(gate_v):
+    return f"""
+Vrfin rfin 0 dc {gate_v:.9g} ac 1
+Vsupply vdd 0 {{vdd}}
+Xprotect rfin vdd 0 stack esd_rfin
+Xwell stack 0 stack_well
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{sweep_card("ac")}
+wrdata protection.txt i(vrfin)
+.endc
+"""
+
+
+def bias_deck(gate_v):
+    return f"""
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref {IREF_A}
+Venable enable 0 {{vdd}}
+Renable enable en 1k
+Vg vg 0 dc {gate_v:.9g} ac 1
+Xbias iref en vg vcas vdd 0 bias
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{sweep_card("ac")}
+wrdata bias.txt i(vg)
+dc vg {gate_v - BIAS_STEP_V:.9g} {gate_v + BIAS_STEP_V:.9g} {BIAS_STEP_V:.9g}
+wrdata bias_dc.txt i(vg)
+.endc
+"""
+
+
+def output_protection_deck():
+    return """
+Vrfout rfout 0 dc 0 ac 1
+Vsupply vdd 0 {vdd}
+Xoutput_protection rfout vdd 0 esd_rfout
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+""" + sweep_card("ac") + """
+wrdata output_protection.txt i(vrfout)
+.endc
+"""
+
+
+def protection_iv_deck():
+    return f"""
+Vrfin rfin 0 dc 0
+Vsupply vdd 0 {{vdd}}
+Xprotect rfin vdd 0 stack esd_rfin
+Xwell stack 0 stack_well
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vrfin {PROTECTION_SWEEP_START_V} {PROTECTION_SWEEP_STOP_V} {PROTECTION_SWEEP_STEP_V}
+wrdata protection_iv.txt i(vrfin)
+.endc
+"""
+
+
+def clamp_deck():
+    edge_end = CLAMP_EDGE_START_S + CLAMP_EDGE_S
+    return f"""
+Vstep supply 0 pwl(0 0 {CLAMP_EDGE_START_S:.6g} 0 {edge_end:.6g} {{vdd}})
+Rfeed supply feed {CLAMP_FEED_OHM}
+Lfeed feed vdd {CLAMP_FEED_H:.6g}
+Vsense vdd clamp 0
+Xclamp clamp 0 esd_clamp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {CLAMP_STEP_S:.6g} {CLAMP_STOP_S:.6g} 0 {CLAMP_STEP_S:.6g}
+wrdata clamp.txt v(supply) i(vsense)
+.endc
+"""
+
+
+# runs
+
+class Runs:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.seconds = {}
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasurementError(f"{path}: missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def run(self, name, title, body, outputs, includes=()):
+        for output in outputs:
+            self.path(output).unlink(missing_ok=True)
+        deck = self.folder / f"blocks_{name}.sp"
+        deck.write_text(deck_text(title, self.header, self.netlist, body, includes))
+        self.seconds[name] = run_ngspice(deck)
+
+    def path(self, name):
+        return self.folder / name
+
+
+def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=None):
+    runs = Runs(folder, header, netlist)
+    parameters = {"corner": corner, "vdd_v": float(vdd_v), "temp_c": float(temp_c),
+                  "frequency_hz": expected_frequency().tolist()}
+
+    # whole lna
+    runs.run("transistor", "s-parameters and operating point of the lna", transistor_deck(),
+             ("operating_point.txt", "transistor_s.txt"),
+             ("wiring.sp", "lna_core_blocks.sp", "lna_blocks.sp", "bench_networks.sp"))
+    operating = read_values(runs.path("operating_point.txt"),
+                            ["gate_v", "cascode_gate_v", "drain_v", "source_v", "drain_current_a"])
+    if operating["drain_current_a"] <= 0:
+        raise MeasurementError(f"m1 carries {operating['drain_current_a']:.4g} A")
+    frequency, (s11, s21, s12, s22) = read_complex(runs.path("transistor_s.txt"), 4)
+    s = s_matrix(s11, s21, s12, s22)
+    at = index_at(frequency, FIGURE_FREQUENCY_HZ)
+    gate_v = operating["gate_v"]
+    parameters.update({
+        "cascode.gate_v": gate_v,
+        "cascode.cascode_gate_v": operating["cascode_gate_v"],
+        "cascode.drain_v": operating["drain_v"],
+        "cascode.drain_current_a": operating["drain_current_a"],
+        "cascode.source_v": operating["source_v"],
+        "transistor.s_real": s.real.tolist(),
+        "transistor.s_imag": s.imag.tolist(),
+        "transistor.s21_db": db(s21[at]),
+        "transistor.s11_db": db(s11[at]),
+    })
+
+    # cascode alone
+    runs.run("cascode", "port admittances of the cascode at the lna's operating point",
+             cascode_admittance_deck(gate_v, operating["cascode_gate_v"], operating["drain_v"]),
+             ("cascode_op.txt", "cascode_g.txt", "cascode_d.txt", "cascode_out.txt"))
+    cell_current = read_values(runs.path("cascode_op.txt"), ["cell_current_a"])["cell_current_a"]
+    columns = []
+    for drive in ("g", "d", "out"):
+        _, currents = read_complex(runs.path(f"cascode_{drive}.txt"), 3)
+        columns.append(np.stack(currents, axis=-1))
+    admittance = admittance_from_currents(np.stack(columns, axis=-1))
+    parameters.update({
+        "cascode.cell_drain_current_a": cell_current,
+        "cascode.y_real": admittance.real.tolist(),
+        "cascode.y_imag": admittance.imag.tolist(),
+    })
+
+    runs.run("cascode_noise", "drain noise current of the cascode",
+             cascode_noise_deck(gate_v, operating["cascode_gate_v"], operating["drain_v"], cell_current),
+             ("cascode_noise.txt",))
+    table = read_table(runs.path("cascode_noise.txt"), 2)
+    check_grid(table[:, 0])
+    noise = noise_current_from_sense(table[:, 1], SENSE_OHM, admittance[:, 1, 1])
+    parameters["cascode.drain_noise_a2_hz"] = noise.tolist()
+
+    # protection, bias and output protection
+    runs.run("protection", "admittance of esd_rfin with the stack well", protection_deck(gate_v),
+             ("protection.txt",), ("wiring.sp",))
+    _, (current,) = read_complex(runs.path("protection.txt"), 1)
+    protection = admittance_from_currents(current)
+    parameters.update({"protection.y_real": protection.real.tolist(),
+                       "protection.y_imag": protection.imag.tolist()})
+
+    runs.run("bias", "admittance of the bias block at vg", bias_deck(gate_v), ("bias.txt", "bias_dc.txt"))
+    _, (current,) = read_complex(runs.path("bias.txt"), 1)
+    bias = admittance_from_currents(current)
+    table = read_table(runs.path("bias_dc.txt"), 2)
+    if len(table) != 3:
+        raise MeasurementError(f"bias_dc.txt: {len(table)} points, expected 3")
+    parameters.update({"bias.y_real": bias.real.tolist(), "bias.y_imag": bias.imag.tolist(),
+                       "bias.dc_resistance_ohm": dc_resistance(table[:, 0], -table[:, 1])})
+
+    runs.run("output_protection", "admittance of esd_rfout", output_protection_deck(),
+             ("output_protection.txt",))
+    _, (current,) = read_complex(runs.path("output_protection.txt"), 1)
+    output = admittance_from_currents(current)
+    parameters.update({"output_protection.y_real": output.real.tolist(),
+                       "output_protection.y_imag": output.imag.tolist()})
+
+    # protection i-v
+    runs.run("protection_iv", "dc current into esd_rfin with the stack well", protection_iv_deck(),
+             ("protection_iv.txt",), ("wiring.sp",))
+    table = read_table(runs.path("protection_iv.txt"), 2)
+    sweep = np.arange(PROTECTION_SWEEP_START_V, PROTECTION_SWEEP_STOP_V + PROTECTION_SWEEP_STEP_V/2,
+                      PROTECTION_SWEEP_STEP_V)
+    check_grid(table[:, 0], sweep)
+    parameters.update({"protection_iv.voltage_v": table[:, 0].tolist(),
+                       "protection_iv.current_a": (-table[:, 1]).tolist()})
+
+    # supply clamp
+    runs.run("clamp", "turn-on delay of esd_clamp", clamp_deck(), ("clamp.txt",))
+    table = read_table(runs.path("clamp.txt"), 3)
+    delay, peak = turn_on_delay(table[:, 0], table[:, 1], table[:, 2])
+    if table[-1, 2] < peak/2:
+        raise MeasurementError(f"the clamp's current falls to {table[-1, 2]:.4g} A from a peak of {peak:.4g} A, "
+                               "so its peak is the supply edge's charge and the clamp did not fire")
+    parameters["clamp.delay_s"] = delay
+
+    parameters.update(read_passives())
+    if seconds is not None:
+        seconds.update(runs.seconds)
+    return parameters
+
+
+def figures(parameters):
+    frequency = np.asarray(parameters["frequency_hz"])
+    at = index_at(frequency, FIGURE_FREQUENCY_HZ)
+    omega = 2*math.pi*frequency[at]
+    y = np.asarray(parameters["cascode.y_real"][at]) + 1j*np.asarray(parameters["cascode.y_imag"][at])
+    protection = parameters["protection.y_real"][at] + 1j*parameters["protection.y_imag"][at]
+    cout = -y[1, 2].imag/omega
+    return {
+        "gate_v": parameters["cascode.gate_v"],
+        "drain_ma": parameters["cascode.drain_current_a"]*1e3,
+        "cell_drain_ma": parameters["cascode.cell_drain_current_a"]*1e3,
+        "gm_ms": y[1, 0].real*1e3,
+        "cgs_ff": y[0, 0].imag/omega*1e15,
+        "cout_ff": cout*1e15,
+        "cd_ff": y[1, 1].imag/omega*1e15 - cout*1e15,
+        "drain_noise_pa_rthz": math.sqrt(parameters["cascode.drain_noise_a2_hz"][at])*1e12,
+        "protection_cap_ff": protection.imag/omega*1e15,
+        "protection_g_us": protection.real*1e6,
+        "bias_dc_kohm": parameters["bias.dc_resistance_ohm"]*1e-3,
+        "clamp_delay_ns": parameters["clamp.delay_s"]*1e9,
+        "transistor_s21_db": parameters["transistor.s21_db"],
+        "transistor_s11_db": parameters["transistor.s11_db"],
+    }
+
+
+def environment_parameters(seconds=None):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"not set: {', '.join(missing)}")
+    return block_parameters(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                            os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                            float(os.environ["SIGNOFF_TEMP"]), seconds)
+
+
+def main():
+    seconds = {}
+    try:
+        parameters = environment_parameters(seconds)
+        printed = figures(parameters)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in seconds.items():
+        print(f"run {name}: {value:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
