@@ -23,7 +23,7 @@ SCALAR_KEYS = (
     "cascode.gate_v", "cascode.cascode_gate_v", "cascode.drain_v", "cascode.drain_current_a",
     "bias.dc_resistance_ohm", "clamp.delay_s",
     "passives.cdc_f", "passives.lg_h", "passives.lg_q", "passives.ls_h", "passives.ld_h",
-    "passives.onchip_q", "passives.q_frequency_hz",
+    "passives.onchip_q", "passives.q_frequency_hz", "passives.feed_h", "passives.feed_ohm",
 )
 POSITIVE_KEYS = (
     "passives.cdc_f", "passives.lg_h", "passives.lg_q", "passives.ls_h", "passives.ld_h",
@@ -31,10 +31,11 @@ POSITIVE_KEYS = (
 )
 # shape of each complex table after its frequency axis
 COMPLEX_TABLES = {
-    "cascode.y": (3, 3),
+    "cascode.y": (4, 4),
     "protection.y": (),
     "bias.y": (),
     "output_protection.y": (),
+    "supply.y": (),
 }
 
 
@@ -48,6 +49,7 @@ class Tables:
     protection_y: np.ndarray
     bias_y: np.ndarray
     output_protection_y: np.ndarray
+    supply_y: np.ndarray
     iv_voltage_v: np.ndarray
     iv_current_a: np.ndarray
     gate_v: float
@@ -60,6 +62,8 @@ class Tables:
     ls_ohm: float
     ld_h: float
     ld_ohm: float
+    feed_h: float
+    feed_ohm: float
 
     def at(self, name, frequency_hz):
         table = getattr(self, name)
@@ -75,6 +79,9 @@ class Tables:
 @dataclasses.dataclass(frozen=True)
 class Stage:
     cgs_f: float
+    cgx_f: float
+    cs_f: float
+    gmb_s: float
     gm_s: float
     tau_s: float
     cgd_f: float
@@ -95,16 +102,20 @@ class Stage:
         return y
 
     def degenerated(self, omega, ls_impedance):
-        """Y of the stage with Ls in its source and Cd from drain to ground, shape [frequency][2][2]."""
+        """Y of the stage with Ls in its source, and Cgx, Cs and Cd to ground, shape [frequency][2][2]."""
         y = self.admittance(omega)
+        source = 1 / ls_impedance + 1j * omega * self.cs_f
         # Z' = Z + Z_Ls [[1, 1], [1, 1]], written in Y by the Sherman-Morrison identity because
-        # a stage without Cgd and output conductance has no Z
+        # a stage without Cgd and output conductance has no Z. the bulk sits at ground, so the
+        # body effect adds gmb from s to the drain current
         column = y.sum(axis=2, keepdims=True)
+        column[:, 1, 0] += self.gmb_s
         row = y.sum(axis=1, keepdims=True)
-        total = y.sum(axis=(1, 2))[:, None, None] + 1 / ls_impedance[:, None, None]
+        total = y.sum(axis=(1, 2))[:, None, None] + self.gmb_s + source[:, None, None]
         degenerated = y - column * row / total
         # cd is m2's drain junction and the load wiring, so it returns to ground and not through ls
         degenerated[:, 1, 1] += 1j * omega * self.cd_f
+        degenerated[:, 0, 0] += 1j * omega * self.cgx_f
         return degenerated
 
 
@@ -157,6 +168,8 @@ def check_parameters(parameters):
     for key in POSITIVE_KEYS:
         if scalars[key] <= 0:
             raise ValueError(f"model parameter '{key}' must be positive, not {scalars[key]}")
+    if scalars["passives.feed_h"] < 0 or scalars["passives.feed_ohm"] < 0:
+        raise ValueError("model parameters 'passives.feed_h' and 'passives.feed_ohm' must not be negative")
     if scalars["bias.dc_resistance_ohm"] < 0 or scalars["clamp.delay_s"] < 0:
         raise ValueError("model parameters 'bias.dc_resistance_ohm' and 'clamp.delay_s' "
                          "must not be negative")
@@ -201,6 +214,7 @@ def check_parameters(parameters):
         protection_y=tables["protection.y"],
         bias_y=tables["bias.y"],
         output_protection_y=tables["output_protection.y"],
+        supply_y=tables["supply.y"],
         iv_voltage_v=voltage,
         iv_current_a=current,
         gate_v=scalars["cascode.gate_v"],
@@ -213,6 +227,8 @@ def check_parameters(parameters):
         ls_ohm=q_omega * scalars["passives.ls_h"] / scalars["passives.onchip_q"],
         ld_h=scalars["passives.ld_h"],
         ld_ohm=q_omega * scalars["passives.ld_h"] / scalars["passives.onchip_q"],
+        feed_h=scalars["passives.feed_h"],
+        feed_ohm=scalars["passives.feed_ohm"],
     )
 
 
@@ -236,7 +252,8 @@ def stage_parameters(parameters):
     tables = check_parameters(parameters)
     omega0 = 2 * math.pi * CENTRE_HZ
     y = tables.at("cascode_y", CENTRE_HZ)
-    g, d, out = 0, 1, 2
+    g, d, out, s = 0, 1, 2, 3
+    cgs = -y[g, s].imag / omega0
 
     cout = -y[d, out].imag / omega0
     gm = abs(y[d, g])
@@ -244,7 +261,12 @@ def stage_parameters(parameters):
         raise ValueError("the cascode's transadmittance Y_dg is zero at 2.65 GHz")
     noise = float(tables.at("drain_noise_a2_hz", CENTRE_HZ))
     return Stage(
-        cgs_f=y[g, g].imag / omega0,
+        cgs_f=cgs,
+        # the rest of the gate's capacitance (wiring, gate to bulk, cgd's miller share) and the
+        # source's junctions return to ground, not through ls
+        cgx_f=y[g, g].imag / omega0 - cgs,
+        cs_f=y[s, :].sum().imag / omega0,
+        gmb_s=-y[d, :].sum().real,
         gm_s=gm,
         tau_s=-np.angle(y[d, g]) / omega0,
         cgd_f=-y[g, d].imag / omega0,
@@ -263,11 +285,19 @@ def input_match(parameters):
     tables = check_parameters(parameters)
     stage = stage_parameters(tables)
     omega0 = 2 * math.pi * CENTRE_HZ
-    ctotal = tables.at("protection_y", CENTRE_HZ).imag / omega0
+    # the gate's capacitance to ground acts on the match as the protection's does
+    ctotal = tables.at("protection_y", CENTRE_HZ).imag / omega0 + stage.cgx_f
     omega_t = stage.gm_s / stage.cgs_f
     rs = (stage.cgs_f / (stage.cgs_f + ctotal)) ** 2 * tables.ls_h * omega_t
     f0 = 1 / (2 * math.pi * math.sqrt((tables.lg_h + tables.ls_h) * (stage.cgs_f + ctotal)))
     return {"rs_ohm": rs, "f0_hz": f0, "omega_t_rad_s": omega_t, "ctotal_f": ctotal}
+
+
+def _supply_impedance(tables, frequency_hz):
+    """The vdd node that ld returns to: decap and clamp beside the supply feed."""
+    omega = 2 * np.pi * np.asarray(frequency_hz)
+    feed = tables.feed_ohm + 1j * omega * tables.feed_h
+    return 1 / (tables.at("supply_y", frequency_hz) + 1 / feed)
 
 
 def _degenerated_stage(stage, tables, frequency, omega):
@@ -291,7 +321,9 @@ def _sections(tables, stage, frequency_hz, rfin_extra_s=0.0):
     rfin = tables.at("protection_y", frequency_hz) + tables.at("bias_y", frequency_hz) + rfin_extra_s
     rfin_shunt = _shunt(media, rfin)
 
-    drain_shunt = media.shunt(media.inductor(tables.ld_h) ** media.resistor(tables.ld_ohm) ** media.short())
+    supply = _supply_impedance(tables, frequency_hz)
+    drain_shunt = media.shunt(media.inductor(tables.ld_h) ** media.resistor(tables.ld_ohm)
+                              ** media.load((supply - PORT_OHM) / (supply + PORT_OHM)))
     rfout = 1j * omega * stage.cx_f + tables.at("output_protection_y", frequency_hz)
     gate_side = (_degenerated_stage(stage, tables, frequency, omega) ** drain_shunt
                  ** media.capacitor(stage.cout_f) ** _shunt(media, rfout))
@@ -351,17 +383,20 @@ def _nodal_solution(tables, stage, frequency_hz, rfin_extra_s=0.0):
     source_branch = (PORT_OHM + 1 / (1j * omega * tables.cdc_f) + 1j * omega * tables.lg_h
                      + tables.lg_ohm)
     ls_branch = tables.ls_ohm + 1j * omega * tables.ls_h
-    ld_branch = tables.ld_ohm + 1j * omega * tables.ld_h
+    supply = _supply_impedance(tables, frequency_hz)
+    ld_branch = tables.ld_ohm + 1j * omega * tables.ld_h + supply
     blocks = tables.at("protection_y", frequency_hz) + tables.at("bias_y", frequency_hz)
-    between(g, None, 1 / source_branch + blocks + rfin_extra_s)
-    between(s, None, 1 / ls_branch)
+    between(g, None, 1 / source_branch + blocks + rfin_extra_s + 1j * omega * stage.cgx_f)
+    between(s, None, 1 / ls_branch + 1j * omega * stage.cs_f)
+    matrix[:, d, s] -= stage.gmb_s
+    matrix[:, s, s] += stage.gmb_s
     between(d, None, 1 / ld_branch + 1j * omega * stage.cd_f)
     between(d, out, 1j * omega * stage.cout_f)
     between(out, None, 1j * omega * stage.cx_f + tables.at("output_protection_y", frequency_hz)
             + 1 / PORT_OHM)
 
     transfer = np.linalg.inv(matrix)[:, out, :]
-    return transfer, source_branch, ls_branch, ld_branch, blocks
+    return transfer, source_branch, ls_branch, ld_branch, blocks, supply
 
 
 def noise_figure_db(parameters, frequency_hz=None, rfin_extra_s=0.0, rfin_extra_noise_a2_hz=0.0):
@@ -369,7 +404,7 @@ def noise_figure_db(parameters, frequency_hz=None, rfin_extra_s=0.0, rfin_extra_
     tables = check_parameters(parameters)
     frequency_hz = _frequency_grid(tables, frequency_hz)
     stage = stage_parameters(tables)
-    transfer, source_branch, ls_branch, ld_branch, blocks = _nodal_solution(
+    transfer, source_branch, ls_branch, ld_branch, blocks, supply = _nodal_solution(
         tables, stage, frequency_hz, rfin_extra_s)
     g, s, d, _ = range(4)
     four_kt = 4 * BOLTZMANN * tables.temp_k
@@ -381,7 +416,8 @@ def noise_figure_db(parameters, frequency_hz=None, rfin_extra_s=0.0, rfin_extra_
     rfin_noise = four_kt * np.clip(blocks.real, 0, None) + rfin_extra_noise_a2_hz
     added = (four_kt * tables.lg_ohm / np.abs(source_branch) ** 2 + rfin_noise) * gate_transfer
     added += four_kt * tables.ls_ohm / np.abs(ls_branch) ** 2 * np.abs(transfer[:, s]) ** 2
-    added += four_kt * tables.ld_ohm / np.abs(ld_branch) ** 2 * np.abs(transfer[:, d]) ** 2
+    ld_loss = tables.ld_ohm + np.clip(supply.real, 0, None)
+    added += four_kt * ld_loss / np.abs(ld_branch) ** 2 * np.abs(transfer[:, d]) ** 2
     # induced gate noise is not modelled, only the channel's drain noise
     added += four_kt * stage.gamma * stage.gm_s * np.abs(transfer[:, s] - transfer[:, d]) ** 2
     return 10 * np.log10(1 + added / source)

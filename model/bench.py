@@ -42,6 +42,7 @@ Rload rfout 0 {blocks.PORT_OHM} noisy=0
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 noise v(rfout) vport lin {NOISE_POINTS} {blocks.FREQUENCY_START_HZ:.6e} {blocks.FREQUENCY_STOP_HZ:.6e}
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*{blocks.PORT_OHM}))

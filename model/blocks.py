@@ -275,6 +275,8 @@ def read_passives(spice=SPICE):
     lg_cell = find_line(networks, r"^Xlg\s+\S+\s+\S+\s+(\w+)", "Xlg")
     ls = find_line(lna_blocks, r"^Xls\s+\S+\s+\S+\s+(\w+)\s+l\s*=\s*(\S+)", "Xls")
     ld = find_line(lna_blocks, r"^Xld\s+\S+\s+\S+\s+(\w+)\s+l\s*=\s*(\S+)", "Xld")
+    feed_l = find_line(networks, r"^Lfeed\s+\S+\s+\S+\s+(\S+)", "Lfeed")
+    feed_r = find_line(networks, r"^Rfeed\s+\S+\s+\S+\s+(\S+)", "Rfeed")
 
     lg_q, lg_frequency = inductor_q(inductors, lg_cell.group(1))
     ls_q, ls_frequency = inductor_q(inductors, ls.group(1))
@@ -292,6 +294,8 @@ def read_passives(spice=SPICE):
         "passives.ld_h": spice_number(ld.group(2)),
         "passives.onchip_q": ls_q,
         "passives.q_frequency_hz": lg_frequency,
+        "passives.feed_h": spice_number(feed_l.group(1)),
+        "passives.feed_ohm": spice_number(feed_r.group(1)),
     }
 
 
@@ -335,13 +339,21 @@ wrdata transistor_s.txt s_1_1 s_2_1 s_1_2 s_2_2
 """
 
 
-def cascode_admittance_deck(gate_v, cascode_gate_v, drain_v):
+def cascode_admittance_deck(gate_v, drain_v, source_v):
     return f"""
+* s held at its level on ls, so m1 carries the lna's own current
+Vs s 0 dc {source_v:.9g} ac 0
 Vg g 0 dc {gate_v:.9g} ac 0
 Vd d 0 dc {drain_v:.9g} ac 0
 Vout out 0 dc 0 ac 0
-Vcas vcas 0 dc {cascode_gate_v:.9g}
-Xcell g 0 vcas d out 0 cascode
+* vcas from the bias block, whose filter the drain's swing reaches through m2's cgd
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref {IREF_A}
+Venable enable 0 {{vdd}}
+Renable enable en 1k
+Vbias vg 0 dc {gate_v:.9g}
+Xbias iref en vg vcas vdd 0 bias
+Xcell g s vcas d out 0 cascode
 
 .control
 set num_threads=1
@@ -352,29 +364,40 @@ let cell_current_a = -i(vd)
 print cell_current_a > cascode_op.txt
 alter @vg[acmag]=1
 {sweep_card("ac")}
-wrdata cascode_g.txt i(vg) i(vd) i(vout)
+wrdata cascode_g.txt i(vg) i(vd) i(vout) i(vs)
 alter @vg[acmag]=0
 alter @vd[acmag]=1
 {sweep_card("ac")}
-wrdata cascode_d.txt i(vg) i(vd) i(vout)
+wrdata cascode_d.txt i(vg) i(vd) i(vout) i(vs)
 alter @vd[acmag]=0
 alter @vout[acmag]=1
 {sweep_card("ac")}
-wrdata cascode_out.txt i(vg) i(vd) i(vout)
+wrdata cascode_out.txt i(vg) i(vd) i(vout) i(vs)
+alter @vout[acmag]=0
+alter @vs[acmag]=1
+{sweep_card("ac")}
+wrdata cascode_s.txt i(vg) i(vd) i(vout) i(vs)
 .endc
 """
 
 
-def cascode_noise_deck(gate_v, cascode_gate_v, drain_v, cell_current_a):
+def cascode_noise_deck(gate_v, drain_v, source_v, cell_current_a):
     held_v = drain_v + cell_current_a*SENSE_OHM
     return f"""
 * the drain source is raised by the sense resistor's drop, so d sits at its operating level
+Vs s 0 dc {source_v:.9g}
 Vg g 0 dc {gate_v:.9g} ac 1
 Vd held 0 dc {held_v:.9g}
 Rsense held d {SENSE_OHM} noisy=0
 Vout out 0 dc 0
-Vcas vcas 0 dc {cascode_gate_v:.9g}
-Xcell g 0 vcas d out 0 cascode
+* vcas from the bias block, whose filter the drain's swing reaches through m2's cgd
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref {IREF_A}
+Venable enable 0 {{vdd}}
+Renable enable en 1k
+Vbias vg 0 dc {gate_v:.9g}
+Xbias iref en vg vcas vdd 0 bias
+Xcell g s vcas d out 0 cascode
 
 .control
 set num_threads=1
@@ -421,6 +444,23 @@ set wr_vecnames
 wrdata bias.txt i(vg)
 dc vg {gate_v - BIAS_STEP_V:.9g} {gate_v + BIAS_STEP_V:.9g} {BIAS_STEP_V:.9g}
 wrdata bias_dc.txt i(vg)
+.endc
+"""
+
+
+def supply_deck():
+    return """
+* the supply node as the lna's drain load returns to it: decap and clamp, vdd held at its level
+Vvdd vdd 0 dc {vdd} ac 1
+Xdecap vdd 0 decap
+Xclamp vdd 0 esd_clamp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+""" + sweep_card("ac") + """
+wrdata supply.txt i(vvdd)
 .endc
 """
 
@@ -532,12 +572,13 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
 
     # cascode alone
     runs.run("cascode", "port admittances of the cascode at the lna's operating point",
-             cascode_admittance_deck(gate_v, operating["cascode_gate_v"], operating["drain_v"]),
-             ("cascode_op.txt", "cascode_g.txt", "cascode_d.txt", "cascode_out.txt"))
+             cascode_admittance_deck(gate_v, operating["drain_v"],
+                                     operating["source_v"]),
+             ("cascode_op.txt", "cascode_g.txt", "cascode_d.txt", "cascode_out.txt", "cascode_s.txt"))
     cell_current = read_values(runs.path("cascode_op.txt"), ["cell_current_a"])["cell_current_a"]
     columns = []
-    for drive in ("g", "d", "out"):
-        _, currents = read_complex(runs.path(f"cascode_{drive}.txt"), 3)
+    for drive in ("g", "d", "out", "s"):
+        _, currents = read_complex(runs.path(f"cascode_{drive}.txt"), 4)
         columns.append(np.stack(currents, axis=-1))
     admittance = admittance_from_currents(np.stack(columns, axis=-1))
     parameters.update({
@@ -547,7 +588,8 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
     })
 
     runs.run("cascode_noise", "drain noise current of the cascode",
-             cascode_noise_deck(gate_v, operating["cascode_gate_v"], operating["drain_v"], cell_current),
+             cascode_noise_deck(gate_v, operating["drain_v"], operating["source_v"],
+                                cell_current),
              ("cascode_noise.txt",))
     table = read_table(runs.path("cascode_noise.txt"), 2)
     check_grid(table[:, 0])
@@ -570,6 +612,11 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
         raise MeasurementError(f"bias_dc.txt: {len(table)} points, expected 3")
     parameters.update({"bias.y_real": bias.real.tolist(), "bias.y_imag": bias.imag.tolist(),
                        "bias.dc_resistance_ohm": dc_resistance(table[:, 0], -table[:, 1])})
+
+    runs.run("supply", "admittance of the decap and the clamp on vdd", supply_deck(), ("supply.txt",))
+    _, (current,) = read_complex(runs.path("supply.txt"), 1)
+    supply = admittance_from_currents(current)
+    parameters.update({"supply.y_real": supply.real.tolist(), "supply.y_imag": supply.imag.tolist()})
 
     runs.run("output_protection", "admittance of esd_rfout", output_protection_deck(),
              ("output_protection.txt",))

@@ -21,12 +21,19 @@ FREQUENCY_HZ = np.linspace(1.0e9, 5.0e9, 401)
 OMEGA0 = 2 * math.pi * 2.65e9
 
 
-def cascode_admittance(frequency_hz, cgs, gm, tau, cgd, gout, cd, cout, cx):
+def cascode_admittance(frequency_hz, cgs, gm, tau, cgd, gout, cd, cout, cx, cgx=0.0, cs=0.0, gmb=0.0):
+    """Ports g, d, out and s; cgx and cs return to ground."""
     omega = 2 * np.pi * np.asarray(frequency_hz)
-    y = np.zeros((len(omega), 3, 3), dtype=complex)
-    y[:, 0, 0] = 1j * omega * cgs
+    y = np.zeros((len(omega), 4, 4), dtype=complex)
+    transconductance = gm * np.exp(-1j * omega * tau)
+    y[:, 0, 0] = 1j * omega * (cgs + cgx)
     y[:, 0, 1] = -1j * omega * cgd
-    y[:, 1, 0] = gm * np.exp(-1j * omega * tau)
+    y[:, 1, 0] = transconductance
+    y[:, 0, 3] = -1j * omega * cgs
+    y[:, 3, 0] = -1j * omega * cgs - transconductance
+    y[:, 1, 3] = -transconductance - gout - gmb
+    y[:, 3, 1] = -gout
+    y[:, 3, 3] = 1j * omega * (cgs + cs) + transconductance + gout + gmb
     y[:, 1, 1] = gout + 1j * omega * (cd + cout)
     y[:, 1, 2] = -1j * omega * cout
     y[:, 2, 1] = -1j * omega * cout
@@ -70,7 +77,8 @@ def build_parameters(case=CASE, frequency_hz=FREQUENCY_HZ):
         parameters["cascode." + key] = cascode[key]
     put_complex(parameters, "cascode.y", cascode_admittance(
         frequency_hz, cascode["cgs_f"], cascode["gm_s"], cascode["tau_s"], cascode["cgd_f"],
-        cascode["gout_s"], cascode["cd_f"], cascode["cout_f"], cascode["cx_f"]))
+        cascode["gout_s"], cascode["cd_f"], cascode["cout_f"], cascode["cx_f"],
+        cascode.get("cgx_f", 0.0), cascode.get("cs_f", 0.0), cascode.get("gmb_s", 0.0)))
     parameters["cascode.drain_noise_a2_hz"] = np.full(
         len(frequency_hz), 4 * amplifier.BOLTZMANN * temp_k * cascode["gamma"] * cascode["gm_s"]).tolist()
 
@@ -84,6 +92,8 @@ def build_parameters(case=CASE, frequency_hz=FREQUENCY_HZ):
     parameters["bias.dc_resistance_ohm"] = bias["dc_resistance_ohm"]
     output = case["output_protection"]
     put_complex(parameters, "output_protection.y", series_rc(output["esr_ohm"], output["c_f"]))
+    supply = case["supply"]
+    put_complex(parameters, "supply.y", series_rc(supply["esr_ohm"], supply["c_f"]))
 
     thermal_v = amplifier.BOLTZMANN * temp_k / amplifier.ELECTRON_CHARGE
     voltage, current = protection_iv(case, case["vdd_v"], thermal_v)
@@ -102,6 +112,7 @@ def ideal_case(cgs=1e-12, gm=0.05, ls=1e-9):
     case["protection"] = {"c_f": 1e-30, "esr_ohm": 0.0}
     case["bias"] = {"r_ohm": 1e30, "c_f": 0.0, "dc_resistance_ohm": case["bias"]["dc_resistance_ohm"]}
     case["output_protection"] = {"c_f": 1e-30, "esr_ohm": 0.0}
+    case["supply"] = {"c_f": 1.0, "esr_ohm": 0.0}
     case["passives"].update(cdc_f=1.0, ls_h=ls, lg_h=1 / (OMEGA0 ** 2 * cgs) - ls, lg_q=1e15, onchip_q=1e15)
     return case
 
@@ -137,6 +148,57 @@ def test_stage_recovered():
     close(stage.cd_f, cascode["cd_f"])
     close(stage.cx_f, cascode["cx_f"])
     close(stage.gamma, cascode["gamma"])
+
+
+def test_stage_ground_capacitances():
+    case = copy.deepcopy(CASE)
+    case["cascode"].update(cgx_f=90e-15, cs_f=210e-15, gmb_s=12e-3)
+    stage = amplifier.stage_parameters(build_parameters(case))
+    close(stage.cgs_f, case["cascode"]["cgs_f"])
+    close(stage.cgx_f, 90e-15)
+    close(stage.cs_f, 210e-15)
+    close(stage.gmb_s, 12e-3)
+
+
+def test_body_effect_known():
+    # lossless stage: the source node carries gm + gmb, so the degeneration is divided by 1 + gmb Zs
+    case = ideal_case()
+    case["cascode"].update(gmb_s=0.01)
+    parameters = build_parameters(case)
+    omega = OMEGA0
+    impedance = amplifier.input_impedance(parameters, [2.65e9])[0]
+    source = 1j * omega * 1e-9
+    expected = 1 / (1j * omega * 1e-12) + source * (1 + 0.05 / (1j * omega * 1e-12)) / (1 + 0.01 * source)
+    close(impedance, expected, relative=1e-6)
+    nodal = amplifier.nodal_s21(parameters, [2.65e9])[0]
+    close(amplifier.s_parameters(parameters, [2.65e9]).s[0, 1, 0], nodal, relative=1e-8)
+
+
+def test_gate_to_ground_lowers_real_part():
+    # cgx to ground divides the gate current before cgs: Re Z = (cgs/(cgs + cgx))^2 gm ls/cgs
+    # for the lossless stage, as equation (1) has it for the protection's capacitance
+    case = ideal_case()
+    case["cascode"].update(cgx_f=0.5e-12)
+    parameters = build_parameters(case)
+    impedance = amplifier.input_impedance(parameters, [2.65e9])[0]
+    omega = OMEGA0
+    gate = 1 / (1j * omega * 1e-12) + 1j * omega * 1e-9 + 0.05 * 1e-9 / 1e-12
+    expected = 1 / (1 / gate + 1j * omega * 0.5e-12)
+    close(impedance, expected, relative=1e-6)
+    close(amplifier.input_match(parameters)["ctotal_f"], 0.5e-12, relative=1e-6)
+
+
+def test_source_capacitance_in_parallel_with_ls():
+    case = ideal_case()
+    case["cascode"].update(cs_f=0.3e-12)
+    parameters = build_parameters(case)
+    impedance = amplifier.input_impedance(parameters, [2.65e9])[0]
+    omega = OMEGA0
+    source = 1 / (1 / (1j * omega * 1e-9) + 1j * omega * 0.3e-12)
+    expected = 1 / (1j * omega * 1e-12) + source * (1 + 0.05 / (1j * omega * 1e-12))
+    close(impedance, expected, relative=1e-6)
+    nodal = amplifier.nodal_s21(parameters, [2.65e9])[0]
+    close(amplifier.s_parameters(parameters, [2.65e9]).s[0, 1, 0], nodal, relative=1e-8)
 
 
 def test_stage_nested_dictionary():
@@ -203,8 +265,10 @@ def test_lossless_s11_as_series_rlc():
         raise AssertionError("S11 off resonance is too small to test anything")
 
 
-def test_lossless_s21_known():
+def test_lossless_s21_known(supply_ohm=0.0):
     case = ideal_case()
+    case["supply"] = {"c_f": 1.0, "esr_ohm": supply_ohm}
+    case["passives"].update(feed_h=1.0)
     parameters = build_parameters(case)
     cascode = case["cascode"]
     frequency = np.array([2.0e9, 2.65e9, 3.2e9])
@@ -215,13 +279,26 @@ def test_lossless_s21_known():
     gate_current = emf / (100 + 1j * omega * (lg + ls) + 1 / (1j * omega * cgs) + 1 / (1j * omega * 1.0))
     drain_current = gm * gate_current / (1j * omega * cgs)
     load = 1 / (1j * omega * cx + 1 / 50)
-    outside = 1j * omega * cd + 1 / (1j * omega * ld) + 1 / (1 / (1j * omega * cout) + load)
+    supply = 1 / (1 / (supply_ohm + 1 / (1j * omega * 1.0)) + 1 / (0.2 + 1j * omega * 1.0))
+    outside = 1j * omega * cd + 1 / (1j * omega * ld + supply) + 1 / (1 / (1j * omega * cout) + load)
     drain_v = -drain_current / outside
     out_v = drain_v * load / (1 / (1j * omega * cout) + load)
     expected = 2 * out_v / emf
     s21 = amplifier.s_parameters(parameters, frequency).s[:, 1, 0]
     for value, known in zip(s21, expected):
         close(value, known, relative=1e-6)
+
+
+def test_supply_in_series_with_ld():
+    # a 5 ohm supply node in series with ld, against the same formula
+    test_lossless_s21_known(supply_ohm=5.0)
+    case = ideal_case()
+    case["supply"] = {"c_f": 1.0, "esr_ohm": 5.0}
+    case["passives"].update(feed_h=1.0)
+    held = amplifier.s_parameters(build_parameters(ideal_case()), [2.65e9]).s[0, 1, 0]
+    loaded = amplifier.s_parameters(build_parameters(case), [2.65e9]).s[0, 1, 0]
+    if not abs(loaded) < abs(held):
+        raise AssertionError("5 ohm at the supply node did not lower the gain")
 
 
 def test_nodal_agrees_with_network():
