@@ -452,12 +452,22 @@ def _iv_curve(voltage_v, current_a):
     return current, conductance
 
 
-def describing_function(voltage_v, current_a, amplitude_v, offset_v, points=CYCLE_POINTS):
-    """Large-signal figures of an I-V under V0 + A cos t: g1_s, i0_a, gavg_s, mean_abs_a."""
+def describing_function(voltage_v, current_a, amplitude_v, offset_v, points=CYCLE_POINTS,
+                        thermal_v=BOLTZMANN * 300.15 / ELECTRON_CHARGE):
+    """Large-signal figures of an I-V under V0 + A cos t: g1_s, i0_a, gavg_s, mean_abs_a, noise_a2_hz."""
     current, conductance = _iv_curve(voltage_v, current_a)
     phase = 2 * np.pi * np.arange(points) / points
     v = offset_v + amplitude_v * np.cos(phase)
     i = current(v)
+    slope = np.clip(conductance(v), 0, None)
+
+    # the junction's shot noise reaches the terminal through the divider of its own resistance
+    # (ideality 1) and the cards' series resistance, which adds its thermal noise: 2 q I at a
+    # low current, 4 k T / Rs once Rs carries the current
+    junction = thermal_v / np.maximum(np.abs(i), 1e-30)
+    share = np.clip(slope * junction, 0, 1)
+    noise = (2 * ELECTRON_CHARGE * np.abs(i) * share ** 2
+             + 4 * ELECTRON_CHARGE * thermal_v * slope * (1 - share))
     if amplitude_v > 0:
         g1 = 2 * np.mean(i * np.cos(phase)) / amplitude_v
     else:
@@ -467,6 +477,7 @@ def describing_function(voltage_v, current_a, amplitude_v, offset_v, points=CYCL
         "i0_a": float(np.mean(i)),
         "gavg_s": float(np.mean(conductance(v))),
         "mean_abs_a": float(np.mean(np.abs(i))),
+        "noise_a2_hz": float(np.mean(noise)),
     }
 
 
@@ -516,7 +527,8 @@ def _solve_level(tables, emf_v, drive_ohm, linear_s):
     amplitude = optimize.brentq(mismatch, low, trial[first], xtol=1e-12, rtol=1e-12)
     offset = offset_for(amplitude)
 
-    large_signal = describing_function(voltage, current, amplitude, offset)
+    large_signal = describing_function(voltage, current, amplitude, offset,
+                                       thermal_v=BOLTZMANN * tables.temp_k / ELECTRON_CHARGE)
     residual_ac = amplitude * abs(1 + drive_ohm * (linear_s + large_signal["g1_s"])) - emf_v
     residual_dc = offset - tables.gate_v + tables.bias_resistance_ohm * large_signal["i0_a"]
     if abs(residual_ac) > 1e-6 * emf_v or abs(residual_dc) > 1e-6:
@@ -543,9 +555,10 @@ def interferer(parameters, levels_dbm=INTERFERER_LEVELS_DBM):
     for level in levels_dbm:
         emf = math.sqrt(8 * PORT_OHM * 1e-3 * 10 ** (level / 10))
         amplitude, offset, large_signal = _solve_level(tables, emf, drive_ohm, linear_s)
-        network = s_parameters(tables, [CENTRE_HZ], rfin_extra_s=large_signal["gavg_s"])
-        nf = noise_figure_db(tables, [CENTRE_HZ], rfin_extra_s=large_signal["gavg_s"],
-                             rfin_extra_noise_a2_hz=2 * ELECTRON_CHARGE * large_signal["mean_abs_a"])
+        extra = large_signal["gavg_s"] - float(bias_slope(np.array(tables.gate_v)))
+        network = s_parameters(tables, [CENTRE_HZ], rfin_extra_s=extra)
+        nf = noise_figure_db(tables, [CENTRE_HZ], rfin_extra_s=extra,
+                             rfin_extra_noise_a2_hz=large_signal["noise_a2_hz"])
         rows.append({
             "level_dbm": float(level),
             "emf_v": emf,

@@ -358,6 +358,19 @@ def test_nf_of_shunt_conductance():
           10 * math.log10(2), relative=1e-6)
 
 
+def test_diode_noise_limits():
+    thermal = amplifier.BOLTZMANN * 300.15 / amplifier.ELECTRON_CHARGE
+    # a bare junction in forward bias: shot noise 2 q I
+    voltage = np.linspace(0.0, 0.8, 8001)
+    current = 1e-15 * (np.exp(voltage / thermal) - 1)
+    figures = amplifier.describing_function(voltage, current, 0.0, 0.6, thermal_v=thermal)
+    close(figures["noise_a2_hz"], 2 * amplifier.ELECTRON_CHARGE * 1e-15 * math.exp(0.6 / thermal), relative=2e-3)
+    # a resistor carrying a large swing: its thermal noise 4 k T / R, shot noise would be 100 times more
+    voltage = np.linspace(-20.0, 20.0, 4001)
+    figures = amplifier.describing_function(voltage, voltage / 100.0, 10.0, 0.0, thermal_v=thermal)
+    close(figures["noise_a2_hz"], 4 * amplifier.BOLTZMANN * 300.15 / 100.0, relative=0.02)
+
+
 def test_nf_extra_shunt_carries_only_its_shot_noise():
     parameters = build_parameters(shunt_case(1e-30, 16.85))
     close(amplifier.noise_figure_db(parameters, [2.65e9], rfin_extra_s=0.02)[0], 0.0, absolute=1e-9)
