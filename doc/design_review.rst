@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 26
      - The model takes gm, Cgs and the protection from block runs but not Cout, which moves 10% with the cap corner and S21 by 0.3 to 0.6 dB.
      - moderate
-     - The model is to take Cout and the drain node's capacitance from the block runs as well.
-     - Not covered yet. The model is not built.
+     - The model takes Cout and the drain node's capacitance from the cascode cell's port admittances at the corner (442 to 540 fF and 164 to 169 fF over the corners).
+     - ``model`` bench at every corner (``model_s21``, worst 0.22 dB at fast_hot).
    * - 27
      - The s21 row carried samples, which signoff judges at tt alone, so S21 at slow_hot, the least, was judged by no row.
      - serious
@@ -155,8 +155,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 29
      - The model is to take M1's Cgs from the extracted cascode's port admittances, which hold the gate wiring that rfin_cap already counts, so the model could count that wiring twice.
      - moderate
-     - The model is to take the protection's admittance from the cap bench's subtraction, or subtract the extracted cascode rather than the reference pair.
-     - Not covered yet. The model is not built.
+     - The model takes esd_rfin's admittance alone (with the stack well) and the whole cascode cell's, whose gate row holds the cell's gate wiring, so each wire is counted once. rfin_cap keeps counting the cascode's gate wiring as protection.
+     - ``model`` bench at every corner (``model_s21``).
    * - 30
      - rfin_cap is taken from each leaf's own extraction, so coupling across the cells' shared edges (pad to clamp, strap into the cascode) appears only in the assembled extraction.
      - moderate
@@ -212,3 +212,28 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - serious
      - The lna benches simulate the cascode and the clamp with their fingers folded, which the kit's model describes through ng. The analog configurations of the cells and the core keep Magic's extraction.
      - CI time; the numbers are in the design notes (Fingers simulated one by one).
+   * - 41
+     - The cascode cell run alone with its source at ground carries 7.11 mA at tt against 6.30 mA in the LNA, because Ls lifts the source 10 mV, so the model's gm came out high.
+     - moderate
+     - The cell's source is held at the LNA's source level, and the model bench stops when the cell's current differs from the LNA's by more than 1%.
+     - ``model`` bench at every corner; ``cell_current_both_orders`` in tests/model_measurements.py.
+   * - 42
+     - With all of M1's gate capacitance taken as gate-source, equation (1) gave 127 ohm of input resistance, and the model's S11 read 2.4 to 4.1 dB away from the transistors'.
+     - moderate
+     - The cell's admittances are taken with the source as a port. The model splits gate-source from gate-to-ground capacitance and adds the source's capacitance and body transconductance.
+     - ``model`` bench at every corner (model and transistor S11 side by side); known-answer cases in tests/model_equations.py.
+   * - 43
+     - The drain's swing reaches vcas through M2's Cgd, and the bias filter lets vcas swing 0.30 V per volt of source EMF at tt, so a cascode measured with vcas held reads about 0.4 dB of gain too much.
+     - moderate
+     - The model takes the cascode's admittances with vcas on the powered bias block. The stage keeps its filter, because S21 has 6 dB of margin and the filter sets the wake-up time.
+     - ``model`` bench at every corner (``model_s21``).
+   * - 44
+     - Ld returns through VDD's decap, clamp and 1 nH feed, which cost 0.2 dB of S21 at tt against an ideal supply, and the model took VDD as an AC ground.
+     - minor
+     - The model takes the supply node's admittance from a block run of the decap and the clamp, with the feed from the bench networks, in series with Ld.
+     - ``model`` bench at every corner (``model_s21``).
+   * - 45
+     - The protection's noise under an interferer taken as 2 q I of its current gave NF near 21.5 dB at 30 dBm, where the cards' series resistance carries the current and its noise is 4 k T / Rs.
+     - moderate
+     - The model takes the junction's shot noise through the divider of its own and the series resistance, plus the series resistance's thermal noise, at each instant of the cycle.
+     - ``diode_noise_limits`` in tests/model_equations.py. No transistor run covers NF under an interferer, because ngspice has no periodic noise analysis.

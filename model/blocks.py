@@ -27,6 +27,9 @@ SENSE_OHM = 1.0
 
 BIAS_STEP_V = 5e-3
 
+# the cascode alone against the lna's own drain current
+CELL_CURRENT_TOLERANCE = 0.01
+
 # a dc sweep passes ddn's reverse knee at 78 mV, where only a slow transient stalls
 PROTECTION_SWEEP_START_V = -3.0
 PROTECTION_SWEEP_STOP_V = 6.0
@@ -223,6 +226,15 @@ def turn_on_delay(time_s, supply_v, clamp_a):
     if peak <= 0:
         raise MeasurementError("the clamp carries no current")
     return first_crossing(time_s, clamp_a, peak/2) - edge, peak
+
+
+def check_same_current(cell_a, lna_a, tolerance=CELL_CURRENT_TOLERANCE):
+    """The cascode alone must sit at the lna's operating point, or its admittances do not apply."""
+    if not (math.isfinite(cell_a) and math.isfinite(lna_a)) or lna_a <= 0:
+        raise MeasurementError(f"cascode currents {cell_a!r} A alone and {lna_a!r} A in the lna")
+    if abs(cell_a - lna_a) > tolerance * lna_a:
+        raise MeasurementError(f"the cascode alone carries {cell_a*1e3:.4g} mA against {lna_a*1e3:.4g} mA "
+                               "in the lna")
 
 
 def dc_resistance(voltage_v, current_a):
@@ -576,6 +588,7 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
                                      operating["source_v"]),
              ("cascode_op.txt", "cascode_g.txt", "cascode_d.txt", "cascode_out.txt", "cascode_s.txt"))
     cell_current = read_values(runs.path("cascode_op.txt"), ["cell_current_a"])["cell_current_a"]
+    check_same_current(cell_current, operating["drain_current_a"])
     columns = []
     for drive in ("g", "d", "out", "s"):
         _, currents = read_complex(runs.path(f"cascode_{drive}.txt"), 4)

@@ -317,6 +317,15 @@ def case_spice_numbers():
     assert_raises(blocks.spice_number, "{lg}")
 
 
+def case_cell_current_both_orders():
+    blocks.check_same_current(6.30e-3, 6.31e-3)
+    blocks.check_same_current(6.31e-3, 6.30e-3)
+    assert_raises(blocks.check_same_current, 7.11e-3, 6.30e-3)
+    assert_raises(blocks.check_same_current, 6.30e-3, 7.11e-3)
+    assert_raises(blocks.check_same_current, float("nan"), 6.30e-3)
+    assert_raises(blocks.check_same_current, 6.30e-3, -6.30e-3)
+
+
 CASES_RUN = [value for name, value in sorted(globals().items()) if name.startswith("case_")]
 
 

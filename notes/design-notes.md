@@ -459,3 +459,51 @@ esd_rfin, cascode and esd_clamp are drawn by `make layout`, which runs `layout/l
 Each leaf has a configuration of kind analog (`signoff/esd_rfin.toml`, `signoff/cascode.toml`, `signoff/esd_clamp.toml`) with DRC, LVS, extraction and one row on the block alone, and `signoff/lna_core.toml` checks the assembled core against `spice/lna_core.sp` and its leaves, with the row core_input_cap and the planted layout fault cascode_off_strap. The lna benches simulate esd_rfin's extraction as signoff makes it and the cascode's and the clamp's with their fingers folded (`make extracted`).
 
 Coupling across the cells' edges was checked with the core bench on the assembled extraction and on the leaves' extractions finger by finger: 645.4 fF and 645.7 fF at tt.
+
+## The model
+
+The model bench runs the blocks at the corner on the extracted core (`model/blocks.py`), then the model (`model/amplifier.py`), and prints the model's S21, S11 and NF at 2.65 GHz with s21_err_db against the whole LNA's S21 from the same run. At every corner it takes about 25 s, most of it in the protection's I-V and the clamp's step. The figures below come from `make interferer` on commit cd044b2 (the model bench at the five corners).
+
+| Corner | Model S21 | Transistor S21 | s21_err_db | Model S11 | Transistor S11 |
+|---|---|---|---|---|---|
+| tt | 18.84 dB | 18.70 dB | 0.14 dB | -13.77 dB | -12.39 dB |
+| slow_hot | 18.21 dB | 18.08 dB | 0.13 dB | -12.63 dB | -11.71 dB |
+| slow_cold | 18.82 dB | 18.74 dB | 0.08 dB | -12.08 dB | -11.25 dB |
+| fast_cold | 19.29 dB | 19.13 dB | 0.16 dB | -15.29 dB | -13.39 dB |
+| fast_hot | 18.83 dB | 18.61 dB | 0.22 dB | -16.47 dB | -14.12 dB |
+
+The first cut of the model read 0.05 to 0.47 dB off in S21 but 2.4 to 4.1 dB off in S11. The fixes below took S21 to within 0.22 dB. S11 came within 0.4 dB once the gate's capacitance was split, and moved 0.8 to 2.4 dB better than the transistors' once vcas was put on the bias block, so part of the input's real part that the transistors show passes through M2 and vcas in a way that the model's two-port leaves out.
+
+### Cascode cell alone at the wrong current
+
+Run alone with its source at ground and its gate at RFIN's level, the cascode carried 7.11 mA at tt against 6.30 mA in the LNA, because Ls holds the source about 10 mV up. Its source is now held at that level, and the bench stops when the two currents differ by more than 1%.
+
+### Gate capacitance taken as gate-source
+
+With all of M1's gate capacitance (345 fF at tt) between gate and source, equation (1) gave 127 ohm of input resistance and the model's S11 read -9.1 dB against the transistors' -12.4 dB at tt. The cell's admittances are now taken with the source as a fourth port. 249 fF lies between gate and source, and 98 fF returns to ground (the gate wiring, gate to bulk, and the Miller share of Cgd into the inner node). The source also has 75 fF to ground and 10.1 mS of body transconductance, because the bulk sits at VSS while the source rides on Ls. With these the model's S11 came within 0.4 dB of the transistors' at every corner, but its S21 rose to 0.5 to 0.9 dB above theirs.
+
+### vcas is not an AC ground
+
+The drain swings about 12 V per volt of source EMF at 2.65 GHz, and M2's Cgd carries that into vcas, which the bias block filters with Rc and Cc. In the LNA vcas swung 0.30 V per volt of EMF at tt, so a cascode measured with vcas held by a source read about 0.4 dB too much gain. The cell's admittances are now taken with vcas on the bias block, powered as in the LNA. A larger Cc would recover most of the 0.4 dB, but S21 has 6 dB of margin and the filter also sets the wake-up time, so the bias is unchanged.
+
+### Ld returns through the supply node
+
+Ld returns to VDD, whose decap, clamp and supply feed are a few ohms at 2.65 GHz. With an ideal supply the LNA's S21 at tt rose from 18.70 to 18.90 dB. The model now takes the admittance of the decap and the clamp on VDD from a block run and the supply feed from the bench networks, and puts them in series with Ld.
+
+### Shot noise of a conducting protection
+
+The model first took the protection's noise under an interferer as 2 q I of its mean current, which gave NF near 21.5 dB at 30 dBm. Through the cards' series resistance a conducting junction's shot noise is divided down, and the resistance adds its thermal noise instead, so at tens of milliamperes the noise is about 4 k T / Rs. The model now takes both at each instant of the cycle, with an ideality of 1, which gives NF near 3 dB at 30 dBm.
+
+### Interferer record
+
+`make interferer` ran the model bench at the five corners (commit cd044b2), every corner finished, and `build/sweeps/interferer.md` holds the record. The model's figures under a 30 dBm tone at 2.5 GHz are compared here with the cw bench's peak on the extracted core from the whole sign-off run of commit 81a3e6e.
+
+| Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN peak, model | RFIN peak, cw bench |
+|---|---|---|---|---|---|---|
+| tt | 18.84 dB | 16.89 dB | 1.30 dB | 2.98 dB | 25.6 V | 30.2 V |
+| slow_hot | 18.19 dB | 16.22 dB | 1.57 dB | 3.42 dB | 25.7 V | 30.0 V |
+| slow_cold | 18.81 dB | 16.85 dB | 1.02 dB | 2.45 dB | 25.4 V | 30.1 V |
+| fast_cold | 19.29 dB | 17.35 dB | 1.01 dB | 2.44 dB | 25.8 V | 30.3 V |
+| fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V | 30.2 V |
+
+The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The model's peak is 15% below the cw bench's at every corner. The model takes the protection's DC I-V only, while the transient also holds the junctions' stored charge (the dantenna card's 700 ns transit time), M1's gate and the harmonics at RFIN. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
