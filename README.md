@@ -13,6 +13,8 @@ stoutinput is a 2.65 GHz low-noise amplifier hard macro on IHP SG13G2, the first
  supply: 1 nH and 0.2 ohm ------o VDD                                      VSS is the reference
 ```
 
+The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and every figure with its source and run, with plots of the main curves.
+
 ## Results
 
 esd_rfin, cascode and esd_clamp are drawn, and every row below is simulated on their extraction, with the cascode's and the clamp's fingers folded into one device a group (`make extracted`). bias, esd_rfout and decap are not drawn and stay schematic, which is why signoff marks most rows "met on the schematic". The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification, and the CI run of commit 81a3e6e printed the same table, with 10 mismatch samples at tt for the S21 and power rows. Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn wiring leaves (design notes, The kept split once drawn).
@@ -34,13 +36,14 @@ esd_rfin, cascode and esd_clamp are drawn, and every row below is simulated on t
 | Protection supply current | at most 10 uA | 0.127 uA | slow_hot | extracted core, `func` | met |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1.55 | fast_hot | extracted core, `sp` | met |
 | RFIN capacitance | at most 170 fF | 166.7 fF | slow_hot | extracted core, `cap` | met |
-| Model S21 against transistors | within 1.0 dB | no model yet | | | unmet |
+| Model S21 against transistors | within 1.0 dB | 0.22 dB | fast_hot | model against the extracted core, `model` | met |
 | S21 flatness, 2.6 to 2.69 GHz (stretch) | at most 2 dB | 0.14 dB | slow_hot | extracted core, `sp` | met |
 | M1's dc gate current at 2.6 V (project) | at most 3.5 mA | 4.8 uA | fast_hot | extracted core, `gate` | met |
 | M1's dc gate current at 5.0 V (project) | at most 13.3 mA | 15.2 uA | fast_hot | extracted core, `gate` | met |
 | Supply current with EN low, reference included (project) | at most 200 uA | 101.2 uA | fast_hot | extracted core, `enable` | met |
 | The same after an enabled period (project) | at most 200 uA | 101.2 uA | fast_hot | extracted core, `enable` | met |
 | Wake-up to within 1 dB of the enabled gain (project) | at most 7 us | 0.141 us | slow_cold | extracted core, `enable` | met |
+| The model's own S21 at 2.65 GHz (project) | at least 12 dB | 18.21 dB | slow_hot | model, `model` | met |
 
 The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward paths are hundreds of ohms even with the capacitance budget filled with small islands, so the HBM and CW rows miss by two orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card. The HBM and cw benches reach every corner only with simulator settings that carry ngspice past the dantenna card's reverse knee (design notes, HBM benches and the dantenna knee), and each figure there was compared with a tighter run where one finishes.
 
@@ -52,6 +55,11 @@ Records too long for CI are make targets. Their last results are in the design n
 |---|---|
 | `make cw-record` | the 4 us cw interferer at the five corners (`cw_record` bench of `sweeps/lna_sweeps.toml`) |
 | `make crossings` | the shortest benches of every block at the crossings of the specification's ranges |
+| `make interferer` | the model bench at the five corners, with the model's gain, NF and RFIN peak from 0 to 31 dBm of CW at 2.5 GHz, recorded in `build/sweeps/interferer.md` |
+
+## Model
+
+`model/` holds the Python model of the LNA (numpy, scipy and scikit-rf, pinned in `model/requirements.txt`). The model bench (`model/bench.py`, the `model` bench of `signoff/lna.toml`) runs the blocks on the extracted core at the corner (`model/blocks.py`), takes the stage's parameters from the cascode cell's port admittances, the admittances of the protection, the bias, the output protection and the supply node, the protection's DC I-V and the clamp's turn-on delay, and then computes S21, S11 and NF from 1 to 5 GHz and the response to a CW interferer (`model/amplifier.py`). It also simulates the whole LNA for the transistor S21 that the model is held to. The datasheet gives the model's equations, its parameters at the corners and its agreement with the transistors.
 
 ## Ports
 
@@ -107,6 +115,9 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make extracted` | extracts the cascode and the clamp and folds their fingers into `build/folded/` |
 | `make layout-plot` | writes `doc/lna_core_layout.png` from the core's GDS |
 | `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | runs the method and fold cases in `tests/`, then `make signoff` |
+| `make venv` | installs the model's pinned packages from PyPI into `build/venv` |
+| `make touchstone` | writes the S-parameters of the extracted LNA from 0.1 to 10 GHz at the five corners into `build/touchstone/` |
+| `make plots` | runs the model bench, the waveform benches and writes the datasheet's plots into `doc/` |
+| `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of commit 81a3e6e took 19.5 minutes on 8 cores, of which the lna configuration's benches took 17.6 minutes and the four analog configurations about 2 minutes together. With the island protection the `enable` and `cw` benches take 6 to 7 minutes at tt, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run).
