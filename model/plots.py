@@ -1,0 +1,274 @@
+"""Draw the datasheet's plots from the model bench's and the waveform benches' run folders."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
+COLORS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
+BAND_HZ = (2.6e9, 2.69e9)
+CENTRE_HZ = 2.65e9
+# interferer_start of the cw and cw_wave decks
+INTERFERER_START_NS = 1500.0
+
+SWEEP_COLUMNS = ("frequency_hz", "model_s21_db", "model_s11_db", "model_nf_db", "transistor_s21_db", "transistor_s11_db")
+NOISE_COLUMNS = ("frequency_hz", "transistor_nf_db")
+INTERFERER_COLUMNS = ("level_dbm", "rfin_peak_v", "s21_db", "nf_db")
+WAVE_COLUMNS = ("time", "v(rfin)")
+
+FIGURE_INCHES = (7.0, 4.0)
+DPI = 100
+
+
+class InputError(Exception):
+    pass
+
+
+def read_csv(path, columns):
+    """The named columns of a csv file as float arrays, each row complete and finite, the first column rising."""
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows:
+        raise InputError(f"{path}: empty")
+
+    header = [name.strip() for name in rows[0]]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise InputError(f"{path}: no column {', '.join(missing)}")
+    indices = [header.index(name) for name in columns]
+
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not any(cell.strip() for cell in row):
+            continue
+        if len(row) != len(header):
+            raise InputError(f"{path}:{number}: {len(row)} fields, header has {len(header)}")
+        values.append([to_float(row[index], path, number, header[index]) for index in indices])
+    return checked_table(np.array(values).reshape(-1, len(columns)), columns, path)
+
+
+def read_wave(path):
+    """Time and v(rfin) from ngspice's wrdata with wr_vecnames and wr_singlescale."""
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise InputError(f"{path}: empty")
+    if tuple(lines[0]) != WAVE_COLUMNS:
+        raise InputError(f"{path}: header {' '.join(lines[0])!r}, expected {' '.join(WAVE_COLUMNS)!r}")
+
+    values = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(WAVE_COLUMNS):
+            raise InputError(f"{path}:{number}: {len(words)} fields, expected {len(WAVE_COLUMNS)}")
+        values.append([to_float(word, path, number, name) for word, name in zip(words, WAVE_COLUMNS)])
+    return checked_table(np.array(values).reshape(-1, len(WAVE_COLUMNS)), WAVE_COLUMNS, path)
+
+
+def to_float(text, path, number, column):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{path}:{number}: {column} is {text.strip()!r}, not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"{path}:{number}: {column} is {text.strip()!r}")
+    return value
+
+
+def checked_table(table, columns, path):
+    if len(table) < 2:
+        raise InputError(f"{path}: {len(table)} data rows, too few to draw")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise InputError(f"{path}: {columns[0]} does not rise from row to row")
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def corner_folders(model_folder, corners):
+    folders = {corner: model_folder / corner for corner in corners}
+    absent = [corner for corner, folder in folders.items() if not folder.is_dir()]
+    if absent:
+        raise InputError(f"{model_folder}: no run for corner {', '.join(absent)}")
+    return folders
+
+
+def covers(data, column, low, high, path):
+    if data[column][0] > low or data[column][-1] < high:
+        raise InputError(f"{path}: {column} runs from {data[column][0]:g} to {data[column][-1]:g}, not over {low:g} to {high:g}")
+
+
+def read_model_runs(model_folder, corners):
+    runs = {}
+    for corner, folder in corner_folders(model_folder, corners).items():
+        sweep = read_csv(folder / "model_sweep.csv", SWEEP_COLUMNS)
+        noise = read_csv(folder / "transistor_noise.csv", NOISE_COLUMNS)
+        interferer = read_csv(folder / "interferer.csv", INTERFERER_COLUMNS)
+        covers(sweep, "frequency_hz", *BAND_HZ, folder / "model_sweep.csv")
+        covers(noise, "frequency_hz", *BAND_HZ, folder / "transistor_noise.csv")
+        runs[corner] = {"sweep": sweep, "noise": noise, "interferer": interferer}
+    return runs
+
+
+def corner_color(corner, index):
+    return COLORS.get(corner, f"C{index % 10}")
+
+
+def new_figure(panels):
+    figure, axes = plt.subplots(1, panels, figsize=FIGURE_INCHES, dpi=DPI)
+    for axis in np.atleast_1d(axes):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3, alpha=0.6)
+    return figure, np.atleast_1d(axes)
+
+
+def label(axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+
+
+def save(figure, path):
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
+
+
+def corner_legend(figure, corners, styles):
+    handles = [plt.Line2D([], [], color=corner_color(corner, index), linewidth=1.2) for index, corner in enumerate(corners)]
+    names = list(corners)
+    for style, text in styles:
+        handles.append(plt.Line2D([], [], color="grey", linestyle=style, linewidth=1.2))
+        names.append(text)
+    figure.legend(handles, names, loc="lower center", ncol=len(names), fontsize=7, frameon=False)
+
+
+def plot_frequency(runs, path):
+    figure, axes = new_figure(3)
+    panels = (
+        ("S21 (dB)", "transistor_s21_db", "model_s21_db"),
+        ("S11 (dB)", "transistor_s11_db", "model_s11_db"),
+        ("NF (dB)", None, "model_nf_db"),
+    )
+
+    for index, (corner, run) in enumerate(runs.items()):
+        color = corner_color(corner, index)
+        sweep_ghz = run["sweep"]["frequency_hz"] / 1e9
+        for axis, (_, transistor, model) in zip(axes, panels):
+            if transistor is None:
+                axis.plot(run["noise"]["frequency_hz"] / 1e9, run["noise"]["transistor_nf_db"], color=color, linewidth=1)
+            else:
+                axis.plot(sweep_ghz, run["sweep"][transistor], color=color, linewidth=1)
+            axis.plot(sweep_ghz, run["sweep"][model], color=color, linewidth=1, linestyle="--")
+
+    for axis, (ylabel, _, _) in zip(axes, panels):
+        axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="tab:green", alpha=0.2, linewidth=0)
+        axis.axvline(CENTRE_HZ / 1e9, color="tab:green", linewidth=0.6)
+        label(axis, "frequency (GHz)", ylabel)
+    axes[0].set_title("S21", fontsize=8)
+    axes[1].set_title("S11", fontsize=8)
+    axes[2].set_title("noise figure", fontsize=8)
+
+    figure.suptitle("LNA against frequency: extracted core in ngspice and the model\n"
+                    "band 2.6 to 2.69 GHz shaded, 2.65 GHz marked", fontsize=9)
+    corner_legend(figure, runs, (("-", "extracted core, ngspice"), ("--", "model")))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, path)
+
+
+def plot_interferer(runs, path):
+    figure, axes = new_figure(3)
+    panels = (("s21_db", "gain at 2.65 GHz (dB)", "gain"),
+              ("nf_db", "NF at 2.65 GHz (dB)", "noise figure"),
+              ("rfin_peak_v", "peak RFIN (V)", "peak RFIN"))
+
+    for index, (corner, run) in enumerate(runs.items()):
+        interferer = run["interferer"]
+        for axis, (column, _, _) in zip(axes, panels):
+            axis.plot(interferer["level_dbm"], interferer[column], color=corner_color(corner, index), linewidth=1, marker=".", markersize=2)
+
+    for axis, (_, ylabel, title) in zip(axes, panels):
+        label(axis, "interferer at 2.5 GHz (dBm)", ylabel)
+        axis.set_title(title, fontsize=8)
+
+    figure.suptitle("LNA under a CW interferer at 2.5 GHz: the model", fontsize=9)
+    corner_legend(figure, runs, ())
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, path)
+
+
+def plot_wave(wave, path, title, windows_ns):
+    figure, axes = new_figure(len(windows_ns))
+    time_ns = wave["time"] * 1e9
+    for axis, (name, start, stop) in zip(axes, windows_ns):
+        inside = (time_ns >= start) & (time_ns <= stop)
+        axis.plot(time_ns[inside], wave["v(rfin)"][inside], color="tab:blue", linewidth=0.6)
+        axis.set_xlim(start, stop)
+        label(axis, "time (ns)", "V(RFIN) (V)")
+        axis.set_title(name, fontsize=8)
+
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    save(figure, path)
+
+
+def wave_windows(wave, path, early_ns, start_ns=0.0):
+    """The first early_ns from start_ns, and the whole record."""
+    time_ns = wave["time"] * 1e9
+    stop_ns = start_ns + early_ns
+    if np.count_nonzero((time_ns >= start_ns) & (time_ns <= stop_ns)) < 2:
+        raise InputError(f"{path}: no waveform from {start_ns:g} to {stop_ns:g} ns")
+    return ((f"{start_ns:g} to {stop_ns:g} ns", start_ns, stop_ns), ("whole run", min(0.0, time_ns[0]), time_ns[-1]))
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from run folders.")
+    parser.add_argument("--model", type=Path, help="the model bench's folder with a run folder for each corner")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners that must each have a model run")
+    parser.add_argument("--hbm", type=Path, help="the hbm_pg_wave run folder")
+    parser.add_argument("--cw", type=Path, help="the cw_wave run folder")
+    parser.add_argument("--out", type=Path, required=True, help="folder for the png files")
+    options = parser.parse_args(arguments)
+    if not (options.model or options.hbm or options.cw):
+        parser.error("name at least one of --model, --hbm and --cw")
+    corners = [corner for corner in options.corners.split(",") if corner]
+    if options.model and not corners:
+        parser.error("--corners names no corner")
+
+    # every input is read before anything is drawn, so a bad file leaves no partial set
+    try:
+        runs = read_model_runs(options.model, corners) if options.model else None
+        if options.hbm:
+            hbm = read_wave(options.hbm / "rfin_wave.txt")
+            hbm_windows = wave_windows(hbm, options.hbm / "rfin_wave.txt", 40.0)
+        if options.cw:
+            cw = read_wave(options.cw / "rfin_wave.txt")
+            cw_windows = wave_windows(cw, options.cw / "rfin_wave.txt", 10.0, INTERFERER_START_NS)
+        options.out.mkdir(parents=True, exist_ok=True)
+
+        if runs is not None:
+            plot_frequency(runs, options.out / "lna_frequency.png")
+            plot_interferer(runs, options.out / "lna_interferer.png")
+        if options.hbm:
+            plot_wave(hbm, options.out / "lna_hbm.png",
+                      f"RFIN during a 2 kV HBM discharge, RFIN positive to VSS (PG), {options.hbm.name}: extracted core in ngspice",
+                      hbm_windows)
+        if options.cw:
+            plot_wave(cw, options.out / "lna_cw.png",
+                      f"RFIN under a 30 dBm CW interferer at 2.5 GHz from 1.5 us, {options.cw.name}: extracted core in ngspice",
+                      cw_windows)
+    except InputError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

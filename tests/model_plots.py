@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+import math
+import shutil
+import struct
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "plots"
+PLOTS = ROOT / "model" / "plots.py"
+TOUCHSTONE = ROOT / "model" / "touchstone.py"
+CORNERS = "tt,slow_hot,fast_cold"
+PNG_FILES = ("lna_frequency.png", "lna_interferer.png", "lna_hbm.png", "lna_cw.png")
+LARGEST_PNG_BYTES = 120 * 1024
+TIMEOUT_SECONDS = 300
+
+# the values typed into tests/cases/plots/touchstone/sparameters.txt: s11, s21, s12, s22
+KNOWN_S = {
+    2.60e9: (0.12 - 0.25j, 2.5 - 5.5j, 0.011 + 0.003j, -0.31 + 0.14j),
+    2.65e9: (0.10 - 0.20j, 3.0 - 4.0j, 0.010 + 0.002j, -0.30 + 0.15j),
+    2.70e9: (0.08 - 0.15j, 3.5 - 2.5j, 0.009 + 0.001j, -0.29 + 0.16j),
+}
+KNOWN_S21_DB = 20 * math.log10(5.0)
+
+
+def run(script, *arguments):
+    result = subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True,
+                            text=True, timeout=TIMEOUT_SECONDS, cwd=ROOT)
+    return result.returncode, result.stdout + result.stderr
+
+
+def plots(work, model=None, corners=CORNERS):
+    model = model or CASES / "model"
+    return run(PLOTS, "--model", model, "--corners", corners, "--hbm", CASES / "hbm_pg_wave" / "tt",
+               "--cw", CASES / "cw_wave" / "tt", "--out", work / "png")
+
+
+def png_size(path):
+    data = path.read_bytes()
+    if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
+        return None
+    return struct.unpack(">II", data[16:24])
+
+
+def writes_every_png(work):
+    code, log = plots(work)
+    if code != 0:
+        return False, f"exit {code}: {log.strip()}"
+    notes = []
+    for name in PNG_FILES:
+        path = work / "png" / name
+        if not path.is_file():
+            return False, f"no {name}"
+        size = png_size(path)
+        if size is None:
+            return False, f"{name} is no png"
+        if path.stat().st_size > LARGEST_PNG_BYTES:
+            return False, f"{name} is {path.stat().st_size // 1024} kB"
+        if size != (700, 400):
+            return False, f"{name} is {size[0]} by {size[1]} pixels"
+        notes.append(f"{name} {path.stat().st_size // 1024} kB")
+    return True, ", ".join(notes)
+
+
+def copied_model(work):
+    model = work / "model"
+    shutil.copytree(CASES / "model", model)
+    return model
+
+
+def must_fail(code, log, *words):
+    if code == 0:
+        return False, "ran clean, but it must fail"
+    missing = [word for word in words if word not in log]
+    if missing:
+        return False, f"failed without naming {', '.join(missing)}: {log.strip()}"
+    return True, log.strip().splitlines()[-1]
+
+
+def no_png_after(work, outcome):
+    ok, note = outcome
+    written = sorted(path.name for path in (work / "png").glob("*.png")) if (work / "png").is_dir() else []
+    if ok and written:
+        return False, f"failed but wrote {', '.join(written)}"
+    return ok, note
+
+
+def missing_file(work):
+    model = copied_model(work)
+    (model / "slow_hot" / "transistor_noise.csv").unlink()
+    return no_png_after(work, must_fail(*plots(work, model), "transistor_noise.csv"))
+
+
+def missing_column(work):
+    model = copied_model(work)
+    path = model / "fast_cold" / "model_sweep.csv"
+    lines = path.read_text().splitlines()
+    rows = [line.split(",") for line in lines]
+    column = rows[0].index("model_nf_db")
+    path.write_text("".join(",".join(row[:column] + row[column + 1:]) + "\n" for row in rows))
+    return no_png_after(work, must_fail(*plots(work, model), "model_nf_db"))
+
+
+def garbled_number(work):
+    model = copied_model(work)
+    path = model / "tt" / "interferer.csv"
+    lines = path.read_text().splitlines()
+    fields = lines[20].split(",")
+    fields[6] = "18.4.1"
+    lines[20] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    return no_png_after(work, must_fail(*plots(work, model), "interferer.csv:21", "s21_db"))
+
+
+def header_only(work):
+    model = copied_model(work)
+    path = model / "tt" / "model_sweep.csv"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    return no_png_after(work, must_fail(*plots(work, model), "model_sweep.csv"))
+
+
+def corner_without_run(work):
+    return no_png_after(work, must_fail(*plots(work, corners=CORNERS + ",fast_hot"), "fast_hot"))
+
+
+def garbled_wave(work):
+    wave = work / "hbm"
+    shutil.copytree(CASES / "hbm_pg_wave" / "tt", wave)
+    path = wave / "rfin_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+    code, log = run(PLOTS, "--hbm", wave, "--out", work / "png")
+    return no_png_after(work, must_fail(code, log, "rfin_wave.txt:51"))
+
+
+def wave_before_interferer(work):
+    wave = work / "cw"
+    shutil.copytree(CASES / "cw_wave" / "tt", wave)
+    path = wave / "rfin_wave.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:25]) + "\n")
+    code, log = run(PLOTS, "--cw", wave, "--out", work / "png")
+    return no_png_after(work, must_fail(code, log, "1500 to 1510 ns"))
+
+
+def read_s2p(path):
+    """Frequency in Hz against (s11, s21, s12, s22), read without scikit-rf."""
+    scale = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+    multiplier, form, points = None, None, {}
+    for line in path.read_text().splitlines():
+        line = line.split("!")[0].strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            words = line[1:].lower().split()
+            multiplier, form = scale[words[0]], words[2]
+            continue
+        values = [float(word) for word in line.split()]
+        pairs = [complex(values[index], values[index + 1]) for index in (1, 3, 5, 7)]
+        points[values[0] * multiplier] = tuple(pairs)
+    if form != "ri":
+        raise ValueError(f"option line gives form {form}, expected ri")
+    return points
+
+
+def touchstone_known_values(work):
+    folder = work / "run"
+    shutil.copytree(CASES / "touchstone", folder)
+    code, log = run(TOUCHSTONE, folder)
+    if code != 0:
+        return False, f"exit {code}: {log.strip()}"
+    try:
+        points = read_s2p(folder / "lna.s2p")
+    except (OSError, ValueError, KeyError, IndexError) as error:
+        return False, f"lna.s2p unreadable: {error}"
+    if sorted(points) != sorted(KNOWN_S):
+        return False, f"frequencies {sorted(points)}"
+    for hertz, known in KNOWN_S.items():
+        for name, got, want in zip(("s11", "s21", "s12", "s22"), points[hertz], known):
+            if abs(got - want) > 1e-9:
+                return False, f"{name} at {hertz / 1e9:g} GHz is {got}, expected {want}"
+
+    printed = [line for line in log.splitlines() if line.startswith("s21_db = ")]
+    if len(printed) != 1:
+        return False, f"no single s21_db line in {log.strip()!r}"
+    s21_db = float(printed[0].split("=")[1])
+    if abs(s21_db - KNOWN_S21_DB) > 1e-3:
+        return False, f"s21_db = {s21_db}, expected {KNOWN_S21_DB:.4f}"
+    return True, f"four s-parameters back at three points, s21_db = {s21_db}"
+
+
+def touchstone_broken(work, change, *words):
+    folder = work / "run"
+    shutil.copytree(CASES / "touchstone", folder)
+    path = folder / "sparameters.txt"
+    if change is None:
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(change(lines)) + "\n")
+    ok, note = must_fail(*run(TOUCHSTONE, folder), *words)
+    if ok and (folder / "lna.s2p").exists():
+        return False, "failed but wrote lna.s2p"
+    return ok, note
+
+
+def garble(lines):
+    lines[2] = lines[2].replace("3.00000000e+00", "3.0000O000e+00")
+    return lines
+
+
+def drop_imaginary(lines):
+    return [" ".join(line.split()[:-1]) for line in lines]
+
+
+CASE_TABLE = (
+    ("plots_written", writes_every_png),
+    ("plots_missing_file", missing_file),
+    ("plots_missing_column", missing_column),
+    ("plots_garbled_number", garbled_number),
+    ("plots_header_only", header_only),
+    ("plots_corner_without_run", corner_without_run),
+    ("plots_garbled_wave", garbled_wave),
+    ("plots_wave_before_interferer", wave_before_interferer),
+    ("touchstone_known_values", touchstone_known_values),
+    ("touchstone_missing_file", lambda work: touchstone_broken(work, None, "sparameters.txt")),
+    ("touchstone_garbled_number", lambda work: touchstone_broken(work, garble, "sparameters.txt:3")),
+    ("touchstone_short_header", lambda work: touchstone_broken(work, drop_imaginary, "header")),
+)
+
+
+def main():
+    failed = 0
+    for name, check in CASE_TABLE:
+        with tempfile.TemporaryDirectory(prefix=f"{name}_") as folder:
+            try:
+                ok, note = check(Path(folder))
+            except Exception as error:
+                ok, note = False, f"{type(error).__name__}: {error}"
+        failed += not ok
+        print(f"{'pass ' if ok else 'FAIL '} {name}: {note}")
+    print(f"{len(CASE_TABLE) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
