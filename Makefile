@@ -13,7 +13,7 @@ drawn := esd_rfin cascode esd_clamp
 layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
 folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice)
 
-.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer clean
+.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer plots touchstone clean
 
 all: netlists
 
@@ -80,6 +80,7 @@ cases: venv
 	$(python) tests/model_equations.py
 	$(python) tests/model_measurements.py
 	$(python) tests/model_bench.py
+	$(python) tests/model_plots.py
 
 test: netlists cases
 	$(MAKE) signoff
@@ -117,6 +118,26 @@ interferer: netlists layout extracted venv
 	  --out build/sweeps/model > build/sweeps/model.txt 2>&1
 	-$(python) model/record.py build/sweeps/model > build/sweeps/interferer.md
 	@cat build/sweeps/model.txt build/sweeps/interferer.md
+
+# the datasheet's plots: the model bench at the five corners, one hbm and one cw waveform at tt
+comma := ,
+model_runs := build/sweeps/model/spec/model
+hbm_run := build/sweeps/hbm_pg_wave/spec/hbm_pg_wave/tt
+cw_run := build/sweeps/cw_wave/spec/cw_wave/tt
+
+plots: netlists layout extracted venv
+	signoff sim sweeps/lna_sweeps.toml model --corner $(corners) --samples 0 -j 5 --out build/sweeps/model
+	signoff sim sweeps/lna_sweeps.toml hbm_pg_wave --corner tt --samples 0 --out build/sweeps/hbm_pg_wave
+	signoff sim sweeps/lna_sweeps.toml cw_wave --corner tt --samples 0 --out build/sweeps/cw_wave
+	$(python) model/plots.py --model $(model_runs) --hbm $(hbm_run) --cw $(cw_run) --out doc
+
+# the lna's s-parameters at each corner, 0.1 to 10 GHz, for system simulation
+touchstone: netlists layout extracted venv
+	signoff sim sweeps/lna_sweeps.toml touchstone --corner $(corners) --samples 0 -j 5 --out build/sweeps/touchstone
+	@mkdir -p build/touchstone
+	for corner in $(subst $(comma), ,$(corners)); do \
+	  cp build/sweeps/touchstone/spec/touchstone/$$corner/lna.s2p build/touchstone/lna_$$corner.s2p || exit 1; \
+	done
 
 clean:
 	rm -rf build

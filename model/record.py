@@ -33,6 +33,8 @@ def record(root, corners=CORNERS):
         try:
             rows = read_corner(root, corner)
             by_level = {row["level_dbm"]: row for row in rows}
+            if 0.0 not in by_level or 30.0 not in by_level:
+                raise ValueError("no row at 0 or 30 dBm")
             first, at_30 = by_level[0.0], by_level[30.0]
         except (OSError, ValueError, KeyError) as problem:
             lines.append(f"| {corner} | failed: {problem} | | | | | |")
