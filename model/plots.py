@@ -1,5 +1,3 @@
-"""Draw the datasheet's plots from the model bench's and the waveform benches' run folders."""
-
 import argparse
 import csv
 import math

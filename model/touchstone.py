@@ -1,5 +1,3 @@
-"""Write lna.s2p into a touchstone run folder (argument, or $SIGNOFF_DIR) and print S21 at 2.65 GHz."""
-
 import math
 import os
 import sys
@@ -58,6 +56,8 @@ def read_wrdata(path):
 
 def write_network(frequency, s, folder):
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=REFERENCE_OHM, name="lna")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    network.comments = f"stoutinput LNA, extracted core in ngspice, corner {corner}"
     network.write_touchstone("lna", dir=str(folder), form="ri", skrf_comment=False)
     return folder / "lna.s2p"
 
