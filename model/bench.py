@@ -101,7 +101,7 @@ def main():
         stage = amplifier.stage_parameters(parameters)
         match = amplifier.input_match(parameters)
         error = s21_error_db(float(model["s21_db"]), float(parameters["transistor.s21_db"]))
-    except (blocks.MeasurementError, OSError, ValueError, KeyError, StopIteration) as problem:
+    except (blocks.MeasurementError, OSError, ValueError, KeyError, RuntimeError, StopIteration) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
 

@@ -351,6 +351,17 @@ wrdata transistor_s.txt s_1_1 s_2_1 s_1_2 s_2_2
 """
 
 
+def powered_bias(gate_v):
+    return f"""* vcas from the bias block, whose filter the drain's swing reaches through m2's cgd
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref {IREF_A}
+Venable enable 0 {{vdd}}
+Renable enable en 1k
+Vbias vg 0 dc {gate_v:.9g}
+Xbias iref en vg vcas vdd 0 bias
+"""
+
+
 def cascode_admittance_deck(gate_v, drain_v, source_v):
     return f"""
 * s held at its level on ls, so m1 carries the lna's own current
@@ -358,14 +369,7 @@ Vs s 0 dc {source_v:.9g} ac 0
 Vg g 0 dc {gate_v:.9g} ac 0
 Vd d 0 dc {drain_v:.9g} ac 0
 Vout out 0 dc 0 ac 0
-* vcas from the bias block, whose filter the drain's swing reaches through m2's cgd
-Vsupply vdd 0 {{vdd}}
-Iref 0 iref {IREF_A}
-Venable enable 0 {{vdd}}
-Renable enable en 1k
-Vbias vg 0 dc {gate_v:.9g}
-Xbias iref en vg vcas vdd 0 bias
-Xcell g s vcas d out 0 cascode
+{powered_bias(gate_v)}Xcell g s vcas d out 0 cascode
 
 .control
 set num_threads=1
@@ -402,14 +406,7 @@ Vg g 0 dc {gate_v:.9g} ac 1
 Vd held 0 dc {held_v:.9g}
 Rsense held d {SENSE_OHM} noisy=0
 Vout out 0 dc 0
-* vcas from the bias block, whose filter the drain's swing reaches through m2's cgd
-Vsupply vdd 0 {{vdd}}
-Iref 0 iref {IREF_A}
-Venable enable 0 {{vdd}}
-Renable enable en 1k
-Vbias vg 0 dc {gate_v:.9g}
-Xbias iref en vg vcas vdd 0 bias
-Xcell g s vcas d out 0 cascode
+{powered_bias(gate_v)}Xcell g s vcas d out 0 cascode
 
 .control
 set num_threads=1
@@ -675,7 +672,7 @@ def figures(parameters):
         "drain_ma": parameters["cascode.drain_current_a"]*1e3,
         "cell_drain_ma": parameters["cascode.cell_drain_current_a"]*1e3,
         "gm_ms": y[1, 0].real*1e3,
-        "cgs_ff": y[0, 0].imag/omega*1e15,
+        "gate_cap_ff": y[0, 0].imag/omega*1e15,
         "cout_ff": cout*1e15,
         "cd_ff": y[1, 1].imag/omega*1e15 - cout*1e15,
         "drain_noise_pa_rthz": math.sqrt(parameters["cascode.drain_noise_a2_hz"][at])*1e12,
