@@ -565,6 +565,7 @@ def interferer(parameters, levels_dbm=INTERFERER_LEVELS_DBM):
             "amplitude_v": amplitude,
             "offset_v": offset,
             "peak_v": offset + amplitude,
+            "trough_v": offset - amplitude,
             "g1_s": large_signal["g1_s"],
             "gavg_s": large_signal["gavg_s"],
             "mean_current_a": large_signal["i0_a"],

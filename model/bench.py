@@ -91,9 +91,10 @@ def main():
         rows = amplifier.interferer(parameters)
         write_csv(folder / "interferer.csv",
                   ["level_dbm", "rfin_peak_v", "rfin_bias_v", "rfin_amplitude_v", "conductance_ms",
-                   "average_conductance_ms", "s21_db", "s11_db", "nf_db"],
+                   "average_conductance_ms", "s21_db", "s11_db", "nf_db", "rfin_trough_v"],
                   ([row["level_dbm"], row["peak_v"], row["offset_v"], row["amplitude_v"], row["g1_s"] * 1e3,
-                    row["gavg_s"] * 1e3, row["s21_db"], row["s11_db"], row["nf_db"]] for row in rows))
+                    row["gavg_s"] * 1e3, row["s21_db"], row["s11_db"], row["nf_db"], row["trough_v"]]
+                   for row in rows))
         worst = amplifier.interferer_worst(rows)
         at_30 = next(row for row in rows if row["level_dbm"] == 30)
 
@@ -126,6 +127,7 @@ def main():
         "input_shunt_cap_ff": match["ctotal_f"] * 1e15,
         "clamp_delay_ns": parameters["clamp.delay_s"] * 1e9,
         "interferer_peak_v": at_30["peak_v"],
+        "interferer_trough_v": at_30["trough_v"],
         "interferer_s21_db": at_30["s21_db"],
         "interferer_nf_db": at_30["nf_db"],
         "interferer_least_s21_db": worst["s21_least_db"],

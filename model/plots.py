@@ -19,7 +19,7 @@ INTERFERER_START_NS = 1500.0
 
 SWEEP_COLUMNS = ("frequency_hz", "model_s21_db", "model_s11_db", "model_nf_db", "transistor_s21_db", "transistor_s11_db")
 NOISE_COLUMNS = ("frequency_hz", "transistor_nf_db")
-INTERFERER_COLUMNS = ("level_dbm", "rfin_peak_v", "s21_db", "nf_db")
+INTERFERER_COLUMNS = ("level_dbm", "rfin_peak_v", "rfin_trough_v", "s21_db", "nf_db")
 WAVE_COLUMNS = ("time", "v(rfin)")
 
 FIGURE_INCHES = (7.0, 4.0)
@@ -185,12 +185,14 @@ def plot_interferer(runs, path):
     figure, axes = new_figure(3)
     panels = (("s21_db", "gain at 2.65 GHz (dB)", "gain"),
               ("nf_db", "NF at 2.65 GHz (dB)", "noise figure"),
-              ("rfin_peak_v", "peak RFIN (V)", "peak RFIN"))
+              ("rfin_peak_v", "RFIN's peaks (V)", "RFIN's highest and lowest"))
 
     for index, (corner, run) in enumerate(runs.items()):
         interferer = run["interferer"]
         for axis, (column, _, _) in zip(axes, panels):
             axis.plot(interferer["level_dbm"], interferer[column], color=corner_color(corner, index), linewidth=1, marker=".", markersize=2)
+        axes[2].plot(interferer["level_dbm"], interferer["rfin_trough_v"], color=corner_color(corner, index),
+                     linewidth=1, marker=".", markersize=2)
 
     for axis, (_, ylabel, title) in zip(axes, panels):
         label(axis, "interferer at 2.5 GHz (dBm)", ylabel)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
-COLUMNS = ("level_dbm", "rfin_peak_v", "s21_db", "nf_db")
+COLUMNS = ("level_dbm", "rfin_peak_v", "rfin_trough_v", "s21_db", "nf_db")
 
 
 def read_corner(root, corner):
@@ -27,7 +27,7 @@ def read_corner(root, corner):
 
 
 def record(root, corners=CORNERS):
-    runs, lines = {}, ["| Corner | Run | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN peak at 30 dBm |",
+    runs, lines = {}, ["| Corner | Run | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN highest and lowest at 30 dBm |",
                        "|---|---|---|---|---|---|---|"]
     for corner in corners:
         try:
@@ -41,12 +41,13 @@ def record(root, corners=CORNERS):
             continue
         runs[corner] = rows
         lines.append(f"| {corner} | done | {first['s21_db']:.2f} dB | {at_30['s21_db']:.2f} dB | "
-                     f"{first['nf_db']:.2f} dB | {at_30['nf_db']:.2f} dB | {at_30['rfin_peak_v']:.2f} V |")
+                     f"{first['nf_db']:.2f} dB | {at_30['nf_db']:.2f} dB | "
+                     f"{at_30['rfin_peak_v']:.2f} V, {at_30['rfin_trough_v']:.2f} V |")
     if runs:
         corner, row = min(((corner, row) for corner, rows in runs.items() for row in rows),
                           key=lambda item: item[1]["s21_db"])
         lines += ["", f"least S21 {row['s21_db']:.2f} dB at {corner}, {row['level_dbm']:.0f} dBm"]
-        lines += ["", "| Level | " + " | ".join(f"{corner} S21, NF, peak" for corner in runs) + " |",
+        lines += ["", "| Level | " + " | ".join(f"{corner} S21, NF, RFIN's peaks" for corner in runs) + " |",
                   "|---|" + "---|" * len(runs)]
         levels = sorted({row["level_dbm"] for rows in runs.values() for row in rows})
         for level in levels:
@@ -54,7 +55,8 @@ def record(root, corners=CORNERS):
             for rows in runs.values():
                 row = next((row for row in rows if row["level_dbm"] == level), None)
                 cells.append("" if row is None else
-                             f"{row['s21_db']:.2f} dB, {row['nf_db']:.2f} dB, {row['rfin_peak_v']:.2f} V")
+                             f"{row['s21_db']:.2f} dB, {row['nf_db']:.2f} dB, "
+                             f"{row['rfin_peak_v']:.2f} V, {row['rfin_trough_v']:.2f} V")
             lines.append(f"| {level:.0f} dBm | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

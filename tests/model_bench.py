@@ -53,7 +53,7 @@ def bench_without_run_folder():
     assert "s21_err_db" not in result.stdout, "bench.py printed a figure without a simulation"
 
 
-HEADER = "level_dbm,rfin_peak_v,rfin_bias_v,rfin_amplitude_v,conductance_ms,average_conductance_ms,s21_db,s11_db,nf_db\n"
+HEADER = "level_dbm,rfin_peak_v,rfin_bias_v,rfin_amplitude_v,conductance_ms,average_conductance_ms,s21_db,s11_db,nf_db,rfin_trough_v\n"
 
 
 def write_corner(root, corner, rows):
@@ -66,8 +66,8 @@ def record_picks_worst_corner():
     for order in ((("tt", "18.0"), ("slow_hot", "16.0")), (("tt", "16.0"), ("slow_hot", "18.0"))):
         with tempfile.TemporaryDirectory() as root:
             for corner, gain in order:
-                write_corner(root, corner, ["0,1.4,0.6,0.8,0.1,0.1,18.5,-12,1.3\n",
-                                            f"30,12.0,0.6,11.4,1.0,2.0,{gain},-10,2.0\n"])
+                write_corner(root, corner, ["0,1.4,0.6,0.8,0.1,0.1,18.5,-12,1.3,-0.2\n",
+                                            f"30,12.0,0.6,11.4,1.0,2.0,{gain},-10,2.0,-10.8\n"])
             text = record.record(root, ["tt", "slow_hot"])
             least = dict(order)
             worst_corner = min(least, key=lambda corner: float(least[corner]))
@@ -76,8 +76,8 @@ def record_picks_worst_corner():
 
 def record_marks_missing_and_garbled():
     with tempfile.TemporaryDirectory() as root:
-        write_corner(root, "tt", ["0,1.4,0.6,0.8,0.1,0.1,18.5,-12,1.3\n", "30,12.0,0.6,11.4,1.0,2.0,18.0,-10,2.0\n"])
-        write_corner(root, "fast_hot", ["30,12.0,0.6,eleven,1.0,2.0,18.0,-10,2.0\n"])
+        write_corner(root, "tt", ["0,1.4,0.6,0.8,0.1,0.1,18.5,-12,1.3,-0.2\n", "30,12.0,0.6,11.4,1.0,2.0,18.0,-10,2.0,-10.8\n"])
+        write_corner(root, "fast_hot", ["30,12.0,0.6,eleven,1.0,2.0,18.0,-10,2.0,-10.8\n"])
         text = record.record(root, ["tt", "slow_hot", "fast_hot"])
         assert "slow_hot | failed" in text, text
         assert "tt | done" in text, text

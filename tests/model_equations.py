@@ -465,6 +465,7 @@ def test_interferer_linear_protection():
         close(row["g1_s"], 1 / resistance, relative=1e-6)
         close(row["gavg_s"], 1 / resistance, relative=1e-6)
         close(row["peak_v"], row["offset_v"] + row["amplitude_v"], relative=1e-12)
+        close(row["trough_v"], row["offset_v"] - row["amplitude_v"], relative=1e-12)
 
 
 def test_interferer_diodes():
