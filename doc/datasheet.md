@@ -26,8 +26,8 @@ Every figure below names its source and the run that made it.
 | Run | What it is |
 |---|---|
 | sign-off run | a whole `signoff run signoff/lna.toml` on commit 81a3e6e, the last change to the circuit; the CI run of that commit printed the same table |
-| model run | `make interferer` on commit cd044b2, which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
-| plot runs | `make plots`, named under each plot |
+| model run | `make interferer` on commit 064cfad, which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
+| plot runs | `make plots` on commit 064cfad, which writes the plots with `model/plots.py` from the model run and from one HBM and one CW waveform at tt (the hbm_pg_wave and cw_wave benches, the CI benches' circuits with RFIN written out) |
 
 ## Pins
 
@@ -136,15 +136,15 @@ The protection's Im(Y)/omega at 2.65 GHz is well below its 100 MHz capacitance, 
 
 The model applies a CW tone at 2.5 GHz from the 50 ohm port, from 0 to 31 dBm of available power. The protection's DC I-V acts as a large-signal conductance (its describing function) at each amplitude, and its mean current shifts RFIN's bias through the bias resistor. Gain, S11 and NF at 2.65 GHz are then taken with the protection's cycle-averaged conductance and its noise in shunt at RFIN. The interferer's noise is the junctions' shot noise seen through the cards' series resistance, plus that resistance's thermal noise. M1's own large-signal behaviour, the junctions' charge and the harmonics of RFIN are not in the model. The clamp's turn-on delay (1.4 to 3.7 ns) is far longer than a quarter of the tone's period (100 ps), so the clamp does not follow the tone, and the upper diode feeds the rail that the decap holds.
 
-| Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN peak at 30 dBm, model | RFIN peak at 30 dBm, transistors |
+| Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN highest and lowest at 30 dBm, model | RFIN peak magnitude at 30 dBm, transistors |
 |---|---|---|---|---|---|---|
-| tt | 18.84 dB | 16.89 dB | 1.30 dB | 2.98 dB | 25.6 V | 30.2 V |
-| slow_hot | 18.19 dB | 16.22 dB | 1.57 dB | 3.42 dB | 25.7 V | 30.0 V |
-| slow_cold | 18.81 dB | 16.85 dB | 1.02 dB | 2.45 dB | 25.4 V | 30.1 V |
-| fast_cold | 19.29 dB | 17.35 dB | 1.01 dB | 2.44 dB | 25.8 V | 30.3 V |
-| fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V | 30.2 V |
+| tt | 18.84 dB | 16.89 dB | 1.30 dB | 2.98 dB | 25.6 V, -18.0 V | 30.2 V |
+| slow_hot | 18.19 dB | 16.22 dB | 1.57 dB | 3.42 dB | 25.7 V, -18.1 V | 30.0 V |
+| slow_cold | 18.81 dB | 16.85 dB | 1.02 dB | 2.45 dB | 25.4 V, -17.9 V | 30.1 V |
+| fast_cold | 19.29 dB | 17.35 dB | 1.01 dB | 2.44 dB | 25.8 V, -18.1 V | 30.3 V |
+| fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V, -18.3 V | 30.2 V |
 
-The model figures come from the model run. The transistor peak is the cw bench's on the extracted core in the sign-off run (500 ns of interferer). The model reads the peak 15% below the transient, which holds the junctions' stored charge and M1's gate. Both are an order of magnitude above the 2.6 V limit. The gain and NF under the interferer rest on the cards' forward conduction, which is marked below.
+The model figures come from the model run. The transistor figure is the cw bench's on the extracted core in the sign-off run (500 ns of interferer). At tt the transient swings from +24.7 V to -30.2 V (plot runs). The model's highest RFIN lies within 1 V of it, but its lowest is 12 V short, because the model's junctions rectify from their DC I-V and lift RFIN's bias by 3.2 V through Rb, where the transient's junctions store each half cycle's charge (the cards' 700 ns transit time) and hardly rectify. Both are an order of magnitude above the 2.6 V limit. The gain and NF under the interferer rest on the cards' forward conduction, which is marked below.
 
 ![Gain and NF against interferer level](lna_interferer.png)
 

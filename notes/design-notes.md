@@ -462,7 +462,7 @@ Coupling across the cells' edges was checked with the core bench on the assemble
 
 ## The model
 
-The model bench runs the blocks at the corner on the extracted core (`model/blocks.py`), then the model (`model/amplifier.py`), and prints the model's S21, S11 and NF at 2.65 GHz with s21_err_db against the whole LNA's S21 from the same run. At every corner it takes about 25 s, most of it in the protection's I-V and the clamp's step. The figures below come from `make interferer` on commit cd044b2 (the model bench at the five corners).
+The model bench runs the blocks at the corner on the extracted core (`model/blocks.py`), then the model (`model/amplifier.py`), and prints the model's S21, S11 and NF at 2.65 GHz with s21_err_db against the whole LNA's S21 from the same run. At every corner it takes about 25 s, most of it in the protection's I-V and the clamp's step. The figures below come from `make interferer` on commit 064cfad (the model bench at the five corners).
 
 | Corner | Model S21 | Transistor S21 | s21_err_db | Model S11 | Transistor S11 |
 |---|---|---|---|---|---|
@@ -496,14 +496,14 @@ The model first took the protection's noise under an interferer as 2 q I of its 
 
 ### Interferer record
 
-`make interferer` ran the model bench at the five corners (commit cd044b2), every corner finished, and `build/sweeps/interferer.md` holds the record. The model's figures under a 30 dBm tone at 2.5 GHz are compared here with the cw bench's peak on the extracted core from the whole sign-off run of commit 81a3e6e.
+`make interferer` ran the model bench at the five corners (commit 064cfad), every corner finished, and `build/sweeps/interferer.md` holds the record. The model's figures under a 30 dBm tone at 2.5 GHz are compared here with the cw bench's peak magnitude on the extracted core from the whole sign-off run of commit 81a3e6e.
 
-| Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN peak, model | RFIN peak, cw bench |
+| Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN highest and lowest, model | RFIN peak magnitude, cw bench |
 |---|---|---|---|---|---|---|
-| tt | 18.84 dB | 16.89 dB | 1.30 dB | 2.98 dB | 25.6 V | 30.2 V |
-| slow_hot | 18.19 dB | 16.22 dB | 1.57 dB | 3.42 dB | 25.7 V | 30.0 V |
-| slow_cold | 18.81 dB | 16.85 dB | 1.02 dB | 2.45 dB | 25.4 V | 30.1 V |
-| fast_cold | 19.29 dB | 17.35 dB | 1.01 dB | 2.44 dB | 25.8 V | 30.3 V |
-| fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V | 30.2 V |
+| tt | 18.84 dB | 16.89 dB | 1.30 dB | 2.98 dB | 25.6 V, -18.0 V | 30.2 V |
+| slow_hot | 18.19 dB | 16.22 dB | 1.57 dB | 3.42 dB | 25.7 V, -18.1 V | 30.0 V |
+| slow_cold | 18.81 dB | 16.85 dB | 1.02 dB | 2.45 dB | 25.4 V, -17.9 V | 30.1 V |
+| fast_cold | 19.29 dB | 17.35 dB | 1.01 dB | 2.44 dB | 25.8 V, -18.1 V | 30.3 V |
+| fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V, -18.3 V | 30.2 V |
 
-The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The model's peak is 15% below the cw bench's at every corner. The model takes the protection's DC I-V only, while the transient also holds the junctions' stored charge (the dantenna card's 700 ns transit time), M1's gate and the harmonics at RFIN. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
+The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The cw bench's figure is a magnitude, and at tt its waveform (the cw_wave bench of `make plots`, the same circuit and run) swings from +24.7 V to -30.2 V about a mean near 0 V over the 500 ns of interferer. The model puts the highest RFIN 0.9 V above the transient's but the lowest 12 V short of it, because its junctions rectify. Taken from their DC I-V, Ddn's larger share of the conduction draws a mean current out of RFIN, which lifts RFIN's bias by 3.2 V through Rb. In the transient the cards' 700 ns transit time stores each half cycle's charge, the junctions hardly rectify at 2.5 GHz, and the waveform carries the harmonics that the describing function leaves out. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
