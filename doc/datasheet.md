@@ -91,6 +91,8 @@ The plot shows S21, S11 and NF from 1 to 5 GHz at the five corners, the extracte
 
 ## Supply and enable
 
+Each value is the worst over the five corners, from the sign-off run.
+
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | Supply power, IREF included | at most 14 mW | 8.35 mW | tt, worst of 10 mismatch samples | extracted core |
@@ -114,6 +116,8 @@ The model (`model/amplifier.py`) computes S21, S11 and NF from 1 to 5 GHz and th
 | fast_hot | 18.83 dB | 18.61 dB | 0.22 dB | -16.47 dB | -14.12 dB | 1.53 dB | 1.62 dB |
 
 Model figures and the transistor S21 and S11 come from the model run, the transistor NF from the sign-off run. The specification holds the model's S21 within 1.0 dB of the transistors at every corner (model_s21), and the project holds the model's own S21 at 12 dB or more (model_gain). The model reads S11 0.8 to 2.4 dB better than the transistors.
+
+The stage's parameters at three of the corners, from the model run, are these.
 
 | Stage parameter at 2.65 GHz | tt | slow_hot | fast_cold |
 |---|---|---|---|
