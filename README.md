@@ -17,7 +17,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and e
 
 ## Results
 
-esd_rfin, cascode and esd_clamp are drawn, and every row below is simulated on their extraction, with the cascode's and the clamp's fingers folded into one device a group (`make extracted`). bias, esd_rfout and decap are not drawn and stay schematic, which is why signoff marks most rows "met on the schematic". The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification, and the CI run of commit 81a3e6e printed the same table, with 10 mismatch samples at tt for the S21 and power rows. The two model rows come from the model bench at the five corners (`make interferer` on commit 064cfad). Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn wiring leaves (design notes, The kept split once drawn).
+esd_rfin, cascode and esd_clamp are drawn, and every row below is simulated on their extraction, with the cascode's and the clamp's fingers folded into one device a group (`make extracted`). bias, esd_rfout and decap are not drawn and stay schematic, which is why signoff marks most rows "met on the schematic". The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification, and the CI run of commit 81a3e6e printed the same table, with 10 mismatch samples at tt for the S21 and power rows. The two model rows come from the model bench at the five corners (`make interferer` on commit 85fbe62). Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn wiring leaves (design notes, The kept split once drawn).
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -120,4 +120,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make plots` | runs the model bench, the waveform benches and writes the datasheet's plots into `doc/` |
 | `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of commit 81a3e6e took 19.5 minutes on 8 cores, of which the lna configuration's benches took 17.6 minutes and the four analog configurations about 2 minutes together. With the island protection the `enable` and `cw` benches take 6 to 7 minutes at tt, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run).
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of commit 81a3e6e took 19.5 minutes on 8 cores, of which the lna configuration's benches took 17.6 minutes and the four analog configurations about 2 minutes together. With the island protection the `enable` and `cw` benches take 6 to 7 minutes at tt, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run). The model adds the installation of its pinned packages (21 s from PyPI with an empty HOME on this machine) and the model bench, about 25 s for the five corners side by side, and its planted fault as long again.
