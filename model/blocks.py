@@ -44,6 +44,18 @@ CLAMP_EDGE_S = 500e-12
 CLAMP_STOP_S = 40e-9
 CLAMP_STEP_S = 5e-12
 
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+# esd_rfin with the stack well's estimate, vdd held at its level
+PROTECTION = """Vsupply vdd 0 {vdd}
+Xprotect rfin vdd 0 stack esd_rfin
+Xwell stack 0 stack_well
+"""
+
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
                 "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -334,11 +346,7 @@ Vload rfout 0 dc 0 ac 0 portnum 2 z0 {PORT_OHM}
 * m2 carries m1's drain current out of the cascode's d pin
 .probe i(xamplifier,4)
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
+{CONTROL}op
 let gate_v = v(rfin)
 let cascode_gate_v = v(vcas)
 let drain_v = v(d)
@@ -371,11 +379,7 @@ Vd d 0 dc {drain_v:.9g} ac 0
 Vout out 0 dc 0 ac 0
 {powered_bias(gate_v)}Xcell g s vcas d out 0 cascode
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
+{CONTROL}op
 let cell_current_a = -i(vd)
 print cell_current_a > cascode_op.txt
 alter @vg[acmag]=1
@@ -408,11 +412,7 @@ Rsense held d {SENSE_OHM} noisy=0
 Vout out 0 dc 0
 {powered_bias(gate_v)}Xcell g s vcas d out 0 cascode
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{sweep_card("noise v(d,held) vg")}
+{CONTROL}{sweep_card("noise v(d,held) vg")}
 setplot noise1
 wrdata cascode_noise.txt onoise_spectrum
 .endc
@@ -422,15 +422,8 @@ wrdata cascode_noise.txt onoise_spectrum
 def protection_deck(gate_v):
     return f"""
 Vrfin rfin 0 dc {gate_v:.9g} ac 1
-Vsupply vdd 0 {{vdd}}
-Xprotect rfin vdd 0 stack esd_rfin
-Xwell stack 0 stack_well
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{sweep_card("ac")}
+{PROTECTION}
+{CONTROL}{sweep_card("ac")}
 wrdata protection.txt i(vrfin)
 .endc
 """
@@ -445,11 +438,7 @@ Renable enable en 1k
 Vg vg 0 dc {gate_v:.9g} ac 1
 Xbias iref en vg vcas vdd 0 bias
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{sweep_card("ac")}
+{CONTROL}{sweep_card("ac")}
 wrdata bias.txt i(vg)
 dc vg {gate_v - BIAS_STEP_V:.9g} {gate_v + BIAS_STEP_V:.9g} {BIAS_STEP_V:.9g}
 wrdata bias_dc.txt i(vg)
@@ -458,33 +447,25 @@ wrdata bias_dc.txt i(vg)
 
 
 def supply_deck():
-    return """
+    return f"""
 * the supply node as the lna's drain load returns to it: decap and clamp, vdd held at its level
-Vvdd vdd 0 dc {vdd} ac 1
+Vvdd vdd 0 dc {{vdd}} ac 1
 Xdecap vdd 0 decap
 Xclamp vdd 0 esd_clamp
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-""" + sweep_card("ac") + """
+{CONTROL}{sweep_card("ac")}
 wrdata supply.txt i(vvdd)
 .endc
 """
 
 
 def output_protection_deck():
-    return """
+    return f"""
 Vrfout rfout 0 dc 0 ac 1
-Vsupply vdd 0 {vdd}
+Vsupply vdd 0 {{vdd}}
 Xoutput_protection rfout vdd 0 esd_rfout
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-""" + sweep_card("ac") + """
+{CONTROL}{sweep_card("ac")}
 wrdata output_protection.txt i(vrfout)
 .endc
 """
@@ -493,15 +474,8 @@ wrdata output_protection.txt i(vrfout)
 def protection_iv_deck():
     return f"""
 Vrfin rfin 0 dc 0
-Vsupply vdd 0 {{vdd}}
-Xprotect rfin vdd 0 stack esd_rfin
-Xwell stack 0 stack_well
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vrfin {PROTECTION_SWEEP_START_V} {PROTECTION_SWEEP_STOP_V} {PROTECTION_SWEEP_STEP_V}
+{PROTECTION}
+{CONTROL}dc vrfin {PROTECTION_SWEEP_START_V} {PROTECTION_SWEEP_STOP_V} {PROTECTION_SWEEP_STEP_V}
 wrdata protection_iv.txt i(vrfin)
 .endc
 """
@@ -516,11 +490,7 @@ Lfeed feed vdd {CLAMP_FEED_H:.6g}
 Vsense vdd clamp 0
 Xclamp clamp 0 esd_clamp
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {CLAMP_STEP_S:.6g} {CLAMP_STOP_S:.6g} 0 {CLAMP_STEP_S:.6g}
+{CONTROL}tran {CLAMP_STEP_S:.6g} {CLAMP_STOP_S:.6g} 0 {CLAMP_STEP_S:.6g}
 wrdata clamp.txt v(supply) i(vsense)
 .endc
 """
