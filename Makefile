@@ -122,13 +122,15 @@ interferer: netlists layout extracted venv
 # the datasheet's plots: the model bench at the five corners, one hbm and one cw waveform at tt
 comma := ,
 model_runs := build/sweeps/model/spec/model
-hbm_run := build/sweeps/hbm_pg_wave/spec/hbm_pg_wave/tt
-cw_run := build/sweeps/cw_wave/spec/cw_wave/tt
+hbm_run := build/sweeps/hbm_pg/spec/hbm_pg/tt
+cw_run := build/sweeps/cw/spec/cw/tt
 
 plots: netlists layout extracted venv
 	signoff sim sweeps/lna_sweeps.toml model --corner $(corners) --samples 0 -j 5 --out build/sweeps/model
-	signoff sim sweeps/lna_sweeps.toml hbm_pg_wave --corner tt --samples 0 --out build/sweeps/hbm_pg_wave
-	signoff sim sweeps/lna_sweeps.toml cw_wave --corner tt --samples 0 --out build/sweeps/cw_wave
+	@# the hbm_pg and cw rows are missed, so signoff sim exits 1 there; plots.py fails on a
+	@# missing or cut waveform
+	-signoff sim sweeps/lna_sweeps.toml hbm_pg --corner tt --samples 0 --out build/sweeps/hbm_pg
+	-signoff sim sweeps/lna_sweeps.toml cw --corner tt --samples 0 --out build/sweeps/cw
 	$(python) model/plots.py --model $(model_runs) --hbm $(hbm_run) --cw $(cw_run) --out doc
 
 # the lna's s-parameters at each corner, 0.1 to 10 GHz, for system simulation

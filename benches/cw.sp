@@ -37,4 +37,11 @@ let peak_from = 1.99u
 let vpeak_late_v = peak_value
 echo "vpeak_late_v = $&vpeak_late_v"
 .endc
+
+* rfin against time into the run folder, for the datasheet's plot
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata rfin_wave.txt v(rfin)
+.endc
 .end

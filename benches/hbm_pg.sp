@@ -11,4 +11,11 @@ Xhbm rfin vss hbm_network
 set floating_pin = vdd
 .endc
 .include $ROOT/benches/hbm.inc
+
+* rfin against time into the run folder, for the datasheet's plot
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata rfin_wave.txt v(rfin)
+.endc
 .end

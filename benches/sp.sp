@@ -19,6 +19,11 @@ Vload rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 sp dec 100 0.1e9 10e9 0
+
+* the sweep as a table, which the touchstone sweep turns into lna.s2p
+set wr_singlescale
+set wr_vecnames
+wrdata sparameters.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .include $ROOT/benches/methods/rollett.inc
 .control

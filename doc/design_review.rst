@@ -218,7 +218,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - The cell's source is held at the LNA's source level, and the model bench stops when the cell's current differs from the LNA's by more than 1%.
      - ``model`` bench at every corner; ``cell_current_both_orders`` in tests/model_measurements.py.
    * - 42
-     - With all of M1's gate capacitance taken as gate-source, equation (1) gave 127 ohm of input resistance, and the model's S11 read 2.4 to 4.1 dB away from the transistors'.
+     - With all of M1's gate capacitance taken as gate-source, equation (1) gave 127 ohm of input resistance, and the model's S11 read 2.4 to 4.4 dB away from the transistors'.
      - moderate
      - The cell's admittances are taken with the source as a port. The model splits gate-source from gate-to-ground capacitance and adds the source's capacitance and body transconductance.
      - ``model`` bench at every corner (model and transistor S11 side by side); known-answer cases in tests/model_equations.py.

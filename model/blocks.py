@@ -27,6 +27,9 @@ SENSE_OHM = 1.0
 
 BIAS_STEP_V = 5e-3
 
+# the cascode's ports in the order of the model's admittance matrix
+CASCODE_PORTS = ("g", "d", "out", "s")
+
 # the cascode alone against the lna's own drain current
 CELL_CURRENT_TOLERANCE = 0.01
 
@@ -371,6 +374,10 @@ Xbias iref en vg vcas vdd 0 bias
 
 
 def cascode_admittance_deck(gate_v, drain_v, source_v):
+    # one ac run from each port in turn, the others held at ac ground
+    drives = "".join(f"alter @v{port}[acmag]=1\n{sweep_card('ac')}\n"
+                     f"wrdata cascode_{port}.txt i(vg) i(vd) i(vout) i(vs)\nalter @v{port}[acmag]=0\n"
+                     for port in CASCODE_PORTS)
     return f"""
 * s held at its level on ls, so m1 carries the lna's own current
 Vs s 0 dc {source_v:.9g} ac 0
@@ -382,22 +389,7 @@ Vout out 0 dc 0 ac 0
 {CONTROL}op
 let cell_current_a = -i(vd)
 print cell_current_a > cascode_op.txt
-alter @vg[acmag]=1
-{sweep_card("ac")}
-wrdata cascode_g.txt i(vg) i(vd) i(vout) i(vs)
-alter @vg[acmag]=0
-alter @vd[acmag]=1
-{sweep_card("ac")}
-wrdata cascode_d.txt i(vg) i(vd) i(vout) i(vs)
-alter @vd[acmag]=0
-alter @vout[acmag]=1
-{sweep_card("ac")}
-wrdata cascode_out.txt i(vg) i(vd) i(vout) i(vs)
-alter @vout[acmag]=0
-alter @vs[acmag]=1
-{sweep_card("ac")}
-wrdata cascode_s.txt i(vg) i(vd) i(vout) i(vs)
-.endc
+{drives}.endc
 """
 
 
@@ -557,7 +549,7 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
     cell_current = read_values(runs.path("cascode_op.txt"), ["cell_current_a"])["cell_current_a"]
     check_same_current(cell_current, operating["drain_current_a"])
     columns = []
-    for drive in ("g", "d", "out", "s"):
+    for drive in CASCODE_PORTS:
         _, currents = read_complex(runs.path(f"cascode_{drive}.txt"), 4)
         columns.append(np.stack(currents, axis=-1))
     admittance = admittance_from_currents(np.stack(columns, axis=-1))

@@ -14,7 +14,7 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 COLORS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
 BAND_HZ = (2.6e9, 2.69e9)
 CENTRE_HZ = 2.65e9
-# interferer_start of the cw and cw_wave decks
+# interferer_start of the cw deck
 INTERFERER_START_NS = 1500.0
 
 SWEEP_COLUMNS = ("frequency_hz", "model_s21_db", "model_s11_db", "model_nf_db", "transistor_s21_db", "transistor_s11_db")
@@ -232,8 +232,8 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from run folders.")
     parser.add_argument("--model", type=Path, help="the model bench's folder with a run folder for each corner")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners that must each have a model run")
-    parser.add_argument("--hbm", type=Path, help="the hbm_pg_wave run folder")
-    parser.add_argument("--cw", type=Path, help="the cw_wave run folder")
+    parser.add_argument("--hbm", type=Path, help="an hbm_pg run folder")
+    parser.add_argument("--cw", type=Path, help="a cw run folder")
     parser.add_argument("--out", type=Path, required=True, help="folder for the png files")
     options = parser.parse_args(arguments)
     if not (options.model or options.hbm or options.cw):

@@ -8,7 +8,6 @@ import skrf
 
 SPARAMETERS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 REFERENCE_OHM = 50.0
-REPORT_HZ = 2.65e9
 
 
 class InputError(Exception):
@@ -62,15 +61,6 @@ def write_network(frequency, s, folder):
     return folder / "lna.s2p"
 
 
-def s21_db_at(frequency, s, hertz):
-    if not frequency[0] <= hertz <= frequency[-1]:
-        raise InputError(f"{hertz / 1e9:g} GHz lies outside the sweep")
-    index = int(np.argmin(np.abs(frequency - hertz)))
-    if abs(frequency[index] - hertz) > 1e-6 * hertz:
-        raise InputError(f"{hertz / 1e9:g} GHz is not a point of the sweep")
-    return 20 * math.log10(abs(s[index, 1, 0]))
-
-
 def main(arguments):
     if len(arguments) > 1:
         print("usage: touchstone.py [RUN_FOLDER]", file=sys.stderr)
@@ -83,14 +73,14 @@ def main(arguments):
 
     try:
         frequency, s = read_wrdata(folder / "sparameters.txt")
-        s21_db = s21_db_at(frequency, s, REPORT_HZ)
+        s21_peak_db = 20 * math.log10(np.max(np.abs(s[:, 1, 0])))
         written = write_network(frequency, s, folder)
     except InputError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
     print(f"touchstone: {written}, {len(frequency)} points, {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
-    print(f"s21_db = {s21_db:.4f}")
+    print(f"s21_peak_db = {s21_peak_db:.4f}")
     return 0
 
 

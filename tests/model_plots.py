@@ -22,7 +22,8 @@ KNOWN_S = {
     2.65e9: (0.10 - 0.20j, 3.0 - 4.0j, 0.010 + 0.002j, -0.30 + 0.15j),
     2.70e9: (0.08 - 0.15j, 3.5 - 2.5j, 0.009 + 0.001j, -0.29 + 0.16j),
 }
-KNOWN_S21_DB = 20 * math.log10(5.0)
+# the largest |S21| of the three points, 2.5 - 5.5j
+KNOWN_S21_PEAK_DB = 20 * math.log10(abs(2.5 - 5.5j))
 
 
 def run(script, *arguments):
@@ -33,8 +34,8 @@ def run(script, *arguments):
 
 def plots(work, model=None, corners=CORNERS):
     model = model or CASES / "model"
-    return run(PLOTS, "--model", model, "--corners", corners, "--hbm", CASES / "hbm_pg_wave" / "tt",
-               "--cw", CASES / "cw_wave" / "tt", "--out", work / "png")
+    return run(PLOTS, "--model", model, "--corners", corners, "--hbm", CASES / "hbm_pg" / "tt",
+               "--cw", CASES / "cw" / "tt", "--out", work / "png")
 
 
 def png_size(path):
@@ -127,7 +128,7 @@ def corner_without_run(work):
 
 def garbled_wave(work):
     wave = work / "hbm"
-    shutil.copytree(CASES / "hbm_pg_wave" / "tt", wave)
+    shutil.copytree(CASES / "hbm_pg" / "tt", wave)
     path = wave / "rfin_wave.txt"
     lines = path.read_text().splitlines()
     lines[50] = lines[50].split()[0]
@@ -138,7 +139,7 @@ def garbled_wave(work):
 
 def wave_before_interferer(work):
     wave = work / "cw"
-    shutil.copytree(CASES / "cw_wave" / "tt", wave)
+    shutil.copytree(CASES / "cw" / "tt", wave)
     path = wave / "rfin_wave.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:25]) + "\n")
@@ -183,13 +184,13 @@ def touchstone_known_values(work):
             if abs(got - want) > 1e-9:
                 return False, f"{name} at {hertz / 1e9:g} GHz is {got}, expected {want}"
 
-    printed = [line for line in log.splitlines() if line.startswith("s21_db = ")]
+    printed = [line for line in log.splitlines() if line.startswith("s21_peak_db = ")]
     if len(printed) != 1:
-        return False, f"no single s21_db line in {log.strip()!r}"
-    s21_db = float(printed[0].split("=")[1])
-    if abs(s21_db - KNOWN_S21_DB) > 1e-3:
-        return False, f"s21_db = {s21_db}, expected {KNOWN_S21_DB:.4f}"
-    return True, f"four s-parameters back at three points, s21_db = {s21_db}"
+        return False, f"no single s21_peak_db line in {log.strip()!r}"
+    s21_peak_db = float(printed[0].split("=")[1])
+    if abs(s21_peak_db - KNOWN_S21_PEAK_DB) > 1e-3:
+        return False, f"s21_peak_db = {s21_peak_db}, expected {KNOWN_S21_PEAK_DB:.4f}"
+    return True, f"four s-parameters back at three points, s21_peak_db = {s21_peak_db}"
 
 
 def touchstone_broken(work, change, *words):

@@ -117,7 +117,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
 | `make venv` | installs the model's pinned packages from PyPI into `build/venv` |
 | `make touchstone` | writes the S-parameters of the extracted LNA from 0.1 to 10 GHz at the five corners into `build/touchstone/` |
-| `make plots` | runs the model bench, the waveform benches and writes the datasheet's plots into `doc/` |
+| `make plots` | runs the model bench at the five corners and the hbm_pg and cw benches at tt, and writes the datasheet's plots into `doc/` |
 | `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of commit 81a3e6e took 19.5 minutes on 8 cores, of which the lna configuration's benches took 17.6 minutes and the four analog configurations about 2 minutes together. With the island protection the `enable` and `cw` benches take 6 to 7 minutes at tt, so a machine with 2 cores should need about four times as long (an estimate from the run times, not a run). The model adds the installation of its pinned packages (21 s from PyPI with an empty HOME on this machine) and the model bench, about 25 s for the five corners side by side, and its planted fault as long again.

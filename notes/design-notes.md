@@ -472,7 +472,7 @@ The model bench runs the blocks at the corner on the extracted core (`model/bloc
 | fast_cold | 19.29 dB | 19.13 dB | 0.16 dB | -15.29 dB | -13.39 dB |
 | fast_hot | 18.83 dB | 18.61 dB | 0.22 dB | -16.47 dB | -14.12 dB |
 
-The first cut of the model read 0.05 to 0.47 dB off in S21 but 2.4 to 4.1 dB off in S11. The fixes below took S21 to within 0.22 dB. S11 came within 0.4 dB once the gate's capacitance was split, and moved 0.8 to 2.4 dB better than the transistors' once vcas was put on the bias block, so part of the input's real part that the transistors show passes through M2 and vcas in a way that the model's two-port leaves out.
+The first cut of the model read 0.05 to 0.47 dB off in S21 but 2.4 to 4.4 dB off in S11. The fixes below took S21 to within 0.22 dB. S11 came within 0.4 dB once the gate's capacitance was split, and moved 0.8 to 2.4 dB better than the transistors' once vcas was put on the bias block, so part of the input's real part that the transistors show passes through M2 and vcas in a way that the model's two-port leaves out.
 
 ### Cascode cell alone at the wrong current
 
@@ -492,7 +492,7 @@ Ld returns to VDD, whose decap, clamp and supply feed are a few ohms at 2.65 GHz
 
 ### Shot noise of a conducting protection
 
-The model first took the protection's noise under an interferer as 2 q I of its mean current, which gave NF near 21.5 dB at 30 dBm. Through the cards' series resistance a conducting junction's shot noise is divided down, and the resistance adds its thermal noise instead, so at tens of milliamperes the noise is about 4 k T / Rs. The model now takes both at each instant of the cycle, with an ideality of 1, which gives NF near 3 dB at 30 dBm.
+The model first took the protection's noise under an interferer as 2 q I of its mean current, which gave NF near 21.5 dB at 30 dBm. Through the cards' series resistance a conducting junction's shot noise is divided down, and the resistance adds its thermal noise instead, so at tens of milliamperes the noise is about 4 k T / Rs. The model now takes both at each instant of the cycle, with an ideality of 1, which gives NF of 2.4 to 3.4 dB at 30 dBm over the corners.
 
 ### Interferer record
 
@@ -506,4 +506,4 @@ The model first took the protection's noise under an interferer as 2 q I of its 
 | fast_cold | 19.29 dB | 17.35 dB | 1.01 dB | 2.44 dB | 25.8 V, -18.1 V | 30.3 V |
 | fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V, -18.3 V | 30.2 V |
 
-The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The cw bench's figure is a magnitude, and at tt its waveform (the cw_wave bench of `make plots`, the same circuit and run) swings from +24.7 V to -30.2 V about a mean near 0 V over the 500 ns of interferer. The model puts the highest RFIN 0.9 V above the transient's but the lowest 12 V short of it, because its junctions rectify. Taken from their DC I-V, Ddn's larger share of the conduction draws a mean current out of RFIN, which lifts RFIN's bias by 3.2 V through Rb. In the transient the cards' 700 ns transit time stores each half cycle's charge, the junctions hardly rectify at 2.5 GHz, and the waveform carries the harmonics that the describing function leaves out. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
+The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The cw bench's figure is a magnitude, and at tt its waveform (written by the same bench, run by `make plots`) swings from +24.7 V to -30.2 V about a mean near 0 V over the 500 ns of interferer. The model puts the highest RFIN 0.9 V above the transient's but the lowest 12 V short of it, because its junctions rectify. Taken from their DC I-V, Ddn's larger share of the conduction draws a mean current out of RFIN, which lifts RFIN's bias by 3.2 V through Rb. In the transient the cards' 700 ns transit time stores each half cycle's charge, the junctions hardly rectify at 2.5 GHz, and the waveform carries the harmonics that the describing function leaves out. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
