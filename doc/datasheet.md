@@ -26,8 +26,8 @@ Every figure below names its source and the run that made it.
 | Run | What it is |
 |---|---|
 | sign-off run | a whole `signoff run signoff/lna.toml` on commit 81a3e6e, the last change to the circuit; the CI run of that commit printed the same table |
-| model run | `make interferer` on commit 85fbe62, which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
-| plot runs | `make plots` on commit 85fbe62, which writes the plots with `model/plots.py` from the model run and from the RFIN waveforms that the hbm_pg and cw benches write at tt |
+| model run | `make interferer` on commit 8c5a660, which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
+| plot runs | `make plots` on commit 8c5a660, which writes the plots with `model/plots.py` from the model run and from the RFIN waveforms that the hbm_pg and cw benches write at tt |
 
 ## Pins
 

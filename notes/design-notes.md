@@ -462,7 +462,7 @@ Coupling across the cells' edges was checked with the core bench on the assemble
 
 ## The model
 
-The model bench runs the blocks at the corner on the extracted core (`model/blocks.py`), then the model (`model/amplifier.py`), and prints the model's S21, S11 and NF at 2.65 GHz with s21_err_db against the whole LNA's S21 from the same run. At every corner it takes about 25 s, most of it in the protection's I-V and the clamp's step. The figures below come from `make interferer` on commit 85fbe62 (the model bench at the five corners).
+The model bench runs the blocks at the corner on the extracted core (`model/blocks.py`), then the model (`model/amplifier.py`), and prints the model's S21, S11 and NF at 2.65 GHz with s21_err_db against the whole LNA's S21 from the same run. At every corner it takes about 25 s, most of it in the protection's I-V and the clamp's step. The figures below come from `make interferer` on commit 8c5a660 (the model bench at the five corners).
 
 | Corner | Model S21 | Transistor S21 | s21_err_db | Model S11 | Transistor S11 |
 |---|---|---|---|---|---|
@@ -496,7 +496,7 @@ The model first took the protection's noise under an interferer as 2 q I of its 
 
 ### Interferer record
 
-`make interferer` ran the model bench at the five corners (commit 85fbe62), every corner finished, and `build/sweeps/interferer.md` holds the record. The model's figures under a 30 dBm tone at 2.5 GHz are compared here with the cw bench's peak magnitude on the extracted core from the whole sign-off run of commit 81a3e6e.
+`make interferer` ran the model bench at the five corners (commit 8c5a660), every corner finished, and `build/sweeps/interferer.md` holds the record. The model's figures under a 30 dBm tone at 2.5 GHz are compared here with the cw bench's peak magnitude on the extracted core from the whole sign-off run of commit 81a3e6e.
 
 | Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN highest and lowest, model | RFIN peak magnitude, cw bench |
 |---|---|---|---|---|---|---|
