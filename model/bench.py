@@ -14,14 +14,46 @@ import amplifier
 import blocks
 
 NOISE_POINTS = 41
+NOISE_BENCH = blocks.ROOT / "benches" / "noise.sp"
+
+
+def figure_error_db(model_db, transistor_db, figure):
+    """Magnitude of the model's error against the transistors, in dB."""
+    for name, value in (("model", model_db), ("transistor", transistor_db)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} {figure} is not a finite number: {value!r}")
+    return abs(model_db - transistor_db)
 
 
 def s21_error_db(model_db, transistor_db):
-    """Magnitude of the model's S21 error against the transistors, in dB."""
-    for name, value in (("model", model_db), ("transistor", transistor_db)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{name} S21 is not a finite number: {value!r}")
-    return abs(model_db - transistor_db)
+    return figure_error_db(model_db, transistor_db, "S21")
+
+
+def nf_error_db(model_db, transistor_db):
+    return figure_error_db(model_db, transistor_db, "NF")
+
+
+def noise_bench_deck(path=NOISE_BENCH):
+    """The noise bench's deck without its title and .end, writing its nf_db to transistor_nf.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise blocks.MeasurementError(f"{path}: missing")
+    lines = path.read_text().rstrip().splitlines()
+    if len(lines) < 2 or lines[-1].strip().lower() != ".end":
+        raise blocks.MeasurementError(f"{path}: no .end on its last line")
+    body = "\n".join(lines[1:-1])
+    if "noise_figure.inc" not in body:
+        raise blocks.MeasurementError(f"{path}: does not include the noise figure method")
+    return (body.replace("$ROOT", str(blocks.ROOT))
+            + "\n.control\nprint nf_db > transistor_nf.txt\n.endc\n")
+
+
+def transistor_nf_db(folder, header, netlist):
+    """NF at 2.65 GHz from the noise bench's own deck on the same netlist and corner."""
+    runs = blocks.Runs(folder, header, netlist)
+    runs.run("noise_bench", "noise figure of the lna at 2.65 GHz, as the noise bench",
+             noise_bench_deck(), ("transistor_nf.txt",))
+    return blocks.read_values(runs.path("transistor_nf.txt"), ["nf_db"])["nf_db"]
 
 
 def transistor_noise_deck():
@@ -75,6 +107,7 @@ def main():
         parameters = blocks.environment_parameters()
         (folder / "parameters.json").write_text(json.dumps(parameters))
         noise = transistor_noise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        transistor_nf = transistor_nf_db(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
         frequency = np.asarray(parameters["frequency_hz"])
         network = amplifier.s_parameters(parameters, frequency)
@@ -102,6 +135,7 @@ def main():
         stage = amplifier.stage_parameters(parameters)
         match = amplifier.input_match(parameters)
         error = s21_error_db(float(model["s21_db"]), float(parameters["transistor.s21_db"]))
+        noise_error = nf_error_db(float(model["nf_db"]), transistor_nf)
     except (blocks.MeasurementError, OSError, ValueError, KeyError, RuntimeError, StopIteration) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -110,6 +144,8 @@ def main():
         "s21_err_db": error,
         "model_s21_db": model["s21_db"],
         "model_nf_db": model["nf_db"],
+        "transistor_nf_db": transistor_nf,
+        "nf_error_db": noise_error,
         "model_s11_db": model["s11_db"],
         "transistor_s21_db": parameters["transistor.s21_db"],
         "transistor_s11_db": parameters["transistor.s11_db"],

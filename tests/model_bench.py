@@ -26,7 +26,7 @@ def case(name, function):
 def raises(function, *arguments):
     try:
         function(*arguments)
-    except (ValueError, OSError):
+    except (ValueError, OSError, bench.blocks.MeasurementError):
         return True
     return False
 
@@ -41,6 +41,49 @@ def error_garbled():
     assert raises(bench.s21_error_db, float("nan"), 17.0)
     assert raises(bench.s21_error_db, 17.0, "17.0")
     assert raises(bench.s21_error_db, None, 17.0)
+
+
+def nf_error_both_orders():
+    assert abs(bench.nf_error_db(1.28, 1.36) - 0.08) < 1e-12
+    assert abs(bench.nf_error_db(1.36, 1.28) - 0.08) < 1e-12
+    assert abs(bench.nf_error_db(-0.5, 0.5) - 1.0) < 1e-12
+
+
+def nf_error_garbled():
+    assert raises(bench.nf_error_db, float("inf"), 1.3)
+    assert raises(bench.nf_error_db, 1.3, "1.3")
+    assert raises(bench.nf_error_db, 1.3, None)
+    assert raises(bench.nf_error_db, True, 1.3)
+
+
+def noise_deck_is_the_noise_bench():
+    deck = bench.noise_bench_deck()
+    assert "$ROOT" not in deck, "the noise bench's $ROOT was left in the deck"
+    assert f".include {ROOT}/benches/methods/noise_figure.inc" in deck, deck
+    assert "Rsource port source 50 noisy=0" in deck, deck
+    assert deck.rstrip().endswith("print nf_db > transistor_nf.txt\n.endc"), deck
+    assert ".end\n" not in deck.replace(".endc", ""), "the deck keeps the bench's own .end"
+
+
+def noise_deck_broken():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "noise.sp"
+        assert raises(bench.noise_bench_deck, path), "a missing noise bench passed"
+        text = (ROOT / "benches" / "noise.sp").read_text()
+        path.write_text(text.replace(".end\n", ""))
+        assert raises(bench.noise_bench_deck, path), "a noise bench cut before .end passed"
+        path.write_text(text.replace("noise_figure.inc", "tone.inc"))
+        assert raises(bench.noise_bench_deck, path), "a noise bench without its method passed"
+
+
+def noise_figure_unreadable():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "transistor_nf.txt"
+        path.write_text("nf_db = 1.3647\n")
+        assert bench.blocks.read_values(path, ["nf_db"])["nf_db"] == 1.3647
+        for text in ("", "nf_db = nan\n", "nf_db = 1.36.47\n", "inoise = 1e-9\n"):
+            path.write_text(text)
+            assert raises(bench.blocks.read_values, path, ["nf_db"]), f"{text!r} passed"
 
 
 def bench_without_run_folder():
@@ -87,6 +130,11 @@ def record_marks_missing_and_garbled():
 
 case("s21 error, both orders", error_both_orders)
 case("s21 error, garbled figures", error_garbled)
+case("nf error, both orders", nf_error_both_orders)
+case("nf error, garbled figures", nf_error_garbled)
+case("noise deck from the noise bench", noise_deck_is_the_noise_bench)
+case("noise deck from a missing or broken noise bench", noise_deck_broken)
+case("noise figure file garbled or missing", noise_figure_unreadable)
 case("model bench without its run folder", bench_without_run_folder)
 case("interferer record, worst corner in both orders", record_picks_worst_corner)
 case("interferer record, missing and garbled corners", record_marks_missing_and_garbled)
