@@ -86,6 +86,7 @@ cases: venv
 	python3 tests/fold_cases.py
 	$(python) tests/model_equations.py
 	$(python) tests/model_noise.py
+	$(python) tests/model_slips.py
 	$(python) tests/model_measurements.py
 	$(python) tests/model_bench.py
 	$(python) tests/model_plots.py
