@@ -142,12 +142,18 @@ plots: netlists layout extracted venv
 	-signoff sim sweeps/lna_sweeps.toml cw --corner tt --samples 0 --out build/sweeps/cw
 	$(python) model/plots.py --model $(model_runs) --hbm $(hbm_run) --cw $(cw_run) --out doc
 
-# the lna's s-parameters at each corner, 0.1 to 10 GHz, for system simulation
+# the lna's s-parameters at each corner, 0.1 to 10 GHz, for system simulation: lna_CORNER.s2p with
+# port 1 ahead of cdc and lg, lna_pins_CORNER.s2p with port 1 at the rfin pin
+touchstone_jobs ?= 5
+
 touchstone: netlists layout extracted venv
-	signoff sim sweeps/lna_sweeps.toml touchstone --corner $(corners) --samples 0 -j 5 --out build/sweeps/touchstone
+	signoff sim sweeps/lna_sweeps.toml touchstone --corner $(corners) --samples 0 -j $(touchstone_jobs) \
+	  --out build/sweeps/touchstone
 	@mkdir -p build/touchstone
 	for corner in $(subst $(comma), ,$(corners)); do \
-	  cp build/sweeps/touchstone/spec/touchstone/$$corner/lna.s2p build/touchstone/lna_$$corner.s2p || exit 1; \
+	  for name in lna lna_pins; do \
+	    cp build/sweeps/touchstone/spec/touchstone/$$corner/$$name.s2p build/touchstone/$${name}_$$corner.s2p || exit 1; \
+	  done; \
 	done
 
 clean:

@@ -25,6 +25,11 @@ KNOWN_S = {
 # the largest |S21| of the three points, 2.5 - 5.5j
 KNOWN_S21_PEAK_DB = 20 * math.log10(abs(2.5 - 5.5j))
 
+# tests/cases/plots/touchstone_spice: Cdc 5 pF and Lg 4 nH at Q 20 in series with port 1, and a
+# supply fed through 2 nH and 0.5 ohm
+SPICE_CASE = CASES / "touchstone_spice"
+CDC_F, LG_H, LG_Q = 5e-12, 4e-9, 20.0
+
 
 def run(script, *arguments):
     result = subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True,
@@ -208,6 +213,76 @@ def touchstone_broken(work, change, *words):
     return ok, note
 
 
+def series_ahead(frequency, s11, s21, s12, s22):
+    """The typed network with Cdc and Lg in series at port 1, cascaded in ABCD form."""
+    z = (1 / (2j * math.pi * frequency * CDC_F) + 2j * math.pi * frequency * LG_H
+         + 2 * math.pi * 2.65e9 * LG_H / LG_Q)
+    a = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
+    b = 50 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
+    c = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * 50)
+    d = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
+    a, b = a + z * c, b + z * d
+    total = a + b / 50 + c * 50 + d
+    return ((a + b / 50 - c * 50 - d) / total, 2 / total, 2 * (a * d - b * c) / total,
+            (-a + b / 50 - c * 50 + d) / total)
+
+
+def write_sweep(path, points):
+    names = " ".join(f"{name} {name}" for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2"))
+    lines = [f"frequency {names}"]
+    for hertz, (s11, s21, s12, s22) in sorted(points.items()):
+        values = [hertz] + [part for value in (s11, s21, s12, s22) for part in (value.real, value.imag)]
+        lines.append(" ".join(f"{value:.15e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def touchstone_pins_known(work):
+    folder = work / "run"
+    folder.mkdir()
+    board = {hertz: series_ahead(hertz, *known) for hertz, known in KNOWN_S.items()}
+    write_sweep(folder / "sparameters.txt", board)
+    code, log = run(TOUCHSTONE, folder, "--spice", SPICE_CASE)
+    if code != 0:
+        return False, f"exit {code}: {log.strip()}"
+    for name, expected in (("lna.s2p", board), ("lna_pins.s2p", KNOWN_S)):
+        points = read_s2p(folder / name)
+        for hertz, known in expected.items():
+            for label, got, want in zip(("s11", "s21", "s12", "s22"), points[hertz], known):
+                if abs(got - want) > 1e-9:
+                    return False, f"{name}: {label} at {hertz / 1e9:g} GHz is {got}, expected {want}"
+    pins = (folder / "lna_pins.s2p").read_text()
+    board_text = (folder / "lna.s2p").read_text()
+    for text, words in ((pins, ("Port 1 is the RFIN pin", "Cdc (5 pF)", "Lg (4 nH, Q 20)", "de-embedded")),
+                        (board_text, ("ahead of the off-chip Cdc (5 pF)", "Lg (4 nH, Q 20 at 2.65 GHz)")),
+                        (pins + board_text, ("through 2 nH and 0.5 ohm", "Port 2 is the RFOUT pin"))):
+        missing = [word for word in words if word not in text]
+        if missing:
+            return False, f"the comment lines do not say {', '.join(missing)}"
+    printed = dict(line.split(" = ") for line in log.splitlines() if " = " in line)
+    for name, value in (("pins_s21_db", 3.0 - 4.0j), ("pins_s11_db", 0.10 - 0.20j),
+                        ("board_s21_db", board[2.65e9][1]), ("board_s11_db", board[2.65e9][0])):
+        if name not in printed or abs(float(printed[name]) - 20 * math.log10(abs(value))) > 1e-3:
+            return False, f"{name} = {printed.get(name)}, expected {20 * math.log10(abs(value)):.4f}"
+    return True, f"typed network back through 5 pF and 4 nH, pins_s21_db = {printed['pins_s21_db']}"
+
+
+def touchstone_spice_broken(work, name, old, new, *words):
+    spice = work / "spice"
+    shutil.copytree(SPICE_CASE, spice)
+    path = spice / name
+    if old is None:
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace(old, new))
+    folder = work / "run"
+    shutil.copytree(CASES / "touchstone", folder)
+    ok, note = must_fail(*run(TOUCHSTONE, folder, "--spice", spice), *words)
+    written = [path.name for path in folder.glob("*.s2p")]
+    if ok and written:
+        return False, f"failed but wrote {', '.join(written)}"
+    return ok, note
+
+
 def garble(lines):
     lines[2] = lines[2].replace("3.00000000e+00", "3.0000O000e+00")
     return lines
@@ -230,6 +305,13 @@ CASE_TABLE = (
     ("touchstone_missing_file", lambda work: touchstone_broken(work, None, "sparameters.txt")),
     ("touchstone_garbled_number", lambda work: touchstone_broken(work, garble, "sparameters.txt:3")),
     ("touchstone_short_header", lambda work: touchstone_broken(work, drop_imaginary, "header")),
+    ("touchstone_pins_known", touchstone_pins_known),
+    ("touchstone_no_inductors", lambda work: touchstone_spice_broken(work, "inductors.sp", None, None,
+                                                                      "inductors.sp")),
+    ("touchstone_lg_without_q", lambda work: touchstone_spice_broken(
+        work, "inductors.sp", "{2*3.14159265*2.65e9*l/20}", "4.44", "inductor_q20")),
+    ("touchstone_garbled_cdc", lambda work: touchstone_spice_broken(
+        work, "bench_networks.sp", "lg_in 5p", "lg_in p5", "p5")),
 )
 
 
