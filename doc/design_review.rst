@@ -265,13 +265,13 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 51
      - Seven single mutations of the model pass all its equation tests, and no row compares the model's NF with the transistors'.
      - serious
-     - Not fixed yet: closed-form tests for each loss and noise term and a row on the model's NF are later work.
-     - Not covered yet.
+     - Each loss and noise term of the model is tested against a hand-worked answer for a reduced network, with a rectifier whose g1 and average conductance differ and clamps 1 ps either side of the quarter-period edge. The model bench runs the noise bench's deck and prints nf_error_db.
+     - tests/model_noise.py; tests/model_slips.py with the seven slips in tests/faults/model_*.patch, all caught; model_noise row.
    * - 52
      - The Touchstone files put port 1 ahead of the off-chip Cdc and Lg and feed VDD through 1 nH and 0.2 ohm without saying so.
      - moderate
-     - Not fixed yet: later work.
-     - Not covered yet.
+     - Each file's comment lines and the datasheet state both planes and the supply feed. A second set has port 1 at the RFIN pin, with Cdc and Lg de-embedded.
+     - tests/model_plots.py (touchstone cases); make touchstone, recorded in the design notes.
    * - 53
      - The datasheet gives RFIN's DC level as 0.56 to 0.60 V, where the model runs give 0.49 to 0.66 V.
      - minor

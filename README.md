@@ -66,7 +66,7 @@ Records too long for CI are make targets. Their last results are in the design n
 
 ## Model
 
-`model/` holds the Python model of the LNA (numpy, scipy and scikit-rf, pinned in `model/requirements.txt`). The model bench (`model/bench.py`, the `model` bench of `signoff/lna.toml`) runs the blocks on the extracted core at the corner (`model/blocks.py`), takes the stage's parameters from the cascode cell's port admittances, the admittances of the protection, the bias, the output protection and the supply node, the protection's DC I-V and the clamp's turn-on delay, and then computes S21, S11 and NF from 1 to 5 GHz and the response to a CW interferer (`model/amplifier.py`). It also simulates the whole LNA for the transistor S21 that the model is held to. The datasheet gives the model's equations, its parameters at the corners and its agreement with the transistors.
+`model/` holds the Python model of the LNA (numpy, scipy and scikit-rf, pinned in `model/requirements.txt`). The model bench (`model/bench.py`, the `model` bench of `signoff/lna.toml`) runs the blocks on the extracted core at the corner (`model/blocks.py`), takes the stage's parameters from the cascode cell's port admittances, the admittances of the protection, the bias, the output protection and the supply node, the protection's DC I-V and the clamp's turn-on delay, and then computes S21, S11 and NF from 1 to 5 GHz and the response to a CW interferer (`model/amplifier.py`). It also simulates the whole LNA for the transistor S21 that the model is held to, and runs the noise bench's deck for the transistor NF that the model's NF is held to within 0.5 dB (the project row model_noise). The datasheet gives the model's equations, its parameters at the corners and its agreement with the transistors.
 
 ## Ports
 
@@ -127,7 +127,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make layout-plot` | writes `doc/lna_core_layout.png` from the core's GDS |
 | `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
 | `make venv` | installs the model's pinned packages from PyPI into `build/venv` |
-| `make touchstone` | writes the S-parameters of the extracted LNA from 0.1 to 10 GHz at the five corners into `build/touchstone/` |
+| `make touchstone` | writes the S-parameters of the extracted LNA from 0.1 to 10 GHz at the five corners into `build/touchstone/`, one set with port 1 ahead of Cdc and Lg and one at the RFIN pin |
 | `make plots` | runs the model bench at the five corners and the hbm_pg and cw benches at tt, and writes the datasheet's plots into `doc/` |
 | `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 

@@ -90,7 +90,14 @@ The RFIN capacitance counts the protection, the pad, the stack well's estimate a
 
 ![S21, S11 and NF against frequency](lna_frequency.png)
 
-The plot shows S21, S11 and NF from 1 to 5 GHz at the five corners, the extracted macro in solid lines and the model in dashed lines (model run). The transistor NF comes from a .noise sweep of the whole LNA in the same run. S-parameters of the extracted LNA from 0.1 to 10 GHz at each corner are written by `make touchstone` as Touchstone files into `build/touchstone/`, for system simulation.
+The plot shows S21, S11 and NF from 1 to 5 GHz at the five corners, the extracted macro in solid lines and the model in dashed lines (model run). The transistor NF comes from a .noise sweep of the whole LNA in the same run. S-parameters of the extracted LNA from 0.1 to 10 GHz at each corner are written by `make touchstone` as two Touchstone sets into `build/touchstone/`, for system simulation. Both are referenced to 50 ohm, with port 2 at the RFOUT pin and VDD fed from an ideal supply through 1 nH and 0.2 ohm, the supply feed of every bench. In the board set (`lna_CORNER.s2p`) port 1 is the 50 ohm source ahead of the off-chip Cdc (10 pF) and Lg (8.0 nH, Q 30), so the input match is already inside the file and must not be added again. In the pin set (`lna_pins_CORNER.s2p`) port 1 is the RFIN pin. Cdc and Lg are de-embedded from the board set, so the RFIN bias through Rb is as in operation, and a match designed for the pin set must block DC ahead of RFIN. Each file names its corner, planes and feed in its comment lines.
+
+| Set | S21 at 2.65 GHz, tt | S11 at 2.65 GHz, tt |
+|---|---|---|
+| Board, port 1 ahead of Cdc and Lg | 18.73 dB | -12.52 dB |
+| Pin, port 1 at RFIN | 15.64 dB | -2.50 dB |
+
+These figures come from `make touchstone` on the extracted macro at commit d1ee582, read back from the files.
 
 ## Supply and enable
 

@@ -465,3 +465,36 @@ The model first took the protection's noise under an interferer as 2 q I of its 
 | fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V, -18.3 V | 30.2 V |
 
 The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The cw bench's figure is a magnitude, and at tt its waveform (written by the same bench, run by `make plots`) swings from +24.7 V to -30.2 V about a mean near 0 V over the 500 ns of interferer. The model puts the highest RFIN 0.9 V above the transient's but the lowest 12 V short of it, because its junctions rectify. Taken from their DC I-V, Ddn's larger share of the conduction draws a mean current out of RFIN, which lifts RFIN's bias by 3.2 V through Rb. In the transient the cards' 700 ns transit time stores each half cycle's charge, the junctions hardly rectify at 2.5 GHz, and the waveform carries the harmonics that the describing function leaves out. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
+
+### Noise against the transistors
+
+The model bench also runs the noise bench's own deck (`benches/noise.sp` with its noise figure method) on the same netlist and corner, and prints the magnitude of the model's NF minus that figure at 2.65 GHz as nf_error_db, held to 0.5 dB by the project row model_noise. Its own 41-point noise sweep, kept for the plots, has no point at 2.65 GHz. The figures below come from `signoff sim signoff/lna.toml model --corner tt,slow_hot --samples 0` on the extracted macro at commit d1ee582. The other three corners were not run.
+
+| Corner | Model NF | Transistor NF | nf_error_db |
+|---|---|---|---|
+| tt | 1.284 dB | 1.365 dB | 0.081 dB |
+| slow_hot | 1.542 dB | 1.652 dB | 0.110 dB |
+
+The noise bench run alone by `signoff sim signoff/lna.toml noise --corner tt,slow_hot` gave the same 1.3647 and 1.652 dB. The model reads low at both corners. It leaves out M1's induced gate noise, which would raise it, but that share was not worked out.
+
+### Slips that the equation tests let through
+
+Seven single changes to the model passed all 36 equation tests, as the slip runner confirms for the patches: Lg's loss noise doubled, the junctions' noise under the interferer doubled, Ls's loss doubled, Ls's noise dropped, Ld's noise doubled, g1 replaced by the average conductance in the interferer's solve, and the clamp-follows edge moved from a quarter period to a whole one. The equation tests checked the noise figure only for a shunt conductance, the channel at a perfect match and a stage without losses, and the interferer only with a resistor, whose g1 and average conductance are equal. `tests/model_noise.py` now holds each loss and noise term against a hand-worked answer for a reduced network in which that term alone makes noise, a rectifier whose conduction angle sets g1 and the average conductance apart, and clamps 1 ps either side of the 100 ps edge. `tests/model_slips.py` applies each slip in `tests/faults/model_*.patch` to a copy of the model and runs both test files on it. Every slip is caught.
+
+## Touchstone files
+
+`make touchstone` runs the sp bench at each corner and writes two Touchstone sets from its sweep (0.1 to 10 GHz), both on 50 ohm with port 2 at RFOUT and VDD fed from the corner's supply through the benches' 1 nH and 0.2 ohm. The board set (`lna_CORNER.s2p`) is the sweep as simulated, with port 1 ahead of the off-chip Cdc (10 pF) and Lg (8.0 nH, Q 30). The pin set (`lna_pins_CORNER.s2p`) has port 1 at the RFIN pin, for a user who designs the input match. Each file names its corner, planes and feed in its comment lines.
+
+The pin set is de-embedded from the board set, because Cdc and Lg are ideal lumped elements in the benches (an ideal capacitor, and an inductor with a fixed series resistor of 2 pi 2.65 GHz L / 30), so their series impedance can be taken out of Z11 exactly. A port at the pin would need its DC level set to RFIN's operating point, which moves with the corner, or a DC block that would itself have to be removed again. De-embedding keeps the bias of the deck that the sp bench already runs. It was checked at tt against a scratch deck with the port at RFIN, its DC level at RFIN's operating point (0.57585 V) from the model bench's run: RFIN stayed at 0.57585 V, the supply current at 6.3025 mA, and the port carried 5e-17 A. That deck gave S21 of 15.636 dB and S11 of -2.496 dB at 2.65 GHz, against 15.636 dB and -2.496 dB from the pin file. The figures at 2.65 GHz are read back from each written file with a cubic in log frequency through the sweep's points. A straight line between them read S21 0.03 dB low.
+
+### make touchstone record
+
+`make touchstone touchstone_jobs=2` was run on commit d1ee582 over the five corners, on the extracted macro. Every corner finished, and both sets were copied to `build/touchstone/`. Its figures at 2.65 GHz from each file are below, and the sp deck's own s21_db and s11_db at exactly 2.65 GHz, printed in the same run, agree with the board files to 0.001 dB.
+
+| Corner | Board S21 | Board S11 | Pin S21 | Pin S11 | Rollett kmin |
+|---|---|---|---|---|---|
+| tt | 18.729 dB | -12.521 dB | 15.636 dB | -2.496 dB | 1.605 |
+| slow_hot | 18.113 dB | -11.799 dB | 14.931 dB | -2.397 dB | 1.686 |
+| slow_cold | 18.769 dB | -11.321 dB | 15.638 dB | -2.413 dB | 1.695 |
+| fast_cold | 19.150 dB | -13.568 dB | 16.048 dB | -2.523 dB | 1.571 |
+| fast_hot | 18.635 dB | -14.328 dB | 15.507 dB | -2.521 dB | 1.538 |
