@@ -85,6 +85,7 @@ cases: venv
 	python3 tests/run_cases.py
 	python3 tests/fold_cases.py
 	$(python) tests/model_equations.py
+	$(python) tests/model_large_signal.py
 	$(python) tests/model_measurements.py
 	$(python) tests/model_bench.py
 	$(python) tests/model_plots.py

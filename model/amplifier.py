@@ -17,6 +17,9 @@ CENTRE_HZ = 2.65e9
 INTERFERER_HZ = 2.5e9
 INTERFERER_LEVELS_DBM = tuple(range(0, 32))
 CYCLE_POINTS = 1024
+# steps of at most 3 dB from one blocker level to the next, a failed step halved
+BLOCKER_STEPS = 200
+BLOCKER_START_DBM = -40.0
 
 SCALAR_KEYS = (
     "vdd_v", "temp_c",
@@ -330,12 +333,12 @@ def _sections(tables, stage, frequency_hz, rfin_extra_s=0.0):
     return source_side, rfin_shunt, gate_side
 
 
-def s_parameters(parameters, frequency_hz=None, rfin_extra_s=0.0):
+def s_parameters(parameters, frequency_hz=None, rfin_extra_s=0.0, stage=None):
     """Small-signal network from the 50 ohm source to the 50 ohm load (2-port skrf.Network)."""
     tables = check_parameters(parameters)
     frequency_hz = _frequency_grid(tables, frequency_hz)
-    source_side, rfin_shunt, gate_side = _sections(tables, stage_parameters(tables), frequency_hz,
-                                                   rfin_extra_s)
+    stage = stage_parameters(tables) if stage is None else stage
+    source_side, rfin_shunt, gate_side = _sections(tables, stage, frequency_hz, rfin_extra_s)
     network = source_side ** rfin_shunt ** gate_side
     network.name = f"stoutinput_model_{tables.corner}"
     return network
@@ -356,7 +359,8 @@ def _gate_admittance(tables, stage, frequency_hz):
     return (1 - reflection) / (PORT_OHM * (1 + reflection))
 
 
-def _nodal_solution(tables, stage, frequency_hz, rfin_extra_s=0.0):
+def _nodal_matrix(tables, stage, frequency_hz, rfin_extra_s=0.0):
+    """Nodal admittance matrix of g, s, d and out with the source's branch, [frequency][4][4]."""
     omega = 2 * np.pi * frequency_hz
     count = len(frequency_hz)
     g, s, d, out = range(4)
@@ -395,15 +399,19 @@ def _nodal_solution(tables, stage, frequency_hz, rfin_extra_s=0.0):
     between(out, None, 1j * omega * stage.cx_f + tables.at("output_protection_y", frequency_hz)
             + 1 / PORT_OHM)
 
-    transfer = np.linalg.inv(matrix)[:, out, :]
-    return transfer, source_branch, ls_branch, ld_branch, blocks, supply
+    return matrix, source_branch, ls_branch, ld_branch, blocks, supply
 
 
-def noise_figure_db(parameters, frequency_hz=None, rfin_extra_s=0.0, rfin_extra_noise_a2_hz=0.0):
+def _nodal_solution(tables, stage, frequency_hz, rfin_extra_s=0.0):
+    matrix, *branches = _nodal_matrix(tables, stage, frequency_hz, rfin_extra_s)
+    return (np.linalg.inv(matrix)[:, 3, :], *branches)
+
+
+def noise_figure_db(parameters, frequency_hz=None, rfin_extra_s=0.0, rfin_extra_noise_a2_hz=0.0, stage=None):
     """Noise figure in dB on the grid, source share at exactly 290 K, load noiseless."""
     tables = check_parameters(parameters)
     frequency_hz = _frequency_grid(tables, frequency_hz)
-    stage = stage_parameters(tables)
+    stage = stage_parameters(tables) if stage is None else stage
     transfer, source_branch, ls_branch, ld_branch, blocks, supply = _nodal_solution(
         tables, stage, frequency_hz, rfin_extra_s)
     g, s, d, _ = range(4)
@@ -481,84 +489,304 @@ def describing_function(voltage_v, current_a, amplitude_v, offset_v, points=CYCL
     }
 
 
-def _bracket_root(function, start, step):
-    low, high = start - step, start + step
-    for _ in range(60):
-        below, above = function(low) < 0, function(high) > 0
-        if below and above:
-            return low, high
-        if not below:
-            low -= step
-        if not above:
-            high += step
-        step *= 2
-    raise RuntimeError("the interferer's bias point could not be bracketed")
+@dataclasses.dataclass(frozen=True)
+class CascodeTable:
+    """The cell's drain current against gate and drain voltage, its source held at source_v.
+
+    Past the gate's range the current is held at the edge (cut off below, fully on above, where
+    the drain sets the current). Past the drain's range it follows the edge's slope, which is a
+    junction or a channel in triode there.
+    """
+    gate_v: np.ndarray
+    drain_v: np.ndarray
+    current_a: np.ndarray
+    source_v: float
+
+    def _bilinear(self, values, gate, drain):
+        i = np.clip(np.searchsorted(self.gate_v, gate) - 1, 0, len(self.gate_v) - 2)
+        j = np.clip(np.searchsorted(self.drain_v, drain) - 1, 0, len(self.drain_v) - 2)
+        along_gate = (gate - self.gate_v[i]) / (self.gate_v[i + 1] - self.gate_v[i])
+        along_drain = (drain - self.drain_v[j]) / (self.drain_v[j + 1] - self.drain_v[j])
+        return ((1 - along_gate) * (1 - along_drain) * values[i, j] + along_gate * (1 - along_drain) * values[i + 1, j]
+                + (1 - along_gate) * along_drain * values[i, j + 1] + along_gate * along_drain * values[i + 1, j + 1])
+
+    def evaluate(self, gate_v, drain_v):
+        """Drain current, gm and gds at each point, and which points lie outside the table."""
+        gate_v, drain_v = np.broadcast_arrays(np.asarray(gate_v, dtype=float), np.asarray(drain_v, dtype=float))
+        gate = np.clip(gate_v, self.gate_v[0], self.gate_v[-1])
+        drain = np.clip(drain_v, self.drain_v[0], self.drain_v[-1])
+        gm_table = np.gradient(self.current_a, self.gate_v, axis=0)
+        gds_table = np.gradient(self.current_a, self.drain_v, axis=1)
+        gds = self._bilinear(gds_table, gate, drain)
+        current = self._bilinear(self.current_a, gate, drain) + gds * (drain_v - drain)
+        gm = np.where(gate == gate_v, self._bilinear(gm_table, gate, drain), 0.0)
+        outside = (gate != gate_v) | (drain != drain_v)
+        return current, gm, gds, outside
 
 
-def _solve_level(tables, emf_v, drive_ohm, linear_s):
-    voltage, current = tables.iv_voltage_v, tables.iv_current_a
+@dataclasses.dataclass(frozen=True)
+class ProtectionTable:
+    """esd_rfin's first-harmonic admittance and mean current against RFIN's blocker amplitude.
 
-    def offset_for(amplitude):
-        def balance(offset):
-            mean = describing_function(voltage, current, amplitude, offset)["i0_a"]
-            return offset - tables.gate_v + tables.bias_resistance_ohm * mean
-        low, high = _bracket_root(balance, tables.gate_v, 0.5)
-        return optimize.brentq(balance, low, high, xtol=1e-9, rtol=1e-12)
+    The first row is the small-signal admittance at no amplitude. Past the largest amplitude that a
+    transient carried, both are held at its values, and the point is marked as extrapolated.
+    """
+    amplitude_v: np.ndarray
+    admittance_s: np.ndarray
+    mean_current_a: np.ndarray
 
-    def mismatch(amplitude):
-        offset = offset_for(amplitude)
-        g1 = describing_function(voltage, current, amplitude, offset)["g1_s"]
-        return amplitude * abs(1 + drive_ohm * (linear_s + g1)) - emf_v
+    def at(self, amplitude_v):
+        admittance = (np.interp(amplitude_v, self.amplitude_v, self.admittance_s.real)
+                      + 1j * np.interp(amplitude_v, self.amplitude_v, self.admittance_s.imag))
+        mean = np.interp(amplitude_v, self.amplitude_v, self.mean_current_a)
+        return complex(admittance), float(mean), bool(amplitude_v > self.amplitude_v[-1])
 
-    # a passive shunt only lowers rfin, so the linear amplitude bounds the solution from above
-    ceiling = emf_v / abs(1 + drive_ohm * linear_s)
-    for _ in range(60):
-        if mismatch(ceiling) >= 0:
-            break
-        ceiling *= 2
-    else:
-        raise RuntimeError(f"the interferer's amplitude could not be bracketed at {emf_v:.4g} V "
-                           "of source EMF")
-    # the lowest root is the branch that a rising interferer follows
-    trial = np.geomspace(ceiling * 1e-6, ceiling, 49)
-    values = [mismatch(a) for a in trial]
-    first = next(k for k, value in enumerate(values) if value >= 0)
-    low = trial[first - 1] if first > 0 else 0.0
-    amplitude = optimize.brentq(mismatch, low, trial[first], xtol=1e-12, rtol=1e-12)
-    offset = offset_for(amplitude)
 
-    large_signal = describing_function(voltage, current, amplitude, offset,
-                                       thermal_v=BOLTZMANN * tables.temp_k / ELECTRON_CHARGE)
-    residual_ac = amplitude * abs(1 + drive_ohm * (linear_s + large_signal["g1_s"])) - emf_v
-    residual_dc = offset - tables.gate_v + tables.bias_resistance_ohm * large_signal["i0_a"]
-    if abs(residual_ac) > 1e-6 * emf_v or abs(residual_dc) > 1e-6:
-        raise RuntimeError(f"the interferer did not converge at {emf_v:.4g} V of source EMF")
-    return amplitude, offset, large_signal
+@dataclasses.dataclass(frozen=True)
+class LargeSignal:
+    tables: Tables
+    stage: Stage
+    cascode: CascodeTable
+    protection: ProtectionTable
+    gate_v: float
+    drain_v: float
+    drain_current_a: float
+    gm_s: float
+    gds_s: float
+
+
+def check_large_signal(parameters):
+    """The cascode's current table and the protection under the blocker (LargeSignal)."""
+    if isinstance(parameters, LargeSignal):
+        return parameters
+    tables = check_parameters(parameters)
+    gate = _finite_array(parameters, "cascode_table.gate_v")
+    drain = _finite_array(parameters, "cascode_table.drain_v")
+    current = _finite_array(parameters, "cascode_table.current_a")
+    for key, grid in (("cascode_table.gate_v", gate), ("cascode_table.drain_v", drain)):
+        if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
+            raise ValueError(f"model parameter '{key}' must be a rising list of at least two voltages")
+    if current.shape != (len(gate), len(drain)):
+        raise ValueError(f"model parameter 'cascode_table.current_a' has shape {current.shape}, "
+                         f"the grids need {(len(gate), len(drain))}")
+    source = _finite_array(parameters, "cascode_table.source_v")
+    if source.shape != ():
+        raise ValueError("model parameter 'cascode_table.source_v' must be a single number")
+    cascode = CascodeTable(gate, drain, current, float(source))
+    if not (gate[0] < tables.gate_v < gate[-1] and drain[0] < float(_lookup(parameters, "cascode.drain_v")) < drain[-1]):
+        raise ValueError("the cascode's operating point lies outside its current table")
+
+    amplitude = _finite_array(parameters, "protection_blocker.amplitude_v")
+    mean = _finite_array(parameters, "protection_blocker.mean_current_a")
+    admittance = (_finite_array(parameters, "protection_blocker.y_real")
+                  + 1j * _finite_array(parameters, "protection_blocker.y_imag"))
+    if amplitude.ndim != 1 or len(amplitude) < 1 or mean.shape != amplitude.shape or admittance.shape != amplitude.shape:
+        raise ValueError("model parameters 'protection_blocker.*' must be lists of one length, at least one level")
+    order = np.argsort(amplitude)
+    amplitude, mean, admittance = amplitude[order], mean[order], admittance[order]
+    if amplitude[0] <= 0 or np.any(np.diff(amplitude) <= 0):
+        raise ValueError("model parameter 'protection_blocker.amplitude_v' must hold distinct positive amplitudes")
+    protection = ProtectionTable(
+        np.concatenate([[0.0], amplitude]),
+        np.concatenate([[complex(tables.at("protection_y", INTERFERER_HZ))], admittance]),
+        np.concatenate([[0.0], mean]))
+
+    drain_v = float(_lookup(parameters, "cascode.drain_v"))
+    bias_current, gm, gds, _ = cascode.evaluate(tables.gate_v, drain_v)
+    if gm <= 0:
+        raise ValueError(f"the cascode's table gives gm {float(gm):.4g} S at its operating point")
+    return LargeSignal(tables, stage_parameters(tables), cascode, protection, tables.gate_v, drain_v,
+                       float(bias_current), float(gm), float(gds))
+
+
+def stage_describing_function(cascode, gate_v, gate_phasor_v, drain_v, drain_phasor_v, points=CYCLE_POINTS):
+    """The cell's drain current over one cycle of vg = VG + Re(Vg exp(j t)), vd = VD + Re(Vd exp(j t)).
+
+    Returns the mean current, the fundamental phasor, the time-averaged gm and gds and the share
+    of the cycle spent outside the table, all at the source level that the table holds.
+    """
+    phase = 2 * np.pi * np.arange(points) / points
+    turn = np.exp(1j * phase)
+    current, gm, gds, outside = cascode.evaluate(gate_v + (gate_phasor_v * turn).real,
+                                                 drain_v + (drain_phasor_v * turn).real)
+    mean, fundamental = _harmonic(current, phase)
+    second = np.exp(-2j * phase)
+    return {"mean_a": mean, "fundamental_a": fundamental, "gm_s": float(np.mean(gm)),
+            "gds_s": float(np.mean(gds)), "gm_second_s": complex(np.mean(gm * second)),
+            "gds_second_s": complex(np.mean(gds * second)), "outside": float(np.mean(outside))}
+
+
+def _harmonic(values, phase):
+    """Mean and fundamental phasor of a waveform sampled over one cycle: v = V0 + Re(V1 exp(j phase))."""
+    return float(np.mean(values)), complex(2 * np.mean(values * np.exp(-1j * phase)))
+
+
+class _Blocker:
+    """The stage at the blocker's fundamental, the drain current taken from the cell's table."""
+
+    def __init__(self, large, points=CYCLE_POINTS):
+        tables, stage = large.tables, large.stage
+        omega = 2 * math.pi * INTERFERER_HZ
+        self.large = large
+        self.phase = 2 * np.pi * np.arange(points) / points
+        self.drive_ohm = (PORT_OHM + 1 / (1j * omega * tables.cdc_f) + 1j * omega * tables.lg_h + tables.lg_ohm)
+        self.gate_s = complex(tables.at("bias_y", INTERFERER_HZ)) + 1j * omega * stage.cgx_f
+        self.cgs_s = 1j * omega * stage.cgs_f
+        self.cgd_s = 1j * omega * stage.cgd_f
+        self.source_s = 1 / (tables.ls_ohm + 1j * omega * tables.ls_h) + 1j * omega * stage.cs_f
+        rfout = 1j * omega * stage.cx_f + complex(tables.at("output_protection_y", INTERFERER_HZ)) + 1 / PORT_OHM
+        self.output_share = (1 / rfout) / (1 / (1j * omega * stage.cout_f) + 1 / rfout)
+        supply = complex(_supply_impedance(tables, INTERFERER_HZ))
+        self.drain_s = (1j * omega * stage.cd_f + 1 / (tables.ld_ohm + 1j * omega * tables.ld_h + supply)
+                        + 1 / (1 / (1j * omega * stage.cout_f) + 1 / rfout))
+        # dc through ld, the supply feed and ls's loss as the drain's mean current moves
+        self.drain_ohm = tables.ld_ohm + tables.feed_ohm
+        self.source_ohm = tables.ls_ohm
+
+    def waveforms(self, x):
+        gate, source, drain = complex(x[0], x[1]), complex(x[2], x[3]), complex(x[4], x[5])
+        source_shift, drain_shift = x[6], x[7]
+        large = self.large
+        protection_s, protection_a, extrapolated = large.protection.at(abs(gate))
+        gate_dc = large.gate_v - large.tables.bias_resistance_ohm * protection_a
+        # the table holds the source at its level, so the cell sees the source's swing as the
+        # gate's and the drain's moving against it
+        cell = stage_describing_function(large.cascode, gate_dc - source_shift, gate - source,
+                                         large.drain_v + drain_shift - source_shift, drain - source, len(self.phase))
+        return {"gate": gate, "source": source, "drain": drain, "gate_dc_v": gate_dc,
+                "protection_s": protection_s, "protection_a": protection_a, "extrapolated": extrapolated, **cell}
+
+    def residual(self, x, emf_v):
+        """Kirchhoff's current law at gate, source and drain for the fundamental, and the mean drain current."""
+        wave = self.waveforms(x)
+        gate, source, drain = wave["gate"], wave["source"], wave["drain"]
+        mean, fundamental = wave["mean_a"], wave["fundamental_a"]
+        # the bulk sits at ground, so the source's swing acts through gmb as in the small-signal stage
+        device = fundamental - self.large.stage.gmb_s * source
+        at_gate = ((emf_v - gate) / self.drive_ohm - gate * (wave["protection_s"] + self.gate_s)
+                   - self.cgs_s * (gate - source) - self.cgd_s * (gate - drain))
+        at_source = device + self.cgs_s * (gate - source) - source * self.source_s
+        at_drain = device + drain * self.drain_s + self.cgd_s * (drain - gate)
+        moved = mean - self.large.drain_current_a
+        return np.array([at_gate.real, at_gate.imag, at_source.real, at_source.imag,
+                         at_drain.real, at_drain.imag,
+                         x[6] - self.source_ohm * moved, x[7] + self.drain_ohm * moved]) * PORT_OHM
+
+    def linear(self, emf_v):
+        """The same nodes with the table's gm and gds at the operating point, a start for the solver."""
+        large = self.large
+        matrix = np.array([
+            [-1 / self.drive_ohm - large.protection.admittance_s[0] - self.gate_s - self.cgs_s - self.cgd_s,
+             self.cgs_s, self.cgd_s],
+            [large.gm_s + self.cgs_s, -large.gm_s - large.gds_s - large.stage.gmb_s - self.cgs_s - self.source_s,
+             large.gds_s],
+            [large.gm_s - self.cgd_s, -large.gm_s - large.gds_s - large.stage.gmb_s, large.gds_s + self.drain_s + self.cgd_s],
+        ], dtype=complex)
+        right = np.array([-emf_v / self.drive_ohm, 0, 0], dtype=complex)
+        gate, source, drain = np.linalg.solve(matrix, right)
+        return np.array([gate.real, gate.imag, source.real, source.imag, drain.real, drain.imag, 0.0, 0.0])
+
+    def solve(self, emf_v, start, start_emf_v, steps=BLOCKER_STEPS):
+        """Follow the solution from start_emf_v up to emf_v in steps of at most 3 dB, halving a step that fails."""
+        x, reached = np.asarray(start, dtype=float), start_emf_v
+        for _ in range(steps):
+            if reached >= emf_v:
+                return x
+            step = min(emf_v, reached * math.sqrt(2)) if reached > 0 else emf_v
+            while True:
+                guess = x * (step / reached) if reached > 0 else self.linear(step)
+                result = optimize.root(self.residual, guess, args=(step,), method="hybr")
+                if result.success and np.max(np.abs(self.residual(result.x, step))) < 1e-9:
+                    x, reached = result.x, step
+                    break
+                if step - reached < 1e-3 * emf_v:
+                    raise RuntimeError(f"the stage did not converge at {step:.4g} V of blocker emf")
+                step = reached + (step - reached) / 2
+        raise RuntimeError(f"the stage did not reach {emf_v:.4g} V of blocker emf in {steps} steps")
+
+
+def probe_stage(large, gm_s, gds_s):
+    """The small-signal stage with the blocker's time-averaged gm and gds.
+
+    gm scales the measured transadmittance, so its delay stays, and the change in gds adds to the
+    output conductance. Both are exact at no blocker, where the averages are the operating point's.
+    """
+    stage = large.stage
+    return dataclasses.replace(stage, gm_s=stage.gm_s * (gm_s / large.gm_s), gout_s=stage.gout_s + (gds_s - large.gds_s))
+
+
+def probe_protection(large, protection_s):
+    """The protection's change at the probe, from its first-harmonic admittance at the blocker.
+
+    The susceptance is scaled to the probe's frequency as a capacitance's would be. The change is
+    zero at no blocker, where the first harmonic is the small-signal admittance.
+    """
+    change = protection_s - large.protection.admittance_s[0]
+    return change.real + 1j * change.imag * CENTRE_HZ / INTERFERER_HZ
+
+
+def _device_coupling(gm_s, gds_s):
+    """Nodal entries of a drain current gm (vg - vs) + gds (vd - vs) from d to s, on g, s, d and out."""
+    g, s, d = 0, 1, 2
+    coupling = np.zeros((4, 4), dtype=complex)
+    for row, sign in ((d, 1), (s, -1)):
+        coupling[row, g] += sign * gm_s
+        coupling[row, s] -= sign * (gm_s + gds_s)
+        coupling[row, d] += sign * gds_s
+    return coupling
+
+
+def probe_s21(large, stage, protection_s, gm_second_s=0j, gds_second_s=0j):
+    """The probe's S21 through the stage's averaged conductances and the blocker's image.
+
+    The blocker's second harmonic in gm and gds turns the probe at fp into a tone at 2 fb - fp
+    (2.35 GHz), which lies inside both the input match and the drain's tank, and turns it back.
+    Both tones are solved together, the image as the conjugate network at its frequency. The
+    sidebands at fp - fb and fp + fb are left out, because ld and the source's ls short them at
+    the drain and source. Without a blocker the image is uncoupled and S21 is the network's own.
+    """
+    tables = large.tables
+    image_hz = 2 * INTERFERER_HZ - CENTRE_HZ
+    change = protection_s - large.protection.admittance_s[0]
+    probe, source_branch, *_ = _nodal_matrix(tables, stage, np.array([CENTRE_HZ]),
+                                             change.real + 1j * change.imag * CENTRE_HZ / INTERFERER_HZ)
+    image, *_ = _nodal_matrix(tables, stage, np.array([image_hz]),
+                              change.real + 1j * change.imag * image_hz / INTERFERER_HZ)
+    # the table's gm is scaled to the measured transadmittance, as the averaged gm is
+    scale = large.stage.gm_s / large.gm_s
+    matrix = np.block([[probe[0], _device_coupling(scale * gm_second_s, gds_second_s)],
+                       [_device_coupling(np.conj(scale * gm_second_s), np.conj(gds_second_s)), np.conj(image[0])]])
+    drive = np.zeros(8, dtype=complex)
+    drive[0] = 1 / source_branch[0]
+    return complex(2 * np.linalg.solve(matrix, drive)[3])
 
 
 def interferer(parameters, levels_dbm=INTERFERER_LEVELS_DBM):
-    """One row a level of the 2.5 GHz interferer (list of dicts)."""
-    tables = check_parameters(parameters)
-    stage = stage_parameters(tables)
-    omega = 2 * math.pi * INTERFERER_HZ
+    """One row a level of the 2.5 GHz blocker, with the 2.65 GHz probe's gain under it (list of dicts)."""
+    large = check_large_signal(parameters)
+    tables = large.tables
+    blocker = _Blocker(large)
     period = 1 / INTERFERER_HZ
-
-    drive_ohm = PORT_OHM + 1 / (1j * omega * tables.cdc_f) + 1j * omega * tables.lg_h + tables.lg_ohm
-    _, bias_slope = _iv_curve(tables.iv_voltage_v, tables.iv_current_a)
-    # the protection's table already holds its small-signal conductance at the bias, which G1 replaces
-    linear_s = (tables.at("protection_y", INTERFERER_HZ) - float(bias_slope(np.array(tables.gate_v)))
-                + tables.at("bias_y", INTERFERER_HZ)
-                + _gate_admittance(tables, stage, INTERFERER_HZ)[0])
-
-    # m1's own large-signal behaviour is not modelled, the stage stays at its small-signal point
     rows = []
-    for level in levels_dbm:
+    # a blocker far below compression, from the linear solution, starts the climb
+    reached = math.sqrt(8 * PORT_OHM * 1e-3 * 10 ** (min([BLOCKER_START_DBM, *levels_dbm]) / 10))
+    x = blocker.solve(reached, np.zeros(8), 0.0)
+    for level in sorted(levels_dbm):
         emf = math.sqrt(8 * PORT_OHM * 1e-3 * 10 ** (level / 10))
-        amplitude, offset, large_signal = _solve_level(tables, emf, drive_ohm, linear_s)
-        extra = large_signal["gavg_s"] - float(bias_slope(np.array(tables.gate_v)))
-        network = s_parameters(tables, [CENTRE_HZ], rfin_extra_s=extra)
+        x = blocker.solve(emf, x, reached)
+        reached = emf
+        wave = blocker.waveforms(x)
+        gm, gds = wave["gm_s"], wave["gds_s"]
+        stage = probe_stage(large, gm, gds)
+        extra = probe_protection(large, wave["protection_s"])
+        amplitude, offset = abs(wave["gate"]), wave["gate_dc_v"]
+        # the junctions' noise is an estimate from their dc i-v at the blocker's swing and mean
+        junction = describing_function(tables.iv_voltage_v, tables.iv_current_a, amplitude, offset,
+                                       thermal_v=BOLTZMANN * tables.temp_k / ELECTRON_CHARGE)
+        network = s_parameters(tables, [CENTRE_HZ], rfin_extra_s=extra, stage=stage)
+        gain = probe_s21(large, stage, wave["protection_s"], wave["gm_second_s"], wave["gds_second_s"])
         nf = noise_figure_db(tables, [CENTRE_HZ], rfin_extra_s=extra,
-                             rfin_extra_noise_a2_hz=large_signal["noise_a2_hz"])
+                             rfin_extra_noise_a2_hz=junction["noise_a2_hz"], stage=stage)
         rows.append({
             "level_dbm": float(level),
             "emf_v": emf,
@@ -566,16 +794,22 @@ def interferer(parameters, levels_dbm=INTERFERER_LEVELS_DBM):
             "offset_v": offset,
             "peak_v": offset + amplitude,
             "trough_v": offset - amplitude,
-            "g1_s": large_signal["g1_s"],
-            "gavg_s": large_signal["gavg_s"],
-            "mean_current_a": large_signal["i0_a"],
-            "s21_db": _db(network.s[0, 1, 0]),
+            "g1_s": wave["protection_s"].real,
+            "protection_mean_a": wave["protection_a"],
+            "protection_extrapolated": wave["extrapolated"],
+            "drain_amplitude_v": abs(wave["drain"]),
+            "rfout_amplitude_v": abs(wave["drain"] * blocker.output_share),
+            "gm_ratio": gm / large.gm_s,
+            "gds_s": gds,
+            "outside_table": wave["outside"],
+            "s21_db": _db(gain),
+            "averaged_s21_db": _db(network.s[0, 1, 0]),
             "s11_db": _db(network.s[0, 0, 0]),
             "nf_db": float(nf[0]),
             "period_s": period,
             "clamp_delay_s": tables.clamp_delay_s,
             # a clamp slower than a quarter period cannot follow the tone, so the upper diode feeds
-            # the rail that the decap holds, as in the I-V taken with vdd held
+            # the rail that the decap holds, as in the transient block run with vdd held
             "clamp_follows": tables.clamp_delay_s <= period / 4,
         })
     return rows

@@ -47,6 +47,33 @@ CLAMP_EDGE_S = 500e-12
 CLAMP_STOP_S = 40e-9
 CLAMP_STEP_S = 5e-12
 
+# the cascode's large-signal drain current, gate and drain swept with the source held
+TABLE_GATE_START_V = -1.5
+TABLE_GATE_STOP_V = 3.5
+TABLE_GATE_STEP_V = 0.025
+TABLE_DRAIN_START_V = -2.0
+TABLE_DRAIN_STOP_V = 5.0
+TABLE_DRAIN_STEP_V = 0.05
+
+# the protection under the blocker, each level a transient of its own
+BLOCKER_HZ = 2.5e9
+BLOCKER_LEVELS_DBM = (0.0, 10.0, 20.0)
+BLOCKER_START_S = 20e-9
+BLOCKER_RAMP_S = 20e-9
+# rfin's mean settles through rb and cdc (0.44 us) and ddn's stored charge builds with its
+# 700 ns transit time, so the window opens as late as in the transistor bench
+BLOCKER_SETTLE_S = 2.2e-6
+BLOCKER_CYCLES = 50
+BLOCKER_HELD_S = 10e-9
+# ddn's reverse knee stops a transient wherever the blocker drags it through slowly. gmin is
+# added once to each folded device, a 180th of what an island would see, so 2e-7 moves rfin
+# by about 1%; the run stops where rfin's level moves by more than BLOCKER_SHIFT_PCT
+BLOCKER_GMIN = (None, 1e-7, 2e-7)
+BLOCKER_SHIFT_PCT = 2.0
+# the folded protection's dc current against the islands' own i-v
+FOLD_TOLERANCE = 0.01
+FOLD_CHECK_V = (-1.0, 2.0, 3.0)
+
 CONTROL = """.control
 set num_threads=1
 set wr_singlescale
@@ -488,6 +515,245 @@ wrdata clamp.txt v(supply) i(vsense)
 """
 
 
+def cascode_table_deck(gate_v, drain_v, source_v):
+    return f"""
+* s held at its level on ls, vcas from the bias block
+Vs s 0 dc {source_v:.9g}
+Vg g 0 dc {gate_v:.9g}
+Vd d 0 dc {drain_v:.9g}
+Vout out 0 dc 0
+{powered_bias(gate_v)}Xcell g s vcas d out 0 cascode
+
+{CONTROL}dc vd {TABLE_DRAIN_START_V} {TABLE_DRAIN_STOP_V} {TABLE_DRAIN_STEP_V} vg {TABLE_GATE_START_V} {TABLE_GATE_STOP_V} {TABLE_GATE_STEP_V}
+wrdata cascode_table.txt i(vd)
+.endc
+"""
+
+
+def table_grid(start, stop, step):
+    return np.linspace(start, stop, int(round((stop - start)/step)) + 1)
+
+
+def read_cascode_table(path):
+    """Drain current into the cell, [gate][drain], from a nested dc sweep with the drain inside."""
+    gate = table_grid(TABLE_GATE_START_V, TABLE_GATE_STOP_V, TABLE_GATE_STEP_V)
+    drain = table_grid(TABLE_DRAIN_START_V, TABLE_DRAIN_STOP_V, TABLE_DRAIN_STEP_V)
+    table = read_table(path, 2)
+    if len(table) != len(gate)*len(drain):
+        raise MeasurementError(f"{path}: {len(table)} points, expected {len(gate)} gate by {len(drain)} drain")
+    check_grid(table[:, 0], np.tile(drain, len(gate)))
+    # ngspice's branch current flows into the source's positive node, out of the drain
+    return gate, drain, -table[:, 1].reshape(len(gate), len(drain))
+
+
+def fold_protection(netlist, name="esd_rfin_folded"):
+    """esd_rfin with its identical islands joined into one instance a group (text, island count)."""
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(r"^\.subckt\s+esd_rfin\s+(.*?)$(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise MeasurementError(f"{netlist}: no subcircuit esd_rfin")
+    groups, kept = {}, []
+    for line in body.group(2).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0] in "cC" and len(fields) == 4:
+            kept.append(line.strip())
+        elif fields[0][0] in "xX" and len(fields) == 6 and fields[3].lower() in ("dantenna", "dpantenna"):
+            key = (fields[1], fields[2], fields[3].lower(), fields[4].lower(), fields[5].lower())
+            groups[key] = groups.get(key, 0) + 1
+        else:
+            raise MeasurementError(f"{netlist}: esd_rfin holds {line.strip()!r}, which the fold does not know")
+    if not groups:
+        raise MeasurementError(f"{netlist}: esd_rfin holds no antenna diodes")
+    # m on the kit's own diode subcircuit; the fold is checked against the islands' dc i-v
+    lines = [f".subckt {name} {body.group(1).strip()}"] + kept
+    lines += [f"Xgroup{k} {a} {b} {model} {l} {w} m={count}"
+              for k, ((a, b, model, l, w), count) in enumerate(sorted(groups.items()))]
+    return "\n".join(lines + [f".ends {name}", ""]), sum(groups.values())
+
+
+def check_fold(voltage_v, folded_a, islands_a, tolerance=FOLD_TOLERANCE):
+    for v, folded, island in zip(voltage_v, folded_a, islands_a):
+        if not abs(folded - island) <= tolerance*abs(island):
+            raise MeasurementError(f"the folded protection carries {folded:.5g} A at {v:g} V against "
+                                   f"{island:.5g} A on its islands")
+
+
+def fold_check_deck(folded):
+    # each op makes a plot of its own, so the currents are carried in shell variables
+    points = "\n".join(f"alter vrfin dc = {v}\nop\nlet current = -i(vrfin)\nset current_{k} = $&current"
+                       for k, v in enumerate(FOLD_CHECK_V))
+    names = " ".join(f"current_{k}" for k in range(len(FOLD_CHECK_V)))
+    vectors = "\n".join(f"let current_{k} = $current_{k}" for k in range(len(FOLD_CHECK_V)))
+    return f"""
+.include "{folded}"
+Vrfin rfin 0 dc 0
+Vsupply vdd 0 {{vdd}}
+Xprotect rfin vdd 0 stack esd_rfin_folded
+Xwell stack 0 stack_well
+
+{CONTROL}{points}
+{vectors}
+print {names} > fold_check.txt
+.endc
+"""
+
+
+def emf_v(level_dbm):
+    return math.sqrt(8*PORT_OHM*1e-3*10**(level_dbm/10))
+
+
+def blocker_window():
+    start = BLOCKER_START_S + BLOCKER_RAMP_S + BLOCKER_SETTLE_S
+    return start, start + BLOCKER_CYCLES/BLOCKER_HZ
+
+
+def protection_blocker_deck(folded, level_dbm, gate_v, drain_v, ls_h, gmin, name):
+    window_from, window_to = blocker_window()
+    options = "method=trap reltol=1e-4" + (f" gmin={gmin:.3g}" if gmin else "")
+    omega = f"2*3.14159265358979*{BLOCKER_HZ:.6g}"
+    return f"""
+.include "{folded}"
+* rfin's other loads as in the lna: the bias block through rb, and m1's gate on ls with the
+* cascode's drain held, because m2's source holds m1's drain low against the drain's swing
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref {IREF_A}
+Venable enable 0 {{vdd}}
+Renable enable en 1k
+Xbias iref en rfin vcas vdd 0 bias
+Vsense rfin protected 0
+Xprotect protected vdd 0 stack esd_rfin_folded
+Xwell stack 0 stack_well
+Xcell rfin s vcas d out 0 cascode
+Xls s 0 inductor_q10 l={ls_h:.6g}
+Vd d 0 dc {drain_v:.9g}
+Vout out 0 dc 0
+
+* the blocker's emf behind the port, cdc and lg, ramped over {BLOCKER_RAMP_S*1e9:g} ns
+Rsource port source {PORT_OHM}
+Xinput source rfin input_network
+Bport port 0 v = {emf_v(level_dbm):.9g}*min(max(time-{BLOCKER_START_S:.6g},0)/{BLOCKER_RAMP_S:.6g},1)*sin({omega}*max(time-{BLOCKER_START_S:.6g},0))
+
+{CONTROL}op
+let reference_rfin_v = v(rfin)
+set reference_rfin = $&reference_rfin_v
+option {options}
+save v(rfin) i(vsense)
+tran 2p {window_to:.9g}
+meas tran held_rfin_v avg v(rfin) from={BLOCKER_START_S - BLOCKER_HELD_S:.6g} to={BLOCKER_START_S:.6g}
+meas tran held_current_a avg i(vsense) from={BLOCKER_START_S - BLOCKER_HELD_S:.6g} to={BLOCKER_START_S:.6g}
+let cosine = cos({omega}*(time-{BLOCKER_START_S:.6g}))
+let sine = sin({omega}*(time-{BLOCKER_START_S:.6g}))
+let rfin_cosine = v(rfin)*cosine
+let rfin_sine = v(rfin)*sine
+let current_cosine = i(vsense)*cosine
+let current_sine = i(vsense)*sine
+meas tran rfin_mean_v avg v(rfin) from={window_from:.9g} to={window_to:.9g}
+meas tran current_mean_a avg i(vsense) from={window_from:.9g} to={window_to:.9g}
+meas tran rfin_cosine_v avg rfin_cosine from={window_from:.9g} to={window_to:.9g}
+meas tran rfin_sine_v avg rfin_sine from={window_from:.9g} to={window_to:.9g}
+meas tran current_cosine_a avg current_cosine from={window_from:.9g} to={window_to:.9g}
+meas tran current_sine_a avg current_sine from={window_from:.9g} to={window_to:.9g}
+let covered_s = time[length(time)-1]
+let reference_rfin_v = $reference_rfin
+print reference_rfin_v held_rfin_v held_current_a rfin_mean_v current_mean_a rfin_cosine_v rfin_sine_v current_cosine_a current_sine_a covered_s > {name}.txt
+.endc
+"""
+
+
+BLOCKER_VALUES = ("reference_rfin_v", "held_rfin_v", "held_current_a", "rfin_mean_v", "current_mean_a",
+                  "rfin_cosine_v", "rfin_sine_v", "current_cosine_a", "current_sine_a", "covered_s")
+
+
+def blocker_phasors(values):
+    """RFIN's fundamental phasor and the protection's admittance and mean current from one run.
+
+    With v = V0 + Re(V1 exp(j w t)), the window's averages of v cos and v sin are Re V1 / 2 and
+    -Im V1 / 2. The mean current is taken against the one before the blocker, so that it is zero
+    without a blocker.
+    """
+    _, window_to = blocker_window()
+    if values["covered_s"] < window_to*(1 - 1e-6):
+        raise MeasurementError(f"the run ends at {values['covered_s']*1e9:.4g} ns, before its window")
+    rfin = 2*(values["rfin_cosine_v"] - 1j*values["rfin_sine_v"])
+    current = 2*(values["current_cosine_a"] - 1j*values["current_sine_a"])
+    if abs(rfin) <= 0:
+        raise MeasurementError("rfin carries no blocker")
+    shift = abs(values["held_rfin_v"]/values["reference_rfin_v"] - 1)*100
+    return {
+        "amplitude_v": abs(rfin),
+        "admittance_s": current/rfin,
+        "mean_current_a": values["current_mean_a"] - values["held_current_a"],
+        "rfin_mean_v": values["rfin_mean_v"],
+        "rfin_shift_pct": shift,
+    }
+
+
+def protection_blocker_run(runs, folded, level_dbm, gate_v, drain_v, ls_h):
+    """One level, with the smallest gmin that carries ngspice through ddn's knee."""
+    name = f"protection_blocker_{level_dbm:g}dbm".replace("-", "minus").replace(".", "p")
+    problems = []
+    for gmin in BLOCKER_GMIN:
+        try:
+            runs.run(name, f"esd_rfin under a {level_dbm:g} dBm blocker at 2.5 GHz",
+                     protection_blocker_deck(folded, level_dbm, gate_v, drain_v, ls_h, gmin, name),
+                     (f"{name}.txt",), ("wiring.sp", "bench_networks.sp"))
+        except MeasurementError as error:
+            log = runs.path(f"blocks_{name}.log")
+            stalled = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                       if "timestep too small" in line.lower()] if log.is_file() else []
+            if not stalled:
+                raise
+            problems.append(f"gmin {gmin or 'default'}: {stalled[0]}")
+            continue
+        result = blocker_phasors(read_values(runs.path(f"{name}.txt"), BLOCKER_VALUES))
+        if result["rfin_shift_pct"] > BLOCKER_SHIFT_PCT:
+            raise MeasurementError(f"gmin {gmin:.3g} moves rfin by {result['rfin_shift_pct']:.3g}% at "
+                                   f"{level_dbm:g} dBm, more than {BLOCKER_SHIFT_PCT:g}%")
+        result["gmin"] = gmin or 0.0
+        return result
+    raise MeasurementError(f"no gmin carries the protection at {level_dbm:g} dBm: " + "; ".join(problems))
+
+
+def large_signal_parameters(runs, parameters, levels_dbm=BLOCKER_LEVELS_DBM):
+    """The cascode's drain current table and the protection under the blocker at each level."""
+    gate_v = parameters["cascode.gate_v"]
+    drain_v = parameters["cascode.drain_v"]
+    source_v = parameters["cascode.source_v"]
+
+    runs.run("cascode_table", "large-signal drain current of the cascode",
+             cascode_table_deck(gate_v, drain_v, source_v), ("cascode_table.txt",))
+    gate, drain, current = read_cascode_table(runs.path("cascode_table.txt"))
+    parameters.update({"cascode_table.gate_v": gate.tolist(), "cascode_table.drain_v": drain.tolist(),
+                       "cascode_table.current_a": current.tolist(), "cascode_table.source_v": source_v})
+
+    folded_text, islands = fold_protection(runs.netlist)
+    folded = runs.path("protection_folded.sp")
+    folded.write_text(folded_text)
+    runs.run("fold_check", "dc current of the folded esd_rfin", fold_check_deck(folded),
+             ("fold_check.txt",), ("wiring.sp",))
+    names = [f"current_{k}" for k in range(len(FOLD_CHECK_V))]
+    values = read_values(runs.path("fold_check.txt"), names)
+    islands_a = np.interp(FOLD_CHECK_V, parameters["protection_iv.voltage_v"], parameters["protection_iv.current_a"])
+    check_fold(FOLD_CHECK_V, [values[name] for name in names], islands_a)
+
+    ls_h = read_passives()["passives.ls_h"]
+    rows = [protection_blocker_run(runs, folded, level, gate_v, drain_v, ls_h) for level in levels_dbm]
+    admittance = np.array([row["admittance_s"] for row in rows])
+    parameters.update({
+        "protection_blocker.islands": islands,
+        "protection_blocker.level_dbm": [float(level) for level in levels_dbm],
+        "protection_blocker.amplitude_v": [row["amplitude_v"] for row in rows],
+        "protection_blocker.y_real": admittance.real.tolist(),
+        "protection_blocker.y_imag": admittance.imag.tolist(),
+        "protection_blocker.mean_current_a": [row["mean_current_a"] for row in rows],
+        "protection_blocker.rfin_mean_v": [row["rfin_mean_v"] for row in rows],
+        "protection_blocker.rfin_shift_pct": [row["rfin_shift_pct"] for row in rows],
+        "protection_blocker.gmin": [row["gmin"] for row in rows],
+    })
+    return parameters
+
 # runs
 
 class Runs:
@@ -512,7 +778,8 @@ class Runs:
         return self.folder / name
 
 
-def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=None):
+def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=None,
+                     blocker_levels_dbm=BLOCKER_LEVELS_DBM):
     runs = Runs(folder, header, netlist)
     parameters = {"corner": corner, "vdd_v": float(vdd_v), "temp_c": float(temp_c),
                   "frequency_hz": expected_frequency().tolist()}
@@ -617,6 +884,7 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
     parameters["clamp.delay_s"] = delay
 
     parameters.update(read_passives())
+    large_signal_parameters(runs, parameters, blocker_levels_dbm)
     if seconds is not None:
         seconds.update(runs.seconds)
     return parameters
@@ -647,14 +915,14 @@ def figures(parameters):
     }
 
 
-def environment_parameters(seconds=None):
+def environment_parameters(seconds=None, blocker_levels_dbm=BLOCKER_LEVELS_DBM):
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError(f"not set: {', '.join(missing)}")
     return block_parameters(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                            float(os.environ["SIGNOFF_TEMP"]), seconds)
+                            float(os.environ["SIGNOFF_TEMP"]), seconds, blocker_levels_dbm)
 
 
 def main():

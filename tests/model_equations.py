@@ -102,7 +102,31 @@ def build_parameters(case=CASE, frequency_hz=FREQUENCY_HZ):
     parameters["clamp.delay_s"] = case["clamp"]["delay_s"]
     for key, value in case["passives"].items():
         parameters["passives." + key] = value
+    put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"])
     return parameters
+
+
+def put_large_signal(parameters, case, protection_real, protection_imag, square_law=True):
+    """A square-law cell at the case's gm and current, and a protection that conducts with amplitude."""
+    cascode = case["cascode"]
+    gate = np.linspace(-1.5, 3.5, 501)
+    drain = np.linspace(-2.0, 5.0, 141)
+    overdrive = 2 * cascode["drain_current_a"] / cascode["gm_s"]
+    if square_law:
+        scale = cascode["gm_s"] ** 2 / (4 * cascode["drain_current_a"])
+        channel = scale * np.maximum(gate - cascode["gate_v"] + overdrive, 0) ** 2
+    else:
+        channel = cascode["drain_current_a"] + cascode["gm_s"] * (gate - cascode["gate_v"])
+    current = channel[:, None] + cascode["gout_s"] * (drain - cascode["drain_v"])[None, :]
+    parameters.update({"cascode_table.gate_v": gate.tolist(), "cascode_table.drain_v": drain.tolist(),
+                       "cascode_table.current_a": current.tolist(), "cascode_table.source_v": 0.0})
+    at = int(np.argmin(np.abs(np.asarray(parameters["frequency_hz"]) - amplifier.INTERFERER_HZ)))
+    small = complex(protection_real[at], protection_imag[at])
+    admittance = small + np.array([0.0, 1e-3, 5e-3])
+    parameters.update({"protection_blocker.amplitude_v": [1.0, 3.0, 10.0],
+                       "protection_blocker.y_real": admittance.real.tolist(),
+                       "protection_blocker.y_imag": admittance.imag.tolist(),
+                       "protection_blocker.mean_current_a": [0.0, 1e-6, 2e-5]})
 
 
 def ideal_case(cgs=1e-12, gm=0.05, ls=1e-9):
@@ -444,26 +468,35 @@ def test_diode_describing_function():
 # interferer
 
 def test_interferer_linear_protection():
+    # a linear cell and a protection of 500 ohm at every amplitude: the blocker solves the small-signal
+    # network, rfin keeps its bias, and the probe sees the small-signal S21
     case = ideal_case()
-    case["bias"]["dc_resistance_ohm"] = 10e3
+    case["cascode"]["gm_s"] = 0.05
     parameters = build_parameters(case)
     resistance = 500.0
-    voltage = np.linspace(-3, 6, 91)
-    parameters["protection_iv.voltage_v"] = voltage.tolist()
-    parameters["protection_iv.current_a"] = (voltage / resistance).tolist()
     put_complex(parameters, "protection.y", np.full(len(FREQUENCY_HZ), 1 / resistance + 0j))
+    put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"],
+                     square_law=False)
+    parameters["protection_blocker.y_real"] = [1 / resistance] * 3
+    parameters["protection_blocker.y_imag"] = [0.0] * 3
+    parameters["protection_blocker.mean_current_a"] = [0.0] * 3
 
     omega = 2 * math.pi * 2.5e9
     lg = case["passives"]["lg_h"]
     gate = 1 / (1 / (1j * omega * 1e-12) + 1j * omega * 1e-9 + 0.05 * 1e-9 / 1e-12)
     drive = 50 + 1j * omega * lg + 1 / (1j * omega * 1.0)
-    rows = amplifier.interferer(parameters, [0.0, 10.0, 31.0])
+    small = amplifier.figures(parameters)["s21_db"]
+    # the gate stays inside the cell's table, past which its current is held; the lossless drain
+    # leaves the table too, but there the current follows the edge's slope, which is exact here
+    rows = amplifier.interferer(parameters, [-10.0, 0.0])
     for row in rows:
+        if not (-1.5 < row["trough_v"] and row["peak_v"] < 3.5):
+            raise AssertionError(f"the gate leaves the table at {row['level_dbm']} dBm")
         emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (row["level_dbm"] / 10))
         close(row["amplitude_v"], emf / abs(1 + drive * (1 / resistance + gate)), relative=1e-6)
-        close(row["offset_v"], 0.62 / (1 + 10e3 / resistance), relative=1e-6)
-        close(row["g1_s"], 1 / resistance, relative=1e-6)
-        close(row["gavg_s"], 1 / resistance, relative=1e-6)
+        close(row["offset_v"], 0.62, relative=1e-9)
+        close(row["g1_s"], 1 / resistance, relative=1e-9)
+        close(row["s21_db"], small, absolute=1e-9)
         close(row["peak_v"], row["offset_v"] + row["amplitude_v"], relative=1e-12)
         close(row["trough_v"], row["offset_v"] - row["amplitude_v"], relative=1e-12)
 
@@ -474,14 +507,10 @@ def test_interferer_diodes():
     peaks = [row["peak_v"] for row in rows]
     if not all(later > earlier for earlier, later in zip(peaks, peaks[1:])):
         raise AssertionError(f"rfin peaks do not rise with the level: {peaks}")
-    low = amplifier.describing_function(parameters["protection_iv.voltage_v"],
-                                        parameters["protection_iv.current_a"], 0.0, 0.62)
-    if not rows[-1]["g1_s"] > 100 * max(low["g1_s"], 1e-12):
-        raise AssertionError("the protection does not conduct at 31 dBm")
+    if not rows[-1]["s21_db"] < rows[0]["s21_db"] - 3:
+        raise AssertionError("the probe's gain does not fall under a 31 dBm blocker")
     if not rows[-1]["offset_v"] < 0.62:
-        raise AssertionError("the rectified current does not pull rfin's bias down")
-    if not rows[-1]["s21_db"] < rows[0]["s21_db"]:
-        raise AssertionError("the conducting protection does not lower S21")
+        raise AssertionError("the protection's mean current does not pull rfin's bias down")
     if rows[0]["clamp_follows"]:
         raise AssertionError("a 1.5 ns clamp is said to follow a 400 ps interferer")
 
