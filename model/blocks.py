@@ -57,7 +57,7 @@ TABLE_DRAIN_STEP_V = 0.05
 
 # the protection under the blocker, each level a transient of its own
 BLOCKER_HZ = 2.5e9
-BLOCKER_LEVELS_DBM = (0.0, 10.0, 20.0)
+BLOCKER_LEVELS_DBM = (0.0, 20.0)
 BLOCKER_START_S = 20e-9
 BLOCKER_RAMP_S = 20e-9
 # rfin's mean settles through rb and cdc (0.44 us) and ddn's stored charge builds with its

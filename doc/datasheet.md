@@ -143,7 +143,7 @@ The protection's Im(Y)/omega at 2.65 GHz is well below its 100 MHz capacitance, 
 
 ## CW interferer
 
-The model applies a CW tone at 2.5 GHz from the 50 ohm port, from 0 to 31 dBm of available power. The protection's DC I-V acts as a large-signal conductance (its describing function) at each amplitude, and its mean current shifts RFIN's bias through the bias resistor. Gain, S11 and NF at 2.65 GHz are then taken with the protection's cycle-averaged conductance and its noise in shunt at RFIN. The interferer's noise is the junctions' shot noise seen through the cards' series resistance, plus that resistance's thermal noise. M1's own large-signal behaviour, the junctions' charge and the harmonics of RFIN are not in the model. The clamp's turn-on delay (1.4 to 3.7 ns) is far longer than a quarter of the tone's period (100 ps), so the clamp does not follow the tone, and the upper diode feeds the rail that the decap holds.
+The model applies a CW tone at 2.5 GHz from the 50 ohm port, from 0 to 31 dBm of available power, and gives the gain of a small probe at 2.65 GHz under it. The stage is solved at the tone's fundamental from the cascode cell's large-signal drain current, with the drain's load line and Ls, and the probe sees its gm and gds averaged over the cycle together with the image at 2.35 GHz that their second harmonic couples back. The protection enters as its first-harmonic admittance and mean current from transient block runs of esd_rfin at 0 and 20 dBm, and RFIN's mean is the bias less Rb times that mean current. The NF under the tone is an estimate from the junctions' DC I-V at the tone's amplitude. The clamp's turn-on delay (1.4 to 3.7 ns) is far longer than a quarter of the tone's period (100 ps), so the clamp does not follow the tone, and the upper diode feeds the rail that the decap holds. At tt the model gives -1.38 dB at 0 dBm, -9.88 dB at 10 dBm and -15.80 dB at 20 dBm (model bench at tt, commit b3c3109, extracted block runs), where a held-out transient of the extracted LNA gave 0.8 dB, -7.9 dB and -12.3 dB (design notes, The model under a blocker). The table and the plot below were made by the earlier model, which held M1 at its small-signal point and took the protection's DC I-V, and are replaced by the next `make interferer` and `make plots`.
 
 | Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN highest and lowest at 30 dBm, model | RFIN peak magnitude at 30 dBm, transistors |
 |---|---|---|---|---|---|---|

@@ -465,3 +465,38 @@ The model first took the protection's noise under an interferer as 2 q I of its 
 | fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V, -18.3 V | 30.2 V |
 
 The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The cw bench's figure is a magnitude, and at tt its waveform (written by the same bench, run by `make plots`) swings from +24.7 V to -30.2 V about a mean near 0 V over the 500 ns of interferer. The model puts the highest RFIN 0.9 V above the transient's but the lowest 12 V short of it, because its junctions rectify. Taken from their DC I-V, Ddn's larger share of the conduction draws a mean current out of RFIN, which lifts RFIN's bias by 3.2 V through Rb. In the transient the cards' 700 ns transit time stores each half cycle's charge, the junctions hardly rectify at 2.5 GHz, and the waveform carries the harmonics that the describing function leaves out. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
+
+## The model under a blocker
+
+Under a 2.5 GHz blocker the model solves the stage at the blocker's fundamental. The cascode cell's drain current is tabulated from a dc sweep of the cell at the corner (gate -1.5 to 3.5 V in 25 mV steps, drain -2 to 5 V in 50 mV steps, the source held at the level that Ls sets and vcas on the bias block). The gate, source and drain phasors are solved together with the drain's mean current, so that the fundamental of the tabulated current meets the drain's load line (Ld to the supply node, Cd, Cout into esd_rfout and 50 ohm) and the source's Ls, with the gate driven from the port through Cdc and Lg. Past the gate's range the current is held at the edge, and past the drain's range it follows the edge's slope. Harmonic voltages at the nodes are left out.
+
+The probe at 2.65 GHz sees the stage's gm and gds averaged over the blocker's cycle, which scale the measured transadmittance and add to the output conductance in the small-signal network. The second harmonic of gm and gds also turns the probe into a tone at 2 fb - fp (2.35 GHz), which lies inside both the input match and the drain's tank, and back again. That image is solved with the probe as a second set of nodes. The sidebands at fp - fb and fp + fb are left out, because Ld and Ls short them at the drain and source. Without a blocker the image is uncoupled and the probe's gain is the model's S21 exactly.
+
+The protection enters as its first-harmonic admittance and mean current from a transient block run of esd_rfin at each level (0 and 20 dBm), driven through the port, Cdc and Lg with the bias block through Rb and M1's gate on Ls (its drain held) beside it, and measured over 50 cycles from 2.2 us after a 20 ns ramp. Both are interpolated against RFIN's amplitude and held past the largest run, where the row is marked as extrapolated. RFIN's mean is the bias less Rb times the change in the mean current. The noise figure under the blocker is an estimate from the junctions' DC I-V at that amplitude and mean. The run folds esd_rfin's 390 islands into one instance of the kit's card a group (m on the card's subcircuit), which is checked against the islands' DC I-V at -1, 2 and 3 V to 1%. Folded, the run is some six times faster, and gmin acts once a group instead of once an island. Ddn's reverse knee still stops the ramp at 10 and 20 dBm with the default gmin, so the run takes the smallest of 1e-7 and 2e-7 that carries it, and fails if RFIN's level before the blocker moves by more than 2% from an operating point under the default options (0.51% at 1e-7, 0.98% at 2e-7 at tt).
+
+The cards' 700 ns transit time keeps the protection close to linear under the blocker. At tt the run gave 0.40 mS of first-harmonic conductance at 0 dBm (0.97 V at RFIN), as small-signal, and 1.51 mS at 20 dBm (9.4 V), with RFIN's mean at 0.56 V and 1.50 V against 0.576 V before the blocker. The DC I-V had lifted RFIN's mean by 3.2 V at 30 dBm.
+
+The figures below come from the model bench at tt (`signoff sim signoff/lna.toml model --corner tt --samples 0`) on the extracted macro at commit b3c3109, whose protection runs were at 0, 10 and 20 dBm. Computed again from the same run's parameters with the 0 and 20 dBm rows alone, which the bench now runs, the gain moves by at most 0.3 dB (at 10 dBm). The transistor figures are the held-out transient of the extracted LNA at tt with a -40 dBm probe (design review, case 46). No transistor blocker bench was run here. A scratch deck of the whole LNA with the protection folded stopped at 23.6 ns in the ramp of a 0 dBm blocker with the default gmin (timestep too small at the ground source's branch), so it gave no figure.
+
+| Blocker | Probe gain, model | Probe gain, held-out transient | RFIN mean, model | RFIN amplitude, model |
+|---|---|---|---|---|
+| none | 18.88 dB | 18.4 dB | 0.576 V | |
+| 0 dBm | -1.38 dB | 0.8 dB | 0.62 V | 1.22 V |
+| 10 dBm | -9.88 dB | -7.9 dB | 1.01 V | 3.46 V |
+| 20 dBm | -15.80 dB | -12.3 dB | 1.55 V | 10.1 V, extrapolated |
+| 30 dBm | -18.66 dB | about -24 dB | 1.55 V | 32.0 V, extrapolated |
+
+The model's input 1 dB compression point lies near -20 dBm (18.09 dB at -20 dBm against 18.88 dB small-signal), beside -18.7 dBm in the held-out transient. At -20 dBm the drain already swings 0.78 V, and at -10 dBm it reaches -0.05 V, where the cascode leaves saturation for part of the cycle.
+
+The model bench took 7.7 minutes of one core at tt with three protection runs (463 s of CPU against 19 s before, the three runs 136 s, 139 s and 178 s on a shared machine), so it now runs 0 and 20 dBm only, about 5.6 minutes by the same run's times (not run again). The post script `model/blocker_model.py` runs the same blocks with one protection run at the transistor bench's own level.
+
+### Attempts at the probe's gain under a blocker
+
+The probe's gain is held to the transistors within 2 dB at 0 dBm and 3 dB at 20 dBm. Against the held-out transient at tt:
+
+| Attempt | What changed | 0 dBm | 10 dBm | 20 dBm |
+|---|---|---|---|---|
+| 1 | gm and gds averaged over the cycle in the small-signal network | -5.86 dB (6.7 dB low) | -13.08 dB | -17.65 dB (5.4 dB low) |
+| 2, kept | as 1, with the image at 2 fb - fp solved beside the probe | -1.38 dB (2.2 dB low) | -9.88 dB | -15.80 dB (3.5 dB low) |
+
+In attempt 1 the averaged gds (83 mS at 0 dBm) loads the drain for the whole cycle, where in the transistors the drain conducts only while the cascode is out of saturation and its voltage is chopped rather than shorted. The image in attempt 2 restores most of that. Attempt 2 still misses both bounds against the held-out figures, by about 0.2 dB at 0 dBm and 0.5 dB at 20 dBm. The sidebands at fp - fb and fp + fb, the gate's nonlinear capacitance and the drain's harmonic voltages are the parts of the stage still left out. A third attempt waits for the transistor blocker bench's own figures at every corner.
