@@ -488,7 +488,7 @@ The figures below come from the model bench at tt (`signoff sim signoff/lna.toml
 
 The model's input 1 dB compression point lies near -20 dBm (18.09 dB at -20 dBm against 18.88 dB small-signal), beside -18.7 dBm in the held-out transient. At -20 dBm the drain already swings 0.78 V, and at -10 dBm it reaches -0.05 V, where the cascode leaves saturation for part of the cycle.
 
-The model bench took 7.7 minutes of one core at tt with three protection runs (463 s of CPU against 19 s before, the three runs 136 s, 139 s and 178 s on a shared machine), so it now runs 0 and 20 dBm only, about 5.6 minutes by the same run's times (not run again). The post script `model/blocker_model.py` runs the same blocks with one protection run at the transistor bench's own level.
+The model bench took 7.7 minutes of one core at tt with three protection runs (463 s of CPU against 19 s before, the three runs 136 s, 139 s and 178 s on a shared machine), so it now runs 0 and 20 dBm only, about 5.6 minutes by the same run's times (not run again). The post script `model/blocker_model.py` runs the same blocks with one protection run at the transistor bench's own level, in a folder `model` of the bench's run folder. Run by hand at tt on the block netlists of that model run, with a blocker.txt that held the held-out figures at 0 dBm, it printed model_probe_gain_db = -1.29 dB, probe_gain_error_db = 2.09 dB and model_rfin_mean_v = 0.569 V in 2.1 minutes of one core.
 
 ### Attempts at the probe's gain under a blocker
 
