@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import amplifier  # noqa: E402
-from model_equations import build_parameters, close, ideal_case, noiseless_case  # noqa: E402
+from model_equations import build_parameters, close, ideal_case, noiseless_case, put_large_signal  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -252,30 +252,81 @@ def test_rectifier_describing_function():
     close(figures["g1_s"], g1, relative=1e-3)
 
 
-def test_interferer_solves_with_first_harmonic():
-    # rb of 0 holds rfin's mean at the gate level, so the tone alone sets the rectifier's angle
+def flat_protection(parameters):
+    """The protection's blocker table held at its small-signal admittance, with no mean current."""
+    at = int(np.argmin(np.abs(np.asarray(parameters["frequency_hz"]) - amplifier.INTERFERER_HZ)))
+    small = complex(parameters["protection.y_real"][at], parameters["protection.y_imag"][at])
+    parameters.update({"protection_blocker.y_real": [small.real] * 3,
+                       "protection_blocker.y_imag": [small.imag] * 3,
+                       "protection_blocker.mean_current_a": [0.0] * 3})
+    return small
+
+
+def test_interferer_takes_protection_first_harmonic():
+    # a linear cell and rb of 0 leave the protection's first harmonic y(A) as the only
+    # nonlinearity: A |1 + Zdrive (Ygate + y(A))| = emf, with y interpolated in the table
     case = ideal_case()
     case["bias"]["dc_resistance_ohm"] = 0.0
     parameters = build_parameters(case)
-    knee, resistance = 1.0, 50.0
-    voltage, current = rectifier(knee, resistance)
-    parameters["protection_iv.voltage_v"] = voltage.tolist()
-    parameters["protection_iv.current_a"] = current.tolist()
+    put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"],
+                     square_law=False)
+    amplitudes = [1.0, 3.0, 10.0]
+    conductance = [2e-3, 8e-3, 20e-3]
+    parameters.update({"protection_blocker.amplitude_v": amplitudes,
+                       "protection_blocker.y_real": conductance,
+                       "protection_blocker.y_imag": [0.0] * 3,
+                       "protection_blocker.mean_current_a": [0.0] * 3})
 
     omega = 2 * math.pi * 2.5e9
     drive = 50 + 1 / (1j * omega * 1.0) + 1j * omega * case["passives"]["lg_h"]
     gate = 1 / (1 / (1j * omega * CGS) + 1j * omega * LS + GM * LS / CGS)
-    rows = amplifier.interferer(parameters, [5.0, 10.0, 20.0])
-    apart = 0.0
+    rows = amplifier.interferer(parameters, [0.0, 5.0, 10.0])
     for row in rows:
+        amplitude = row["amplitude_v"]
+        first = np.interp(amplitude, [0.0] + amplitudes, [0.0] + conductance)
         close(row["offset_v"], case["cascode"]["gate_v"], relative=1e-6)
-        g1, gavg, _ = rectifier_figures(row["offset_v"], row["amplitude_v"], knee, resistance)
-        close(row["g1_s"], g1, relative=1e-3)
-        close(row["gavg_s"], gavg, relative=3e-3)
-        close(row["amplitude_v"] * abs(1 + drive * (gate + g1)), row["emf_v"], relative=1e-4)
-        apart = max(apart, abs(g1 - gavg) / g1 if g1 else 0.0)
-    if apart < 0.1:
-        raise AssertionError(f"g1 and the average conductance differ by only {apart:.1%}")
+        close(row["g1_s"], first, relative=1e-3)
+        close(amplitude * abs(1 + drive * (gate + first)), row["emf_v"], relative=1e-4)
+    if not rows[-1]["g1_s"] > 2 * rows[0]["g1_s"]:
+        raise AssertionError("the levels do not reach apart on the protection's table")
+
+
+def square_law_fundamental(scale, overdrive, amplitude):
+    """Fundamental of k max(0, x0 + A cos t)^2, conducting over |t| < tc with cos tc = -x0 / A."""
+    angle = math.acos(max(-overdrive / amplitude, -1.0))
+    sine = math.sin(angle)
+    return 2 * scale / math.pi * (overdrive ** 2 * sine
+                                  + 2 * overdrive * amplitude * (angle / 2 + math.sin(2 * angle) / 4)
+                                  + amplitude ** 2 * (sine - sine ** 3 / 3))
+
+
+def test_stage_fundamental_under_blocker():
+    # a square-law cell cut off over part of the cycle, its source held by a negligible ls and
+    # its drain free of gds: the drain swings by the fundamental over the drain's admittance,
+    # some 2 dB above what the cycle's averaged gm would give
+    case = ideal_case(ls=1e-15)
+    case["bias"]["dc_resistance_ohm"] = 0.0
+    parameters = build_parameters(case)
+    small = flat_protection(parameters)
+    large = amplifier.check_large_signal(parameters)
+    drain_s = amplifier._Blocker(large).drain_s
+
+    omega = 2 * math.pi * 2.5e9
+    drive = 50 + 1 / (1j * omega * 1.0) + 1j * omega * case["passives"]["lg_h"]
+    current = case["cascode"]["drain_current_a"]
+    scale = GM ** 2 / (4 * current)
+    overdrive = 2 * current / GM
+    apart = 0.0
+    for row in amplifier.interferer(parameters, [-10.0, -5.0, 0.0]):
+        amplitude = row["emf_v"] / abs(1 + drive * (1j * omega * CGS + small))
+        close(row["amplitude_v"], amplitude, relative=1e-3)
+        fundamental = square_law_fundamental(scale, overdrive, amplitude)
+        close(row["drain_amplitude_v"], fundamental / abs(drain_s), relative=1e-2)
+        angle = math.acos(max(-overdrive / amplitude, -1.0))
+        averaged = 2 * scale / math.pi * (overdrive * angle + amplitude * math.sin(angle)) * amplitude
+        apart = max(apart, averaged / fundamental - 1)
+    if apart < 0.15:
+        raise AssertionError(f"the fundamental and the averaged gm differ by only {apart:.1%}")
 
 
 def test_interferer_junction_noise():

@@ -18,7 +18,7 @@ SLIPS = {
     "ls_loss_doubled": ("test_losses_from_q", "test_ls_loss_in_input_impedance"),
     "ls_noise_dropped": ("test_ls_loss_noise",),
     "ld_noise_doubled": ("test_ld_loss_noise",),
-    "g1_as_average": ("test_interferer_solves_with_first_harmonic",),
+    "g1_as_average": ("test_stage_fundamental_under_blocker",),
     "clamp_edge_whole_period": ("test_clamp_edge_quarter_period",),
 }
 # slips of SLIPS that no test catches, each with its reason
