@@ -13,7 +13,7 @@ drawn := decap esd_clamp esd_rfin cascode bias esd_rfout
 layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
 folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice /lna_core.spice)
 
-.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer plots touchstone clean
+.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer blocker plots touchstone clean
 
 all: netlists
 
@@ -84,6 +84,8 @@ build/folded/cascode_reference.sp: build/folded/cascode.spice
 cases: venv
 	python3 tests/run_cases.py
 	python3 tests/fold_cases.py
+	python3 tests/compression_cases.py
+	python3 tests/blocker_record_cases.py
 	$(python) tests/model_equations.py
 	$(python) tests/model_measurements.py
 	$(python) tests/model_bench.py
@@ -125,6 +127,17 @@ interferer: netlists layout extracted venv
 	  --out build/sweeps/model > build/sweeps/model.txt 2>&1
 	-$(python) model/record.py build/sweeps/model > build/sweeps/interferer.md
 	@cat build/sweeps/model.txt build/sweeps/interferer.md
+
+# the probe under the blocker at four levels and five corners; a stopped run is a row of the record
+blocker_levels := 0,10,20,30
+
+blocker: netlists layout extracted
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/lna_sweeps.toml blocker --corner $(corners) --at blocker_dbm=$(blocker_levels) \
+	  --samples 0 -j 5 --out build/sweeps/blocker > build/sweeps/blocker.txt 2>&1
+	python3 sweeps/blocker_record.py build/sweeps/blocker.txt --corners $(corners) \
+	  --levels $(blocker_levels) > build/sweeps/blocker.md
+	@cat build/sweeps/blocker.md
 
 # the datasheet's plots: the model bench at the five corners, one hbm and one cw waveform at tt
 comma := ,
