@@ -15,7 +15,7 @@ Bblocker blocker 0 v = {sqrt(0.4*pow(10, blocker_dbm/10))}
 
 .control
 let stop_time = blocker_start + blocker_ramp + 2.2u + 21n
-tran 10p $&stop_time
+tran 5p $&stop_time
 let measure_from = blocker_start + blocker_ramp + 2.2u
 let measure_to = measure_from + 20n
 

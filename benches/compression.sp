@@ -2,12 +2,12 @@ input 1 dB compression point at 2.65 GHz, a tone stepped by 1 dB from the settle
 .include $ROOT/benches/settled.inc
 
 * each step rises 1 dB in 1 ns, then holds for the settling time and the measuring window
-.param tone_first_dbm=-40
+.param tone_first_dbm=-30
 .param tone_step_db=1
-.param tone_steps=36
+.param tone_steps=19
 .param tone_start=30n
-.param tone_settle=20n
-.param tone_period=40n
+.param tone_settle=9.8n
+.param tone_period=20n
 .csparam tone_first_dbm={tone_first_dbm}
 .csparam tone_step_db={tone_step_db}
 .csparam tone_steps={tone_steps}
@@ -30,10 +30,10 @@ let held_to = tone_start
 .include $ROOT/benches/methods/operating_point_held.inc
 .control
 
-* gain at each step over 53 cycles
+* gain at each step over 27 cycles
 let tone_wave = v(rfout)
 let tone_frequency = 2.65e9
-let tone_cycles = 53
+let tone_cycles = 27
 let steps_start = tone_start
 let steps_period = tone_period
 let steps_settle = tone_settle

@@ -63,6 +63,7 @@ Records too long for CI are make targets. Their last results are in the design n
 | `make cw-record` | the 4 us cw interferer at the five corners (`cw_record` bench of `sweeps/lna_sweeps.toml`) |
 | `make crossings` | the shortest benches of every block at the crossings of the specification's ranges |
 | `make interferer` | the model bench at the five corners, with the model's gain, NF and RFIN peak from 0 to 31 dBm of CW at 2.5 GHz, recorded in `build/sweeps/interferer.md` |
+| `make blocker` | the blocker bench at 0, 10, 20 and 30 dBm at the five corners, recorded with any stopped run in `build/sweeps/blocker.md` |
 
 ## Model
 

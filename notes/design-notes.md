@@ -465,3 +465,33 @@ The model first took the protection's noise under an interferer as 2 q I of its 
 | fast_hot | 18.81 dB | 16.88 dB | 1.54 dB | 3.39 dB | 26.1 V, -18.3 V | 30.2 V |
 
 The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. The cw bench's figure is a magnitude, and at tt its waveform (written by the same bench, run by `make plots`) swings from +24.7 V to -30.2 V about a mean near 0 V over the 500 ns of interferer. The model puts the highest RFIN 0.9 V above the transient's but the lowest 12 V short of it, because its junctions rectify. Taken from their DC I-V, Ddn's larger share of the conduction draws a mean current out of RFIN, which lifts RFIN's bias by 3.2 V through Rb. In the transient the cards' 700 ns transit time stores each half cycle's charge, the junctions hardly rectify at 2.5 GHz, and the waveform carries the harmonics that the describing function leaves out. Both put the peak an order of magnitude above the 2.6 V limit, as expected from the paths of about 310 ohm. The gain falls by 2 dB between 0 and 30 dBm, most of it between 3 and 13 dBm, where RFIN's peak passes from 1.7 to 4.3 V and the upper diode and the stack begin to conduct.
+
+## Blocker bench
+
+The blocker bench (`benches/blocker.inc`, with `blocker.sp` at 0 dBm and `blocker_high.sp` at 20 dBm) runs the powered LNA from its operating point, with the supply a steady VDD instead of the powered benches' ramp (`benches/settled.inc`). A -40 dBm probe at 2.65 GHz and a 2.5 GHz blocker come from the same 50 ohm port through Cdc and Lg. The blocker starts at 30 ns and its amplitude ramps up over 20 ns. The operating point under ngspice's default options is printed first, then RFIN and the supply current over the 20 ns before the blocker. The probe's gain is taken from RFOUT's fundamental over 20 ns (53 probe and 50 blocker cycles) starting 2.2 us after the ramp, with `tone.inc`, which the cases tone_two_tones and tone_two_tones_blocker hold on two tones 40 dB apart to within 0.002 dB. RFIN's mean and the supply current's mean are taken over the same window. The figures that the model reads are also written to `blocker.txt` in the run folder.
+
+ngspice ran the bench with its default options (trapezoidal integration, reltol=1e-3) at every run below, so the bench sets no option of its own. The time step is the one setting that was tuned, and it sets the accuracy of the probe against the blocker rather than whether the run finishes.
+
+| Run at tt, 0 dBm | probe_gain_db | rfin_mean_v | supply_mean_ma | supply_shift_pct | CPU time |
+|---|---|---|---|---|---|
+| 10 ps step, probe -40 dBm | 0.602 | 0.6524 | 7.915 | 0.029 | 556 s |
+| 10 ps step, probe -46 dBm | 0.310 | 0.6524 | 7.918 | 0.008 | 981 s |
+| 5 ps step, probe -40 dBm (kept) | 0.756 | 0.6603 | 7.995 | 0.030 | 767 s |
+| 10 ps step, no blocker | 18.713 | 0.5759 | 6.305 | 0.029 | 318 s |
+| 5 ps step and reltol=1e-4 | stopped at 36.4 ns, timestep too small at vground's branch | | | | 417 s |
+
+With a 10 ps step the probe's gain moved by 0.29 dB when the probe was 6 dB lower. A probe 40 dB under the blocker is small, so that difference is the integration's error on the blocker leaking into the probe. Halving the step moved the gain by 0.15 dB, and the bench keeps 5 ps. The tighter run that was meant to bound the 5 ps figure (reltol=1e-4) stopped during the ramp, so the 5 ps figure is bounded only by the 6 dB check at 5 ps below. Without the blocker the probe's gain is 18.71 dB, against the sp bench's S21 at 2.65 GHz given below. The operating point before the blocker is that of the default options in every run (the supply current within 0.03%).
+
+The runs are `signoff sim signoff/lna.toml blocker --corner tt --samples 0`, with `--at probe_dbm=-46` or `--at blocker_dbm=-200` for the checks, on the extracted macro. The 10 ps runs used the deck of commit 2c861d3, and the 5 ps runs the same deck with the 5 ps step, which the next commit keeps. The tight run was a copy of the deck with the option added. CPU times are ngspice's user time on a machine shared with other runs.
+
+### Compression bench and RFOUT's diode knee
+
+The compression bench (`benches/compression.sp`) steps a 2.65 GHz tone by 1 dB a step from the settled operating point, each step rising in 1 ns and held for 20 ns, and takes each step's gain over 27 whole cycles after 9.8 ns of settling (`tone_steps.inc`). `benches/methods/compression.py` reads the table and prints the level at which the gain first falls 1 dB below the first step's, interpolated between steps. It gives no figure yet, because ngspice 45 does not carry the LNA once the tone passes about -20 dBm. RFOUT sits at 0 V behind Cout, so its output swing of a few hundred millivolts takes the dantenna card of esd_rfout's lower diode through its reverse knee every cycle. Three attempts at tt, each with default options unless named:
+
+| Attempt | Set-up | Result |
+|---|---|---|
+| 1 | 36 steps from -40 dBm, 40 ns each | ran past 25 minutes, stopped by hand |
+| 2 | 19 steps from -30 dBm, 20 ns each; then 4 steps from -20 dBm | ran past 14 minutes, stopped by hand; the steps from -20 dBm did not reach 110 ns within 3 minutes |
+| 3 | a steady -18 dBm tone from the port's own sine source; the same with gear integration and reltol=1e-4 | timestep too small at 102.5 ns at d.xoutput_protection.x0.d1#internal; with gear it did not reach 110 ns within 4 minutes |
+
+The first three steps of attempt 2, run alone, gave 18.70, 18.69 and 18.68 dB at -30, -29 and -28 dBm, and held the supply current within 0.0001% of the default options. The bench is kept out of CI in the sweep configuration, and input_compression stays pending. The blocker bench at 0 dBm swings RFOUT further and did not stall, which fits the card's known behaviour that a fast crossing of the knee passes.
