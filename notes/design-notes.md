@@ -470,19 +470,24 @@ The least gain over every level and corner is 16.22 dB at slow_hot and 31 dBm. T
 
 The blocker bench (`benches/blocker.inc`, with `blocker.sp` at 0 dBm and `blocker_high.sp` at 20 dBm) runs the powered LNA from its operating point, with the supply a steady VDD instead of the powered benches' ramp (`benches/settled.inc`). A -40 dBm probe at 2.65 GHz and a 2.5 GHz blocker come from the same 50 ohm port through Cdc and Lg. The blocker starts at 30 ns and its amplitude ramps up over 20 ns. The operating point under ngspice's default options is printed first, then RFIN and the supply current over the 20 ns before the blocker. The probe's gain is taken from RFOUT's fundamental over 20 ns (53 probe and 50 blocker cycles) starting 2.2 us after the ramp, with `tone.inc`, which the cases tone_two_tones and tone_two_tones_blocker hold on two tones 40 dB apart to within 0.002 dB. RFIN's mean and the supply current's mean are taken over the same window. The figures that the model reads are also written to `blocker.txt` in the run folder.
 
-ngspice ran the bench with its default options (trapezoidal integration, reltol=1e-3) at every run below, so the bench sets no option of its own. The time step is the one setting that was tuned, and it sets the accuracy of the probe against the blocker rather than whether the run finishes.
+At 0 dBm ngspice ran the bench with its default options (trapezoidal integration, reltol=1e-3) in every run below, so the bench sets no option of its own. The time step is the one setting that was tuned, and it sets the accuracy of the probe against the blocker rather than whether the run finishes.
 
 | Run at tt, 0 dBm | probe_gain_db | rfin_mean_v | supply_mean_ma | supply_shift_pct | CPU time |
 |---|---|---|---|---|---|
 | 10 ps step, probe -40 dBm | 0.602 | 0.6524 | 7.915 | 0.029 | 556 s |
 | 10 ps step, probe -46 dBm | 0.310 | 0.6524 | 7.918 | 0.008 | 981 s |
 | 5 ps step, probe -40 dBm (kept) | 0.756 | 0.6603 | 7.995 | 0.030 | 767 s |
+| 5 ps step, probe -46 dBm | 0.765 | 0.6604 | 7.995 | 0.009 | 1165 s |
 | 10 ps step, no blocker | 18.713 | 0.5759 | 6.305 | 0.029 | 318 s |
 | 5 ps step and reltol=1e-4 | stopped at 36.4 ns, timestep too small at vground's branch | | | | 417 s |
 
-With a 10 ps step the probe's gain moved by 0.29 dB when the probe was 6 dB lower. A probe 40 dB under the blocker is small, so that difference is the integration's error on the blocker leaking into the probe. Halving the step moved the gain by 0.15 dB, and the bench keeps 5 ps. The tighter run that was meant to bound the 5 ps figure (reltol=1e-4) stopped during the ramp, so the 5 ps figure is bounded only by the 6 dB check at 5 ps below. Without the blocker the probe's gain is 18.71 dB, against the sp bench's S21 at 2.65 GHz given below. The operating point before the blocker is that of the default options in every run (the supply current within 0.03%).
+With a 10 ps step the probe's gain moved by 0.29 dB when the probe was 6 dB lower. A probe 40 dB under the blocker is small, so that difference is the integration's error on the blocker leaking into the probe. Halving the step moved the gain by 0.15 dB, and with a 5 ps step the probe 6 dB lower moved it by only 0.009 dB, so the bench keeps 5 ps. The tighter run that was meant to bound the 5 ps figure further (reltol=1e-4) stopped during the ramp. Without the blocker the probe's gain is 18.713 dB, against 18.729 dB of S21 at 2.65 GHz from the sp bench at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0`, commit 3a91773), 0.016 dB apart. The operating point before the blocker is that of the default options in every run (the supply current within 0.03%).
 
-The runs are `signoff sim signoff/lna.toml blocker --corner tt --samples 0`, with `--at probe_dbm=-46` or `--at blocker_dbm=-200` for the checks, on the extracted macro. The 10 ps runs used the deck of commit 2c861d3, and the 5 ps runs the same deck with the 5 ps step, which the next commit keeps. The tight run was a copy of the deck with the option added. CPU times are ngspice's user time on a machine shared with other runs.
+The bench is too slow for CI. At slow_hot the 0 dBm run with the 5 ps step had not finished when signoff stopped it after 30 minutes (1803 s of CPU), and five corners at 13 to 30 minutes or more would take most of the 100 core-minutes that CI has free. The blocker and blocker_high benches therefore stand in the sweep configuration, `make blocker` runs them with a 90 minute limit, and the rows blocker_operating_point and blocker_high_operating_point are pending.
+
+At 20 dBm with the default options the run at tt stopped 3.2 ns into the ramp (33.2 ns) with timestep too small at a Ddn island's internal node (d.xprotect.x388.d1#internal), the dantenna card's reverse knee. That is the only attempt at 20 dBm so far. The gmin of 1e-9 that carried held-out runs at 20 dBm leaves about 9% less supply current (architecture, Large-signal behaviour), over the row's 2%. The 10 and 30 dBm levels were not run.
+
+The runs are `signoff sim signoff/lna.toml blocker --corner tt --samples 0`, with `--at probe_dbm=-46` or `--at blocker_dbm=-200` for the checks, on the extracted macro. The 10 ps runs used the deck of commit 2c861d3, and the 5 ps runs that deck with the 5 ps step of commit 3a91773 (the slow_hot and 20 dBm runs on 3a91773 itself, when the benches were still in the lna configuration). The tight run was a copy of the deck with the option added. CPU times are ngspice's user time on a machine shared with other runs.
 
 ### Compression bench and RFOUT's diode knee
 
@@ -490,8 +495,8 @@ The compression bench (`benches/compression.sp`) steps a 2.65 GHz tone by 1 dB a
 
 | Attempt | Set-up | Result |
 |---|---|---|
-| 1 | 36 steps from -40 dBm, 40 ns each | ran past 25 minutes, stopped by hand |
-| 2 | 19 steps from -30 dBm, 20 ns each; then 4 steps from -20 dBm | ran past 14 minutes, stopped by hand; the steps from -20 dBm did not reach 110 ns within 3 minutes |
+| 1 | 36 steps from -40 dBm, 40 ns each | ended unfinished after 25 minutes |
+| 2 | 19 steps from -30 dBm, 20 ns each; then 4 steps from -20 dBm | ended unfinished after 14 minutes; the steps from -20 dBm did not reach 110 ns within 3 minutes |
 | 3 | a steady -18 dBm tone from the port's own sine source; the same with gear integration and reltol=1e-4 | timestep too small at 102.5 ns at d.xoutput_protection.x0.d1#internal; with gear it did not reach 110 ns within 4 minutes |
 
 The first three steps of attempt 2, run alone, gave 18.70, 18.69 and 18.68 dB at -30, -29 and -28 dBm, and held the supply current within 0.0001% of the default options. The bench is kept out of CI in the sweep configuration, and input_compression stays pending. The blocker bench at 0 dBm swings RFOUT further and did not stall, which fits the card's known behaviour that a fast crossing of the knee passes.
