@@ -11,9 +11,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 drawn := decap esd_clamp esd_rfin cascode bias esd_rfout
 layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
-folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice /lna_core.spice)
+folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice /esd_rfin.spice /lna_core.spice)
 
-.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer blocker plots touchstone clean
+.PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer blocker supply-ramp startup plots touchstone clean
 
 all: netlists
 
@@ -58,17 +58,18 @@ $(layouts) &: $(wildcard layout/*.tcl) layout/finish_gds.py
 layout-plot: build/layout/lna_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/lna_core_layout.png
 
-# magic's finger-by-finger transistors folded back, one device a group, for the lna benches
+# magic's finger-by-finger transistors folded back, one device a group, and esd_rfin's islands
+# one instance of the card a group, for the lna benches
 extracted: $(folded) build/folded/cascode_reference.sp
 
-build/folded/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+build/folded/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml layout/fold_fingers.py
 	signoff extract signoff/$*.toml $*
 	@mkdir -p $(@D)
 	python3 layout/fold_fingers.py build/extracted/$*.spice $@
 
 # the assembled core from its drawn part alone, because its sign-off configuration names the
 # folded netlist that this writes
-build/folded/lna_core.spice: build/layout/lna_core.gds build/netlist/lna_core.spice layout/lna_core.toml
+build/folded/lna_core.spice: build/layout/lna_core.gds build/netlist/lna_core.spice layout/lna_core.toml layout/fold_fingers.py
 	signoff extract layout/lna_core.toml lna_core
 	@mkdir -p $(@D)
 	python3 layout/fold_fingers.py build/extracted/lna_core.spice $@
@@ -136,11 +137,29 @@ blocker_levels := 0,10,20,30
 
 blocker: netlists layout extracted
 	@mkdir -p build/sweeps
-	-signoff sim sweeps/lna_sweeps.toml blocker --corner $(corners) --at blocker_dbm=$(blocker_levels) \
-	  --samples 0 -j 5 --out build/sweeps/blocker > build/sweeps/blocker.txt 2>&1
+	-signoff sim sweeps/blocker_sweeps.toml blocker --corner $(corners) --at blocker_dbm=$(blocker_levels) \
+	  --samples 0 -j 4 --out build/sweeps/blocker > build/sweeps/blocker.txt 2>&1
 	python3 sweeps/blocker_record.py build/sweeps/blocker.txt --corners $(corners) \
 	  --levels $(blocker_levels) > build/sweeps/blocker.md
 	@cat build/sweeps/blocker.md
+
+# the clamp under supply ramps of 1 ns to 1 us at the five corners; the record keeps a failed run
+supply_ramps := 1e-9,1e-7,3e-7,1e-6
+
+supply-ramp: netlists layout extracted
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/lna_sweeps.toml supply_ramp --corner $(corners) --samples 0 --at supply_ramp=$(supply_ramps) \
+	  -j 5 --out build/sweeps/supply_ramp > build/sweeps/supply_ramp.txt 2>&1
+	@cat build/sweeps/supply_ramp.txt
+
+# power-up with the reference rising with the supply and 100 ns after its ramp; ngspice stops on
+# ddn's reverse knee, and the record keeps the time and node of each stop
+startup: netlists layout extracted
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/lna_sweeps.toml startup --corner $(corners) --samples 0 --at reference_delay=0,2e-7 \
+	  -j 5 --out build/sweeps/startup > build/sweeps/startup.txt 2>&1
+	@cat build/sweeps/startup.txt
+	@grep -H "Timestep too small" build/sweeps/startup/spec/startup/*/run.log || echo "no run stopped"
 
 # the datasheet's plots: the model bench at the five corners, one hbm and one cw waveform at tt
 comma := ,

@@ -13,7 +13,13 @@ Bblocker blocker 0 v = {sqrt(0.4*pow(10, blocker_dbm/10))}
 + * min(max((time - {blocker_start})/{blocker_ramp}, 0), 1)
 + * sin(2*pi*2.5e9*(time - {blocker_start}))
 
+* above 0 dBm ngspice 45 stops on ddn's reverse knee within the blocker's ramp under the
+* default gmin. 1e-7 carries 20 dBm at tt on the folded islands of the blocker sweeps and
+* moves the supply current before the blocker by 2.6% (blocker_high_operating_point)
 .control
+if blocker_dbm > 0
+  option gmin=1e-7
+end
 let stop_time = blocker_start + blocker_ramp + 2.2u + 21n
 tran 5p $&stop_time
 let measure_from = blocker_start + blocker_ramp + 2.2u

@@ -8,6 +8,7 @@
 * operating point that the bench compares its own with
 Vsupply supply 0 dc {vdd} pwl(0 0 100n {vdd})
 .include $ROOT/benches/powered_lna.inc
+.include $ROOT/benches/reference_up.inc
 
 * each bench takes its reference operating point under the default options first, then sets
 * its own options (method=gear reltol=1e-4 and any more) in its control block

@@ -6,6 +6,7 @@
 * steady supply, so that the transient starts from the operating point
 Vsupply supply 0 dc {vdd}
 .include $ROOT/benches/powered_lna.inc
+.include $ROOT/benches/reference_up.inc
 
 .control
 set num_threads=1

@@ -559,9 +559,16 @@ def fold_protection(netlist, name="esd_rfin_folded"):
             continue
         if fields[0][0] in "cC" and len(fields) == 4:
             kept.append(line.strip())
-        elif fields[0][0] in "xX" and len(fields) == 6 and fields[3].lower() in ("dantenna", "dpantenna"):
+        elif fields[0][0] in "xX" and len(fields) in (6, 7) and fields[3].lower() in ("dantenna", "dpantenna"):
+            # the lna's extraction arrives with its islands already folded, m their count
+            count = 1
+            if len(fields) == 7:
+                match = re.fullmatch(r"m=(\d+)", fields[6].lower())
+                if not match:
+                    raise MeasurementError(f"{netlist}: esd_rfin holds {line.strip()!r}, which the fold does not know")
+                count = int(match.group(1))
             key = (fields[1], fields[2], fields[3].lower(), fields[4].lower(), fields[5].lower())
-            groups[key] = groups.get(key, 0) + 1
+            groups[key] = groups.get(key, 0) + count
         else:
             raise MeasurementError(f"{netlist}: esd_rfin holds {line.strip()!r}, which the fold does not know")
     if not groups:

@@ -11,7 +11,9 @@ COLUMNS = [("probe_gain_db", "Probe gain (dB)", "{:.2f}"),
            ("rfin_mean_v", "RFIN mean (V)", "{:.3f}"),
            ("rfin_held_v", "RFIN before (V)", "{:.3f}"),
            ("supply_mean_ma", "Supply mean (mA)", "{:.2f}"),
-           ("supply_shift_pct", "Supply shift before (%)", "{:.2f}")]
+           ("supply_shift_pct", "Supply shift before (%)", "{:.2f}"),
+           ("model_probe_gain_db", "Model's probe gain (dB)", "{:.2f}"),
+           ("probe_gain_error_db", "Model's error (dB)", "{:.2f}")]
 
 
 def read_runs(path):
@@ -69,7 +71,8 @@ def main():
         print(f"Error: no blocker run in {arguments.output}", file=sys.stderr)
         return 1
     print("# Blocker record\n")
-    print("A -40 dBm probe at 2.65 GHz under a blocker at 2.5 GHz on the extracted lna, "
+    print("A -40 dBm probe at 2.65 GHz under a blocker at 2.5 GHz on the extracted lna, with the "
+          "model's gain from the bench's post script beside it, "
           f"from `signoff sim` of the blocker bench ({arguments.output}).\n")
     print(record(runs, corners, levels))
     finished = sum(failure is None for failure in (run[1] for run in runs.values()))

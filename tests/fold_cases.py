@@ -48,6 +48,20 @@ def fold_fingers():
     return True, "4 fingers into w=8u ng=4, areas and perimeters summed with the swapped finger turned"
 
 
+def fold_islands():
+    code, text = run("fold_islands")
+    if code != 0:
+        return False, f"exit {code}"
+    expected = ["X0 vss rfin dantenna l=0.48u w=0.48u m=4", "X2 rfin vdd dpantenna l=0.48u w=0.48u m=2",
+                "X4 vss rfin dantenna l=0.96u w=0.48u m=1", "X5 stack vss dpantenna l=0.48u w=0.48u m=1"]
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    if lines != expected:
+        return False, f"islands folded into {lines}"
+    if "C0 rfin vss 40f" not in text:
+        return False, "the capacitor was not copied"
+    return True, "seven antenna diodes into four instances, an m=2 island counted twice, sizes kept apart"
+
+
 def must_fail(name):
     code, text = run(name)
     if code == 0 or text:
@@ -57,12 +71,14 @@ def must_fail(name):
 
 def main():
     failed = 0
-    for name, check in (("fold_fingers", fold_fingers), ("fold_garbled", lambda: must_fail("fold_garbled")),
-                        ("fold_none", lambda: must_fail("fold_none"))):
+    checks = (("fold_fingers", fold_fingers), ("fold_islands", fold_islands),
+              ("fold_garbled", lambda: must_fail("fold_garbled")), ("fold_none", lambda: must_fail("fold_none")),
+              ("fold_islands_fraction", lambda: must_fail("fold_islands_fraction")))
+    for name, check in checks:
         ok, note = check()
         failed += not ok
         print(f"{'pass ' if ok else 'FAIL '} {name}: {note}")
-    print(f"{3 - failed} passed, {failed} failed")
+    print(f"{len(checks) - failed} passed, {failed} failed")
     return 1 if failed else 0
 
 

@@ -221,6 +221,9 @@ def test_fold_protection():
                  "Cw0 rfin vss 4e-14"):
         if line not in text:
             raise AssertionError(f"the folded subcircuit lacks {line!r}")
+    folded, islands = blocks.fold_protection(ROOT / "tests" / "cases" / "fold_protection_folded.spice")
+    if islands != 5 or "Xgroup1 vss rfin dantenna l=0.48u w=0.48u m=3" not in folded:
+        raise AssertionError(f"already folded islands counted as {islands}")
     raises(lambda: blocks.fold_protection(ROOT / "tests" / "cases" / "fold_protection_unknown.spice"),
            blocks.MeasurementError, "does not know")
     raises(lambda: blocks.fold_protection(ROOT / "tests" / "cases" / "fold_garbled.spice"),
