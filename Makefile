@@ -161,7 +161,8 @@ startup: netlists layout extracted
 	@cat build/sweeps/startup.txt
 	@grep -H "Timestep too small" build/sweeps/startup/spec/startup/*/run.log || echo "no run stopped"
 
-# the datasheet's plots: the model bench at the five corners, one hbm and one cw waveform at tt
+# the datasheet's plots: the model bench at the five corners with the transistor blocker record of
+# make blocker over it, one hbm and one cw waveform at tt
 comma := ,
 model_runs := build/sweeps/model/spec/model
 hbm_run := build/sweeps/hbm_pg/spec/hbm_pg/tt
@@ -173,7 +174,8 @@ plots: netlists layout extracted venv
 	@# missing or cut waveform
 	-signoff sim sweeps/lna_sweeps.toml hbm_pg --corner tt --samples 0 --out build/sweeps/hbm_pg
 	-signoff sim sweeps/lna_sweeps.toml cw --corner tt --samples 0 --out build/sweeps/cw
-	$(python) model/plots.py --model $(model_runs) --hbm $(hbm_run) --cw $(cw_run) --out doc
+	$(python) model/plots.py --model $(model_runs) --blocker build/sweeps/blocker.txt --hbm $(hbm_run) --cw $(cw_run) \
+	  --out doc
 
 # the lna's s-parameters at each corner, 0.1 to 10 GHz, for system simulation: lna_CORNER.s2p with
 # port 1 ahead of cdc and lg, lna_pins_CORNER.s2p with port 1 at the rfin pin

@@ -240,8 +240,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 46
      - The model holds M1 at its small-signal point under the interferer: 18.8 dB of gain at 0 dBm and 16.9 dB at 30 dBm, where a transient of the extracted LNA with a -40 dBm probe gives 0.8 dB and about -24 dB; the input 1 dB point is near -18.7 dBm.
      - serious
-     - Not fixed yet: a blocker bench on the transistors and the cascode's large-signal current in the model are later work.
-     - Not covered yet.
+     - The model solves the stage at the blocker's fundamental from the cascode cell's tabulated drain current, with the drain's load line and Ls, and gives the probe's gain from the stage's averaged gm and gds with the image at 2.35 GHz. A transistor blocker bench (a -40 dBm probe and the blocker from one 50 ohm port, from the settled operating point, measured 2.2 us after the ramp) is the reference. It gave 0.74 dB at 0 dBm, -7.90 dB at 10 dBm and -12.08 dB at 20 dBm at tt. The compression bench does not yet run past -20 dBm (RFOUT's dantenna knee).
+     - ``make blocker`` (blocker and blocker_high benches of the blocker sweeps, with the model's post script), recorded in the design notes; rows probe_gain_match, probe_gain_match_high, blocker_operating_point, blocker_high_operating_point and input_compression, pending. Not in CI, because one 0 dBm run at slow_hot takes more than 30 minutes.
    * - 47
      - The cw bench's gmin of 1e-7 pulls RFIN from 0.58 V to 0.35 V and the supply current from 6.3 mA to 0.26 mA before the interferer, so cw_peak was measured on an unbiased LNA.
      - serious
@@ -275,18 +275,18 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 53
      - The datasheet gives RFIN's DC level as 0.56 to 0.60 V, where the model runs give 0.49 to 0.66 V.
      - minor
-     - Not fixed yet in the datasheet; the powered benches now print RFIN's operating level at every corner (rfin_op_v).
-     - Not covered yet.
+     - The datasheet gives RFIN's operating level from the func bench's operating point in the sign-off run, 0.49 V (fast_hot) to 0.66 V (slow_cold).
+     - func bench (rfin_op_v) at every corner; datasheet, Pins.
    * - 54
      - A 100 ns supply ramp fires the clamp, which draws about 0.2 A for 0.2 us, and the datasheet gives no ramp limit.
      - minor
-     - Not fixed yet: later work.
-     - Not covered yet.
+     - The datasheet states the clamp's current on supply ramps of 1 ns to 1 us from a ramp record at the five corners.
+     - ``make supply-ramp`` (supply_ramp bench), recorded in the design notes.
    * - 55
      - Power-up with IREF rising with or after VDD stalls ngspice at 87 to 91% of the IREF ramp at tt.
      - moderate
-     - Not fixed yet: later work.
-     - Not covered yet.
+     - Traced: RFIN follows the mirror through Rb and Cdc and crosses Ddn's reverse knee (3 n Vt, 78 mV) slowly, where ngspice's step falls to about 2e-19 s at the internal node of a Ddn island. A 50 ns largest step turns the crawl into timestep too small, which names the node. The start-up cannot be simulated past that point, and it is listed in the datasheet with its node and cause.
+     - ``make startup`` at the five corners with the reference rising with the supply and 100 ns after its ramp, recorded in the design notes (every run stops).
    * - 56
      - The variant on ESD-rated cards does not close within 170 fF as first budgeted.
      - serious
@@ -295,13 +295,13 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 57
      - The model's junctions rectify from their DC I-V and lift RFIN's mean by 3.2 V at 30 dBm, where the transient's hardly rectify.
      - serious
-     - Plan fixed: large-signal currents from a 2.5 GHz transient block run; later work.
-     - Not covered yet.
+     - The protection's first-harmonic admittance and mean current come from a 2.5 GHz transient block run of esd_rfin driven through the port, Cdc and Lg beside the bias and M1's gate, measured from 2.2 us after the ramp. The model's RFIN mean at 0 dBm is 0.62 to 0.66 V against the bench's 0.66 V at tt.
+     - model bench (protection_blocker block runs at 0 and 20 dBm); tests/model_large_signal.py; the blocker post script prints model_rfin_mean_v beside the bench's rfin_mean_v.
    * - 58
      - Three settled blocker levels at five corners need 270 to 580 core-minutes against about 100 free in CI.
      - serious
-     - Plan fixed: 0 dBm at every corner and one 20 dBm run at tt in CI; later work.
-     - Not covered yet.
+     - CI could not take the blocker bench. One 0 dBm run takes 6.4 minutes of CPU at tt on the folded islands and had not finished after 30 at slow_hot, folded or not, with or without gmin. Both blocker benches are in the blocker sweeps, and their rows stay pending.
+     - ``make blocker``, recorded in the design notes.
    * - 59
      - The off band switch's node follows RFIN and conducts above about -4 dBm at the port, and puts about 3.2 V across an lv oxide at RFIN's peak.
      - serious

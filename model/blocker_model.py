@@ -27,6 +27,28 @@ def read_bench(folder):
     return values
 
 
+def deck_header(folder, target):
+    """The corner's model set-up from the deck that signoff ran, for a post with no header file.
+
+    A post of a plain deck finds no header.spice in its run folder, so the lines that come before
+    the deck's own `.include cells.spice` in run.sp are taken instead.
+    """
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise blocks.MeasurementError(f"{deck}: missing, and no header file either")
+    lines = deck.read_text(errors="replace").splitlines()
+    end = next((k for k, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"), None)
+    if end is None:
+        raise blocks.MeasurementError(f"{deck}: no line .include cells.spice ends its header")
+    header = lines[:end]
+    for needed in (".lib ", ".temp ", ".param vdd="):
+        if not any(line.lower().startswith(needed) for line in header):
+            raise blocks.MeasurementError(f"{deck}: its header has no {needed.strip()} line")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("\n".join(header) + "\n")
+    return Path(target)
+
+
 def gain_error_db(model_db, transistor_db):
     """Magnitude of the model's probe gain less the transistors', in dB."""
     for name, value in (("model", model_db), ("transistor", transistor_db)):
@@ -42,9 +64,12 @@ def main():
             raise blocks.MeasurementError(f"not set: {', '.join(missing)}")
         folder = Path(os.environ["SIGNOFF_DIR"])
         bench = read_bench(folder)
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        if not header.is_file():
+            header = deck_header(folder, folder / "model" / "header.spice")
         # the block runs keep to a folder of their own beside the transistor bench's files
         parameters = blocks.block_parameters(
-            folder / "model", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            folder / "model", header, os.environ["SIGNOFF_NETLIST"],
             os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
             blocker_levels_dbm=(bench["blocker_dbm"],))
         (folder / "model" / "parameters.json").write_text(json.dumps(parameters))

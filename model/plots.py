@@ -116,6 +116,26 @@ def read_model_runs(model_folder, corners):
     return runs
 
 
+def read_blocker(path):
+    """{corner: [(level_dbm, probe_gain_db), ...]} from signoff sim's printed lines of the blocker bench."""
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    points = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split(None, 3)
+        if len(words) < 4 or words[0] != "blocker" or not words[2].startswith("blocker_dbm="):
+            continue
+        level = to_float(words[2].split("=", 1)[1].rstrip(":"), path, number, "blocker_dbm")
+        figures = dict(pair.split("=", 1) for pair in words[3].split(", ") if "=" in pair)
+        if "probe_gain_db" not in figures:
+            continue
+        gain = to_float(figures["probe_gain_db"], path, number, "probe_gain_db")
+        points.setdefault(words[1], []).append((level, gain))
+    if not points:
+        raise InputError(f"{path}: no blocker run printed a probe gain")
+    return {corner: sorted(values) for corner, values in points.items()}
+
+
 def corner_color(corner, index):
     return COLORS.get(corner, f"C{index % 10}")
 
@@ -181,7 +201,7 @@ def plot_frequency(runs, path):
     save(figure, path)
 
 
-def plot_interferer(runs, path):
+def plot_interferer(runs, path, blocker=None):
     figure, axes = new_figure(3)
     panels = (("s21_db", "gain at 2.65 GHz (dB)", "gain"),
               ("nf_db", "NF at 2.65 GHz (dB)", "noise figure"),
@@ -194,11 +214,16 @@ def plot_interferer(runs, path):
         axes[2].plot(interferer["level_dbm"], interferer["rfin_trough_v"], color=corner_color(corner, index),
                      linewidth=1, marker=".", markersize=2)
 
+    for index, (corner, points) in enumerate((blocker or {}).items()):
+        level, gain = zip(*points)
+        axes[0].plot(level, gain, color=corner_color(corner, index), linestyle="none", marker="x", markersize=6)
+
     for axis, (_, ylabel, title) in zip(axes, panels):
         label(axis, "interferer at 2.5 GHz (dBm)", ylabel)
         axis.set_title(title, fontsize=8)
 
-    figure.suptitle("LNA under a CW interferer at 2.5 GHz: the model", fontsize=9)
+    source = "the model (lines) and the transistor blocker bench (crosses)" if blocker else "the model"
+    figure.suptitle(f"LNA under a CW interferer at 2.5 GHz: {source}", fontsize=9)
     corner_legend(figure, runs, ())
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, path)
@@ -234,10 +259,13 @@ def main(arguments):
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners that must each have a model run")
     parser.add_argument("--hbm", type=Path, help="an hbm_pg run folder")
     parser.add_argument("--cw", type=Path, help="a cw run folder")
+    parser.add_argument("--blocker", type=Path, help="what signoff sim printed for the blocker bench (make blocker)")
     parser.add_argument("--out", type=Path, required=True, help="folder for the png files")
     options = parser.parse_args(arguments)
     if not (options.model or options.hbm or options.cw):
         parser.error("name at least one of --model, --hbm and --cw")
+    if options.blocker and not options.model:
+        parser.error("--blocker is drawn over the model's interferer curve, which needs --model")
     corners = [corner for corner in options.corners.split(",") if corner]
     if options.model and not corners:
         parser.error("--corners names no corner")
@@ -245,6 +273,7 @@ def main(arguments):
     # every input is read before anything is drawn, so a bad file leaves no partial set
     try:
         runs = read_model_runs(options.model, corners) if options.model else None
+        blocker = read_blocker(options.blocker) if options.blocker else None
         if options.hbm:
             hbm = read_wave(options.hbm / "rfin_wave.txt")
             hbm_windows = wave_windows(hbm, options.hbm / "rfin_wave.txt", 40.0)
@@ -255,7 +284,7 @@ def main(arguments):
 
         if runs is not None:
             plot_frequency(runs, options.out / "lna_frequency.png")
-            plot_interferer(runs, options.out / "lna_interferer.png")
+            plot_interferer(runs, options.out / "lna_interferer.png", blocker)
         if options.hbm:
             plot_wave(hbm, options.out / "lna_hbm.png",
                       f"RFIN during a 2 kV HBM discharge, RFIN positive to VSS (PG), {options.hbm.name}: extracted core in ngspice",

@@ -293,6 +293,31 @@ def test_post_fails_without_its_inputs():
         raise AssertionError(f"the post script does not name the missing file: {result.stderr!r}")
 
 
+def test_deck_header():
+    deck = """* run at tt, 1.2 V, 27 C
+.lib /kit/cornerMOSlv.lib mos_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+.param blocker_dbm=0.0
+.include cells.spice
+Vsupply supply 0 dc {vdd}
+"""
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "run.sp").write_text(deck)
+        header = blocker_model.deck_header(folder, folder / "model" / "header.spice").read_text()
+        if ".temp 27" not in header or "cells.spice" in header or "Vsupply" in header:
+            raise AssertionError(f"the header taken from run.sp is {header!r}")
+        (folder / "run.sp").write_text(deck.replace(".include cells.spice\n", ""))
+        raises(lambda: blocker_model.deck_header(folder, folder / "header.spice"), blocks.MeasurementError,
+               "cells.spice")
+        (folder / "run.sp").write_text(deck.replace(".temp 27\n", ""))
+        raises(lambda: blocker_model.deck_header(folder, folder / "header.spice"), blocks.MeasurementError, ".temp")
+        (folder / "run.sp").unlink()
+        raises(lambda: blocker_model.deck_header(folder, folder / "header.spice"), blocks.MeasurementError, "missing")
+
+
 def main():
     tests = [(name, function) for name, function in globals().items()
              if name.startswith("test_") and callable(function)]

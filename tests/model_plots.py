@@ -70,6 +70,32 @@ def writes_every_png(work):
     return True, ", ".join(notes)
 
 
+def blocker_points(work):
+    code, log = run(PLOTS, "--model", CASES / "model", "--corners", CORNERS, "--blocker", CASES / "blocker.txt",
+                    "--out", work / "png")
+    if code != 0:
+        return False, f"exit {code}: {log.strip()}"
+    sys.path.insert(0, str(ROOT / "model"))
+    import plots as drawing
+    points = drawing.read_blocker(CASES / "blocker.txt")
+    expected = {"tt": [(0.0, 0.74496), (20.0, -12.076)], "fast_cold": [(0.0, 1.5)]}
+    if points != expected:
+        return False, f"read {points}"
+    return True, "three finished runs read, the stopped 30 dBm run left out, the plot written"
+
+
+def blocker_broken(work, text, *words):
+    path = work / "blocker.txt"
+    if text is not None:
+        path.write_text(text)
+    code, log = run(PLOTS, "--model", CASES / "model", "--corners", CORNERS, "--blocker", path,
+                    "--out", work / "png")
+    ok, note = must_fail(code, log, *words)
+    if ok and (work / "png" / "lna_interferer.png").exists():
+        return False, "failed but drew the interferer plot"
+    return ok, note
+
+
 def copied_model(work):
     model = work / "model"
     shutil.copytree(CASES / "model", model)
@@ -301,6 +327,12 @@ CASE_TABLE = (
     ("plots_corner_without_run", corner_without_run),
     ("plots_garbled_wave", garbled_wave),
     ("plots_wave_before_interferer", wave_before_interferer),
+    ("plots_blocker_points", blocker_points),
+    ("plots_blocker_missing", lambda work: blocker_broken(work, None, "no such file")),
+    ("plots_blocker_garbled", lambda work: blocker_broken(
+        work, "blocker tt blocker_dbm=0.0: rfin_op_v=0.57, probe_gain_db=0.7.4\n", "probe_gain_db")),
+    ("plots_blocker_none_finished", lambda work: blocker_broken(
+        work, "blocker tt blocker_dbm=20.0: ngspice: Timestep too small; time = 3.3e-08\n", "no blocker run")),
     ("touchstone_known_values", touchstone_known_values),
     ("touchstone_missing_file", lambda work: touchstone_broken(work, None, "sparameters.txt")),
     ("touchstone_garbled_number", lambda work: touchstone_broken(work, garble, "sparameters.txt:3")),

@@ -557,6 +557,24 @@ At 20 dBm with the default options the run at tt stopped 3.2 ns into the ramp (3
 
 The runs are `signoff sim signoff/lna.toml blocker --corner tt --samples 0`, with `--at probe_dbm=-46` or `--at blocker_dbm=-200` for the checks, on the extracted macro. The 10 ps runs used the deck of commit 2c861d3, and the 5 ps runs that deck with the 5 ps step of commit 3a91773 (the slow_hot and 20 dBm runs on 3a91773 itself, when the benches were still in the lna configuration). The tight run was a copy of the deck with the option added. CPU times are ngspice's user time on a machine shared with other runs.
 
+### The blocker sweeps on folded islands
+
+The blocker benches run in `sweeps/blocker_sweeps.toml`, whose esd_rfin is the extraction with its 390 islands folded into one instance of the card a group (`layout/fold_fingers.py`, which writes m with the count, and `make extracted`). Identical islands between the same nets are exactly parallel, and m scales every current and charge of the card's three diodes, breakdown included, so the fold is exact without gmin. ngspice adds gmin once an instance, so across the folded Ddn it adds some 180 times less conductance. On the sp, cap and func benches at tt (`signoff sim signoff/lna.toml BENCH --corner tt`, folded, against the sign-off run of the islands) S21 moved from 18.7291 to 18.7311 dB, S11 from -12.5209 to -12.5176 dB, rfin_cap from 147.45 to 147.21 fF and the func gain stayed at 18.60 dB. The 0 dBm blocker at tt gave 0.745 dB folded against 0.756 dB on the islands, in 383 s of CPU against 767 s.
+
+The lna configuration keeps the islands. With them folded, the cw bench stopped at tt at 1.5087 us (timestep too small at the folded Ddn), because its gmin of 1e-7 carries Ddn's reverse knee only as the sum over 180 islands. The two configurations share their cells through `signoff/parts/macro_cells.toml` and each names its own esd_rfin.
+
+Above 0 dBm the blocker needs gmin. At 20 dBm at tt on the folded islands (scratch copies of the deck with the option added, `signoff sim` at tt):
+
+| gmin | Result | Supply shift before the blocker | probe_gain_db |
+|---|---|---|---|
+| default | timestep too small at 33.2 ns, 3.2 ns into the ramp, at the folded Ddn | | |
+| 3e-8 | timestep too small at 35.2 ns, same node | | |
+| 5e-8 | timestep too small at 36.8 ns, same node | | |
+| 1e-7 (kept) | finished in 376 s of CPU | 2.55% | -12.08 dB |
+| 2e-7 | finished in 368 s of CPU | 4.94% | -13.97 dB |
+
+The probe's gain moves by 1.9 dB between the two gmin that carry the run, so the 20 dBm figure carries that uncertainty, and blocker_high_operating_point stays pending at 2.55%. The bench sets gmin=1e-7 above 0 dBm and leaves the default at 0 dBm. At 30 dBm 1e-7 still stopped 3.3 ns into the ramp (make blocker). At slow_hot the 0 dBm run was stopped after 30 minutes of CPU folded with the default gmin, after some 20 minutes with 1e-9 and after 24 minutes with 1e-8, none finished, so the slow corner's time is not the islands' count. A run that held the 5 ps step only over the measuring window (a breakpoint source, 20 ps before it) reached 2.248 us at tt in 236 s and then stopped at RFOUT's lower diode (d.xoutput_protection.x0.d1#internal), so the bench keeps 5 ps throughout.
+
 ### Compression bench and RFOUT's diode knee
 
 The compression bench (`benches/compression.sp`) steps a 2.65 GHz tone by 1 dB a step from the settled operating point, each step rising in 1 ns and held for 20 ns, and takes each step's gain over 27 whole cycles after 9.8 ns of settling (`tone_steps.inc`). `benches/methods/compression.py` reads the table and prints the level at which the gain first falls 1 dB below the first step's, interpolated between steps. It gives no figure yet, because ngspice 45 does not carry the LNA once the tone passes about -20 dBm. RFOUT sits at 0 V behind Cout, so its output swing of a few hundred millivolts takes the dantenna card of esd_rfout's lower diode through its reverse knee every cycle. Three attempts at tt, each with default options unless named:
@@ -566,5 +584,7 @@ The compression bench (`benches/compression.sp`) steps a 2.65 GHz tone by 1 dB a
 | 1 | 36 steps from -40 dBm, 40 ns each | ended unfinished after 25 minutes |
 | 2 | 19 steps from -30 dBm, 20 ns each; then 4 steps from -20 dBm | ended unfinished after 14 minutes; the steps from -20 dBm did not reach 110 ns within 3 minutes |
 | 3 | a steady -18 dBm tone from the port's own sine source; the same with gear integration and reltol=1e-4 | timestep too small at 102.5 ns at d.xoutput_protection.x0.d1#internal; with gear it did not reach 110 ns within 4 minutes |
+
+Two more attempts at tt on the folded islands added gmin to the stepped deck: with 1e-9 ngspice stopped at 272.5 ns (the step to -18 dBm) at the same diode, and with 1e-8 the run had not finished after 30 minutes and was stopped.
 
 The first three steps of attempt 2, run alone, gave 18.70, 18.69 and 18.68 dB at -30, -29 and -28 dBm, and held the supply current within 0.0001% of the default options. The bench is kept out of CI in the sweep configuration, and input_compression stays pending. The blocker bench at 0 dBm swings RFOUT further and did not stall, which fits the card's known behaviour that a fast crossing of the knee passes.
