@@ -20,6 +20,9 @@ CYCLE_POINTS = 1024
 # steps of at most 3 dB from one blocker level to the next, a failed step halved
 BLOCKER_STEPS = 200
 BLOCKER_START_DBM = -40.0
+BLOCKER_HARMONICS = 3
+# the probe's sidebands fp + k fb that the blocker's harmonics in gm and gds couple
+PROBE_SIDEBANDS = tuple(range(-4, 4))
 
 SCALAR_KEYS = (
     "vdd_v", "temp_c",
@@ -69,12 +72,14 @@ class Tables:
     feed_ohm: float
 
     def at(self, name, frequency_hz):
+        """The table at each frequency, past the grid a conductance and capacitance held at its edge."""
         table = getattr(self, name)
         frequency_hz = np.asarray(frequency_hz, dtype=float)
+        edge = np.clip(frequency_hz, self.frequency_hz[0], self.frequency_hz[-1])
         flat = table.reshape(len(self.frequency_hz), -1)
-        columns = [np.interp(frequency_hz, self.frequency_hz, flat[:, k].real) for k in range(flat.shape[1])]
+        columns = [np.interp(edge, self.frequency_hz, flat[:, k].real) for k in range(flat.shape[1])]
         if np.iscomplexobj(table):
-            columns = [column + 1j * np.interp(frequency_hz, self.frequency_hz, flat[:, k].imag)
+            columns = [column + 1j * np.interp(edge, self.frequency_hz, flat[:, k].imag) * frequency_hz / edge
                        for k, column in enumerate(columns)]
         return np.stack(columns, axis=-1).reshape(frequency_hz.shape + table.shape[1:])
 
@@ -599,92 +604,120 @@ def check_large_signal(parameters):
                        float(bias_current), float(gm), float(gds))
 
 
-def stage_describing_function(cascode, gate_v, gate_phasor_v, drain_v, drain_phasor_v, points=CYCLE_POINTS):
-    """The cell's drain current over one cycle of vg = VG + Re(Vg exp(j t)), vd = VD + Re(Vd exp(j t)).
+def stage_describing_function(cascode, gate_v, gate_phasor_v, drain_v, drain_phasor_v, points=CYCLE_POINTS,
+                              orders=PROBE_SIDEBANDS[-1] - PROBE_SIDEBANDS[0]):
+    """The cell's drain current over one cycle of vg = VG + Re(sum Vg_h exp(j h t)), vd likewise.
 
-    Returns the mean current, the fundamental phasor, the time-averaged gm and gds and the share
-    of the cycle spent outside the table, all at the source level that the table holds.
+    A phasor is one number (the fundamental) or a list for harmonics 1, 2 and so on. Returns the
+    mean current, the current's phasor at each of those harmonics (the first as fundamental_a),
+    the time-averaged gm and gds, their Fourier coefficients mean(gm exp(-j n t)) up to orders, and
+    the share of the cycle spent outside the table, all at the source level that the table holds.
     """
     phase = 2 * np.pi * np.arange(points) / points
-    turn = np.exp(1j * phase)
-    current, gm, gds, outside = cascode.evaluate(gate_v + (gate_phasor_v * turn).real,
-                                                 drain_v + (drain_phasor_v * turn).real)
-    mean, fundamental = _harmonic(current, phase)
-    second = np.exp(-2j * phase)
-    return {"mean_a": mean, "fundamental_a": fundamental, "gm_s": float(np.mean(gm)),
-            "gds_s": float(np.mean(gds)), "gm_second_s": complex(np.mean(gm * second)),
-            "gds_second_s": complex(np.mean(gds * second)), "outside": float(np.mean(outside))}
-
-
-def _harmonic(values, phase):
-    """Mean and fundamental phasor of a waveform sampled over one cycle: v = V0 + Re(V1 exp(j phase))."""
-    return float(np.mean(values)), complex(2 * np.mean(values * np.exp(-1j * phase)))
+    gate_phasor_v = np.atleast_1d(np.asarray(gate_phasor_v, dtype=complex))
+    drain_phasor_v = np.atleast_1d(np.asarray(drain_phasor_v, dtype=complex))
+    count = max(len(gate_phasor_v), len(drain_phasor_v))
+    turns = np.exp(1j * np.outer(np.arange(1, count + 1), phase))
+    gate = np.zeros(count, dtype=complex)
+    drain = np.zeros(count, dtype=complex)
+    gate[:len(gate_phasor_v)] = gate_phasor_v
+    drain[:len(drain_phasor_v)] = drain_phasor_v
+    current, gm, gds, outside = cascode.evaluate(gate_v + (gate @ turns).real, drain_v + (drain @ turns).real)
+    mean = float(np.mean(current))
+    harmonics = 2 * np.conj(turns) @ current / points
+    kernel = np.exp(-1j * np.outer(np.arange(orders + 1), phase))
+    gm_orders = kernel @ gm / points
+    gds_orders = kernel @ gds / points
+    return {"mean_a": mean, "fundamental_a": complex(harmonics[0]), "harmonics_a": harmonics,
+            "gm_s": float(gm_orders[0].real), "gds_s": float(gds_orders[0].real),
+            "gm_second_s": complex(gm_orders[2]), "gds_second_s": complex(gds_orders[2]),
+            "gm_orders_s": gm_orders, "gds_orders_s": gds_orders, "outside": float(np.mean(outside))}
 
 
 class _Blocker:
-    """The stage at the blocker's fundamental, the drain current taken from the cell's table."""
+    """The stage at the blocker's harmonics, the drain current taken from the cell's table.
 
-    def __init__(self, large, points=CYCLE_POINTS):
+    x holds the fundamental's gate, source and drain phasors, the source's and drain's dc shifts,
+    then the gate, source and drain phasors of each higher harmonic.
+    """
+
+    def __init__(self, large, points=CYCLE_POINTS, harmonics=BLOCKER_HARMONICS):
         tables, stage = large.tables, large.stage
-        omega = 2 * math.pi * INTERFERER_HZ
         self.large = large
+        self.harmonics = harmonics
         self.phase = 2 * np.pi * np.arange(points) / points
+        frequency = INTERFERER_HZ * np.arange(1, harmonics + 1)
+        omega = 2 * np.pi * frequency
         self.drive_ohm = (PORT_OHM + 1 / (1j * omega * tables.cdc_f) + 1j * omega * tables.lg_h + tables.lg_ohm)
-        self.gate_s = complex(tables.at("bias_y", INTERFERER_HZ)) + 1j * omega * stage.cgx_f
+        # the protection's fundamental comes from its blocker runs; its harmonics see it small-signal
+        protection = tables.at("protection_y", frequency)
+        protection[0] = 0
+        self.gate_s = tables.at("bias_y", frequency) + 1j * omega * stage.cgx_f + protection
         self.cgs_s = 1j * omega * stage.cgs_f
         self.cgd_s = 1j * omega * stage.cgd_f
         self.source_s = 1 / (tables.ls_ohm + 1j * omega * tables.ls_h) + 1j * omega * stage.cs_f
-        rfout = 1j * omega * stage.cx_f + complex(tables.at("output_protection_y", INTERFERER_HZ)) + 1 / PORT_OHM
-        self.output_share = (1 / rfout) / (1 / (1j * omega * stage.cout_f) + 1 / rfout)
-        supply = complex(_supply_impedance(tables, INTERFERER_HZ))
+        rfout = 1j * omega * stage.cx_f + tables.at("output_protection_y", frequency) + 1 / PORT_OHM
+        output_share = (1 / rfout) / (1 / (1j * omega * stage.cout_f) + 1 / rfout)
+        self.output_share = complex(output_share[0])
+        supply = _supply_impedance(tables, frequency)
         self.drain_s = (1j * omega * stage.cd_f + 1 / (tables.ld_ohm + 1j * omega * tables.ld_h + supply)
                         + 1 / (1 / (1j * omega * stage.cout_f) + 1 / rfout))
         # dc through ld, the supply feed and ls's loss as the drain's mean current moves
         self.drain_ohm = tables.ld_ohm + tables.feed_ohm
         self.source_ohm = tables.ls_ohm
 
+    def _phasors(self, x):
+        higher = np.asarray(x[8:], dtype=float).reshape(-1, 6)
+        columns = np.vstack([np.asarray(x[:6], dtype=float), higher])
+        return columns[:, 0:6:2] + 1j * columns[:, 1:6:2]
+
     def waveforms(self, x):
-        gate, source, drain = complex(x[0], x[1]), complex(x[2], x[3]), complex(x[4], x[5])
+        phasors = self._phasors(x)
+        gates, sources, drains = phasors[:, 0], phasors[:, 1], phasors[:, 2]
         source_shift, drain_shift = x[6], x[7]
         large = self.large
-        protection_s, protection_a, extrapolated = large.protection.at(abs(gate))
+        protection_s, protection_a, extrapolated = large.protection.at(abs(gates[0]))
         gate_dc = large.gate_v - large.tables.bias_resistance_ohm * protection_a
         # the table holds the source at its level, so the cell sees the source's swing as the
         # gate's and the drain's moving against it
-        cell = stage_describing_function(large.cascode, gate_dc - source_shift, gate - source,
-                                         large.drain_v + drain_shift - source_shift, drain - source, len(self.phase))
-        return {"gate": gate, "source": source, "drain": drain, "gate_dc_v": gate_dc,
+        cell = stage_describing_function(large.cascode, gate_dc - source_shift, gates - sources,
+                                         large.drain_v + drain_shift - source_shift, drains - sources, len(self.phase))
+        return {"gate": complex(gates[0]), "source": complex(sources[0]), "drain": complex(drains[0]),
+                "gates": gates, "sources": sources, "drains": drains, "gate_dc_v": gate_dc,
                 "protection_s": protection_s, "protection_a": protection_a, "extrapolated": extrapolated, **cell}
 
     def residual(self, x, emf_v):
-        """Kirchhoff's current law at gate, source and drain for the fundamental, and the mean drain current."""
+        """Kirchhoff's current law at gate, source and drain for each harmonic, and the mean drain current."""
         wave = self.waveforms(x)
-        gate, source, drain = wave["gate"], wave["source"], wave["drain"]
-        mean, fundamental = wave["mean_a"], wave["fundamental_a"]
+        gate, source, drain = wave["gates"], wave["sources"], wave["drains"]
+        mean, fundamental = wave["mean_a"], wave["harmonics_a"]
+        emf_v = np.concatenate([[emf_v], np.zeros(self.harmonics - 1)])
+        protection_s = np.concatenate([[wave["protection_s"]], np.zeros(self.harmonics - 1)])
         # the bulk sits at ground, so the source's swing acts through gmb as in the small-signal stage
         device = fundamental - self.large.stage.gmb_s * source
-        at_gate = ((emf_v - gate) / self.drive_ohm - gate * (wave["protection_s"] + self.gate_s)
+        at_gate = ((emf_v - gate) / self.drive_ohm - gate * (protection_s + self.gate_s)
                    - self.cgs_s * (gate - source) - self.cgd_s * (gate - drain))
         at_source = device + self.cgs_s * (gate - source) - source * self.source_s
         at_drain = device + drain * self.drain_s + self.cgd_s * (drain - gate)
         moved = mean - self.large.drain_current_a
-        return np.array([at_gate.real, at_gate.imag, at_source.real, at_source.imag,
-                         at_drain.real, at_drain.imag,
-                         x[6] - self.source_ohm * moved, x[7] + self.drain_ohm * moved]) * PORT_OHM
+        nodes = np.stack([at_gate.real, at_gate.imag, at_source.real, at_source.imag, at_drain.real, at_drain.imag],
+                         axis=1)
+        return np.concatenate([nodes[0], [x[6] - self.source_ohm * moved, x[7] + self.drain_ohm * moved],
+                               nodes[1:].ravel()]) * PORT_OHM
 
     def linear(self, emf_v):
-        """The same nodes with the table's gm and gds at the operating point, a start for the solver."""
+        """The fundamental's nodes with the table's gm and gds at the operating point, a start for the solver."""
         large = self.large
+        drive, gate_s, cgs, cgd = self.drive_ohm[0], self.gate_s[0], self.cgs_s[0], self.cgd_s[0]
         matrix = np.array([
-            [-1 / self.drive_ohm - large.protection.admittance_s[0] - self.gate_s - self.cgs_s - self.cgd_s,
-             self.cgs_s, self.cgd_s],
-            [large.gm_s + self.cgs_s, -large.gm_s - large.gds_s - large.stage.gmb_s - self.cgs_s - self.source_s,
-             large.gds_s],
-            [large.gm_s - self.cgd_s, -large.gm_s - large.gds_s - large.stage.gmb_s, large.gds_s + self.drain_s + self.cgd_s],
+            [-1 / drive - large.protection.admittance_s[0] - gate_s - cgs - cgd, cgs, cgd],
+            [large.gm_s + cgs, -large.gm_s - large.gds_s - large.stage.gmb_s - cgs - self.source_s[0], large.gds_s],
+            [large.gm_s - cgd, -large.gm_s - large.gds_s - large.stage.gmb_s, large.gds_s + self.drain_s[0] + cgd],
         ], dtype=complex)
-        right = np.array([-emf_v / self.drive_ohm, 0, 0], dtype=complex)
+        right = np.array([-emf_v / drive, 0, 0], dtype=complex)
         gate, source, drain = np.linalg.solve(matrix, right)
-        return np.array([gate.real, gate.imag, source.real, source.imag, drain.real, drain.imag, 0.0, 0.0])
+        return np.concatenate([[gate.real, gate.imag, source.real, source.imag, drain.real, drain.imag, 0.0, 0.0],
+                               np.zeros(6 * (self.harmonics - 1))])
 
     def solve(self, emf_v, start, start_emf_v, steps=BLOCKER_STEPS):
         """Follow the solution from start_emf_v up to emf_v in steps of at most 3 dB, halving a step that fails."""
@@ -736,29 +769,43 @@ def _device_coupling(gm_s, gds_s):
     return coupling
 
 
-def probe_s21(large, stage, protection_s, gm_second_s=0j, gds_second_s=0j):
-    """The probe's S21 through the stage's averaged conductances and the blocker's image.
+def probe_s21(large, stage, protection_s, gm_orders_s=(), gds_orders_s=(), sidebands=PROBE_SIDEBANDS):
+    """The probe's S21 through the stage's averaged conductances and its sidebands under the blocker.
 
-    The blocker's second harmonic in gm and gds turns the probe at fp into a tone at 2 fb - fp
-    (2.35 GHz), which lies inside both the input match and the drain's tank, and turns it back.
-    Both tones are solved together, the image as the conjugate network at its frequency. The
-    sidebands at fp - fb and fp + fb are left out, because ld and the source's ls short them at
-    the drain and source. Without a blocker the image is uncoupled and S21 is the network's own.
+    The blocker's harmonics in gm and gds (gm_orders_s[n] = mean(gm exp(-j n t)), n from 0) turn
+    the probe at fp into tones at fp + k fb and back again. Each sideband is solved as its own
+    set of nodes, one at a negative frequency as the conjugate network at the positive one. The
+    image at 2 fb - fp (k = -2) lies inside both the input match and the drain's tank, and fp + fb
+    (5.15 GHz) sees Ls and the drain's capacitive load at the source and drain, where Ld and Ls
+    short fp - fb. Without a blocker the sidebands are uncoupled and S21 is the network's own.
     """
     tables = large.tables
-    image_hz = 2 * INTERFERER_HZ - CENTRE_HZ
+    sidebands = list(sidebands)
+    if 0 not in sidebands:
+        raise ValueError("the probe's sidebands must hold the probe itself (0)")
     change = protection_s - large.protection.admittance_s[0]
-    probe, source_branch, *_ = _nodal_matrix(tables, stage, np.array([CENTRE_HZ]),
-                                             change.real + 1j * change.imag * CENTRE_HZ / INTERFERER_HZ)
-    image, *_ = _nodal_matrix(tables, stage, np.array([image_hz]),
-                              change.real + 1j * change.imag * image_hz / INTERFERER_HZ)
     # the table's gm is scaled to the measured transadmittance, as the averaged gm is
     scale = large.stage.gm_s / large.gm_s
-    matrix = np.block([[probe[0], _device_coupling(scale * gm_second_s, gds_second_s)],
-                       [_device_coupling(np.conj(scale * gm_second_s), np.conj(gds_second_s)), np.conj(image[0])]])
-    drive = np.zeros(8, dtype=complex)
-    drive[0] = 1 / source_branch[0]
-    return complex(2 * np.linalg.solve(matrix, drive)[3])
+    size = 4 * len(sidebands)
+    matrix = np.zeros((size, size), dtype=complex)
+    for row, k in enumerate(sidebands):
+        frequency = CENTRE_HZ + k * INTERFERER_HZ
+        nodes, source_branch, *_ = _nodal_matrix(tables, stage, np.array([abs(frequency)]),
+                                                 change.real + 1j * change.imag * abs(frequency) / INTERFERER_HZ)
+        matrix[4 * row:4 * row + 4, 4 * row:4 * row + 4] = nodes[0] if frequency > 0 else np.conj(nodes[0])
+        if k == 0:
+            probe, drive = row, 1 / source_branch[0]
+        for column, m in enumerate(sidebands):
+            order = abs(k - m)
+            if k == m or order >= min(len(gm_orders_s), len(gds_orders_s)):
+                continue
+            gm, gds = complex(gm_orders_s[order]), complex(gds_orders_s[order])
+            if k < m:
+                gm, gds = np.conj(gm), np.conj(gds)
+            matrix[4 * row:4 * row + 4, 4 * column:4 * column + 4] = _device_coupling(scale * gm, gds)
+    right = np.zeros(size, dtype=complex)
+    right[4 * probe] = drive
+    return complex(2 * np.linalg.solve(matrix, right)[4 * probe + 3])
 
 
 def interferer(parameters, levels_dbm=INTERFERER_LEVELS_DBM):
@@ -770,7 +817,7 @@ def interferer(parameters, levels_dbm=INTERFERER_LEVELS_DBM):
     rows = []
     # a blocker far below compression, from the linear solution, starts the climb
     reached = math.sqrt(8 * PORT_OHM * 1e-3 * 10 ** (min([BLOCKER_START_DBM, *levels_dbm]) / 10))
-    x = blocker.solve(reached, np.zeros(8), 0.0)
+    x = blocker.solve(reached, np.zeros(2 + 6 * blocker.harmonics), 0.0)
     for level in sorted(levels_dbm):
         emf = math.sqrt(8 * PORT_OHM * 1e-3 * 10 ** (level / 10))
         x = blocker.solve(emf, x, reached)
@@ -784,7 +831,7 @@ def interferer(parameters, levels_dbm=INTERFERER_LEVELS_DBM):
         junction = describing_function(tables.iv_voltage_v, tables.iv_current_a, amplitude, offset,
                                        thermal_v=BOLTZMANN * tables.temp_k / ELECTRON_CHARGE)
         network = s_parameters(tables, [CENTRE_HZ], rfin_extra_s=extra, stage=stage)
-        gain = probe_s21(large, stage, wave["protection_s"], wave["gm_second_s"], wave["gds_second_s"])
+        gain = probe_s21(large, stage, wave["protection_s"], wave["gm_orders_s"], wave["gds_orders_s"])
         nf = noise_figure_db(tables, [CENTRE_HZ], rfin_extra_s=extra,
                              rfin_extra_noise_a2_hz=junction["noise_a2_hz"], stage=stage)
         rows.append({

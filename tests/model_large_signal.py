@@ -83,6 +83,31 @@ def test_drain_swing_through_gds():
     close(figures["gds_s"], 0.02, relative=1e-9)
 
 
+def test_square_law_with_second_harmonic():
+    # i = K (a + A1 cos t + A2 cos 2t)^2: mean K (a^2 + A1^2/2 + A2^2/2), first harmonic
+    # K (2 a A1 + A1 A2), second K (A1^2/2 + 2 a A2); gm = 2 K v, so its coefficients are 2 K a,
+    # K A1 and K A2
+    scale, overdrive, first, second = 0.2, 0.6, 0.25, -0.1
+    figures = amplifier.stage_describing_function(square_law(scale, 0.5), 0.5 + overdrive, [first, second], 1.2, 0j)
+    close(figures["mean_a"], scale * (overdrive ** 2 + first ** 2 / 2 + second ** 2 / 2), relative=1e-3)
+    close(figures["harmonics_a"][0], scale * (2 * overdrive * first + first * second), relative=1e-3)
+    close(figures["harmonics_a"][1], scale * (first ** 2 / 2 + 2 * overdrive * second), relative=1e-3)
+    close(figures["fundamental_a"], figures["harmonics_a"][0])
+    close(figures["gm_orders_s"][0], 2 * scale * overdrive, relative=1e-3)
+    close(figures["gm_orders_s"][1], scale * first, relative=1e-3)
+    close(figures["gm_orders_s"][2], scale * second, relative=1e-3)
+    close(figures["gm_second_s"], figures["gm_orders_s"][2])
+    close(figures["gm_orders_s"][3], 0.0, absolute=1e-6)
+
+
+def test_second_harmonic_phase():
+    # A2 at +90 degrees turns the second harmonic's 2 a A2 term by the same angle
+    scale, overdrive, second = 0.2, 0.6, 0.1
+    figures = amplifier.stage_describing_function(square_law(scale, 0.5), 0.5 + overdrive, [0j, 1j * second], 1.2, 0j)
+    close(figures["harmonics_a"][1], 2j * scale * overdrive * second, relative=1e-3)
+    close(figures["harmonics_a"][0], 0.0, absolute=1e-9)
+
+
 def test_beyond_the_table():
     cell = square_law(0.2, 0.5, conductance=0.01)
     current, gm, gds, outside = cell.evaluate([4.5, -3.0, 1.0, 1.0], [1.0, 1.0, 7.0, -4.0])
@@ -145,6 +170,85 @@ def test_linear_cell_keeps_linear_gain():
         close(row["s21_db"], small, absolute=1e-9)
         close(row["gm_ratio"], 1.0, relative=1e-9)
         close(row["drain_amplitude_v"], abs(blocker.linear(row["emf_v"])[4:6] @ [1, 1j]), relative=1e-6)
+
+
+def test_table_beyond_grid():
+    # past the grid a table is its edge's conductance and capacitance
+    tables = amplifier.check_parameters(build_parameters())
+    edge = tables.frequency_hz[-1]
+    inside = complex(tables.at("protection_y", edge))
+    close(complex(tables.at("protection_y", 2 * edge)), inside.real + 2j * inside.imag, relative=1e-12)
+    low = tables.frequency_hz[0]
+    inside = complex(tables.at("protection_y", low))
+    close(complex(tables.at("protection_y", low / 4)), inside.real + 0.25j * inside.imag, relative=1e-12)
+
+
+def test_probe_alone_is_the_network():
+    # with the probe as its only sideband the blocker's harmonics do not enter
+    parameters = build_parameters()
+    large = amplifier.check_large_signal(parameters)
+    network = amplifier.s_parameters(parameters, [amplifier.CENTRE_HZ])
+    orders = [large.gm_s, 0.02 + 0.01j, 0.01j, 0.005]
+    gain = amplifier.probe_s21(large, large.stage, large.protection.admittance_s[0], orders, orders, (0,))
+    close(gain, network.s[0, 1, 0], relative=1e-9)
+    raises(lambda: amplifier.probe_s21(large, large.stage, large.protection.admittance_s[0], orders, orders, (-2, -1)),
+           ValueError, "sidebands")
+
+
+def test_sideband_coupling_order():
+    # the drain's first-order gds couples fp + fb and fp - fb to the probe in conjugate pairs, so
+    # the gain is the same for a coefficient and for that coefficient turned by a blocker delay
+    parameters = build_parameters()
+    large = amplifier.check_large_signal(parameters)
+    small = large.protection.admittance_s[0]
+    gds = [0.0, 0.03, 0.02, 0.0]
+    turned = [value * np.exp(-1j * order * 0.9) for order, value in enumerate(gds)]
+    gm = [large.gm_s, 0.0, 0.0, 0.0]
+    sidebands = (-2, -1, 0, 1)
+    plain = amplifier.probe_s21(large, large.stage, small, gm, gds, sidebands)
+    close(abs(amplifier.probe_s21(large, large.stage, small, gm, turned, sidebands)), abs(plain), relative=1e-9)
+    alone = amplifier.probe_s21(large, large.stage, small, gm, gds, (0,))
+    if not abs(abs(plain) / abs(alone) - 1) > 1e-3:
+        raise AssertionError("the sidebands leave the probe's gain as it was")
+
+
+def test_image_pair_by_hand():
+    # the probe and its image at 2 fb - fp alone: the image's nodes are the conjugate network at
+    # 2.35 GHz, reached from the probe through the second-order coefficient and back through its
+    # conjugate
+    parameters = build_parameters()
+    large = amplifier.check_large_signal(parameters)
+    small = large.protection.admittance_s[0]
+    gm_second, gds_second = 0.01 - 0.02j, 0.004 + 0.003j
+    scale = large.stage.gm_s / large.gm_s
+    probe, source_branch, *_ = amplifier._nodal_matrix(large.tables, large.stage, np.array([2.65e9]))
+    image, *_ = amplifier._nodal_matrix(large.tables, large.stage, np.array([2.35e9]))
+    matrix = np.block([[probe[0], amplifier._device_coupling(scale * gm_second, gds_second)],
+                       [amplifier._device_coupling(np.conj(scale * gm_second), np.conj(gds_second)),
+                        np.conj(image[0])]])
+    drive = np.zeros(8, dtype=complex)
+    drive[0] = 1 / source_branch[0]
+    expected = 2 * np.linalg.solve(matrix, drive)[3]
+    orders = [large.gm_s, 0.0, gm_second]
+    gain = amplifier.probe_s21(large, large.stage, small, orders, [large.gds_s, 0.0, gds_second], (-2, 0))
+    close(gain, expected, relative=1e-9)
+    flipped = amplifier.probe_s21(large, large.stage, small, orders, [large.gds_s, 0.0, gds_second], (0, 2))
+    if abs(flipped - expected) < 1e-3 * abs(expected):
+        raise AssertionError("the image above the probe gives the image below it")
+
+
+def test_linear_cell_has_no_harmonics():
+    case = ideal_case()
+    case["cascode"].update(gm_s=0.05, gout_s=2e-3)
+    parameters = build_parameters(case)
+    put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"],
+                     square_law=False)
+    large = amplifier.check_large_signal(parameters)
+    blocker = amplifier._Blocker(large)
+    x = blocker.solve(0.2, np.zeros(2 + 6 * blocker.harmonics), 0.0)
+    wave = blocker.waveforms(x)
+    for name in ("gates", "sources", "drains"):
+        close(np.max(np.abs(wave[name][1:])), 0.0, absolute=1e-9)
 
 
 def test_no_blocker_gives_s21():

@@ -309,7 +309,7 @@ def test_stage_fundamental_under_blocker():
     parameters = build_parameters(case)
     small = flat_protection(parameters)
     large = amplifier.check_large_signal(parameters)
-    drain_s = amplifier._Blocker(large).drain_s
+    drain_s = amplifier._Blocker(large).drain_s[0]
 
     omega = 2 * math.pi * 2.5e9
     drive = 50 + 1 / (1j * omega * 1.0) + 1j * omega * case["passives"]["lg_h"]

@@ -501,15 +501,15 @@ The pin set is de-embedded from the board set, because Cdc and Lg are ideal lump
 
 ## The model under a blocker
 
-Under a 2.5 GHz blocker the model solves the stage at the blocker's fundamental. The cascode cell's drain current is tabulated from a dc sweep of the cell at the corner (gate -1.5 to 3.5 V in 25 mV steps, drain -2 to 5 V in 50 mV steps, the source held at the level that Ls sets and vcas on the bias block). The gate, source and drain phasors are solved together with the drain's mean current, so that the fundamental of the tabulated current meets the drain's load line (Ld to the supply node, Cd, Cout into esd_rfout and 50 ohm) and the source's Ls, with the gate driven from the port through Cdc and Lg. Past the gate's range the current is held at the edge, and past the drain's range it follows the edge's slope. Harmonic voltages at the nodes are left out.
+Under a 2.5 GHz blocker the model solves the stage at the blocker's first three harmonics (2.5, 5.0 and 7.5 GHz). The cascode cell's drain current is tabulated from a dc sweep of the cell at the corner (gate -1.5 to 3.5 V in 25 mV steps, drain -2 to 5 V in 50 mV steps, the source held at the level that Ls sets and vcas on the bias block). The gate, source and drain phasors at each harmonic are solved together with the drain's mean current, so that each harmonic of the tabulated current meets the drain's load (Ld to the supply node, Cd, Cout into esd_rfout and 50 ohm) and the source's Ls, with the gate driven from the port through Cdc and Lg. Past the gate's range the current is held at the edge, and past the drain's range it follows the edge's slope. The block tables end at 5 GHz, so past that each is held as the conductance and capacitance of its last point.
 
-The probe at 2.65 GHz sees the stage's gm and gds averaged over the blocker's cycle, which scale the measured transadmittance and add to the output conductance in the small-signal network. The second harmonic of gm and gds also turns the probe into a tone at 2 fb - fp (2.35 GHz), which lies inside both the input match and the drain's tank, and back again. That image is solved with the probe as a second set of nodes. The sidebands at fp - fb and fp + fb are left out, because Ld and Ls short them at the drain and source. Without a blocker the image is uncoupled and the probe's gain is the model's S21 exactly.
+The probe at 2.65 GHz sees the stage's gm and gds averaged over the blocker's cycle, which scale the measured transadmittance and add to the output conductance in the small-signal network. The harmonics of gm and gds over the cycle turn the probe into tones at fp + k fb and back again. The sidebands from k = -4 to 3 are solved with the probe as one set of nodes each, a sideband at a negative frequency as the conjugate network. The image at 2 fb - fp (2.35 GHz) lies inside both the input match and the drain's tank. Ld and Ls short fp - fb (150 MHz), but not fp + fb (5.15 GHz), where the source sees Ls's 32 ohm and the drain its capacitive load. Without a blocker the sidebands are uncoupled and the probe's gain is the model's S21 exactly.
 
 The protection enters as its first-harmonic admittance and mean current from a transient block run of esd_rfin at each level (0 and 20 dBm), driven through the port, Cdc and Lg with the bias block through Rb and M1's gate on Ls (its drain held) beside it, and measured over 50 cycles from 2.2 us after a 20 ns ramp. Both are interpolated against RFIN's amplitude and held past the largest run, where the row is marked as extrapolated. RFIN's mean is the bias less Rb times the change in the mean current. The noise figure under the blocker is an estimate from the junctions' DC I-V at that amplitude and mean. The run folds esd_rfin's 390 islands into one instance of the kit's card a group (m on the card's subcircuit), which is checked against the islands' DC I-V at -1, 2 and 3 V to 1%. Folded, the run is some six times faster, and gmin acts once a group instead of once an island. Ddn's reverse knee still stops the ramp at 10 and 20 dBm with the default gmin, so the run takes the smallest of 1e-7 and 2e-7 that carries it, and fails if RFIN's level before the blocker moves by more than 2% from an operating point under the default options (0.51% at 1e-7, 0.98% at 2e-7 at tt).
 
 The cards' 700 ns transit time keeps the protection close to linear under the blocker. At tt the run gave 0.40 mS of first-harmonic conductance at 0 dBm (0.97 V at RFIN), as small-signal, and 1.51 mS at 20 dBm (9.4 V), with RFIN's mean at 0.56 V and 1.50 V against 0.576 V before the blocker. The DC I-V had lifted RFIN's mean by 3.2 V at 30 dBm.
 
-The figures below come from the model bench at tt (`signoff sim signoff/lna.toml model --corner tt --samples 0`) on the extracted macro at commit b3c3109, whose protection runs were at 0, 10 and 20 dBm. Computed again from the same run's parameters with the 0 and 20 dBm rows alone, which the bench now runs, the gain moves by at most 0.3 dB (at 10 dBm). The transistor figures are the held-out transient of the extracted LNA at tt with a -40 dBm probe (design review, case 46). No transistor blocker bench was run here. A scratch deck of the whole LNA with the protection folded stopped at 23.6 ns in the ramp of a 0 dBm blocker with the default gmin (timestep too small at the ground source's branch), so it gave no figure.
+The figures below come from the model bench at tt (`signoff sim signoff/lna.toml model --corner tt --samples 0`) on the extracted macro at commit b3c3109, with attempt 2 of the probe's gain (below), whose protection runs were at 0, 10 and 20 dBm. Computed again from the same run's parameters with the 0 and 20 dBm rows alone, which the bench now runs, the gain moves by at most 0.3 dB (at 10 dBm). The transistor figures are the held-out transient of the extracted LNA at tt with a -40 dBm probe (design review, case 46). No transistor blocker bench was run here. A scratch deck of the whole LNA with the protection folded stopped at 23.6 ns in the ramp of a 0 dBm blocker with the default gmin (timestep too small at the ground source's branch), so it gave no figure.
 
 | Blocker | Probe gain, model | Probe gain, held-out transient | RFIN mean, model | RFIN amplitude, model |
 |---|---|---|---|---|
@@ -525,14 +525,46 @@ The model bench took 7.7 minutes of one core at tt with three protection runs (4
 
 ### Attempts at the probe's gain under a blocker
 
-The probe's gain is held to the transistors within 2 dB at 0 dBm and 3 dB at 20 dBm. Against the held-out transient at tt:
+The probe's gain is held to the transistors within 2 dB at 0 dBm and 3 dB at 20 dBm. The transistor figure at 0 dBm is the blocker bench's 0.756 dB at tt on the extracted macro (Blocker bench, below). The other levels have only the held-out transient at tt.
 
-| Attempt | What changed | 0 dBm | 10 dBm | 20 dBm |
-|---|---|---|---|---|
-| 1 | gm and gds averaged over the cycle in the small-signal network | -5.86 dB (6.7 dB low) | -13.08 dB | -17.65 dB (5.4 dB low) |
-| 2, kept | as 1, with the image at 2 fb - fp solved beside the probe | -1.38 dB (2.2 dB low) | -9.88 dB | -15.80 dB (3.5 dB low) |
+| Attempt | What changed | 0 dBm | 10 dBm | 20 dBm | 30 dBm |
+|---|---|---|---|---|---|
+| 1 | gm and gds averaged over the cycle in the small-signal network | -5.86 dB | -13.08 dB | -17.65 dB | not recorded |
+| 2 | as 1, with the image at 2 fb - fp solved beside the probe | -1.34 dB | -9.58 dB | -15.80 dB | -18.66 dB |
+| 3, kept | as 2, with the blocker's second and third harmonics at gate, source and drain, and the probe's sidebands fp + k fb from k = -4 to 3 | 0.89 dB | -7.07 dB | -14.04 dB | -17.54 dB |
+| Transistors | | 0.756 dB | -7.9 dB | -12.3 dB | about -24 dB |
 
-In attempt 1 the averaged gds (83 mS at 0 dBm) loads the drain for the whole cycle, where in the transistors the drain conducts only while the cascode is out of saturation and its voltage is chopped rather than shorted. The image in attempt 2 restores most of that. Attempt 2 still misses both bounds against the held-out figures, by about 0.2 dB at 0 dBm and 0.5 dB at 20 dBm. The sidebands at fp - fb and fp + fb, the gate's nonlinear capacitance and the drain's harmonic voltages are the parts of the stage still left out. A third attempt waits for the transistor blocker bench's own figures at every corner.
+Attempt 1's figures come from the model bench at commit b3c3109. Attempts 2 and 3 come from `signoff sim signoff/lna.toml model --corner tt --samples 0` on the extracted macro, attempt 2 on commit adfaa15 and attempt 3 on the same commit with this model, both with the same block runs (attempt 2 had read -1.38 dB at 0 dBm at b3c3109). The model bench took 5.7 minutes of one core with attempt 3 against 5.2 minutes with attempt 2, on a loaded machine.
+
+At slow_hot the model bench with attempt 3 gave 0.35 dB at 0 dBm, -7.06 dB at 10 dBm, -13.75 dB at 20 dBm and -17.27 dB at 30 dBm, with RFIN's mean at 0.56 V at 0 dBm, in 5.2 minutes of one core. No transistor figure at slow_hot exists yet to hold it to, and attempt 2 was not run there.
+
+In attempt 1 the averaged gds (83 mS at 0 dBm) loads the drain for the whole cycle, where in the transistors the drain conducts only while the cascode is out of saturation and its voltage is chopped rather than shorted. The image in attempt 2 restores most of that, but it still missed both bounds. Attempt 2 had also left out the sideband at fp + fb on the grounds that Ld and Ls short it, which holds at fp - fb (150 MHz) but not at 5.15 GHz, where Ls is 32 ohm and the drain is loaded by Cd and Cout. With the sidebands alone the gain at 0 dBm rose to 4.6 dB, because the blocker's solve at its fundamental alone puts a drain swing of 1.28 V and an averaged gds of 83 mS on the cell. The harmonics at the nodes change that waveform. The source's second and third harmonics degenerate the cell at 5 and 7.5 GHz, and the drain's fundamental grows to 1.53 V. Together they bring the gain at 0 dBm to 0.14 dB from the transistor bench and at 20 dBm to 1.7 dB from the held-out transient, so attempt 3 meets both bounds at tt. At 30 dBm the model remains 6.5 dB above the held-out figure.
+
+The same blocker bench was run once by hand at tt with the waveforms of RFIN, s, d and the supply kept over the measuring window (the deck of commit adfaa15 with a save line and a write of the window added). It gave the same 0.756 dB, 0.660 V and 7.99 mA as the bench, and the nodes compare with attempt 3 at 0 dBm as follows (amplitudes of the blocker's harmonics).
+
+| Node | Transistors, mean | 2.5 GHz | 5.0 GHz | 7.5 GHz | Model, mean | 2.5 GHz | 5.0 GHz | 7.5 GHz |
+|---|---|---|---|---|---|---|---|---|
+| RFIN | 0.660 V | 1.174 V | 0.419 V | 0.123 V | 0.597 V | 1.219 V | 0.158 V | 0.165 V |
+| s | 0.013 V | 0.111 V | 0.241 V | 0.255 V | 0.000 V | 0.093 V | 0.180 V | 0.236 V |
+| d | 1.119 V | 1.585 V | 0.464 V | 0.161 V | 1.139 V | 1.527 V | 0.423 V | 0.187 V |
+
+The drain and the source agree within about 0.06 V at each harmonic. The largest gaps are at the gate. RFIN's second harmonic is 0.42 V in the transistors against 0.16 V in the model, which fits the gate's capacitance changing over a 1.2 V swing, a term the model does not hold (its Cgs is the small-signal value at every harmonic). RFIN's mean is 63 mV above the model's, and the supply current rises to 7.99 mA where the model's mean drain current falls from 6.31 to 6.03 mA (attempt 2 had 9.75 mA). The model takes RFIN's mean from the protection's block run, in which the cascode's drain is held. What lifts RFIN's mean in the whole LNA was not traced.
+
+The figures depend on where the harmonics and sidebands are cut. Computed in Python from the parameters of the same tt run:
+
+| Harmonics | Sidebands k | 0 dBm | 10 dBm | 20 dBm | 30 dBm |
+|---|---|---|---|---|---|
+| 1 | -2, 0 (attempt 2) | -1.34 dB | -9.58 dB | -15.80 dB | -18.66 dB |
+| 1 | -4 to 3 | 4.63 dB | -1.63 dB | -8.78 dB | -14.04 dB |
+| 2 | -4 to 3 | -0.45 dB | -7.81 dB | -13.99 dB | -17.52 dB |
+| 3 | -2, 0 | -6.77 dB | -14.10 dB | -18.60 dB | -19.95 dB |
+| 3 | -3 to 2 | 0.33 dB | -7.63 dB | -14.42 dB | -17.76 dB |
+| 3 | -4 to 3 (kept) | 0.89 dB | -7.07 dB | -14.04 dB | -17.54 dB |
+| 3 | -6 to 5 | 0.24 dB | -6.86 dB | -13.57 dB | -17.21 dB |
+| 4 | -4 to 3 | -0.34 dB | -8.60 dB | -14.73 dB | -17.94 dB |
+| 4 | -6 to 5 | -0.76 dB | -8.21 dB | -14.17 dB | -17.62 dB |
+
+Past three harmonics and four sidebands on either side the 0 dBm figure moves within -0.8 to 0.9 dB, inside the 2 dB bound, and the 20 dBm figure within -13.6 to -15.0 dB. Four harmonics took about 15 times as long as three, so the model keeps three. The harmonics at 7.5 and 10 GHz also rest on block tables held past their 5 GHz edge. The gate's nonlinear capacitance and RFIN's mean are the parts still left out.
 
 ## Blocker bench
 
