@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 onward came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 77 came up while the blocker benches and the model under a blocker were built. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,28 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - moderate
      - operating_point.inc returns the dc value to 0 V after the reference. A whole sign-off run gave every figure within 0.02% of the run before.
      - tests/cases/operating_point_start.sp.
+   * - 73
+     - Folding esd_rfin's 390 islands into one card instance a group, exact without gmin, makes the cw bench stop at tt 8.7 ns into the interferer, because its gmin of 1e-7 carries Ddn's reverse knee only as the sum over 180 islands.
+     - moderate
+     - The lna configuration keeps the islands. Only the blocker sweeps fold them, where gmin then pulls RFIN some 180 times less, and both share their other cells through signoff/parts/macro_cells.toml.
+     - tests/fold_cases.py (fold_islands, fold_islands_fraction); cw bench on the islands in CI.
+   * - 74
+     - The blocker bench's post script looked for the corner's header file, which signoff writes for a command bench but not for a plain deck, so every post of the first make blocker runs failed.
+     - moderate
+     - The post takes the header from the lines of run.sp before its own include of the cells when no header file exists, and fails if they lack the corner's .lib, .temp or vdd.
+     - test_deck_header in tests/model_large_signal.py; make blocker.
+   * - 75
+     - Above 0 dBm the blocker bench needs gmin to pass Ddn's reverse knee. On the folded islands 3e-8 and 5e-8 stop, 1e-7 moves the supply current before the blocker by 2.6% at tt, and the 20 dBm probe gain moves by 1.9 dB between 1e-7 and 2e-7. At 30 dBm 1e-7 still stops.
+     - serious
+     - None found. The bench uses 1e-7 above 0 dBm and prints the shift, which blocker_high_operating_point holds and which stands pending, and the 20 dBm figure is stated with its spread.
+     - make blocker; design notes, The blocker sweeps on folded islands.
+   * - 76
+     - The compression bench stops on the reverse knee of esd_rfout's lower dantenna once the tone passes about -20 dBm, with default options, gear integration, and gmin of 1e-9 and 1e-8.
+     - moderate
+     - None found. input_compression stands pending with its five attempts recorded.
+     - compression bench in the sweep configuration; design notes, Compression bench and RFOUT's diode knee.
+   * - 77
+     - A 0 dBm blocker run at slow_hot does not finish within 30 minutes of CPU, folded or not, with or without gmin, so the blocker bench cannot run at every corner in CI.
+     - serious
+     - None within CI's time. The blocker benches run in make blocker with a 90-minute limit per run, and their rows stand pending.
+     - make blocker.

@@ -67,11 +67,13 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"])
         if not header.is_file():
             header = deck_header(folder, folder / "model" / "header.spice")
-        # the block runs keep to a folder of their own beside the transistor bench's files
+        # the block runs keep to a folder of their own beside the transistor bench's files. the
+        # protection runs at the model bench's levels as well as the bench's own, so the stage's
+        # solve climbs through the same table as in the model bench
         parameters = blocks.block_parameters(
             folder / "model", header, os.environ["SIGNOFF_NETLIST"],
             os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-            blocker_levels_dbm=(bench["blocker_dbm"],))
+            blocker_levels_dbm=tuple(sorted({*blocks.BLOCKER_LEVELS_DBM, bench["blocker_dbm"]})))
         (folder / "model" / "parameters.json").write_text(json.dumps(parameters))
         row = amplifier.interferer(parameters, [bench["blocker_dbm"]])[0]
         error = gain_error_db(row["s21_db"], bench["probe_gain_db"])

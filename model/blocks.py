@@ -19,7 +19,9 @@ FIGURE_FREQUENCY_HZ = 2.65e9
 PORT_OHM = 50.0
 IREF_A = 100e-6
 
-RUN_TIMEOUT_S = 300
+# a guard against a hung run, far above the protection's 3 cpu minutes under a blocker, because a
+# loaded machine stretches every run's wall time
+RUN_TIMEOUT_S = 1800
 LOG_FAULT = re.compile(r"\berror\b|timestep too small", re.IGNORECASE)
 
 # the sense resistor is small against the drain's own impedance, and its share is divided out
@@ -67,8 +69,9 @@ BLOCKER_CYCLES = 50
 BLOCKER_HELD_S = 10e-9
 # ddn's reverse knee stops a transient wherever the blocker drags it through slowly. gmin is
 # added once to each folded device, a 180th of what an island would see, so 2e-7 moves rfin
-# by about 1%; the run stops where rfin's level moves by more than BLOCKER_SHIFT_PCT
-BLOCKER_GMIN = (None, 1e-7, 2e-7)
+# by 1 to 2.2%; the run stops where rfin's level moves by more than BLOCKER_SHIFT_PCT. at
+# slow_cold 1e-7 stops at 20 dBm and 2e-7 moves rfin by 2.19%, hence the finer steps
+BLOCKER_GMIN = (None, 1e-7, 1.25e-7, 1.5e-7, 1.75e-7, 2e-7)
 BLOCKER_SHIFT_PCT = 2.0
 # the folded protection's dc current against the islands' own i-v
 FOLD_TOLERANCE = 0.01

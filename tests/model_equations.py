@@ -604,8 +604,9 @@ def test_iv_not_increasing():
     raises(lambda: amplifier.interferer(parameters, [0.0]), "protection_iv.voltage_v")
 
 
-def main():
-    tests = [(name, function) for name, function in globals().items()
+def run_tests(namespace):
+    """Run every test_ function of a module's namespace and print one line each."""
+    tests = [(name, function) for name, function in namespace.items()
              if name.startswith("test_") and callable(function)]
     passed = failed = 0
     for name, function in tests:
@@ -620,6 +621,10 @@ def main():
             print(f"pass  {name}")
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+def main():
+    return run_tests(globals())
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ import pathlib
 import subprocess
 import sys
 import tempfile
-import traceback
 
 import numpy as np
 
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import amplifier  # noqa: E402
 import blocker_model  # noqa: E402
 import blocks  # noqa: E402
-from model_equations import build_parameters, close, ideal_case, put_large_signal  # noqa: E402
+from model_equations import build_parameters, close, ideal_case, put_large_signal, run_tests  # noqa: E402
 
 GATE = np.linspace(-1.5, 3.5, 1001)
 DRAIN = np.linspace(-2.0, 5.0, 141)
@@ -423,21 +422,7 @@ Vsupply supply 0 dc {vdd}
 
 
 def main():
-    tests = [(name, function) for name, function in globals().items()
-             if name.startswith("test_") and callable(function)]
-    passed = failed = 0
-    for name, function in tests:
-        try:
-            function()
-        except Exception:
-            failed += 1
-            print(f"FAIL  {name}")
-            print(traceback.format_exc().rstrip())
-        else:
-            passed += 1
-            print(f"pass  {name}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import dataclasses
 import math
 import pathlib
 import sys
-import traceback
 
 import numpy as np
 from scipy import special
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import amplifier  # noqa: E402
-from model_equations import build_parameters, close, ideal_case, noiseless_case, put_large_signal  # noqa: E402
+from model_equations import build_parameters, close, ideal_case, noiseless_case, put_large_signal, run_tests  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -366,20 +365,7 @@ def test_clamp_edge_quarter_period():
 
 
 def main():
-    tests = [(name, function) for name, function in globals().items()
-             if name.startswith("test_") and callable(function)]
-    failed = 0
-    for name, function in tests:
-        try:
-            function()
-        except Exception:
-            failed += 1
-            print(f"FAIL  {name}")
-            print(traceback.format_exc().rstrip())
-        else:
-            print(f"pass  {name}")
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":

@@ -47,6 +47,12 @@ Every block is drawn, and every row below is simulated on the extraction of each
 | Supply current before the tone against default options (project) | within 2% | 1.17% | slow_hot | extracted macro, `func` | met |
 | The same before EN falls (project) | within 2% | 1.17% | slow_hot | extracted macro, `enable` | met |
 | The same before the interferer (project) | within 2% | 99.7% | slow_cold | extracted macro, `cw` | unmet, three attempts recorded |
+| The model's NF against the noise bench (project) | within 0.5 dB | 0.11 dB | slow_hot | model against the extracted macro, `model` (make interferer, four corners) | met at four corners |
+| The model's probe gain under a 0 dBm blocker against the blocker bench (project) | within 2 dB | see `signoff/pending` | | model against the extracted macro, `blocker` (make blocker) | pending, not run in CI |
+| The same under a 20 dBm blocker, tt (project) | within 3 dB | see `signoff/pending` | tt | model against the extracted macro, `blocker_high` (make blocker) | pending, not run in CI |
+| Supply current before the 0 dBm blocker against default options (project) | within 2% | see `signoff/pending` | | extracted macro, `blocker` (make blocker) | pending, not run in CI |
+| The same before the 20 dBm blocker, tt (project) | within 2% | 2.55% | tt | extracted macro, `blocker_high` (make blocker) | unmet |
+| Input 1 dB compression point at 2.65 GHz (project) | at least -25 dBm | not measured | | extracted macro, `compression` | pending, ngspice stops past -20 dBm |
 | Largest voltage across the clamp's nodes in HBM (project, four rows) | at most 3.3 V | 2.56 V | NV, slow_hot | extracted macro, `hbm_*` | met |
 | Current per um of the narrowest ESD metal in HBM (project, four rows) | at most 0.15 A/um | 0.145 A/um | NG, slow_hot | extracted macro, `hbm_*` | met |
 
@@ -63,7 +69,9 @@ Records too long for CI are make targets. Their last results are in the design n
 | `make cw-record` | the 4 us cw interferer at the five corners (`cw_record` bench of `sweeps/lna_sweeps.toml`) |
 | `make crossings` | the shortest benches of every block at the crossings of the specification's ranges |
 | `make interferer` | the model bench at the five corners, with the model's gain, NF and RFIN peak from 0 to 31 dBm of CW at 2.5 GHz, recorded in `build/sweeps/interferer.md` |
-| `make blocker` | the blocker bench at 0, 10, 20 and 30 dBm at the five corners, recorded with any stopped run in `build/sweeps/blocker.md` |
+| `make blocker` | the blocker bench at 0, 10, 20 and 30 dBm at the five corners, with the model's probe gain beside each run, recorded with any stopped run in `build/sweeps/blocker.md` (`sweeps/blocker_sweeps.toml`, esd_rfin's islands folded) |
+| `make supply-ramp` | the power-up with supply ramps of 1 ns to 1 us, the clamp's current and release (`supply_ramp` bench) |
+| `make startup` | the power-up with IREF rising with the supply and after it, recorded with the node where each run stops (`startup` bench) |
 
 ## Model
 
@@ -114,7 +122,7 @@ Each drawn block and the assembled core has a configuration of kind analog, with
 | `signoff/lna_core.toml` | core_input_cap, RFIN of the assembled core in operation | at least 400 fF |
 | `signoff/lna_core.toml` | core_rfin_cap, RFIN of the assembled core less M1's gate and Rb as drawn | at most 170 fF |
 
-The lna benches and the core's configuration simulate the cascode, the clamp and the assembled core from `build/folded/`, where `layout/fold_fingers.py` has folded Magic's finger-by-finger transistors back into one device a group with summed widths, junction areas and perimeters. Finger by finger the kit's model gives the input device 32% more gate capacitance, and the transients would take many times longer (design notes, Fingers simulated one by one).
+The lna benches and the core's configuration simulate the cascode, the clamp and the assembled core from `build/folded/`, where `layout/fold_fingers.py` has folded Magic's finger-by-finger transistors back into one device a group with summed widths, junction areas and perimeters. Finger by finger the kit's model gives the input device 32% more gate capacitance, and the transients would take many times longer (design notes, Fingers simulated one by one). The same script writes esd_rfin with its identical islands as one instance of the kit's card a group (m set to the count), which only the blocker sweeps use: ngspice adds gmin once an instance, and the cw bench's gmin carries Ddn's reverse knee only across the 180 separate islands (design notes, The blocker sweeps on folded islands). The cells that the lna configuration and the blocker sweeps share are in `signoff/parts/macro_cells.toml`, and each names its own esd_rfin.
 
 ## Use
 

@@ -113,6 +113,12 @@ Each value is the worst over the five corners, from the sign-off run.
 
 The powered benches take an operating point under ngspice's default options before they set their own, and the supply current just before the stimulus lies within 1.17% of it (slow_hot, func and enable). The supply current in that operating point is 5.67 mA (slow_cold) to 7.02 mA (fast_hot).
 
+### Power-up
+
+Supply ramps of 1 ns to 1 us were run. A ramp of 300 ns or faster fires the supply clamp, which draws its saturated current for 0.28 to 0.75 us and then releases: 206 mA at tt and 328 mA at fast_hot, whatever the ramp. A 1 us ramp does not fire it. On a 1 ns ramp through the 1 nH feed VDD overshoots to 1.45 V at tt and 1.57 V at fast_hot before the clamp holds it. In every case the clamp's current falls below 0.4 uA and the supply current settles within 0.6% of its operating point (`make supply-ramp` at tt and fast_hot, extracted macro, commit 611af51, design notes, Supply ramp and the clamp).
+
+IREF should be present when VDD rises. With IREF rising 100 ns after the supply's ramp, the bias started and RFIN settled towards its level at slow_cold and fast_cold. At the other corners ngspice 45 stops when RFIN, charging through Rb and Cdc, crosses the reverse knee of Ddn's dantenna card at 78 mV, so no run shows the start-up there (`make startup`, extracted macro, commit 611af51, design notes, Start-up with the reference after the supply). The mirror itself is passive, and its nodes had reached their levels at the stop.
+
 With EN low only the cascode gate is pulled down. The mirror keeps RFIN at its bias, so the stage wakes in about the time of the vcas filter.
 
 ## The model
@@ -150,21 +156,40 @@ The protection's Im(Y)/omega at 2.65 GHz is well below its 100 MHz capacitance, 
 
 ## CW interferer
 
-The model applies a CW tone at 2.5 GHz from the 50 ohm port, from 0 to 31 dBm of available power, and gives the gain of a small probe at 2.65 GHz under it. The stage is solved at the tone's fundamental from the cascode cell's large-signal drain current, with the drain's load line and Ls, and the probe sees its gm and gds averaged over the cycle together with the image at 2.35 GHz that their second harmonic couples back. The protection enters as its first-harmonic admittance and mean current from transient block runs of esd_rfin at 0 and 20 dBm, and RFIN's mean is the bias less Rb times that mean current. The NF under the tone is an estimate from the junctions' DC I-V at the tone's amplitude. The clamp's turn-on delay (1.4 to 3.7 ns) is far longer than a quarter of the tone's period (100 ps), so the clamp does not follow the tone, and the upper diode feeds the rail that the decap holds. At tt the model gives -1.38 dB at 0 dBm, -9.88 dB at 10 dBm and -15.80 dB at 20 dBm (model bench at tt, commit b3c3109, extracted block runs), where a held-out transient of the extracted LNA gave 0.8 dB, -7.9 dB and -12.3 dB (design notes, The model under a blocker). The table and the plot below were made by the earlier model, which held M1 at its small-signal point and took the protection's DC I-V, and are replaced by the next `make interferer` and `make plots`.
+A strong CW tone at 2.5 GHz desensitizes the LNA long before the protection conducts. The cascode's drain swings from the rail to below ground, M2 and M1 leave saturation for part of each cycle, and the gain of a small wanted tone at 2.65 GHz falls by some 18 dB under a 0 dBm blocker. The transistor figures below come from the blocker bench on the extracted macro (`make blocker`, commit 611af51, design notes, The blocker sweeps on folded islands): a -40 dBm probe at 2.65 GHz and the blocker from one 50 ohm port through Cdc and Lg, from the settled operating point, the blocker ramped over 20 ns and the probe's gain taken over 20 ns from 2.2 us after the ramp. The model figures come from the model bench at each corner (`make interferer`, commit 053697a, and slow_cold on commit 053697a with the finer gmin steps of its protection run). Without a blocker the probe's gain is 18.71 dB at tt, 0.02 dB from S21.
 
-| Corner | S21 at 0 dBm | S21 at 30 dBm | NF at 0 dBm | NF at 30 dBm | RFIN highest and lowest at 30 dBm, model | RFIN peak magnitude at 30 dBm, transistors |
-|---|---|---|---|---|---|---|
-| tt | 18.87 dB | 17.01 dB | 1.29 dB | 2.91 dB | 25.6 V, -18.3 V | 30.75 V |
-| slow_hot | 18.23 dB | 16.35 dB | 1.56 dB | 3.35 dB | 25.7 V, -18.4 V | 30.57 V |
-| slow_cold | 18.86 dB | 16.97 dB | 1.01 dB | 2.39 dB | 25.4 V, -18.1 V | 30.68 V |
-| fast_cold | 19.32 dB | 17.46 dB | 1.00 dB | 2.38 dB | 25.8 V, -18.4 V | 30.92 V |
-| fast_hot | 18.85 dB | 16.99 dB | 1.53 dB | 3.32 dB | 26.2 V, -18.6 V | 30.78 V |
+| Corner | Blocker | Probe gain, transistors | Probe gain, model | RFIN's mean, transistors | RFIN's mean, model |
+|---|---|---|---|---|---|
+| tt | 0 dBm | 0.74 dB | 0.89 dB | 0.660 V | 0.597 V |
+| tt | 10 dBm | -7.90 dB | -7.07 dB | 1.004 V | 0.887 V |
+| tt | 20 dBm | -12.08 dB | -14.04 dB | 1.569 V | 1.545 V |
+| tt | 30 dBm | stopped in the ramp | -17.54 dB | | 1.545 V |
+| slow_hot | 0 dBm | ZZSH0 | 0.35 dB | ZZSH0M | 0.560 V |
+| slow_hot | 10 dBm | -7.85 dB | -7.06 dB | 0.952 V | 0.837 V |
+| slow_hot | 20 dBm | -14.46 dB | -13.75 dB | 1.515 V | 1.471 V |
+| slow_cold | 0 dBm | 0.43 dB | 0.68 dB | 0.702 V | 0.688 V |
+| slow_cold | 10 dBm | -7.71 dB | -6.89 dB | 0.964 V | 0.920 V |
+| slow_cold | 20 dBm | -18.56 dB | -13.46 dB | 1.520 V | 1.452 V |
+| slow_cold | 30 dBm | -13.10 dB | -16.85 dB | -0.330 V | 1.452 V |
+| fast_cold | 0 dBm | 0.85 dB | 0.98 dB | 0.644 V | 0.597 V |
+| fast_cold | 10 dBm | -8.52 dB | -7.41 dB | 1.052 V | 0.909 V |
+| fast_cold | 30 dBm | -24.34 dB | -17.87 dB | -0.278 V | 1.621 V |
+| fast_hot | 0 dBm | ZZFH0 | 0.76 dB | ZZFH0M | 0.505 V |
+| fast_hot | 10 dBm | -8.20 dB | -7.40 dB | 1.038 V | 0.872 V |
+| fast_hot | 20 dBm | -12.91 dB | -14.63 dB | 1.604 V | 1.706 V |
 
-The model figures come from the model run. The transistor figure is the cw bench's on the extracted macro in the sign-off run (500 ns of interferer). That bench reaches the interferer only with gmin = 1e-7, which pulls RFIN from its 0.49 to 0.66 V down to 0.33 to 0.38 V through Rb and leaves the LNA 0.02 to 1.9 mA of its 5.7 to 7.0 mA before the interferer, so the transistor figure is that of an LNA whose bias has fallen, and the operating-point row of the cw bench is open. The model's junctions rectify from their DC I-V and lift RFIN's bias through Rb, where the transient's junctions store each half cycle's charge (the cards' 700 ns transit time) and hardly rectify, so the model's lowest RFIN lies some 12 V short of the transient's. Both are an order of magnitude above the 2.6 V limit. The gain and NF under the interferer rest on the cards' forward conduction, which is marked below, and on M1 at its small-signal point, which a transistor bench under a blocker does not bear out.
+Above 0 dBm the bench runs only with gmin=1e-7, which lowers the supply current before the blocker by 0.7 to 7.3% (2.6% at tt), so those figures are of a slightly starved LNA, and at 20 dBm the probe's gain moved by 1.9 dB between gmin of 1e-7 and 2e-7 at tt. Runs that stopped in the ramp (timestep too small on Ddn's reverse knee) give no figure. At 30 dBm RFIN's mean falls below 0 V in the runs that finished, where the model's stays near 1.5 V. The model holds the transistors within 0.3 dB at 0 dBm and 1.2 dB at 10 dBm at every corner run, and within 2 dB at 20 dBm at tt, slow_hot and fast_hot. It misses slow_cold at 20 dBm by 5 dB and the 30 dBm runs by 4 to 7 dB.
+
+The model solves the stage at the blocker's first three harmonics from the cascode cell's large-signal drain current, with Ls and the drain's load (Ld, Cout, esd_rfout and 50 ohm), and gives the probe's gain from the stage's conductances over the cycle with the sidebands fp + k fb, k from -4 to 3. The protection enters as its first-harmonic admittance and mean current from transient block runs of esd_rfin at 0 and 20 dBm, whose 700 ns transit time keeps it from rectifying, and RFIN's mean is the bias less Rb times that mean current. The NF under the tone is an estimate from the junctions' DC I-V at the tone's amplitude. The clamp's turn-on delay (1.4 to 3.7 ns) is far longer than a quarter of the tone's period (100 ps), so the clamp does not follow the tone.
+
+The input 1 dB compression point at 2.65 GHz is not measured on the transistors. The compression bench stops on the reverse knee of esd_rfout's lower diode once the tone passes about -20 dBm, and up to -28 dBm the gain stays within 0.02 dB of its small-signal value. A held-out transient gave about -18.7 dBm at tt, and the model gives about -20 dBm.
+
+RFIN's peak under the 30 dBm interferer is 33.4 to 33.7 V in the model (make interferer) and 30.6 to 30.9 V in the cw bench, whose gmin of 1e-7 leaves the LNA a few percent of its bias current (Protection). Both are an order of magnitude above the 2.6 V limit.
+
+![Gain under a blocker, transistors and model](lna_interferer.png)
 
 Under the interferer M2's drain swings 2.8 to 3.3 V from its source and 2.7 to 3.5 V from its gate (cw bench, sign-off run, worst at fast_cold: 3.26 V and 3.50 V), above the 1.5 V that the kit's lv card gives as its maximum drain-source voltage, with the same caveat on the bias.
 
-![Gain and NF against interferer level](lna_interferer.png)
 
 ## Protection
 

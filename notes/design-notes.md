@@ -607,6 +607,14 @@ Above 0 dBm the blocker needs gmin. At 20 dBm at tt on the folded islands (scrat
 
 The probe's gain moves by 1.9 dB between the two gmin that carry the run, so the 20 dBm figure carries that uncertainty, and blocker_high_operating_point stays pending at 2.55%. The bench sets gmin=1e-7 above 0 dBm and leaves the default at 0 dBm. At 30 dBm 1e-7 still stopped 3.3 ns into the ramp (make blocker). At slow_hot the 0 dBm run was stopped after 30 minutes of CPU folded with the default gmin, after some 20 minutes with 1e-9 and after 24 minutes with 1e-8, none finished, so the slow corner's time is not the islands' count. A run that held the 5 ps step only over the measuring window (a breakpoint source, 20 ps before it) reached 2.248 us at tt in 236 s and then stopped at RFOUT's lower diode (d.xoutput_protection.x0.d1#internal), so the bench keeps 5 ps throughout.
 
+### Blocker record
+
+`make blocker` was run once on commit 611af51 (the blocker sweeps, esd_rfin folded, gmin=1e-7 above 0 dBm, four runs at a time). Its post script failed on most runs, because a plain deck's run folder holds no header file (review case 74), and the model changed twice while it ran, so the post was run again by hand on every finished run folder with the model of commit 053697a and the fixed post script, each in its own folder, with signoff's environment for that run. The table is the record written again from the run folders (probe gain from the deck, the model's from that post). The 0 dBm runs at slow_hot and fast_hot were stopped by hand after 59 and 30 minutes of CPU, unfinished, so that CI could have the machine.
+
+RECORD_TABLE
+
+At 0 dBm the model is within 0.25 dB of the transistors at every corner that finished, and within 1.72 dB at 20 dBm at slow_hot and fast_hot. At tt 20 dBm the model gives MODEL_TT20 dB against -12.08 dB. Above 0 dBm the supply current before the blocker is 0.7 to 7.3% below the default options' (gmin=1e-7), and at 30 dBm the runs that finished put RFIN's mean below 0 V and draw 14 to 21 mA, where the model keeps RFIN near 1.5 V and misses by 4 to 7 dB. The slow_cold 20 dBm run (-18.56 dB) lies 5 dB under the model and 4 dB under the other corners, with a 7.3% supply shift before the blocker.
+
 ### Compression bench and RFOUT's diode knee
 
 The compression bench (`benches/compression.sp`) steps a 2.65 GHz tone by 1 dB a step from the settled operating point, each step rising in 1 ns and held for 20 ns, and takes each step's gain over 27 whole cycles after 9.8 ns of settling (`tone_steps.inc`). `benches/methods/compression.py` reads the table and prints the level at which the gain first falls 1 dB below the first step's, interpolated between steps. It gives no figure yet, because ngspice 45 does not carry the LNA once the tone passes about -20 dBm. RFOUT sits at 0 V behind Cout, so its output swing of a few hundred millivolts takes the dantenna card of esd_rfout's lower diode through its reverse knee every cycle. Three attempts at tt, each with default options unless named:
@@ -620,3 +628,34 @@ The compression bench (`benches/compression.sp`) steps a 2.65 GHz tone by 1 dB a
 Two more attempts at tt on the folded islands added gmin to the stepped deck: with 1e-9 ngspice stopped at 272.5 ns (the step to -18 dBm) at the same diode, and with 1e-8 the run had not finished after 30 minutes and was stopped.
 
 The first three steps of attempt 2, run alone, gave 18.70, 18.69 and 18.68 dB at -30, -29 and -28 dBm, and held the supply current within 0.0001% of the default options. The bench is kept out of CI in the sweep configuration, and input_compression stays pending. The blocker bench at 0 dBm swings RFOUT further and did not stall, which fits the card's known behaviour that a fast crossing of the knee passes.
+
+## Supply ramp and the clamp
+
+The supply_ramp bench (`benches/supply_ramp.sp`, run by `make supply-ramp`) powers the LNA from 0 V with its supply rising in the time set by `--at supply_ramp`, with the reference and enable already up, and prints the clamp's peak current, the time it carries more than 10 mA, VDD's peak, the clamp's current over the last 100 ns and the supply current there against the default options' operating point. The record below is `make supply-ramp corners=tt,fast_hot` on the extracted macro at commit 611af51. The other three corners were not run.
+
+| Corner | Ramp | Clamp peak | Above 10 mA | VDD peak | Clamp at the end | Supply current against the operating point |
+|---|---|---|---|---|---|---|
+| tt | 1 ns | 206 mA | 362 ns | 1.45 V | 0.05 uA | +0.51% |
+| tt | 100 ns | 206 mA | 330 ns | 1.20 V | 0.03 uA | +0.44% |
+| tt | 300 ns | 206 mA | 279 ns | 1.20 V | 0.02 uA | +0.34% |
+| tt | 1 us | 0.012 mA | 0 | 1.20 V | 0.007 uA | +0.15% |
+| fast_hot | 1 ns | 328 mA | 749 ns | 1.57 V | 0.31 uA | +0.39% |
+| fast_hot | 100 ns | 328 mA | 303 ns | 1.32 V | 0.07 uA | +0.32% |
+| fast_hot | 300 ns | 328 mA | 323 ns | 1.32 V | 0.06 uA | +0.25% |
+| fast_hot | 1 us | 0.013 mA | 0 | 1.32 V | 0.06 uA | +0.11% |
+
+A ramp of 300 ns or faster fires the clamp, which then draws its saturated current (206 mA at tt, 328 mA at fast_hot) for 0.28 to 0.75 us and releases. A 1 us ramp does not fire it. The 1 ns ramp rings the 1 nH feed against the decap and lifts VDD to 1.45 V at tt and 1.57 V at fast_hot before the clamp holds it.
+
+## Start-up with the reference after the supply
+
+The startup bench (`benches/startup.sp`, run by `make startup`) powers the supply and enable in 100 ns and raises the reference over 100 ns from `--at reference_delay` (0, with the supply, or 200 ns, after it). RFIN follows the mirror through Rb and Cdc (0.44 us) and crosses Ddn's reverse knee at 3 n Vt (78 mV) slowly. There the dantenna card's reverse current and its diffusion charge jump, and ngspice 45 crawls at steps near 2e-19 s. Stopped by hand in an interactive run at tt, the last point was 293.3 ns with RFIN at 78.5 mV, the mirror's node at 0.556 V and vcas at 1.117 V, so the bias itself had started. The bench sets a 50 ns largest step, which puts ngspice's smallest step near 5e-19 s, so the crawl ends as timestep too small and ngspice names the node. The record is `make startup` on the extracted macro at commit 611af51.
+
+| Corner | Reference with the supply | Reference 200 ns after the supply starts |
+|---|---|---|
+| tt | stopped at 96.6 ns, a Ddn island | stopped at 293.3 ns, esd_rfout's VSS probe branch |
+| slow_hot | stopped at 116.0 ns, a Ddn island | stopped at 313.6 ns, esd_rfout's VSS probe branch |
+| slow_cold | stopped at 83.1 ns, esd_rfout's VSS probe branch | finished: RFIN 0.653 V, 5.34 mA at 2.5 us |
+| fast_cold | not finished after 30 minutes | finished: RFIN 0.555 V, 6.60 mA at 2.5 us |
+| fast_hot | stopped at 111.4 ns, esd_rfout's VSS probe branch | stopped at 309.6 ns, a Ddn island |
+
+ngspice names either the internal node of a Ddn island (d.xprotect.x388.d1#internal) or the branch of the zero-volt sense source that `.probe` puts on esd_rfout's VSS pin, the unknown with the largest error at the failed step. Why that branch leads at some corners was not traced further. Every stop falls at 83 to 97% of the reference's ramp, where RFIN reaches the knee. The two runs that finished show the bias starting with the reference after the supply at slow_cold and fast_cold, with RFIN and the supply current still settling through Rb and Cdc at 2.5 us. The start-up is therefore listed, not shown, at the other corners, and the powered benches keep the reference up before the supply.
