@@ -295,7 +295,7 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 57
      - The model's junctions rectify from their DC I-V and lift RFIN's mean by 3.2 V at 30 dBm, where the transient's hardly rectify.
      - serious
-     - The protection's first-harmonic admittance and mean current come from a 2.5 GHz transient block run of esd_rfin driven through the port, Cdc and Lg beside the bias and M1's gate, measured from 2.2 us after the ramp. The model's RFIN mean at 0 dBm is 0.62 to 0.66 V against the bench's 0.66 V at tt.
+     - The protection's first-harmonic admittance and mean current come from a 2.5 GHz transient block run of esd_rfin driven through the port, Cdc and Lg beside the bias and M1's gate, measured from 2.2 us after the ramp. At 0 dBm the model's RFIN mean is 0.60 to 0.68 V against the bench's 0.64 to 0.70 V at tt, slow_cold and fast_cold, but at 30 dBm the bench's mean falls below 0 V where the model's stays near 1.5 V.
      - model bench (protection_blocker block runs at 0 and 20 dBm); tests/model_large_signal.py; the blocker post script prints model_rfin_mean_v beside the bench's rfin_mean_v.
    * - 58
      - Three settled blocker levels at five corners need 270 to 580 core-minutes against about 100 free in CI.

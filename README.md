@@ -47,7 +47,7 @@ Every block is drawn, and every row below is simulated on the extraction of each
 | Supply current before the tone against default options (project) | within 2% | 1.17% | slow_hot | extracted macro, `func` | met |
 | The same before EN falls (project) | within 2% | 1.17% | slow_hot | extracted macro, `enable` | met |
 | The same before the interferer (project) | within 2% | 99.7% | slow_cold | extracted macro, `cw` | unmet, three attempts recorded |
-| The model's NF against the noise bench (project) | within 0.5 dB | 0.11 dB | slow_hot | model against the extracted macro, `model` (make interferer, four corners) | met at four corners |
+| The model's NF against the noise bench (project) | within 0.5 dB | 0.11 dB | slow_hot | model against the extracted macro, `model` (make interferer on commit 053697a, slow_cold on 1602c8d's finer gmin steps) | met |
 | The model's probe gain under a 0 dBm blocker against the blocker bench (project) | within 2 dB | see `signoff/pending` | | model against the extracted macro, `blocker` (make blocker) | pending, not run in CI |
 | The same under a 20 dBm blocker, tt (project) | within 3 dB | see `signoff/pending` | tt | model against the extracted macro, `blocker_high` (make blocker) | pending, not run in CI |
 | Supply current before the 0 dBm blocker against default options (project) | within 2% | see `signoff/pending` | | extracted macro, `blocker` (make blocker) | pending, not run in CI |

@@ -156,7 +156,7 @@ The protection's Im(Y)/omega at 2.65 GHz is well below its 100 MHz capacitance, 
 
 ## CW interferer
 
-A strong CW tone at 2.5 GHz desensitizes the LNA long before the protection conducts. The cascode's drain swings from the rail to below ground, M2 and M1 leave saturation for part of each cycle, and the gain of a small wanted tone at 2.65 GHz falls by some 18 dB under a 0 dBm blocker. The transistor figures below come from the blocker bench on the extracted macro (`make blocker`, commit 611af51, design notes, The blocker sweeps on folded islands): a -40 dBm probe at 2.65 GHz and the blocker from one 50 ohm port through Cdc and Lg, from the settled operating point, the blocker ramped over 20 ns and the probe's gain taken over 20 ns from 2.2 us after the ramp. The model figures come from the model bench at each corner (`make interferer`, commit 053697a, and slow_cold on commit 053697a with the finer gmin steps of its protection run). Without a blocker the probe's gain is 18.71 dB at tt, 0.02 dB from S21.
+A strong CW tone at 2.5 GHz desensitizes the LNA long before the protection conducts. The cascode's drain swings from the rail to below ground, M2 and M1 leave saturation for part of each cycle, and the gain of a small wanted tone at 2.65 GHz falls by some 18 dB under a 0 dBm blocker. The transistor figures below come from the blocker bench on the extracted macro (`make blocker`, commit 611af51, design notes, Blocker record): a -40 dBm probe at 2.65 GHz and the blocker from one 50 ohm port through Cdc and Lg, from the settled operating point, the blocker ramped over 20 ns and the probe's gain taken over 20 ns from 2.2 us after the ramp. The model figures come from the model bench at each corner (`make interferer`, commit 053697a, and slow_cold on commit 053697a with the finer gmin steps of its protection run). Without a blocker the probe's gain is 18.71 dB at tt, 0.02 dB from S21.
 
 | Corner | Blocker | Probe gain, transistors | Probe gain, model | RFIN's mean, transistors | RFIN's mean, model |
 |---|---|---|---|---|---|
@@ -164,7 +164,7 @@ A strong CW tone at 2.5 GHz desensitizes the LNA long before the protection cond
 | tt | 10 dBm | -7.90 dB | -7.07 dB | 1.004 V | 0.887 V |
 | tt | 20 dBm | -12.08 dB | -14.04 dB | 1.569 V | 1.545 V |
 | tt | 30 dBm | stopped in the ramp | -17.54 dB | | 1.545 V |
-| slow_hot | 0 dBm | ZZSH0 | 0.35 dB | ZZSH0M | 0.560 V |
+| slow_hot | 0 dBm | stopped unfinished after 59 cpu minutes | 0.35 dB | | 0.560 V |
 | slow_hot | 10 dBm | -7.85 dB | -7.06 dB | 0.952 V | 0.837 V |
 | slow_hot | 20 dBm | -14.46 dB | -13.75 dB | 1.515 V | 1.471 V |
 | slow_cold | 0 dBm | 0.43 dB | 0.68 dB | 0.702 V | 0.688 V |
@@ -174,7 +174,7 @@ A strong CW tone at 2.5 GHz desensitizes the LNA long before the protection cond
 | fast_cold | 0 dBm | 0.85 dB | 0.98 dB | 0.644 V | 0.597 V |
 | fast_cold | 10 dBm | -8.52 dB | -7.41 dB | 1.052 V | 0.909 V |
 | fast_cold | 30 dBm | -24.34 dB | -17.87 dB | -0.278 V | 1.621 V |
-| fast_hot | 0 dBm | ZZFH0 | 0.76 dB | ZZFH0M | 0.505 V |
+| fast_hot | 0 dBm | stopped unfinished after 30 cpu minutes | 0.76 dB | | 0.505 V |
 | fast_hot | 10 dBm | -8.20 dB | -7.40 dB | 1.038 V | 0.872 V |
 | fast_hot | 20 dBm | -12.91 dB | -14.63 dB | 1.604 V | 1.706 V |
 
