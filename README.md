@@ -75,7 +75,7 @@ Records too long for CI are make targets. Their last results are in the design n
 
 ## Model
 
-`model/` holds the Python model of the LNA (numpy, scipy and scikit-rf, pinned in `model/requirements.txt`). The model bench (`model/bench.py`, the `model` bench of `signoff/lna.toml`) runs the blocks on the extracted core at the corner (`model/blocks.py`), takes the stage's parameters from the cascode cell's port admittances, the admittances of the protection, the bias, the output protection and the supply node, the protection's DC I-V and the clamp's turn-on delay, and then computes S21, S11 and NF from 1 to 5 GHz and the response to a CW interferer (`model/amplifier.py`). It also simulates the whole LNA for the transistor S21 that the model is held to, and runs the noise bench's deck for the transistor NF that the model's NF is held to within 0.5 dB (the project row model_noise). The datasheet gives the model's equations, its parameters at the corners and its agreement with the transistors.
+`model/` holds the Python model of the LNA (numpy, scipy and scikit-rf, pinned in `model/requirements.txt`). The model bench (`model/bench.py`, the `model` bench of `signoff/lna.toml`) runs the blocks on the extracted core at the corner (`model/blocks.py`), takes the stage's parameters from the cascode cell's port admittances, the admittances of the protection, the bias, the output protection and the supply node, the protection's DC I-V and the clamp's turn-on delay, and then computes S21, S11 and NF from 1 to 5 GHz and the response to a CW interferer (`model/amplifier.py`). It also simulates the whole LNA for the transistor S21 that the model is held to, and runs the noise bench's deck for the transistor NF that the model's NF is held to within 0.5 dB (the project row model_noise). Under a 2.5 GHz blocker the model solves the stage at three harmonics from the cascode cell's tabulated drain current and takes the protection from transient block runs at 0 and 20 dBm. `model/blocker_model.py`, the post script of the blocker benches, computes the model's probe gain at each transistor run's own level and corner. The datasheet gives the model's equations, its parameters at the corners and its agreement with the transistors.
 
 ## Ports
 
