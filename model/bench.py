@@ -121,20 +121,28 @@ def main():
                       20 * np.log10(np.abs(transistor[:, 1, 0])), 20 * np.log10(np.abs(transistor[:, 0, 0]))))
         write_csv(folder / "transistor_noise.csv", ["frequency_hz", "transistor_nf_db"], noise)
 
-        rows = amplifier.interferer(parameters)
-        write_csv(folder / "interferer.csv",
-                  ["level_dbm", "rfin_peak_v", "rfin_bias_v", "rfin_amplitude_v", "protection_conductance_ms",
-                   "protection_mean_ua", "gm_ratio", "drain_amplitude_v", "outside_table", "protection_extrapolated",
-                   "s21_db", "s11_db", "nf_db", "rfin_trough_v"],
-                  ([row["level_dbm"], row["peak_v"], row["offset_v"], row["amplitude_v"], row["g1_s"] * 1e3,
-                    row["protection_mean_a"] * 1e6, row["gm_ratio"], row["drain_amplitude_v"], row["outside_table"],
-                    float(row["protection_extrapolated"]), row["s21_db"], row["s11_db"], row["nf_db"],
-                    row["trough_v"]]
-                   for row in rows))
-        worst = amplifier.interferer_worst(rows)
-        at_30 = next(row for row in rows if row["level_dbm"] == 30)
-        at_0 = next(row for row in rows if row["level_dbm"] == 0)
-        at_20 = next(row for row in rows if row["level_dbm"] == 20)
+        # no row rests on the blocker sweep, so a level at which the stage's solve does not converge
+        # (a planted fault's circuit, say) leaves the sweep out and says so, and interferer.csv is
+        # not written, which make interferer records as a failed corner
+        try:
+            rows = amplifier.interferer(parameters)
+        except RuntimeError as problem:
+            print(f"model: the blocker sweep stopped: {problem}", file=sys.stderr)
+            rows = None
+        if rows is not None:
+            write_csv(folder / "interferer.csv",
+                      ["level_dbm", "rfin_peak_v", "rfin_bias_v", "rfin_amplitude_v", "protection_conductance_ms",
+                       "protection_mean_ua", "gm_ratio", "drain_amplitude_v", "outside_table", "protection_extrapolated",
+                       "s21_db", "s11_db", "nf_db", "rfin_trough_v"],
+                      ([row["level_dbm"], row["peak_v"], row["offset_v"], row["amplitude_v"], row["g1_s"] * 1e3,
+                        row["protection_mean_a"] * 1e6, row["gm_ratio"], row["drain_amplitude_v"], row["outside_table"],
+                        float(row["protection_extrapolated"]), row["s21_db"], row["s11_db"], row["nf_db"],
+                        row["trough_v"]]
+                       for row in rows))
+            worst = amplifier.interferer_worst(rows)
+            at_30 = next(row for row in rows if row["level_dbm"] == 30)
+            at_0 = next(row for row in rows if row["level_dbm"] == 0)
+            at_20 = next(row for row in rows if row["level_dbm"] == 20)
 
         model = amplifier.figures(parameters)
         stage = amplifier.stage_parameters(parameters)
@@ -167,16 +175,19 @@ def main():
         "protection_cap_ff": (match["ctotal_f"] - stage.cgx_f) * 1e15,
         "input_shunt_cap_ff": match["ctotal_f"] * 1e15,
         "clamp_delay_ns": parameters["clamp.delay_s"] * 1e9,
-        "interferer_peak_v": at_30["peak_v"],
-        "interferer_trough_v": at_30["trough_v"],
-        "interferer_s21_db": at_30["s21_db"],
-        "interferer_nf_db": at_30["nf_db"],
-        "interferer_least_s21_db": worst["s21_least_db"],
-        "blocker_0dbm_gain_db": at_0["s21_db"],
-        "blocker_0dbm_rfin_mean_v": at_0["offset_v"],
-        "blocker_20dbm_gain_db": at_20["s21_db"],
-        "blocker_20dbm_rfin_mean_v": at_20["offset_v"],
     }
+    if rows is not None:
+        printed.update({
+            "interferer_peak_v": at_30["peak_v"],
+            "interferer_trough_v": at_30["trough_v"],
+            "interferer_s21_db": at_30["s21_db"],
+            "interferer_nf_db": at_30["nf_db"],
+            "interferer_least_s21_db": worst["s21_least_db"],
+            "blocker_0dbm_gain_db": at_0["s21_db"],
+            "blocker_0dbm_rfin_mean_v": at_0["offset_v"],
+            "blocker_20dbm_gain_db": at_20["s21_db"],
+            "blocker_20dbm_rfin_mean_v": at_20["offset_v"],
+        })
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0
