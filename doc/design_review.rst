@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 77 came up while the blocker benches and the model under a blocker were built. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 78 came up while the blocker benches and the model under a blocker were built. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -397,3 +397,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - serious
      - None within CI's time. The blocker benches run in make blocker with a 90-minute limit per run, and their rows stand pending.
      - make blocker.
+   * - 78
+     - With the spiral fault planted, the model bench's blocker sweep did not converge at 31 dBm at slow_cold and the bench exited, so the fault's model_gain row gave no value there and CI failed the fault as not caught.
+     - serious
+     - No row rests on the blocker sweep, so the bench leaves the sweep and its figures out where the stage's solve does not converge, and says so. interferer.csv is then missing, which make interferer records as a failed corner.
+     - The spiral_values_swapped fault of the lna configuration (signoff run --only faults).
