@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-blocks := cascode bias esd_rfin esd_clamp esd_rfout decap
+blocks := cascode bias esd_rfin esd_clamp esd_rfout decap band_switch
 netlists := $(blocks:%=build/netlist/%.spice)
 configurations := $(wildcard signoff/*.toml)
 xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -20,7 +20,7 @@ all: netlists
 netlists: $(netlists) build/netlist/lna_core.spice
 
 # lna_core with its leaves, for the core's lvs and benches
-core_leaves := $(drawn:%=build/netlist/%.spice)
+core_leaves := $(netlists)
 build/netlist/lna_core.spice: spice/lna_core.sp spice/lna_core_blocks.sp $(core_leaves)
 	cat $(core_leaves) > $@
 	sed '/^\.include lna_core_blocks.sp/r spice/lna_core_blocks.sp' spice/lna_core.sp | grep -v '^\.include' >> $@

@@ -4,7 +4,7 @@ Vsupply vdd 0 {vdd}
 Iref 0 iref 100u
 Venable en 0 {vdd}
 Vdrain d 0 {vdd}
-Xcore rfin stack 0 d rfout vdd 0 iref en lna_core
+Xcore rfin stack 0 d rfout vdd 0 iref en 0 lna_core
 Rload rfout 0 50
 
 .control

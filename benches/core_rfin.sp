@@ -7,7 +7,7 @@ Vrfin rfin 0 dc 0.62 ac 1
 Vsupply vdd 0 {vdd}
 Iref 0 iref 100u
 Venable en 0 {vdd}
-Xcore rfin stack 0 0 rfout vdd 0 iref en lna_core
+Xcore rfin stack 0 0 rfout vdd 0 iref en 0 lna_core
 Xwell stack 0 stack_well
 Rload rfout 0 50
 

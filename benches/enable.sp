@@ -12,6 +12,7 @@ enable: the powered lna taken through en low, high and low, with a small 2.65 GH
 Vsupply supply 0 dc {vdd} pwl(0 0 100n {vdd})
 Xfeed supply vdd supply_feed
 Vground vss 0 0
+.include $ROOT/benches/band_select.inc
 Iref 0 iref 100u
 
 * enable through 1 kohm with 1 ns edges

@@ -7,6 +7,7 @@ gate: m1's dc gate current with its gate at the cw and hbm limits, powered and e
 Vsupply supply 0 {vdd}
 Xfeed supply vdd supply_feed
 Vground vss 0 0
+.include $ROOT/benches/band_select.inc
 Iref 0 iref 100u
 Venable enable 0 {vdd}
 Renable enable en 1k

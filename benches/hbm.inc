@@ -5,6 +5,9 @@
 .include $ROOT/spice/lna_blocks.sp
 .include $ROOT/spice/bench_networks.sp
 
+* low_band tied to vss on the board, so it floats with vss
+Rband low_band vss 1k
+
 .probe i(xhbm,1) i(xprotect,2) i(xprotect,3)
 
 * simulator settings, not circuit changes: rshunt, reltol and vntol carry the run through

@@ -13,7 +13,8 @@ Renable enable en 1k
 * ports
 Vport port 0 dc 0 ac 1 portnum 1 z0 50
 Xinput port rfin input_network
-Xdut rfin rfout vdd 0 iref en lna
+Xdut rfin rfout vdd 0 iref en low_band lna
+.include $ROOT/benches/band_select.inc
 Vload rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control

@@ -14,7 +14,8 @@ Renable enable en 1k
 Vport port 0 dc 0 ac 1
 Rsource port source 50 noisy=0
 Xinput source rfin input_network
-Xdut rfin rfout vdd 0 iref en lna
+Xdut rfin rfout vdd 0 iref en low_band lna
+.include $ROOT/benches/band_select.inc
 Rload rfout 0 50 noisy=0
 
 .control

@@ -11,16 +11,16 @@ forward paths at rfin at the hbm peak current
 * dc sweeps, so the clamp's rc trigger holds it off and pg and nv lose the path through it
 Ipg 0 feed_pg dc 0
 Vpg feed_pg rfin_pg 0
-Xpg rfin_pg rfout_pg vdd_pg 0 iref_pg en_pg lna
+Xpg rfin_pg rfout_pg vdd_pg 0 iref_pg en_pg 0 lna
 Ing 0 feed_ng dc 0
 Vng feed_ng rfin_ng 0
-Xng rfin_ng rfout_ng vdd_ng 0 iref_ng en_ng lna
+Xng rfin_ng rfout_ng vdd_ng 0 iref_ng en_ng 0 lna
 Ipv 0 feed_pv dc 0
 Vpv feed_pv rfin_pv 0
-Xpv rfin_pv rfout_pv 0 vss_pv iref_pv en_pv lna
+Xpv rfin_pv rfout_pv 0 vss_pv iref_pv en_pv vss_pv lna
 Inv 0 feed_nv dc 0
 Vnv feed_nv rfin_nv 0
-Xnv rfin_nv rfout_nv 0 vss_nv iref_nv en_nv lna
+Xnv rfin_nv rfout_nv 0 vss_nv iref_nv en_nv vss_nv lna
 
 .control
 set num_threads=1

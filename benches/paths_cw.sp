@@ -11,7 +11,7 @@ Venable enable 0 {vdd}
 Renable enable en_cw 1k
 Icw 0 feed_cw dc 0
 Vcw feed_cw rfin_cw 0
-Xcw rfin_cw rfout_cw vdd_cw 0 iref_cw en_cw lna
+Xcw rfin_cw rfout_cw vdd_cw 0 iref_cw en_cw 0 lna
 Rload rfout_cw 0 50
 
 .control

@@ -2,6 +2,7 @@
 * gives the blocks, vsupply, the reference and enable
 Xfeed supply vdd supply_feed
 Vground vss 0 0
+.include $ROOT/benches/band_select.inc
 
 * 50 ohm port and load
 Rsource port source 50

@@ -63,6 +63,7 @@ def transistor_noise_deck():
 Vsupply supply 0 {{vdd}}
 Xfeed supply vdd supply_feed
 Vground vss 0 0
+Rband low_band vss 1k
 Iref 0 iref {blocks.IREF_A}
 Venable enable 0 {{vdd}}
 Renable enable en 1k

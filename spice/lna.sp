@@ -2,7 +2,7 @@
 .include lna_core.sp
 .include wiring.sp
 
-.subckt lna rfin rfout vdd vss iref en
-Xcore rfin stack s d rfout vdd vss iref en lna_core
+.subckt lna rfin rfout vdd vss iref en low_band
+Xcore rfin stack s d rfout vdd vss iref en low_band lna_core
 .include lna_blocks.sp
 .ends lna

@@ -1,0 +1,56 @@
+v {xschem version=3.4.8RC file_version=1.3
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=g}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=s}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=low_band}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=vss}
+T {band capacitor} -300 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=Cband
+model=cap_cmim
+w=12e-6
+l=12e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -300 -30 0 0 {name=l1 sig_type=std_logic lab=g}
+C {lab_pin.sym} -300 30 0 0 {name=l2 sig_type=std_logic lab=x}
+T {0.22 pF across m1's gate and source puts the input's
+s11 minimum near 2.35 ghz with lg 8 nh at every corner;
+its top plate on g keeps the bottom plate's substrate
+load off rfin} -240 -40 0 0 0.2 0.2 {}
+T {switch} 0 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mswitch
+l=0.45u
+w=180u
+ng=36
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=s}
+C {lab_pin.sym} 20 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+T {hv, because x follows rfin at about 0.8 around vdd while
+off; 180u at minimum length gives about 25 ohm at tt with
+vdd on its gate (branch q near 20 at 2.35 ghz, 11 at
+slow_hot) for about 70 fF of off-state drain load} 60 -40 0 0 0.2 0.2 {}
+T {hold} 0 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rhold w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 330 0 1 {name=l8 sig_type=std_logic lab=x}
+T {41 kohm as rb: holds x at vdd while off, so its drain
+junction stays reversed until rfin's amplitude passes
+about 2.4 v; 12 ns with the band capacitor; 30 uA from
+vdd while on} 60 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=Rgate w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 270 0 0 {name=l9 sig_type=std_logic lab=low_band}
+C {lab_pin.sym} -300 330 0 0 {name=l10 sig_type=std_logic lab=gate}
+T {20 kohm lets the gate follow the channel at rf, so the
+oxide sees the swing once and the pin's wire none} -240 290 0 0 0.2 0.2 {}
