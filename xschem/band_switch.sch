@@ -27,8 +27,8 @@ load off rfin} -240 -40 0 0 0.2 0.2 {}
 T {switch} 0 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mswitch
 l=0.45u
-w=180u
-ng=36
+w=360u
+ng=72
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -37,18 +37,17 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {hv, because x follows rfin at about 0.8 around vdd while
-off; 180u at minimum length gives about 25 ohm at tt with
-vdd on its gate (branch q near 20 at 2.35 ghz, 11 at
-slow_hot) for about 70 fF of off-state drain load} 60 -40 0 0 0.2 0.2 {}
+T {hv, because x follows rfin around vdd while off. 360u at
+minimum length gives 12 ohm at tt and 23 ohm at slow_hot
+with only vdd on its gate, a branch q of 25 and 13 at
+2.35 ghz, for some 140 fF on x while off} 60 -40 0 0 0.2 0.2 {}
 T {hold} 0 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rhold w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 330 0 1 {name=l8 sig_type=std_logic lab=x}
 T {41 kohm as rb: holds x at vdd while off, so its drain
 junction stays reversed until rfin's amplitude passes
-about 2.4 v; 12 ns with the band capacitor; 30 uA from
-vdd while on} 60 260 0 0 0.2 0.2 {}
+about 3 v; 30 uA from vdd while on} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=Rgate w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 270 0 0 {name=l9 sig_type=std_logic lab=low_band}
 C {lab_pin.sym} -300 330 0 0 {name=l10 sig_type=std_logic lab=gate}
