@@ -680,3 +680,57 @@ The startup bench (`benches/startup.sp`, run by `make startup`) powers the suppl
 | fast_hot | stopped at 111.4 ns, esd_rfout's VSS probe branch | stopped at 309.6 ns, a Ddn island |
 
 ngspice names either the internal node of a Ddn island (d.xprotect.x388.d1#internal) or the branch of the zero-volt sense source that `.probe` puts on esd_rfout's VSS pin, the unknown with the largest error at the failed step. Why that branch leads at some corners was not traced further. Every stop falls at 83 to 97% of the reference's ramp, where RFIN reaches the knee. The two runs that finished show the bias starting with the reference after the supply at slow_cold and fast_cold, with RFIN and the supply current still settling through Rb and Cdc at 2.5 us. The start-up is therefore listed, not shown, at the other corners, and the powered benches keep the reference up before the supply.
+
+## Band switch
+
+The low band (2.30 to 2.40 GHz) moves the input resonance by putting Cband across M1's gate and source through an sg13_hv_nmos switch (architecture, Band mode). The figures below come from scratch sp and noise sweeps of the lna on the cells extracted at 3bdddc8 with band_switch as a schematic, at each corner, with low_band through 1 kohm from the supply or from VSS. Rgate and Rhold were ideal resistors in the size sweep and the cell's own rppd in the final tables.
+
+### Sizing the switch
+
+With only VDD on its gate, the hv switch is slow. One 100 um device at minimum length gives 44 ohm on at tt (84 ohm at slow_hot, 24 ohm at fast_cold) and 38 fF at its drain while off, so its on-resistance times off-capacitance is about 1.7 ps at tt and 3.2 ps at slow_hot. The branch's Q at 2.35 GHz and the capacitance that the off switch leaves across the gate therefore trade against each other.
+
+Cband came out larger than the 120 to 150 fF of the first estimate. The input match is broad (its loaded Q is near 1), so 12 by 12 um of MIM (0.22 pF) was needed to bring the S11 minimum to 2.35 GHz at tt. 9.5 um put it at 2.45 GHz and 13 um at 2.30 GHz.
+
+| Switch width | Q at 2.35 GHz, tt | NF at 2.35 GHz, low band, tt / slow_hot | NF at 2.65 GHz, off, tt / slow_hot | S21 at 2.65 GHz, off, tt |
+|---|---|---|---|---|
+| 180 um | 13 | 1.58 / 2.31 dB | 1.49 / 1.81 dB | 18.33 dB |
+| 270 um | 19 | 1.48 / 2.08 dB | 1.52 / 1.84 dB | 18.14 dB |
+| 360 um | 25 | 1.43 / 1.96 dB | 1.53 / 1.85 dB | 18.00 dB |
+
+A near-ideal switch (3000 um) gives 1.28 and 1.60 dB in the low band, so 180 um cost 0.7 dB of NF at slow_hot. The switch is 360 um in 72 fingers, which keeps the branch's Q at 25 at tt and 13 at slow_hot. In the specification's band the off switch costs 0.7 dB of S21 and 0.15 dB of NF against the lna without it (18.70 dB and 1.37 dB at tt, Input match, Re-centred on the extracted core).
+
+### The high band's match
+
+The off switch leaves about 80 fF across the gate and moves the S11 minimum from 2.65 to 2.525 GHz. S11 at 2.65 GHz nevertheless improves, from -12.40 to -14.5 dB at tt, because the added capacitance lowers the input's real part toward 50 ohm. Re-centring was tried with Lg at 7.5 nH: the high band's minimum returned to 2.575 GHz and S11 at 2.65 GHz went to -15.3 dB at tt, but the low band's minimum moved up to 2.425 GHz and S11 at 2.30 GHz rose to -16.2 dB. Lg stays at 8.0 nH.
+
+### Both states at the five corners
+
+S11 and S21 in dB, from the scratch sp sweep with the cell's netlist (c665c7f).
+
+| Corner | low_band | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz | S11 minimum |
+|---|---|---|---|---|---|---|
+| tt | VSS | -10.9 / 17.1 | -12.5 / 17.5 | -14.3 / 17.8 | -14.5 / 18.0 | 2.525 GHz |
+| tt | VDD | -19.0 / 16.3 | -20.3 / 16.6 | -19.2 / 16.8 | -10.8 / 16.8 | 2.350 GHz |
+| slow_hot | VSS | -11.1 / 17.2 | -12.6 / 17.5 | -14.1 / 17.7 | -14.8 / 17.4 | 2.525 GHz |
+| slow_hot | VDD | -20.8 / 16.1 | -20.0 / 16.3 | -17.7 / 16.4 | -10.3 / 15.9 | 2.300 GHz |
+| slow_cold | VSS | -10.9 / 17.7 | -12.2 / 18.0 | -13.5 / 18.2 | -14.2 / 18.1 | 2.525 GHz |
+| slow_cold | VDD | -18.2 / 16.7 | -18.2 / 17.0 | -17.0 / 17.1 | -10.7 / 16.7 | 2.325 GHz |
+| fast_cold | VSS | -10.6 / 16.7 | -12.2 / 17.2 | -14.1 / 17.6 | -14.8 / 18.5 | 2.525 GHz |
+| fast_cold | VDD | -16.4 / 16.0 | -18.5 / 16.5 | -19.5 / 16.8 | -11.4 / 17.5 | 2.400 GHz |
+| fast_hot | VSS | -10.7 / 16.4 | -12.5 / 16.9 | -14.8 / 17.3 | -15.0 / 17.9 | 2.525 GHz |
+| fast_hot | VDD | -18.2 / 15.6 | -21.5 / 16.1 | -22.3 / 16.4 | -11.0 / 16.8 | 2.375 GHz |
+
+NF in dB from the scratch noise sweep (source share at 290 K).
+
+| Corner | low_band | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
+|---|---|---|---|---|---|
+| tt | VSS | 1.37 | 1.38 | 1.40 | 1.52 |
+| tt | VDD | 1.39 | 1.43 | 1.47 | 1.72 |
+| slow_hot | VSS | 1.67 | 1.69 | 1.71 | 1.84 |
+| slow_hot | VDD | 1.90 | 1.96 | 2.02 | 2.39 |
+| slow_cold | VSS | 1.08 | 1.09 | 1.11 | 1.22 |
+| slow_cold | VDD | 1.17 | 1.21 | 1.25 | 1.50 |
+| fast_cold | VSS | 1.05 | 1.06 | 1.07 | 1.18 |
+| fast_cold | VDD | 1.01 | 1.03 | 1.05 | 1.22 |
+| fast_hot | VSS | 1.61 | 1.62 | 1.64 | 1.77 |
+| fast_hot | VDD | 1.59 | 1.62 | 1.66 | 1.90 |
