@@ -734,3 +734,7 @@ NF in dB from the scratch noise sweep (source share at 290 K).
 | fast_cold | VDD | 1.01 | 1.03 | 1.05 | 1.22 |
 | fast_hot | VSS | 1.61 | 1.62 | 1.64 | 1.77 |
 | fast_hot | VDD | 1.59 | 1.62 | 1.66 | 1.90 |
+
+### The off switch turned itself on
+
+With the gate fed through Rgate alone, the switch's gate followed x at RF through its overlap capacitance. Under a large swing x went below s, the channel conducted with x as its source, and the rectified current pulled x from VDD to about 0.1 V within 40 ns: the off switch was then partly on in the specification's band. A transient of band_switch alone, with g swung by 2.0 V at 2.5 GHz around 0.6 V (2.6 V at its crest), gave a mean of x of 0.11 V at tt and at fast_hot and a trough of -1.2 V. Cgate (1.35 pF of MIM from the gate to s) now holds the gate at RF. The same run gives a mean of 1.19 V at tt and 1.31 V at fast_hot (0.99 of VDD), with the gate's swing 0.16 V peak to peak and x's peak at 2.48 and 2.56 V, under the hv devices' 3.3 V. The band_switch_hold bench prints x's mean against VDD (x_hold) and x's peak.
