@@ -9,9 +9,9 @@ xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-drawn := decap esd_clamp esd_rfin cascode bias esd_rfout
+drawn := decap esd_clamp esd_rfin band_switch cascode bias esd_rfout
 layouts := $(drawn:%=build/layout/%.gds) build/layout/lna_core.gds
-folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice /esd_rfin.spice /lna_core.spice)
+folded := $(addprefix build/folded,/cascode.spice /esd_clamp.spice /esd_rfin.spice /band_switch.spice /lna_core.spice)
 
 .PHONY: all netlists layout extracted layout-plot venv test cases signoff crossings cw-record interferer blocker supply-ramp startup plots touchstone clean
 
@@ -60,7 +60,7 @@ layout-plot: build/layout/lna_core.gds
 
 # magic's finger-by-finger transistors folded back, one device a group, and esd_rfin's islands
 # one instance of the card a group, for the lna benches
-extracted: $(folded) build/folded/cascode_reference.sp
+extracted: $(folded) build/folded/cascode_reference.sp build/folded/band_switch_reference.sp
 
 build/folded/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml layout/fold_fingers.py
 	signoff extract signoff/$*.toml $*
@@ -81,6 +81,14 @@ build/folded/cascode_reference.sp: build/folded/cascode.spice
 	  for (i = 2; i <= 5; i++) line = line " " ($$i == "g" ? "gate" : $$i == "vcas" ? "vcas" : $$i == "inner" ? "reference_inner" : "0"); \
 	  for (i = 6; i <= NF; i++) line = line " " $$i; print line }' $< > $@
 	@test $$(grep -c ' sg13_lv_nmos ' $@) = 2 || { echo "no single m1 and m2 in $<"; rm -f $@; exit 1; }
+
+# the band capacitor and its switch as simulated, for the cap benches to take out with m1's gate;
+# every capacitor of the extraction stays but those on g, which is rfin's own wiring and counts
+build/folded/band_switch_reference.sp: build/folded/band_switch.spice
+	awk '/^\.subckt band_switch / { $$2 = "band_switch_reference" } /^\.ends/ { $$0 = ".ends band_switch_reference" } \
+	  /^C/ && ($$2 == "g" || $$3 == "g") { next } { print }' $< > $@
+	@test $$(grep -c ' cap_cmim ' $@) = 1 -a $$(grep -c ' sg13_hv_nmos ' $@) = 1 -a $$(grep -c '^\.subckt band_switch_reference ' $@) = 1 || \
+	  { echo "no single band capacitor and switch in $<"; rm -f $@; exit 1; }
 
 cases: venv
 	python3 tests/run_cases.py

@@ -134,6 +134,12 @@ proc draw_cascode {} {
     cascode_rect m3 [expr {$x0 + 0.36}] [lindex $source_bus 0] 44.0 [lindex $source_bus 1]
     cascode_rect m3 [expr {$x_end + 0.3}] [expr {$y + 1.6}] 44.0 [expr {$y + 4.8}]
 
+    # s stub on metal4 from the bus's left end to the left edge, where the band switch abuts;
+    # it runs below the gate strap and crosses the lower gate head line only
+    cascode_rect m4 0 44.0 9.6 45.5
+    cascode_rect m4 8.4 44.0 9.6 [lindex $source_bus 1]
+    cascode_rect via3 8.55 [expr {[lindex $source_bus 0] + 0.15}] 9.45 [expr {[lindex $source_bus 1] - 0.15}]
+
     # drain bus on metal5, only 0.5 um wide because its edges set most of what d still couples
     # to g and s; its few ohms do not matter in the drain
     cascode_rect m5 [expr {$x0 + 1.3}] [lindex $drain_bus 0] [lindex $drain_riser 1] [lindex $drain_bus 1]

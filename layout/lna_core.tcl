@@ -1,4 +1,4 @@
-set cells {decap esd_clamp esd_rfin cascode bias esd_rfout}
+set cells {decap esd_clamp esd_rfin band_switch cascode bias esd_rfout}
 foreach cell $cells {
     source layout/$cell.tcl
 }
@@ -46,6 +46,7 @@ set ports {
     {vss    esd_rfin  vss}
     {iref   bias      iref}
     {en     bias      en}
+    {low_band band_switch low_band}
 }
 foreach port $ports {
     lassign $port name cell cell_port
