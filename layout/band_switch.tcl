@@ -42,6 +42,28 @@ proc band_switch_tap {x1 y1 x2 y2} {
     }
 }
 
+# contacts of the switch's diffusion columns redrawn over half the finger, the sources below
+# the channel's middle and x above it, so that no x metal runs beside s metal or a gate bar
+proc band_switch_contacts {cell columns pitch} {
+    load $cell
+    select clear
+    for {set column 0} {$column <= $columns} {incr column} {
+        set x [expr {($column - $columns / 2.0) * $pitch}]
+        if {$column % 2} {
+            set band {0.9 2.3}
+        } else {
+            set band {-2.3 -0.7}
+        }
+        box values [expr {$x - 0.15}] -2.43 [expr {$x + 0.15}] 2.43
+        erase hvndiffc
+        erase m1
+        band_switch_rect hvndiff [expr {$x - 0.08}] -2.43 [expr {$x + 0.08}] 2.43
+        band_switch_rect hvndiffc [expr {$x - 0.08}] [lindex $band 0] [expr {$x + 0.08}] [lindex $band 1]
+        band_switch_rect m1 [expr {$x - 0.13}] [expr {[lindex $band 0] - 0.05}] [expr {$x + 0.13}] [expr {[lindex $band 1] + 0.05}]
+    }
+    load band_switch
+}
+
 proc draw_band_switch {} {
     set width 23.5
     load band_switch -quiet
@@ -65,7 +87,7 @@ proc draw_band_switch {} {
     set centre 11.43
     set pitch 0.83
     set rows {18.5 28.5 38.5}
-    set x_spine {5.0 5.6}
+    set x_spine {5.15 5.45}
     set gate_spine {16.95 17.25}
     set s_spine {17.8 18.4}
     foreach y $rows {
@@ -90,6 +112,8 @@ proc draw_band_switch {} {
             [expr {[lindex $s_spine 1] - 0.1}] [expr {$y - 0.9}]
     }
 
+    band_switch_contacts [instance list celldef switch_0] 12 $pitch
+
     # gate spine down to rgate's lower head
     band_switch_rect m1 [lindex $gate_spine 0] 9.99 [lindex $gate_spine 1] [expr {[lindex $rows end] + 2.92}]
     band_switch_rect via1 [expr {[lindex $gate_spine 0] + 0.05}] 10.09 [expr {[lindex $gate_spine 1] - 0.05}] 10.29
@@ -110,8 +134,9 @@ proc draw_band_switch {} {
     band_switch_rect m2 1.57 12.59 [lindex $x_spine 1] 12.99
     band_switch_rect m2 [lindex $x_spine 0] 12.59 [lindex $x_spine 1] 51.6
     foreach level {2 3 4} {
-        band_switch_rect via$level [expr {[lindex $x_spine 0] + 0.1}] 50.8 [expr {[lindex $x_spine 1] - 0.1}] 51.4
-        band_switch_rect m[expr {$level + 1}] [lindex $x_spine 0] 50.6 [lindex $x_spine 1] 51.6
+        band_switch_rect m$level 5.0 50.6 5.6 51.6
+        band_switch_rect via$level 5.1 50.8 5.5 51.4
+        band_switch_rect m[expr {$level + 1}] 5.0 50.6 5.6 51.6
     }
 
     # rhold's upper head to the vdd rail
