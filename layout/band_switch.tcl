@@ -133,8 +133,8 @@ proc draw_band_switch {} {
     band_switch_resistor rhold 1.8 12.6 80.0
     band_switch_rect m2 1.57 12.59 [lindex $x_spine 1] 12.99
     band_switch_rect m2 [lindex $x_spine 0] 12.59 [lindex $x_spine 1] 51.6
+    band_switch_rect m2 5.0 50.6 5.6 51.6
     foreach level {2 3 4} {
-        band_switch_rect m$level 5.0 50.6 5.6 51.6
         band_switch_rect via$level 5.1 50.8 5.5 51.4
         band_switch_rect m[expr {$level + 1}] 5.0 50.6 5.6 51.6
     }

@@ -379,7 +379,7 @@ On the drawn core the input capacitance is lower than the schematic's (a 60 um p
 
 ## The drawn macro
 
-Every block is drawn by `make layout`, which runs `layout/lna_core.tcl` in one Magic session. That script sources one file a cell, draws each with the kit's generators, places the six abutting left to right on the shared rails and labels the core's ports over the cells' own pins. The VSS rail is Metal3 from y 0 to 10 and the VDD rail Metal3 from y 100 to 110 in every cell but the cascode, over which lna_core paints its own VDD rail. The core is 913 by 110 um.
+Every block is drawn by `make layout`, which runs `layout/lna_core.tcl` in one Magic session. That script sources one file a cell, draws each with the kit's generators, places the seven abutting left to right on the shared rails and labels the core's ports over the cells' own pins. The VSS rail is Metal3 from y 0 to 10 and the VDD rail Metal3 from y 100 to 110 in every cell but the cascode, over which lna_core paints its own VDD rail. The core is 936.3 by 110 um.
 
 | Cell | Size | Drawing |
 |---|---|---|
@@ -387,6 +387,7 @@ Every block is drawn by `make layout`, which runs `layout/lna_core.tcl` in one M
 | esd_clamp | 154 x 110 um | MN in two arrays of 100 fingers of 25 um and the rail device MR in one of 100 fingers of 30 um at the right end, with 2.7 um straps to each rail; resistors as straight rppd segments joined by metal |
 | esd_rfin | 139.9 x 110 um | 60 um TopMetal2 pad with nothing beneath, a 10 um TopMetal1 strap over the arrays narrowing to 4 um, 70 Dup, 70 Ds1 and 70 Ds2 islands in n-wells of their own and 180 Ddn islands in ptap rings, one via stack a column, the stack bus 6 um wide |
 | cascode | 46 x 84.7 um | one row of 30 M1 and 30 M2 fingers of 10 um sharing the inner diffusion, M1's gate contacted at both ends on Metal3 buses and carried on to the right edge for Rb, vcas out to the right edge on Metal2, Cout above, out up to TopMetal2 |
+| band_switch | 23.5 x 110 um | Cband under the RFIN strap, Mswitch in three rows of twelve 5 um fingers, Rhold and Rgate as straight rppd bars (see Band switch layout) |
 | bias | 55.6 x 110 um | Cc at the bottom, Cf at the top right, Rb as two 40 um rppd segments starting at the vg pin, the mirror and the enable devices between |
 | esd_rfout | 82 x 110 um | the diodes as single 30 um stripes in one column by the left edge, Dup in its own n-well, the 60 um RFOUT pad joined on TopMetal2 |
 
@@ -417,6 +418,50 @@ The stack bus was 0.7 um of Metal2. esd_rfin's vss pin carries 0.74 A in PG at t
 ### A nested include in a measurement
 
 The first metal-current method included the peak method by `$ROOT`. signoff resolves such nested includes, but the case runner does not, so ngspice looked for an environment variable ROOT and stopped. The method now takes its peaks itself.
+
+## Band switch layout
+
+band_switch is drawn by `layout/band_switch.tcl` as a cell of 23.5 by 110 um between esd_rfin and the cascode, so the core is now 936.3 by 110 um. The RFIN strap crosses the cell on TopMetal1 (y 53 to 57) and covers the whole top plate of Cband, which sits right under it, so g has no wire of its own beyond the strap. Cband's Metal5 bottom plate is x, and it shields the TopMetal1 plate from the substrate. Mswitch is drawn below the capacitor as three rows of twelve 5 um fingers. Each finger's source is contacted on the lower half of its diffusion and x on the upper half, each on a Metal2 bus of its own, and the gates are joined by Metal1 bars at both finger ends. x rises on a 0.3 um Metal2 spine from Rhold's lower head past the rows to the bottom plate. Rhold is one straight 80 um rppd bar along the left edge up to the VDD rail, and Rgate one 40 um bar on the right from the gate spine up to the low_band pin. Substrate taps run up both sides of the rows from the VSS rail's tap. s leaves on Metal4 (y 44 to 45.5) into a Metal4 stub that the cascode now carries from its left edge to its source bus. The net x is labelled in the cell, so a bench probes it as `v(xband.x)`. Every size is the schematic's.
+
+The cell has its own configuration, `signoff/band_switch.toml`, whose row band_on_cap holds the capacitance at g at 100 MHz with the switch closed to at least 150 fF. The extracted cell gives 200.8 fF at fast_cold, 222.5 fF at tt and 244.1 fF at slow_hot, and 60.0 fF at tt with low_band at VSS. At 2.35 GHz and tt the closed branch is 24.0 ohm in series with -305.5 ohm, a Q of 12.7. The last three figures come from the configuration's tt deck run by hand with low_band at VSS and with a 2.35 GHz point added. The lna benches simulate the switch folded into one device (`make extracted`). `tests/faults/band_switch_source_open.patch` takes the s stub off the cascode's left edge, and the core's LVS fails on it.
+
+### Capacitance on RFIN
+
+The cell's own extraction holds these capacitances on g and x.
+
+| Nets | Capacitance |
+|---|---|
+| g to vss | 2.92 fF |
+| g to x | 1.55 fF |
+| x to vss | 6.90 fF |
+| x to the switch's gate | 3.38 fF |
+| x to s | 2.53 fF |
+
+The cap benches take the band capacitor and its switch out as they take out M1's gate. The reference is the cell's folded extraction with every capacitor on g deleted (`build/folded/band_switch_reference.sp`, written by `make extracted`), switched off and biased as in the bench (`benches/reference_band.inc`). The strap across the cell and the plate's edge therefore stay in rfin_cap, and the wiring of x leaves with the branch it belongs to. x reaches RFIN through Cband, so its wiring counts at about (Cband/(Cband + Cx))², some 0.55. With a reference of the four devices alone, rfin_cap would read 174.79 fF at slow_hot, over the 170 fF of the specification. That figure was taken from a copy of the cap run's deck with the reference's capacitors deleted, run by hand.
+
+| Row | Corner | Before the band switch (3bdddc8) | With the drawn band switch (62568c7) |
+|---|---|---|---|
+| rfin_cap, lna's cap bench | slow_hot | 164.35 fF | 167.60 fF |
+| rfin_cap, lna's cap bench | tt | not run | 150.71 fF |
+| core_rfin_cap, assembled core | slow_hot | not run | 166.75 fF |
+| core_rfin_cap, assembled core | tt | not run | 149.86 fF |
+| core_rfin_cap, assembled core | fast_cold | not run | 141.45 fF |
+
+The lna figures come from `signoff sim signoff/lna.toml cap --corner CORNER --samples 0` and the core's from `signoff run signoff/lna_core.toml`, all on extracted layout. The band switch adds 3.25 fF at slow_hot. Most of it is the strap across the cell and the plate's edge (g to vss above), and the rest is the cascode's s stub where it crosses M1's lower gate head line. rfin_cap keeps 2.4 fF of margin, so no metal elsewhere on RFIN had to give way.
+
+At tt the lna's sp bench gives S21 of 18.40 dB and S11 of -15.86 dB at 2.65 GHz with low_band at VSS, and with low_band at VDD S11 of -18.51, -19.43 and -18.41 dB and S21 of 16.17, 16.48 and 16.72 dB at 2.30, 2.35 and 2.40 GHz (`signoff sim signoff/lna.toml sp --corner tt --samples 0`, with `--at low_band=1` for the low band, whose deck was run again by hand with those three points added; commit 62568c7, every cell extracted). No other bench or corner was run on the drawn band switch.
+
+### Via1 cuts too narrow in the switch
+
+The first drawing painted the switch's via1 cuts 0.19 um wide. Magic made no cut there, so LVS found the 36 fingers' sources, drains and gates on nets of their own. The cuts are now 0.2 um wide, as in the cascode.
+
+### x coupled along the fingers
+
+With the generator's contacts along the whole finger, x's Metal1 ran beside s's and ended next to the gate bars. The cell's extraction held 13.5 fF from x to s and 6.1 fF from x to the gate, and a reference of the devices alone would have read 181.79 fF at slow_hot. Contacting the sources and x on opposite halves of each finger took those to 2.5 and 3.4 fF (174.79 fF). The contacts over half the finger add diffusion resistance in series with the switch, which a capacitance-only extraction does not show.
+
+### Coordinate pairs in the first script
+
+The first script passed the x spine's two coordinates as one Tcl list where a rectangle wanted x1 y1 x2 y2, so Metal3 to Metal5 were painted over about 45 by 50 um and the cell failed DRC and LVS. Each rectangle now names its four coordinates.
 
 ## The model
 
