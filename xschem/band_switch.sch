@@ -54,14 +54,14 @@ C {lab_pin.sym} -300 330 0 0 {name=l10 sig_type=std_logic lab=gate}
 T {gate hold} -300 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 600 0 0 {name=Cgate
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=20e-6
+l=20e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -300 570 0 0 {name=l11 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -300 630 0 0 {name=l12 sig_type=std_logic lab=s}
-T {1.35 pF holds the gate to s at rf. behind rgate alone the
+T {0.6 pF holds the gate to s at rf. behind rgate alone the
 gate followed x through the overlap, and with x swinging
 below s under a blocker the off switch turned itself on and
 pulled x from vdd to near 0 v} -240 560 0 0 0.2 0.2 {}
