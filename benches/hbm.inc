@@ -5,8 +5,11 @@
 .include $ROOT/spice/lna_blocks.sp
 .include $ROOT/spice/bench_networks.sp
 
-* low_band tied to vss on the board, so it floats with vss
-Rband low_band vss 1k
+* low_band tied on the board to vss, or with low_band=1 to vdd, and floating with its rail.
+* the untied end is left open through 1 tohm
+.param low_band=0
+Rband_vss low_band vss {1k + 1t*low_band}
+Rband_vdd low_band vdd {1k + 1t*(1 - low_band)}
 
 .probe i(xhbm,1) i(xprotect,2) i(xprotect,3)
 
@@ -91,4 +94,14 @@ let peak_wave = spread_high - spread_low
 .control
 let clamp_oxide_v = peak_value
 echo "clamp_oxide_v = $&clamp_oxide_v"
+.endc
+
+* the band switch's gate against its bulk, with low_band on either rail
+.control
+let peak_wave = v(xband.gate) - v(vss)
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let switch_gate_v = peak_value
+echo "switch_gate_v = $&switch_gate_v"
 .endc

@@ -783,3 +783,9 @@ NF in dB from the scratch noise sweep (source share at 290 K).
 ### The off switch turned itself on
 
 With the gate fed through Rgate alone, the switch's gate followed x at RF through its overlap capacitance. Under a large swing x went below s, the channel conducted with x as its source, and the rectified current pulled x from VDD to about 0.1 V within 40 ns: the off switch was then partly on in the specification's band. A transient of band_switch alone, with g swung by 2.0 V at 2.5 GHz around 0.6 V (2.6 V at its crest), gave a mean of x of 0.11 V at tt and at fast_hot and a trough of -1.2 V. Cgate, MIM from the gate to s, now holds the gate at RF. With 1.35 pF the same run gives a mean of 1.19 V at tt and 1.31 V at fast_hot (0.99 of VDD), with the gate's swing 0.16 V peak to peak and x's peak at 2.48 and 2.56 V, under the hv devices' 3.3 V. Smaller plates hold less at fast_hot: the mean of x against VDD was 0.75 with 12 by 12 um, 0.96 with 16 um, 0.986 with 20 um and 0.992 with 25 um, and at slow_cold 0.993 with each. Cgate is 20 by 20 um (0.6 pF). The band_switch_hold bench prints x's mean against VDD (x_hold) and x's peak.
+
+### Rhold's current and the switch's gate under HBM
+
+With low_band at VDD the closed switch puts x at s, so Rhold draws VDD/41 kohm whether the lna is enabled or not. The disabled bench (a dc operating point with en low, schematic cells, 4c1f6b0's circuit) gives 0.02 and 1.17 uA at tt and fast_hot with low_band at VSS, and 29.4 and 36.7 uA with it at VDD. The row disabled_static_low holds the low band's figure to the 200 uA of disabled_current.
+
+In HBM, low_band is strapped on the board to one rail and floats with it. The HBM benches print the switch's gate against its bulk (switch_gate_v). On the schematic at tt it was 0.49 to 0.69 V in the four modes with low_band on VSS, and 1.11 V (PG) and 1.59 V (PV) with low_band on VDD, where the floating VSS rises 1.74 V above VDD through the clamp's rail device. Two rows hold the low band's PG and PV figures to 3.3 V.
