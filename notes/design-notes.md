@@ -786,6 +786,6 @@ With the gate fed through Rgate alone, the switch's gate followed x at RF throug
 
 ### Rhold's current and the switch's gate under HBM
 
-With low_band at VDD the closed switch puts x at s, so Rhold draws VDD/41 kohm whether the lna is enabled or not. The disabled bench (a dc operating point with en low, schematic cells, 4c1f6b0's circuit) gives 0.02 and 1.17 uA at tt and fast_hot with low_band at VSS, and 29.4 and 36.7 uA with it at VDD. The row disabled_static_low holds the low band's figure to the 200 uA of disabled_current.
+With low_band at VDD the closed switch puts x at s, so Rhold draws VDD/41 kohm whether the lna is enabled or not. The disabled bench (a dc operating point with en low, on the schematics of 0ff1a2c) gives 0.02 and 1.17 uA at tt and fast_hot with low_band at VSS, and 29.4 and 36.7 uA with it at VDD. The row disabled_static_low holds the low band's figure to the 200 uA of disabled_current.
 
-In HBM, low_band is strapped on the board to one rail and floats with it. The HBM benches print the switch's gate against its bulk (switch_gate_v). On the schematic at tt it was 0.49 to 0.69 V in the four modes with low_band on VSS, and 1.11 V (PG) and 1.59 V (PV) with low_band on VDD, where the floating VSS rises 1.74 V above VDD through the clamp's rail device. Two rows hold the low band's PG and PV figures to 3.3 V.
+In HBM, low_band is strapped on the board to one rail and floats with it. The HBM benches print the switch's gate against its bulk (switch_gate_v). On the schematics of 0ff1a2c at tt it was 0.49 to 0.69 V in the four modes with low_band on VSS, and 1.11 V (PG) and 1.59 V (PV) with low_band on VDD, where the floating VSS rises 1.74 V above VDD through the clamp's rail device. Two rows hold the low band's PG and PV figures to 3.3 V.
