@@ -21,6 +21,18 @@ proc band_switch_resistor {name x y0 length} {
     select clear
 }
 
+# vias from metal FIRST up to metal LAST over one region, topmetal1 enclosing its cuts widely
+proc band_switch_stack {x1 y1 x2 y2 first last} {
+    for {set level $first} {$level <= $last} {incr level} {
+        set margin [expr {$level == 6 ? 0.45 : 0.1}]
+        band_switch_rect m$level [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+            [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    }
+    for {set level $first} {$level < $last} {incr level} {
+        band_switch_rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
 # diffusion tap under metal1, contacts as 0.4 um squares along its length
 proc band_switch_tap {x1 y1 x2 y2} {
     band_switch_rect psd $x1 $y1 $x2 $y2
@@ -78,15 +90,15 @@ proc draw_band_switch {} {
     band_switch_rect m2 2.4 1.4 [expr {$width - 2.4}] 2.8
     band_switch_rect via1 2.5 1.5 [expr {$width - 2.5}] 2.7
     band_switch_rect via2 2.5 1.5 [expr {$width - 2.5}] 2.7
-    band_switch_tap 3.3 1.2 4.1 42.5
-    band_switch_tap 19.0 1.2 19.8 42.5
+    band_switch_tap 3.3 1.2 4.1 49.0
+    band_switch_tap 19.0 1.2 19.8 49.0
 
-    # switch: three rows of twelve 5 um fingers, sources on the even diffusion columns. Each
+    # switch: six rows of twelve 5 um fingers, sources on the even diffusion columns. Each
     # row has an x bus above its middle and an s bus below on metal2, and gate bars on metal1
     # at both finger ends
     set centre 11.43
     set pitch 0.83
-    set rows {18.5 28.5 38.5}
+    set rows {14.0 20.4 26.8 33.2 39.6 46.0}
     set x_spine {5.15 5.45}
     set gate_spine {16.95 17.25}
     set s_spine {17.8 18.4}
@@ -119,6 +131,10 @@ proc draw_band_switch {} {
     band_switch_rect via1 [expr {[lindex $gate_spine 0] + 0.05}] 10.09 [expr {[lindex $gate_spine 1] - 0.05}] 10.29
     band_switch_rect m2 [lindex $gate_spine 0] 9.99 21.73 10.39
 
+    # gate riser on metal2 beside the right tap, up to the gate capacitor's top plate
+    band_switch_rect m2 19.95 9.99 20.25 72.0
+    band_switch_stack 19.2 72.0 21.0 73.8 2 6
+
     # rgate from the gate up to the low_band pin
     band_switch_resistor rgate 21.5 10.0 40.0
     band_switch_rect m2 21.0 50.3 22.0 51.4
@@ -128,6 +144,17 @@ proc draw_band_switch {} {
     band_switch_rect m3 [lindex $s_spine 0] [expr {[lindex $rows 0] - 2.0}] [lindex $s_spine 1] 45.5
     band_switch_rect via3 [expr {[lindex $s_spine 0] + 0.1}] 44.15 [expr {[lindex $s_spine 1] - 0.1}] 45.35
     band_switch_rect m4 [lindex $s_spine 0] 44.0 $width 45.5
+
+    # s riser on metal3 from the exit up to the gate capacitor's bottom plate. It and the gate
+    # riser cross under the rfin strap as narrow lines on the lower metals, because each
+    # crossing adds to rfin's capacitance
+    band_switch_rect via3 22.05 44.15 22.45 45.35
+    band_switch_rect m3 22.0 44.0 22.5 76.1
+    foreach level {3 4} {
+        band_switch_rect via$level 22.05 75.4 22.45 76.0
+        band_switch_rect m[expr {$level + 1}] 21.95 75.3 22.55 76.1
+    }
+    band_switch_rect m5 21.95 75.3 22.55 77.5
 
     # x spine from rhold's lower head up to the band capacitor's bottom plate
     band_switch_resistor rhold 1.8 12.6 80.0
@@ -151,6 +178,14 @@ proc draw_band_switch {} {
     band_switch_device cap_cmim cband $plate_x $plate_y w 12 l 12
     band_switch_rect m6 [expr {$plate_x - 6.6}] [expr {$plate_y - 6.6}] [expr {$plate_x + 6.6}] [expr {$plate_y + 6.6}]
     band_switch_rect m6 0 53 $width 57
+
+    # gate capacitor above the band capacitor, clear of the strap by some 20 um, its top plate
+    # on the gate
+    set hold_x 11.75
+    set hold_y 87.5
+    band_switch_device cap_cmim cgate $hold_x $hold_y w 20 l 20
+    band_switch_rect m6 [expr {$hold_x - 10.6}] [expr {$hold_y - 10.6}] [expr {$hold_x + 10.6}] [expr {$hold_y + 10.6}]
+    band_switch_rect m6 18.75 71.55 21.45 [expr {$hold_y - 10.0}]
 
     # ports, kept for the core's labels; x is labelled for the benches' probes
     foreach {name layer x1 y1 x2 y2} [list \
