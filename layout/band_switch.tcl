@@ -171,12 +171,12 @@ proc draw_band_switch {} {
     band_switch_rect m2 1.3 100.1 2.3 101.5
     band_switch_rect via2 1.5 100.3 2.1 101.3
 
-    # band capacitor under the rfin strap, its top plate on g; the strap covers the whole
-    # plate, where the bottom plate shields it from the substrate
+    # band capacitor under the rfin strap, its top plate on g. The plate's own topmetal1 stays
+    # inside the mim, where the bottom plate shields it from the substrate, because topmetal1
+    # over the bottom plate's rim is g to x outside the capacitor
     set plate_x 11.4
     set plate_y 57.0
     band_switch_device cap_cmim cband $plate_x $plate_y w 12 l 12
-    band_switch_rect m6 [expr {$plate_x - 6.6}] [expr {$plate_y - 6.6}] [expr {$plate_x + 6.6}] [expr {$plate_y + 6.6}]
     band_switch_rect m6 0 53 $width 57
 
     # gate capacitor above the band capacitor, clear of the strap by some 20 um, its top plate
@@ -184,8 +184,7 @@ proc draw_band_switch {} {
     set hold_x 11.75
     set hold_y 87.5
     band_switch_device cap_cmim cgate $hold_x $hold_y w 20 l 20
-    band_switch_rect m6 [expr {$hold_x - 10.6}] [expr {$hold_y - 10.6}] [expr {$hold_x + 10.6}] [expr {$hold_y + 10.6}]
-    band_switch_rect m6 18.75 71.55 21.45 [expr {$hold_y - 10.0}]
+    band_switch_rect m6 18.75 71.55 21.45 [expr {$hold_y - 9.0}]
 
     # ports, kept for the core's labels; x is labelled for the benches' probes
     foreach {name layer x1 y1 x2 y2} [list \
