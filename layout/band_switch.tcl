@@ -132,7 +132,7 @@ proc draw_band_switch {} {
     band_switch_rect m2 [lindex $gate_spine 0] 9.99 21.73 10.39
 
     # gate riser on metal2 beside the right tap, up to the gate capacitor's top plate
-    band_switch_rect m2 19.95 9.99 20.25 72.0
+    band_switch_rect m2 20.0 9.99 20.2 72.0
     band_switch_stack 19.2 72.0 21.0 73.8 2 6
 
     # rgate from the gate up to the low_band pin
@@ -149,7 +149,9 @@ proc draw_band_switch {} {
     # riser cross under the rfin strap as narrow lines on the lower metals, because each
     # crossing adds to rfin's capacitance
     band_switch_rect via3 22.05 44.15 22.45 45.35
-    band_switch_rect m3 22.0 44.0 22.5 76.1
+    band_switch_rect m3 22.0 44.0 22.5 45.5
+    band_switch_rect m3 22.15 44.0 22.35 76.1
+    band_switch_rect m3 21.95 75.3 22.55 76.1
     foreach level {3 4} {
         band_switch_rect via$level 22.05 75.4 22.45 76.0
         band_switch_rect m[expr {$level + 1}] 21.95 75.3 22.55 76.1
