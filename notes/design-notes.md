@@ -387,7 +387,7 @@ Every block is drawn by `make layout`, which runs `layout/lna_core.tcl` in one M
 | esd_clamp | 154 x 110 um | MN in two arrays of 100 fingers of 25 um and the rail device MR in one of 100 fingers of 30 um at the right end, with 2.7 um straps to each rail; resistors as straight rppd segments joined by metal |
 | esd_rfin | 139.9 x 110 um | 60 um TopMetal2 pad with nothing beneath, a 10 um TopMetal1 strap over the arrays narrowing to 4 um, 70 Dup, 70 Ds1 and 70 Ds2 islands in n-wells of their own and 180 Ddn islands in ptap rings, one via stack a column, the stack bus 6 um wide |
 | cascode | 46 x 84.7 um | one row of 30 M1 and 30 M2 fingers of 10 um sharing the inner diffusion, M1's gate contacted at both ends on Metal3 buses and carried on to the right edge for Rb, vcas out to the right edge on Metal2, Cout above, out up to TopMetal2 |
-| band_switch | 23.5 x 110 um | Cband under the RFIN strap, Mswitch in three rows of twelve 5 um fingers, Rhold and Rgate as straight rppd bars (see Band switch layout) |
+| band_switch | 23.5 x 110 um | Cband under the RFIN strap, Mswitch in six rows of twelve 5 um fingers, Cgate above Cband, Rhold and Rgate as straight rppd bars (see Band switch layout) |
 | bias | 55.6 x 110 um | Cc at the bottom, Cf at the top right, Rb as two 40 um rppd segments starting at the vg pin, the mirror and the enable devices between |
 | esd_rfout | 82 x 110 um | the diodes as single 30 um stripes in one column by the left edge, Dup in its own n-well, the 60 um RFOUT pad joined on TopMetal2 |
 
@@ -421,9 +421,11 @@ The first metal-current method included the peak method by `$ROOT`. signoff reso
 
 ## Band switch layout
 
-band_switch is drawn by `layout/band_switch.tcl` as a cell of 23.5 by 110 um between esd_rfin and the cascode, so the core is now 936.3 by 110 um. The RFIN strap crosses the cell on TopMetal1 (y 53 to 57) and covers the whole top plate of Cband, which sits right under it, so g has no wire of its own beyond the strap. Cband's Metal5 bottom plate is x, and it shields the TopMetal1 plate from the substrate. Mswitch is drawn below the capacitor as three rows of twelve 5 um fingers. Each finger's source is contacted on the lower half of its diffusion and x on the upper half, each on a Metal2 bus of its own, and the gates are joined by Metal1 bars at both finger ends. x rises on a 0.3 um Metal2 spine from Rhold's lower head past the rows to the bottom plate. Rhold is one straight 80 um rppd bar along the left edge up to the VDD rail, and Rgate one 40 um bar on the right from the gate spine up to the low_band pin. Substrate taps run up both sides of the rows from the VSS rail's tap. s leaves on Metal4 (y 44 to 45.5) into a Metal4 stub that the cascode now carries from its left edge to its source bus. The net x is labelled in the cell, so a bench probes it as `v(xband.x)`. Every size is the schematic's.
+band_switch is drawn by `layout/band_switch.tcl` as a cell of 23.5 by 110 um between esd_rfin and the cascode, so the core stays 936.3 by 110 um. The RFIN strap crosses the cell on TopMetal1 (y 53 to 57) over Cband, whose top plate is g and whose own TopMetal1 stays inside the MIM, so g has no wire of its own beyond the strap. Cband's Metal5 bottom plate is x, and it shields the TopMetal1 above it from the substrate. Mswitch is drawn below the capacitor as six rows of twelve 5 um fingers at a pitch of 6.4 um. Each finger's source is contacted on the lower half of its diffusion and x on the upper half, each on a Metal2 bus of its own, and the gates are joined by Metal1 bars at both finger ends. x rises on a 0.3 um Metal2 spine from Rhold's lower head past the rows to the bottom plate. Rhold is one straight 80 um rppd bar along the left edge up to the VDD rail, and Rgate one 40 um bar on the right from the gate spine up to the low_band pin. Substrate taps run up both sides of the rows from the VSS rail's tap. s leaves on Metal4 (y 44 to 45.5) into a Metal4 stub that the cascode carries from its left edge to its source bus.
 
-The cell has its own configuration, `signoff/band_switch.toml`, whose row band_on_cap holds the capacitance at g at 100 MHz with the switch closed to at least 150 fF. The extracted cell gives 200.8 fF at fast_cold, 222.5 fF at tt and 244.1 fF at slow_hot, and 60.0 fF at tt with low_band at VSS. At 2.35 GHz and tt the closed branch is 24.0 ohm in series with -305.5 ohm, a Q of 12.7. The last three figures come from the configuration's tt deck run by hand with low_band at VSS and with a 2.35 GHz point added. The lna benches simulate the switch folded into one device (`make extracted`). `tests/faults/band_switch_source_open.patch` takes the s stub off the cascode's left edge, and the core's LVS fails on it.
+Cgate (20 by 20 um) is placed above Cband, its MIM 20.5 um above the strap and 14.5 um above Cband's. Its top plate is the gate and its bottom plate s, as in the schematic. The gate climbs to it on a 0.2 um Metal2 riser beside the right tap and a via stack up to TopMetal1, and s on a 0.2 um Metal3 riser from the Metal4 exit to the bottom plate. Both risers cross under the strap, which is the only place where the gate and s meet g. The net x is labelled in the cell, so a bench probes it as `v(xband.x)`. Every size is the schematic's.
+
+The cell has its own configuration, `signoff/band_switch.toml`, whose row band_on_cap holds the capacitance at g at 100 MHz with the switch closed to at least 150 fF. The extracted cell gives 200.46 fF at fast_cold, 222.10 fF at tt and 243.75 fF at slow_hot (`signoff run signoff/band_switch.toml`, commit 0827108, whose layout is that of 951f2ea), and 89.65 fF at tt with low_band at VSS. At 2.35 GHz and tt the closed branch is 12.0 ohm in series with -305.6 ohm, a Q of 25.4. The last three figures come from the configuration's tt deck run by hand with low_band at VSS and with a 2.35 GHz point added (commit 951f2ea). The lna benches simulate the switch folded into one device (`make extracted`). Two layout faults are planted. `tests/faults/band_switch_source_open.patch` takes the s stub off the cascode's left edge, and the core's LVS fails on it. `tests/faults/band_switch_gate_hold_open.patch` leaves Cgate's top plate unlinked from the gate, and the cell's LVS fails on it.
 
 ### Capacitance on RFIN
 
@@ -431,25 +433,48 @@ The cell's own extraction holds these capacitances on g and x.
 
 | Nets | Capacitance |
 |---|---|
-| g to vss | 2.92 fF |
-| g to x | 1.55 fF |
-| x to vss | 6.90 fF |
-| x to the switch's gate | 3.38 fF |
-| x to s | 2.53 fF |
+| g to vss | 2.57 fF |
+| g to x | 1.32 fF |
+| g to s | 0.13 fF |
+| g to the switch's gate | 0.11 fF |
+| x to vss | 6.59 fF |
+| x to the switch's gate | 7.15 fF |
+| x to s | 5.66 fF |
 
-The cap benches take the band capacitor and its switch out as they take out M1's gate. The reference is the cell's folded extraction with every capacitor on g deleted (`build/folded/band_switch_reference.sp`, written by `make extracted`), switched off and biased as in the bench (`benches/reference_band.inc`). The strap across the cell and the plate's edge therefore stay in rfin_cap, and the wiring of x leaves with the branch it belongs to. x reaches RFIN through Cband, so its wiring counts at about (Cband/(Cband + Cx))², some 0.55. With a reference of the four devices alone, rfin_cap would read 174.79 fF at slow_hot, over the 170 fF of the specification. That figure was taken from a copy of the cap run's deck with the reference's capacitors deleted, run by hand.
+The cap benches take the band capacitor and its switch out as they take out M1's gate. The reference is the cell's folded extraction with every capacitor on g deleted (`build/folded/band_switch_reference.sp`, written by `make extracted`), switched off and biased as in the bench (`benches/reference_band.inc`). The strap across the cell and the plate's edge therefore stay in rfin_cap, and the wiring of x leaves with the branch it belongs to. g's coupling to x counts at about (Cx/(Cband + Cx))², which grew with the switch's junction, and its coupling to s and to the gate counts in full. With a reference of the devices alone, the 180 um cell would have read 174.79 fF at slow_hot, over the 170 fF of the specification. That figure was taken from a copy of the cap run's deck with the reference's capacitors deleted, run by hand, and was not taken again for the 360 um cell.
 
-| Row | Corner | Before the band switch (3bdddc8) | With the drawn band switch (62568c7) |
-|---|---|---|---|
-| rfin_cap, lna's cap bench | slow_hot | 164.35 fF | 167.60 fF |
-| rfin_cap, lna's cap bench | tt | not run | 150.71 fF |
-| core_rfin_cap, assembled core | slow_hot | not run | 166.75 fF |
-| core_rfin_cap, assembled core | tt | not run | 149.86 fF |
-| core_rfin_cap, assembled core | fast_cold | not run | 141.45 fF |
+| Row | Corner | 180 um cell (62568c7) | 180 um cell (e37b97c) | 360 um cell with Cgate (951f2ea) |
+|---|---|---|---|---|
+| rfin_cap, lna's cap bench | slow_hot | 167.60 fF | 167.605 fF | 167.578 fF |
+| rfin_cap, lna's cap bench | tt | 150.71 fF | not run | 150.693 fF |
+| core_rfin_cap, assembled core | slow_hot | 166.75 fF | not run | 166.71 fF |
+| core_rfin_cap, assembled core | tt | 149.86 fF | not run | 149.82 fF |
+| core_rfin_cap, assembled core | fast_cold | 141.45 fF | not run | 141.42 fF |
 
-The lna figures come from `signoff sim signoff/lna.toml cap --corner CORNER --samples 0` and the core's from `signoff run signoff/lna_core.toml`, all on extracted layout. The band switch adds 3.25 fF at slow_hot. Most of it is the strap across the cell and the plate's edge (g to vss above), and the rest is the cascode's s stub where it crosses M1's lower gate head line. rfin_cap keeps 2.4 fF of margin, so no metal elsewhere on RFIN had to give way.
+The lna figures come from `signoff sim signoff/lna.toml cap --corner CORNER --samples 0` and the core's from `signoff run signoff/lna_core.toml`, all on extracted layout. The e37b97c column is the 180 um cell as drawn at that commit, extracted against a 180 um netlist without Cgate, with every other cell as in the last column. The 360 um cell leaves rfin_cap where it was. Against the 180 um cell, g lost 0.35 fF to vss and 0.23 fF to x when the TopMetal1 over Cband's rim was dropped, and gained 0.23 fF to s and the gate where the risers cross under the strap. The band_switch reference for these runs was written by hand with the awk of `make extracted`, because that rule's check stops the make (see The reference check counts one capacitor).
 
-At tt the lna's sp bench gives S21 of 18.40 dB and S11 of -15.86 dB at 2.65 GHz with low_band at VSS, and with low_band at VDD S11 of -18.51, -19.43 and -18.41 dB and S21 of 16.17, 16.48 and 16.72 dB at 2.30, 2.35 and 2.40 GHz (`signoff sim signoff/lna.toml sp --corner tt --samples 0`, with `--at low_band=1` for the low band, whose deck was run again by hand with those three points added; commit 62568c7, every cell extracted). No other bench or corner was run on the drawn band switch.
+The lna's sp bench at tt gives the figures below in both bands, from `signoff sim signoff/lna.toml sp --corner tt --samples 0` with and without `--at low_band=1`. The 2.65 GHz figures are the bench's own, and each deck was run again by hand with the three lower points added (commit 951f2ea, every cell extracted).
+
+| Frequency | S11, low_band at VDD | S21, low_band at VDD | S11, low_band at VSS | S21, low_band at VSS |
+|---|---|---|---|---|
+| 2.30 GHz | -19.14 dB | 16.22 dB | -11.16 dB | 17.16 dB |
+| 2.35 GHz | -20.40 dB | 16.53 dB | -12.86 dB | 17.55 dB |
+| 2.40 GHz | -19.27 dB | 16.76 dB | -14.77 dB | 17.84 dB |
+| 2.65 GHz | -10.85 dB | 16.75 dB | -15.02 dB | 18.02 dB |
+
+Rollett K is at least 1.78 with low_band at VSS and 1.93 with low_band at VDD. No other bench or corner was run on the 360 um cell, and neither NF nor the band_switch_hold bench was run here.
+
+### Cgate's plates the wrong way round
+
+The first drawing of Cgate put its bottom plate on the gate and its top plate on s. The cell's LVS found s with a top plate where the schematic has a bottom plate. The gate now reaches the top plate through a via stack to TopMetal1, and s the bottom plate on Metal3 and Metal4.
+
+### The first redraw raised rfin_cap
+
+With Cband's TopMetal1 painted over the whole bottom plate, as in the 180 um cell, and 0.3 um and 0.5 um risers, rfin_cap read 167.85 fF at slow_hot and 150.97 fF at tt, 0.25 fF over the 180 um cell. The risers' crossings under the strap added 0.18 fF from g to s and 0.13 fF from g to the gate, and the larger switch's junction raises the share at which g's coupling to x counts. The TopMetal1 over Cband now stays on the generator's own plate inside the MIM, which took g to x from 1.59 to 1.32 fF and g to vss from 2.72 to 2.54 fF and brought rfin_cap to 167.596 fF at slow_hot and 150.712 fF at tt (2c10524). The risers were then narrowed to 0.2 um, which took g to s and the gate together from 0.28 to 0.24 fF (951f2ea, the figures above). A Metal5 sheet on x under the whole strap was tried and dropped. It took g to vss down by 0.22 fF but raised g to x from 1.59 to 3.43 fF, which gave nothing back.
+
+### The reference check counts one capacitor
+
+`make extracted` writes `build/folded/band_switch_reference.sp` and then checks that it holds exactly one cap_cmim and one sg13_hv_nmos. With Cgate the folded cell holds two cap_cmim, so the make stops there, although the reference itself is right (Cgate belongs to the branch and stays in it). The check must count the band capacitor from g to x alone, or two cap_cmim, and it has not been changed yet.
 
 ### Via1 cuts too narrow in the switch
 
