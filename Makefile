@@ -87,8 +87,8 @@ build/folded/cascode_reference.sp: build/folded/cascode.spice
 build/folded/band_switch_reference.sp: build/folded/band_switch.spice
 	awk '/^\.subckt band_switch / { $$2 = "band_switch_reference" } /^\.ends/ { $$0 = ".ends band_switch_reference" } \
 	  /^C/ && ($$2 == "g" || $$3 == "g") { next } { print }' $< > $@
-	@test $$(grep -c ' cap_cmim ' $@) = 1 -a $$(grep -c ' sg13_hv_nmos ' $@) = 1 -a $$(grep -c '^\.subckt band_switch_reference ' $@) = 1 || \
-	  { echo "no single band capacitor and switch in $<"; rm -f $@; exit 1; }
+	@test $$(grep -c ' cap_cmim ' $@) = 2 -a $$(grep -c ' sg13_hv_nmos ' $@) = 1 -a $$(grep -c '^\.subckt band_switch_reference ' $@) = 1 || \
+	  { echo "no band capacitor, gate capacitor and single switch in $<"; rm -f $@; exit 1; }
 
 cases: venv
 	python3 tests/run_cases.py
