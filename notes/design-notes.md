@@ -814,3 +814,7 @@ With the gate fed through Rgate alone, the switch's gate followed x at RF throug
 With low_band at VDD the closed switch puts x at s, so Rhold draws VDD/41 kohm whether the lna is enabled or not. The disabled bench (a dc operating point with en low, on the schematics of 0ff1a2c) gives 0.02 and 1.17 uA at tt and fast_hot with low_band at VSS, and 29.4 and 36.7 uA with it at VDD. The row disabled_static_low holds the low band's figure to the 200 uA of disabled_current.
 
 In HBM, low_band is strapped on the board to one rail and floats with it. The HBM benches print the switch's gate against its bulk (switch_gate_v). On the schematics of 0ff1a2c at tt it was 0.49 to 0.69 V in the four modes with low_band on VSS, and 1.11 V (PG) and 1.59 V (PV) with low_band on VDD, where the floating VSS rises 1.74 V above VDD through the clamp's rail device. Two rows hold the low band's PG and PV figures to 3.3 V.
+
+### The gate hold on the drawn switch
+
+The planted fault band_switch_gate_hold_missing takes Cgate out of both the schematic and the layout, so that LVS still matches, and expects switch_hold to fail. It is not caught. On the drawn switch without Cgate, the band_switch_hold bench gives x's mean at 0.995 to 0.999 of VDD over the four corners, and a hand run of the extracted cell at fast_hot shows the gate swinging 0.45 V peak to peak. The schematic's single device of 72 fingers, in the same deck, swings its gate 1.18 V and lets x fall to 0.11 V. Written as 72 devices of one 5 um finger without junction areas, the schematic holds x too (0.54 V of gate swing). The kit's model therefore couples x to the gate about twice as strongly through a device with ng=72 as through the same fingers written one by one, although the lone devices' gate-to-drain capacitance at 2.5 GHz is 99 fF for the former and 126 fF for the latter. The cause was not traced. Cgate stays, because it holds x in either description, and the fault stays in the configuration as a listed miss in signoff/pending, so band_switch ends SIGNOFF OPEN rather than PASS.
