@@ -14,6 +14,7 @@ ELECTRON_CHARGE = 1.602176634e-19
 REFERENCE_KELVIN = 290.0
 PORT_OHM = 50.0
 CENTRE_HZ = 2.65e9
+LOW_BAND_HZ = 2.35e9
 INTERFERER_HZ = 2.5e9
 INTERFERER_LEVELS_DBM = tuple(range(0, 32))
 CYCLE_POINTS = 1024
@@ -42,6 +43,8 @@ COMPLEX_TABLES = {
     "bias.y": (),
     "output_protection.y": (),
     "supply.y": (),
+    "band_off.y": (2, 2),
+    "band_on.y": (2, 2),
 }
 
 
@@ -56,6 +59,8 @@ class Tables:
     bias_y: np.ndarray
     output_protection_y: np.ndarray
     supply_y: np.ndarray
+    band_off_y: np.ndarray
+    band_on_y: np.ndarray
     iv_voltage_v: np.ndarray
     iv_current_a: np.ndarray
     gate_v: float
@@ -70,6 +75,12 @@ class Tables:
     ld_ohm: float
     feed_h: float
     feed_ohm: float
+    low_band: bool = False
+
+    @property
+    def band_y(self):
+        """The band switch between g and s in the state that low_band selects, [frequency][2][2]."""
+        return self.band_on_y if self.low_band else self.band_off_y
 
     def at(self, name, frequency_hz):
         """The table at each frequency, past the grid a conductance and capacitance held at its edge."""
@@ -109,8 +120,12 @@ class Stage:
         y[..., 1, 1] = self.gout_s
         return y
 
-    def degenerated(self, omega, ls_impedance):
-        """Y of the stage with Ls in its source, and Cgx, Cs and Cd to ground, shape [frequency][2][2]."""
+    def degenerated(self, omega, ls_impedance, band=None):
+        """Y of the stage with Ls in its source, and Cgx, Cs and Cd to ground, shape [frequency][2][2].
+
+        band is a nodal admittance between g and s ([frequency][2][2], voltages to ground), which
+        enters as the band switch does, across the gate and the source.
+        """
         y = self.admittance(omega)
         source = 1 / ls_impedance + 1j * omega * self.cs_f
         # Z' = Z + Z_Ls [[1, 1], [1, 1]], written in Y by the Sherman-Morrison identity because
@@ -120,7 +135,14 @@ class Stage:
         column[:, 1, 0] += self.gmb_s
         row = y.sum(axis=1, keepdims=True)
         total = y.sum(axis=(1, 2))[:, None, None] + self.gmb_s + source[:, None, None]
+        # column and row are minus the nodal entries to s, and total is the nodal entry at s
+        if band is not None:
+            column[:, 0, 0] -= band[:, 0, 1]
+            row[:, 0, 0] -= band[:, 1, 0]
+            total = total + band[:, 1, 1][:, None, None]
         degenerated = y - column * row / total
+        if band is not None:
+            degenerated[:, 0, 0] += band[:, 0, 0]
         # cd is m2's drain junction and the load wiring, so it returns to ground and not through ls
         degenerated[:, 1, 1] += 1j * omega * self.cd_f
         degenerated[:, 0, 0] += 1j * omega * self.cgx_f
@@ -223,6 +245,8 @@ def check_parameters(parameters):
         bias_y=tables["bias.y"],
         output_protection_y=tables["output_protection.y"],
         supply_y=tables["supply.y"],
+        band_off_y=tables["band_off.y"],
+        band_on_y=tables["band_on.y"],
         iv_voltage_v=voltage,
         iv_current_a=current,
         gate_v=scalars["cascode.gate_v"],
@@ -238,6 +262,20 @@ def check_parameters(parameters):
         feed_h=scalars["passives.feed_h"],
         feed_ohm=scalars["passives.feed_ohm"],
     )
+
+
+def band_state(parameters, low_band):
+    """The model with the band switch in the state that low_band selects (Tables)."""
+    return dataclasses.replace(check_parameters(parameters), low_band=bool(low_band))
+
+
+def band_branch(tables, frequency_hz):
+    """The band switch at one frequency as a branch from g to s and a capacitance from each to ground."""
+    omega = 2 * math.pi * frequency_hz
+    y = tables.at("band_y", frequency_hz)
+    branch = -(y[0, 1] + y[1, 0]) / 2
+    return {"branch_s": complex(branch), "branch_f": branch.imag / omega,
+            "gate_ground_f": (y[0, 0] - branch).imag / omega, "source_ground_f": (y[1, 1] - branch).imag / omega}
 
 
 def _frequency_grid(tables, frequency_hz):
@@ -287,18 +325,22 @@ def stage_parameters(parameters):
 
 
 def input_match(parameters):
-    """Equations (1) and (2) of the input match: rs_ohm, f0_hz, omega_t_rad_s, ctotal_f."""
+    """Equations (1) and (2) of the input match: rs_ohm, f0_hz, omega_t_rad_s, ctotal_f, band_f."""
     # M.-S. Kim and H. Jhon, "An ESD and Interference-Robust Protection Circuit for Cascode
     # Low-Noise Amplifier in CMOS-SOI Technology", Section III, equations (1) and (2)
     tables = check_parameters(parameters)
     stage = stage_parameters(tables)
     omega0 = 2 * math.pi * CENTRE_HZ
+    band = band_branch(tables, CENTRE_HZ)
     # the gate's capacitance to ground acts on the match as the protection's does
-    ctotal = tables.at("protection_y", CENTRE_HZ).imag / omega0 + stage.cgx_f
+    ctotal = tables.at("protection_y", CENTRE_HZ).imag / omega0 + stage.cgx_f + band["gate_ground_f"]
+    # the band's branch sits beside cgs and carries no gm, so the real part falls as gm ls / (cgs + cband)
+    series = stage.cgs_f + band["branch_f"]
     omega_t = stage.gm_s / stage.cgs_f
-    rs = (stage.cgs_f / (stage.cgs_f + ctotal)) ** 2 * tables.ls_h * omega_t
-    f0 = 1 / (2 * math.pi * math.sqrt((tables.lg_h + tables.ls_h) * (stage.cgs_f + ctotal)))
-    return {"rs_ohm": rs, "f0_hz": f0, "omega_t_rad_s": omega_t, "ctotal_f": ctotal}
+    rs = (series / (series + ctotal)) ** 2 * tables.ls_h * stage.gm_s / series
+    f0 = 1 / (2 * math.pi * math.sqrt((tables.lg_h + tables.ls_h) * (series + ctotal)))
+    return {"rs_ohm": rs, "f0_hz": f0, "omega_t_rad_s": omega_t, "ctotal_f": ctotal, "band_f": band["branch_f"],
+            "band_ground_f": band["gate_ground_f"]}
 
 
 def _supply_impedance(tables, frequency_hz):
@@ -310,7 +352,7 @@ def _supply_impedance(tables, frequency_hz):
 
 def _degenerated_stage(stage, tables, frequency, omega):
     network = skrf.Network(frequency=frequency, s=np.zeros((len(omega), 2, 2)), z0=PORT_OHM)
-    network.y = stage.degenerated(omega, tables.ls_ohm + 1j * omega * tables.ls_h)
+    network.y = stage.degenerated(omega, tables.ls_ohm + 1j * omega * tables.ls_h, tables.at("band_y", frequency.f))
     return network
 
 
@@ -403,6 +445,10 @@ def _nodal_matrix(tables, stage, frequency_hz, rfin_extra_s=0.0):
     between(d, out, 1j * omega * stage.cout_f)
     between(out, None, 1j * omega * stage.cx_f + tables.at("output_protection_y", frequency_hz)
             + 1 / PORT_OHM)
+    band = tables.at("band_y", frequency_hz)
+    for row, node in enumerate((g, s)):
+        for column, other in enumerate((g, s)):
+            matrix[:, node, other] += band[:, row, column]
 
     return matrix, source_branch, ls_branch, ld_branch, blocks, supply
 
@@ -433,6 +479,11 @@ def noise_figure_db(parameters, frequency_hz=None, rfin_extra_s=0.0, rfin_extra_
     added += four_kt * ld_loss / np.abs(ld_branch) ** 2 * np.abs(transfer[:, d]) ** 2
     # induced gate noise is not modelled, only the channel's drain noise
     added += four_kt * stage.gamma * stage.gm_s * np.abs(transfer[:, s] - transfer[:, d]) ** 2
+    # the band switch is passive, so its noise currents at g and s carry 4 k T times its hermitian part
+    band = tables.at("band_y", frequency_hz)
+    hermitian = (band + np.conj(band.swapaxes(-1, -2))) / 2
+    pair = transfer[:, [g, s]]
+    added += four_kt * np.clip(np.einsum("fi,fij,fj->f", pair, hermitian, np.conj(pair)).real, 0, None)
     return 10 * np.log10(1 + added / source)
 
 
@@ -653,6 +704,7 @@ class _Blocker:
         protection = tables.at("protection_y", frequency)
         protection[0] = 0
         self.gate_s = tables.at("bias_y", frequency) + 1j * omega * stage.cgx_f + protection
+        self.band_s = tables.at("band_y", frequency)
         self.cgs_s = 1j * omega * stage.cgs_f
         self.cgd_s = 1j * omega * stage.cgd_f
         self.source_s = 1 / (tables.ls_ohm + 1j * omega * tables.ls_h) + 1j * omega * stage.cs_f
@@ -698,6 +750,9 @@ class _Blocker:
         at_gate = ((emf_v - gate) / self.drive_ohm - gate * (protection_s + self.gate_s)
                    - self.cgs_s * (gate - source) - self.cgd_s * (gate - drain))
         at_source = device + self.cgs_s * (gate - source) - source * self.source_s
+        band = self.band_s
+        at_gate = at_gate - band[:, 0, 0] * gate - band[:, 0, 1] * source
+        at_source = at_source - band[:, 1, 0] * gate - band[:, 1, 1] * source
         at_drain = device + drain * self.drain_s + self.cgd_s * (drain - gate)
         moved = mean - self.large.drain_current_a
         nodes = np.stack([at_gate.real, at_gate.imag, at_source.real, at_source.imag, at_drain.real, at_drain.imag],
@@ -709,9 +764,11 @@ class _Blocker:
         """The fundamental's nodes with the table's gm and gds at the operating point, a start for the solver."""
         large = self.large
         drive, gate_s, cgs, cgd = self.drive_ohm[0], self.gate_s[0], self.cgs_s[0], self.cgd_s[0]
+        band = self.band_s[0]
         matrix = np.array([
-            [-1 / drive - large.protection.admittance_s[0] - gate_s - cgs - cgd, cgs, cgd],
-            [large.gm_s + cgs, -large.gm_s - large.gds_s - large.stage.gmb_s - cgs - self.source_s[0], large.gds_s],
+            [-1 / drive - large.protection.admittance_s[0] - gate_s - cgs - cgd - band[0, 0], cgs - band[0, 1], cgd],
+            [large.gm_s + cgs - band[1, 0],
+             -large.gm_s - large.gds_s - large.stage.gmb_s - cgs - self.source_s[0] - band[1, 1], large.gds_s],
             [large.gm_s - cgd, -large.gm_s - large.gds_s - large.stage.gmb_s, large.gds_s + self.drain_s[0] + cgd],
         ], dtype=complex)
         right = np.array([-emf_v / drive, 0, 0], dtype=complex)
@@ -884,15 +941,15 @@ def _db(ratio):
     return float(20 * np.log10(abs(ratio)))
 
 
-def figures(parameters):
-    """The model's figures at 2.65 GHz (dict of floats)."""
+def figures(parameters, frequency_hz=CENTRE_HZ):
+    """The model's figures at one frequency, 2.65 GHz unless given (dict of floats)."""
     tables = check_parameters(parameters)
-    network = s_parameters(tables, [CENTRE_HZ])
+    network = s_parameters(tables, [frequency_hz])
     match = input_match(tables)
     return {
         "s21_db": _db(network.s[0, 1, 0]),
         "s11_db": _db(network.s[0, 0, 0]),
-        "nf_db": float(noise_figure_db(tables, [CENTRE_HZ])[0]),
+        "nf_db": float(noise_figure_db(tables, [frequency_hz])[0]),
         "rs_ohm": match["rs_ohm"],
         "f0_hz": match["f0_hz"],
     }

@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import amplifier
 import blocks
 
-NOISE_POINTS = 41
+# 50 MHz steps, so that 2.30, 2.35, 2.40 and 2.65 GHz lie on the grid
+NOISE_POINTS = 81
 NOISE_BENCH = blocks.ROOT / "benches" / "noise.sp"
 
 
@@ -27,6 +28,10 @@ def figure_error_db(model_db, transistor_db, figure):
 
 def s21_error_db(model_db, transistor_db):
     return figure_error_db(model_db, transistor_db, "S21")
+
+
+def s21_low_error_db(model_db, transistor_db):
+    return figure_error_db(model_db, transistor_db, "S21 in the low band")
 
 
 def nf_error_db(model_db, transistor_db):
@@ -56,14 +61,14 @@ def transistor_nf_db(folder, header, netlist):
     return blocks.read_values(runs.path("transistor_nf.txt"), ["nf_db"])["nf_db"]
 
 
-def transistor_noise_deck():
+def transistor_noise_deck(low_band=False, suffix=""):
     return f"""
 * the lna flat as in the transistor run; source and load are noiseless, and the source's
 * share is added at exactly 290 K
 Vsupply supply 0 {{vdd}}
 Xfeed supply vdd supply_feed
 Vground vss 0 0
-Rband low_band vss 1k
+{blocks.band_select(low_band)}
 Iref 0 iref {blocks.IREF_A}
 Venable enable 0 {{vdd}}
 Renable enable en 1k
@@ -79,19 +84,33 @@ set wr_vecnames
 noise v(rfout) vport lin {NOISE_POINTS} {blocks.FREQUENCY_START_HZ:.6e} {blocks.FREQUENCY_STOP_HZ:.6e}
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*{blocks.PORT_OHM}))
-wrdata transistor_noise.txt nf_db
+wrdata transistor_noise{suffix}.txt nf_db
 .endc
 """
 
 
-def transistor_noise(folder, header, netlist):
+def transistor_noise(folder, header, netlist, low_band=False):
     runs = blocks.Runs(folder, header, netlist)
-    runs.run("transistor_noise", "noise figure of the lna against frequency", transistor_noise_deck(),
-             ("transistor_noise.txt",), ("wiring.sp", "lna_core_blocks.sp", "lna_blocks.sp", "bench_networks.sp"))
-    table = blocks.read_table(runs.path("transistor_noise.txt"), 2)
+    suffix = "_low" if low_band else ""
+    title = "noise figure of the lna against frequency" + (" with low_band at vdd" if low_band else "")
+    runs.run(f"transistor_noise{suffix}", title, transistor_noise_deck(low_band, suffix),
+             (f"transistor_noise{suffix}.txt",),
+             ("wiring.sp", "lna_core_blocks.sp", "lna_blocks.sp", "bench_networks.sp"))
+    table = blocks.read_table(runs.path(f"transistor_noise{suffix}.txt"), 2)
     expected = np.linspace(blocks.FREQUENCY_START_HZ, blocks.FREQUENCY_STOP_HZ, NOISE_POINTS)
     blocks.check_grid(table[:, 0], expected)
     return table
+
+
+def noise_at(table, frequency_hz):
+    return float(table[blocks.index_at(table[:, 0], frequency_hz), 1])
+
+
+def write_sweep(path, frequency, network, model_nf, transistor):
+    write_csv(path, ["frequency_hz", "model_s21_db", "model_s11_db", "model_nf_db",
+                     "transistor_s21_db", "transistor_s11_db"],
+              zip(frequency, network.s_db[:, 1, 0], network.s_db[:, 0, 0], model_nf,
+                  20 * np.log10(np.abs(transistor[:, 1, 0])), 20 * np.log10(np.abs(transistor[:, 0, 0]))))
 
 
 def write_csv(path, header, rows):
@@ -108,6 +127,8 @@ def main():
         parameters = blocks.environment_parameters()
         (folder / "parameters.json").write_text(json.dumps(parameters))
         noise = transistor_noise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        noise_low = transistor_noise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     low_band=True)
         transistor_nf = transistor_nf_db(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
         frequency = np.asarray(parameters["frequency_hz"])
@@ -115,12 +136,22 @@ def main():
         model_nf = amplifier.noise_figure_db(parameters, frequency)
         transistor = (np.asarray(parameters["transistor.s_real"])
                       + 1j * np.asarray(parameters["transistor.s_imag"]))
-        write_csv(folder / "model_sweep.csv",
-                  ["frequency_hz", "model_s21_db", "model_s11_db", "model_nf_db",
-                   "transistor_s21_db", "transistor_s11_db"],
-                  zip(frequency, network.s_db[:, 1, 0], network.s_db[:, 0, 0], model_nf,
-                      20 * np.log10(np.abs(transistor[:, 1, 0])), 20 * np.log10(np.abs(transistor[:, 0, 0]))))
+        write_sweep(folder / "model_sweep.csv", frequency, network, model_nf, transistor)
         write_csv(folder / "transistor_noise.csv", ["frequency_hz", "transistor_nf_db"], noise)
+
+        # low band
+        low = amplifier.band_state(parameters, low_band=True)
+        network_low = amplifier.s_parameters(low, frequency)
+        transistor_low = (np.asarray(parameters["transistor_low.s_real"])
+                          + 1j * np.asarray(parameters["transistor_low.s_imag"]))
+        write_sweep(folder / "model_sweep_low.csv", frequency, network_low,
+                    amplifier.noise_figure_db(low, frequency), transistor_low)
+        write_csv(folder / "transistor_noise_low.csv", ["frequency_hz", "transistor_nf_db"], noise_low)
+        model_low = amplifier.figures(low, amplifier.LOW_BAND_HZ)
+        match_low = amplifier.input_match(low)
+        band_on = amplifier.band_branch(low, amplifier.LOW_BAND_HZ)
+        band_off = amplifier.band_branch(amplifier.band_state(parameters, low_band=False), amplifier.CENTRE_HZ)
+        low_error = s21_low_error_db(float(model_low["s21_db"]), float(parameters["transistor_low.s21_db"]))
 
         # no row rests on the blocker sweep, so a level at which the stage's solve does not converge
         # (a planted fault's circuit, say) leaves the sweep out and says so, and interferer.csv is
@@ -173,9 +204,20 @@ def main():
         "cout_ff": stage.cout_f * 1e15,
         "drain_cap_ff": stage.cd_f * 1e15,
         "gamma": stage.gamma,
-        "protection_cap_ff": (match["ctotal_f"] - stage.cgx_f) * 1e15,
+        "protection_cap_ff": (match["ctotal_f"] - stage.cgx_f - match["band_ground_f"]) * 1e15,
         "input_shunt_cap_ff": match["ctotal_f"] * 1e15,
         "clamp_delay_ns": parameters["clamp.delay_s"] * 1e9,
+        "s21_low_err_db": low_error,
+        "model_s21_low_db": model_low["s21_db"],
+        "transistor_s21_low_db": parameters["transistor_low.s21_db"],
+        "model_s11_low_db": model_low["s11_db"],
+        "transistor_s11_low_db": parameters["transistor_low.s11_db"],
+        "model_nf_low_db": model_low["nf_db"],
+        "transistor_nf_low_db": noise_at(noise_low, amplifier.LOW_BAND_HZ),
+        "input_resonance_low_ghz": match_low["f0_hz"] / 1e9,
+        "band_off_cap_ff": band_off["branch_f"] * 1e15,
+        "band_on_cap_ff": band_on["branch_f"] * 1e15,
+        "band_on_ohm": (1 / band_on["branch_s"]).real,
     }
     if rows is not None:
         printed.update({

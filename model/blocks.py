@@ -16,6 +16,7 @@ FREQUENCY_START_HZ = 1.0e9
 FREQUENCY_STOP_HZ = 5.0e9
 FREQUENCY_POINTS = 401
 FIGURE_FREQUENCY_HZ = 2.65e9
+LOW_BAND_FREQUENCY_HZ = 2.35e9
 PORT_OHM = 50.0
 IREF_A = 100e-6
 
@@ -31,6 +32,8 @@ BIAS_STEP_V = 5e-3
 
 # the cascode's ports in the order of the model's admittance matrix
 CASCODE_PORTS = ("g", "d", "out", "s")
+BAND_PORTS = ("g", "s")
+BAND_STATES = ("off", "on")
 
 # the cascode alone against the lna's own drain current
 CELL_CURRENT_TOLERANCE = 0.01
@@ -364,13 +367,18 @@ def deck_text(title, header, netlist, body, includes=()):
     return "\n".join(lines) + "\n\n" + body.strip() + "\n.end\n"
 
 
-def transistor_deck():
+def band_select(low_band):
+    """low_band through 1 kohm as the benches drive it: from the ideal supply, or from vss."""
+    return f"Rband low_band {'supply' if low_band else 'vss'} 1k"
+
+
+def transistor_deck(low_band=False, suffix=""):
     return f"""
 * the lna flat, so that .probe reaches the cascode's drain pin
 Vsupply supply 0 {{vdd}}
 Xfeed supply vdd supply_feed
 Vground vss 0 0
-Rband low_band vss 1k
+{band_select(low_band)}
 Iref 0 iref {IREF_A}
 Venable enable 0 {{vdd}}
 Renable enable en 1k
@@ -386,9 +394,9 @@ let cascode_gate_v = v(vcas)
 let drain_v = v(d)
 let source_v = v(s)
 let drain_current_a = i(xamplifier:d)
-print gate_v cascode_gate_v drain_v source_v drain_current_a > operating_point.txt
+print gate_v cascode_gate_v drain_v source_v drain_current_a > operating_point{suffix}.txt
 {sweep_card("sp")}
-wrdata transistor_s.txt s_1_1 s_2_1 s_1_2 s_2_2
+wrdata transistor_s{suffix}.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 """
 
@@ -422,6 +430,46 @@ let cell_current_a = -i(vd)
 print cell_current_a > cascode_op.txt
 {drives}.endc
 """
+
+
+def band_deck(gate_v, source_v, state):
+    # one ac run from g and one from s, the other held at ac ground
+    drives = "".join(f"alter @v{port}[acmag]=1\n{sweep_card('ac')}\n"
+                     f"wrdata band_{state}_{port}.txt i(vg) i(vs)\nalter @v{port}[acmag]=0\n"
+                     for port in BAND_PORTS)
+    level = "{vdd}" if state == "on" else "0"
+    return f"""
+* g and s held at the lna's levels, low_band driven through 1 kohm as in the benches
+Vsupply vdd 0 {{vdd}}
+Vg g 0 dc {gate_v:.9g} ac 0
+Vs s 0 dc {source_v:.9g} ac 0
+Vselect select 0 dc {level}
+Rselect select low_band 1k
+Xband g s low_band vdd 0 band_switch
+
+{CONTROL}op
+let node_v = v(xband.x)
+print node_v > band_{state}_op.txt
+{drives}.endc
+"""
+
+
+def read_band(folder, state):
+    """The band switch's nodal admittance on g and s, [frequency][2][2], and its node's level."""
+    folder = Path(folder)
+    node_v = read_values(folder / f"band_{state}_op.txt", ["node_v"])["node_v"]
+    columns = []
+    for port in BAND_PORTS:
+        _, currents = read_complex(folder / f"band_{state}_{port}.txt", 2)
+        columns.append(np.stack(currents, axis=-1))
+    return admittance_from_currents(np.stack(columns, axis=-1)), node_v
+
+
+def band_admittance(runs, state, gate_v, source_v):
+    outputs = [f"band_{state}_op.txt"] + [f"band_{state}_{port}.txt" for port in BAND_PORTS]
+    runs.run(f"band_{state}", f"admittance of band_switch with low_band {'at vdd' if state == 'on' else 'at vss'}",
+             band_deck(gate_v, source_v, state), outputs)
+    return read_band(runs.folder, state)
 
 
 def cascode_noise_deck(gate_v, drain_v, source_v, cell_current_a):
@@ -807,6 +855,31 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
     s = s_matrix(s11, s21, s12, s22)
     at = index_at(frequency, FIGURE_FREQUENCY_HZ)
     gate_v = operating["gate_v"]
+
+    # whole lna in the low band
+    runs.run("transistor_low", "s-parameters and operating point of the lna with low_band at vdd",
+             transistor_deck(low_band=True, suffix="_low"), ("operating_point_low.txt", "transistor_s_low.txt"),
+             ("wiring.sp", "lna_core_blocks.sp", "lna_blocks.sp", "bench_networks.sp"))
+    operating_low = read_values(runs.path("operating_point_low.txt"), ["gate_v", "source_v", "drain_current_a"])
+    _, (s11_low, s21_low, s12_low, s22_low) = read_complex(runs.path("transistor_s_low.txt"), 4)
+    s_low = s_matrix(s11_low, s21_low, s12_low, s22_low)
+    at_low = index_at(frequency, LOW_BAND_FREQUENCY_HZ)
+    parameters.update({
+        "transistor_low.gate_v": operating_low["gate_v"],
+        "transistor_low.source_v": operating_low["source_v"],
+        "transistor_low.drain_current_a": operating_low["drain_current_a"],
+        "transistor_low.s_real": s_low.real.tolist(),
+        "transistor_low.s_imag": s_low.imag.tolist(),
+        "transistor_low.s21_db": db(s21_low[at_low]),
+        "transistor_low.s11_db": db(s11_low[at_low]),
+    })
+
+    # band switch in each state, at the levels of its own lna run
+    levels = {"off": (gate_v, operating["source_v"]), "on": (operating_low["gate_v"], operating_low["source_v"])}
+    for state in BAND_STATES:
+        band, node_v = band_admittance(runs, state, *levels[state])
+        parameters.update({f"band_{state}.y_real": band.real.tolist(), f"band_{state}.y_imag": band.imag.tolist(),
+                           f"band_{state}.node_v": node_v})
     parameters.update({
         "cascode.gate_v": gate_v,
         "cascode.cascode_gate_v": operating["cascode_gate_v"],

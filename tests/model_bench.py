@@ -5,6 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
@@ -41,6 +43,34 @@ def error_garbled():
     assert raises(bench.s21_error_db, float("nan"), 17.0)
     assert raises(bench.s21_error_db, 17.0, "17.0")
     assert raises(bench.s21_error_db, None, 17.0)
+
+
+def low_band_error_both_orders():
+    assert abs(bench.s21_low_error_db(16.68, 16.51) - 0.17) < 1e-12
+    assert abs(bench.s21_low_error_db(16.51, 16.68) - 0.17) < 1e-12
+    assert abs(bench.s21_low_error_db(-1.0, 1.0) - 2.0) < 1e-12
+
+
+def low_band_error_garbled():
+    assert raises(bench.s21_low_error_db, float("nan"), 16.5)
+    assert raises(bench.s21_low_error_db, 16.5, "16.5")
+    assert raises(bench.s21_low_error_db, 16.5, None)
+
+
+def noise_at_grid():
+    table = np.column_stack([np.linspace(1e9, 5e9, bench.NOISE_POINTS), np.arange(bench.NOISE_POINTS, dtype=float)])
+    for frequency in (2.30e9, 2.35e9, 2.40e9, 2.65e9):
+        assert bench.noise_at(table, frequency) == round((frequency - 1e9)/50e6), frequency
+    assert raises(bench.noise_at, table, 2.36e9)
+
+
+def band_select_lines():
+    assert bench.blocks.band_select(True) == "Rband low_band supply 1k"
+    assert bench.blocks.band_select(False) == "Rband low_band vss 1k"
+    assert "Rband low_band supply 1k" in bench.transistor_noise_deck(True, "_low")
+    assert "transistor_noise_low.txt" in bench.transistor_noise_deck(True, "_low")
+    assert "Rband low_band vss 1k" in bench.blocks.transistor_deck()
+    assert "transistor_s_low.txt" in bench.blocks.transistor_deck(True, "_low")
 
 
 def nf_error_both_orders():
@@ -130,6 +160,10 @@ def record_marks_missing_and_garbled():
 
 case("s21 error, both orders", error_both_orders)
 case("s21 error, garbled figures", error_garbled)
+case("low-band s21 error, both orders", low_band_error_both_orders)
+case("low-band s21 error, garbled figures", low_band_error_garbled)
+case("noise sweep holds both bands' frequencies", noise_at_grid)
+case("low_band tied to the supply or to vss", band_select_lines)
 case("nf error, both orders", nf_error_both_orders)
 case("nf error, garbled figures", nf_error_garbled)
 case("noise deck from the noise bench", noise_deck_is_the_noise_bench)

@@ -62,6 +62,17 @@ def put_complex(parameters, key, values):
     parameters[key + "_imag"] = np.imag(values).tolist()
 
 
+def band_admittance(frequency_hz, branch_f=0.0, branch_ohm=0.0, branch_s=0.0, gate_f=0.0, gate_s=0.0, source_f=0.0):
+    """A band switch as a series rc and a conductance from g to s, and g and s to ground, nodal [f][2][2]."""
+    omega = 2 * np.pi * np.asarray(frequency_hz)
+    branch = 1j * omega * branch_f / (1 + 1j * omega * branch_f * branch_ohm) + branch_s
+    y = np.zeros((len(omega), 2, 2), dtype=complex)
+    y[:, 0, 0] = branch + 1j * omega * gate_f + gate_s
+    y[:, 0, 1] = y[:, 1, 0] = -branch
+    y[:, 1, 1] = branch + 1j * omega * source_f
+    return y
+
+
 def build_parameters(case=CASE, frequency_hz=FREQUENCY_HZ):
     """The bench's flat dictionary, fabricated from the chosen values of a case."""
     omega = 2 * np.pi * frequency_hz
@@ -100,6 +111,9 @@ def build_parameters(case=CASE, frequency_hz=FREQUENCY_HZ):
     parameters["protection_iv.voltage_v"] = voltage.tolist()
     parameters["protection_iv.current_a"] = current.tolist()
     parameters["clamp.delay_s"] = case["clamp"]["delay_s"]
+    band = case.get("band", {})
+    for state in ("off", "on"):
+        put_complex(parameters, f"band_{state}.y", band_admittance(frequency_hz, **band.get(state, {})))
     for key, value in case["passives"].items():
         parameters["passives." + key] = value
     put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"])
@@ -501,6 +515,29 @@ def test_interferer_linear_protection():
         close(row["trough_v"], row["offset_v"] - row["amplitude_v"], relative=1e-12)
 
 
+def test_interferer_linear_with_band():
+    # as the linear case above with the off band's branch beside cgs: the blocker's solve must see it
+    case = band_case(off={"branch_f": 0.3e-12})
+    case["cascode"]["gm_s"] = 0.05
+    parameters = build_parameters(case)
+    resistance = 500.0
+    put_complex(parameters, "protection.y", np.full(len(FREQUENCY_HZ), 1 / resistance + 0j))
+    put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"],
+                     square_law=False)
+    parameters["protection_blocker.y_real"] = [1 / resistance] * 3
+    parameters["protection_blocker.y_imag"] = [0.0] * 3
+    parameters["protection_blocker.mean_current_a"] = [0.0] * 3
+
+    omega = 2 * math.pi * 2.5e9
+    gate = 1 / stage_impedance(2.5e9, 1e-12, 0.05, 1e-9, 1j * omega * 0.3e-12)
+    drive = 50 + 1j * omega * case["passives"]["lg_h"] + 1 / (1j * omega * 1.0)
+    small = amplifier.figures(parameters)["s21_db"]
+    for row in amplifier.interferer(parameters, [-10.0, 0.0]):
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (row["level_dbm"] / 10))
+        close(row["amplitude_v"], emf / abs(1 + drive * (1 / resistance + gate)), relative=1e-6)
+        close(row["s21_db"], small, absolute=1e-9)
+
+
 def test_interferer_diodes():
     parameters = build_parameters()
     rows = amplifier.interferer(parameters, [0.0, 10.0, 20.0, 31.0])
@@ -557,6 +594,158 @@ def test_touchstone_round_trip():
 
 
 # garbled input
+
+# band switch
+
+def band_case(off=None, on=None, **stage):
+    case = ideal_case(**stage)
+    case["band"] = {"off": off or {}, "on": on or {}}
+    return case
+
+
+def stage_impedance(frequency_hz, cgs, gm, ls, branch):
+    """Into the gate of a lossless stage with a branch beside cgs: i = (jw cgs + yb) vgs, vs = jw ls (i + gm vgs)."""
+    omega = 2 * np.pi * np.asarray(frequency_hz)
+    gate = 1j * omega * cgs + branch
+    return 1 / gate + 1j * omega * ls + 1j * omega * ls * gm / gate
+
+
+def test_band_capacitor_beside_cgs():
+    frequency = np.array([2.0e9, 2.35e9, 3.0e9])
+    parameters = build_parameters(band_case(on={"branch_f": 0.3e-12}))
+    low = amplifier.band_state(parameters, True)
+    impedance = amplifier.input_impedance(low, frequency)
+    expected = stage_impedance(frequency, 1e-12, 0.05, 1e-9, 2j * np.pi * frequency * 0.3e-12)
+    for value, known in zip(impedance, expected):
+        close(value, known, relative=1e-6)
+        # the real part is gm ls over cgs and cband together
+        close(value.real, 0.05 * 1e-9 / 1.3e-12, relative=1e-6)
+    for value in amplifier.input_impedance(parameters, frequency):
+        close(value.real, 50.0, relative=1e-6)
+
+
+def test_band_match_equations():
+    case = band_case(on={"branch_f": 0.3e-12})
+    lg = case["passives"]["lg_h"]
+    match = amplifier.input_match(amplifier.band_state(build_parameters(case), True))
+    close(match["band_f"], 0.3e-12, relative=1e-9)
+    close(match["rs_ohm"], 0.05 * 1e-9 / 1.3e-12, relative=1e-6)
+    close(match["f0_hz"], 1 / (2 * math.pi * math.sqrt((lg + 1e-9) * 1.3e-12)), relative=1e-6)
+    close(match["f0_hz"], 2.65e9 / math.sqrt(1.3), relative=1e-6)
+    # a capacitance from g to ground joins the shunt, one from s to ground does not
+    case["band"]["off"] = {"gate_f": 40e-15, "source_f": 70e-15}
+    match = amplifier.input_match(build_parameters(case))
+    close(match["band_ground_f"], 40e-15, relative=1e-9)
+    close(match["ctotal_f"], 40e-15, relative=1e-6)
+    close(match["f0_hz"], 1 / (2 * math.pi * math.sqrt((lg + 1e-9) * 1.04e-12)), relative=1e-6)
+
+
+def test_band_series_resistance():
+    frequency = np.array([2.0e9, 2.35e9, 3.0e9])
+    omega = 2 * np.pi * frequency
+    parameters = build_parameters(band_case(on={"branch_f": 0.3e-12, "branch_ohm": 30.0}))
+    impedance = amplifier.input_impedance(amplifier.band_state(parameters, True), frequency)
+    branch = 1 / (30.0 + 1 / (1j * omega * 0.3e-12))
+    for value, known in zip(impedance, stage_impedance(frequency, 1e-12, 0.05, 1e-9, branch)):
+        close(value, known, relative=1e-6)
+    # the branch's loss adds to the input's real part
+    if not np.all(impedance.real > 0.05 * 1e-9 / 1.3e-12):
+        raise AssertionError(f"the branch's 30 ohm did not raise the real part: {impedance.real}")
+
+
+def test_band_ground_parts_placed():
+    frequency = np.array([2.0e9, 2.65e9, 3.5e9])
+    reference = ideal_case()
+    reference["cascode"].update(cgx_f=40e-15, cs_f=70e-15)
+    band = build_parameters(band_case(off={"gate_f": 40e-15, "source_f": 70e-15}))
+    for value, known in zip(amplifier.input_impedance(band, frequency),
+                            amplifier.input_impedance(build_parameters(reference), frequency)):
+        close(value, known, relative=1e-9)
+    swapped = build_parameters(band_case(off={"gate_f": 70e-15, "source_f": 40e-15}))
+    if np.allclose(amplifier.input_impedance(swapped, frequency), amplifier.input_impedance(band, frequency)):
+        raise AssertionError("the band's gate and source capacitances to ground are interchangeable")
+
+
+def test_band_nodal_agrees_with_network():
+    case = noiseless_case()
+    case["band"] = {"off": {"branch_f": 17e-15, "gate_f": 28e-15, "source_f": 40e-15, "gate_s": 1e-4},
+                    "on": {"branch_f": 0.21e-12, "branch_ohm": 30.0, "gate_f": 3e-15, "source_f": 65e-15}}
+    frequency = np.array([2.3e9, 2.35e9, 2.65e9])
+    parameters = build_parameters(case)
+    # the off switch is not quite reciprocal, so s's entry from g differs from g's entry from s
+    for part in ("_real", "_imag"):
+        for row in parameters["band_off.y" + part]:
+            row[1][0] *= 1.1
+    for low_band in (False, True):
+        tables = amplifier.band_state(parameters, low_band)
+        network = amplifier.s_parameters(tables, frequency).s[:, 1, 0]
+        for value, known in zip(amplifier.nodal_s21(tables, frequency), network):
+            close(value, known, relative=1e-9)
+
+
+def test_band_state_selects():
+    parameters = build_parameters(band_case(off={"branch_f": 17e-15}, on={"branch_f": 0.21e-12}))
+    close(amplifier.input_match(parameters)["band_f"], 17e-15, relative=1e-9)
+    close(amplifier.input_match(amplifier.band_state(parameters, False))["band_f"], 17e-15, relative=1e-9)
+    close(amplifier.input_match(amplifier.band_state(parameters, True))["band_f"], 0.21e-12, relative=1e-9)
+    low = amplifier.band_state(parameters, True)
+    if amplifier.figures(low)["s21_db"] == amplifier.figures(parameters)["s21_db"]:
+        raise AssertionError("the low band gives the same S21 as the specification's band")
+
+
+def test_band_noise_of_a_gate_conductance():
+    # a band conductance at the gate makes the noise of the same shunt on rfin, whose nf is known
+    frequency = [2.0e9, 2.65e9]
+    for celsius in (16.85, 85.0):
+        case = shunt_case(0.02, celsius)
+        expected = amplifier.noise_figure_db(build_parameters(case), frequency)
+        case["bias"]["r_ohm"] = 1e30
+        case["band"] = {"off": {"gate_s": 0.02}, "on": {}}
+        for value, known in zip(amplifier.noise_figure_db(build_parameters(case), frequency), expected):
+            close(value, known, relative=1e-6)
+        close(expected[1], 10 * math.log10(1 + (celsius + 273.15) / 290), relative=1e-6)
+
+
+def test_band_noise_between_gate_and_source():
+    # with ls far below the source's impedance the branch from g to s acts as one from g to ground
+    frequency = [2.0e9, 2.65e9]
+    case = shunt_case(0.02, 16.85)
+    case["passives"]["ls_h"] = 1e-15
+    expected = 10 * math.log10(2)
+    case["bias"]["r_ohm"] = 1e30
+    case["band"] = {"off": {"branch_s": 0.02}, "on": {}}
+    for value in amplifier.noise_figure_db(build_parameters(case), frequency):
+        close(value, expected, relative=1e-4)
+    case["band"] = {"off": {"branch_s": 0.04}, "on": {}}
+    for value in amplifier.noise_figure_db(build_parameters(case), frequency):
+        close(value, 10 * math.log10(3), relative=1e-4)
+
+
+def test_band_lossless_is_noiseless():
+    case = noiseless_case()
+    case["band"] = {"off": {"branch_f": 17e-15, "gate_f": 28e-15}, "on": {"branch_f": 0.21e-12, "source_f": 65e-15}}
+    for low_band in (False, True):
+        nf = amplifier.noise_figure_db(amplifier.band_state(build_parameters(case), low_band), [2.35e9, 2.65e9])
+        for value in nf:
+            close(value, 0.0, absolute=1e-9)
+
+
+def test_band_missing_or_garbled():
+    for key, words in (("band_on.y_real", ("band_on.y_real", "missing")),
+                       ("band_off.y_imag", ("band_off.y_imag", "missing"))):
+        parameters = build_parameters()
+        del parameters[key]
+        raises(lambda: amplifier.figures(parameters), *words)
+    parameters = build_parameters()
+    parameters["band_on.y_real"] = [row[0] for row in parameters["band_on.y_real"]]
+    raises(lambda: amplifier.band_state(parameters, True), "band_on.y_real", "shape")
+    parameters = build_parameters()
+    parameters["band_off.y_imag"][7][0][1] = float("nan")
+    raises(lambda: amplifier.figures(parameters), "band_off.y_imag", "NaN")
+    parameters = build_parameters()
+    parameters["band_on.y_real"][7][1][1] = "garbled"
+    raises(lambda: amplifier.band_state(parameters, True), "band_on.y_real")
+
 
 def test_missing_key():
     parameters = build_parameters()

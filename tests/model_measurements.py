@@ -190,6 +190,54 @@ def case_dc_resistance():
     assert_raises(blocks.dc_resistance, voltage, -(voltage - 0.575)/41e3)
 
 
+def band_run():
+    folder = RUNS / "model_band_switch"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    runs = blocks.Runs(folder, header, CASES / "model_band_switch.spice")
+    return runs, blocks.band_admittance(runs, "on", 0.58, 0.01)
+
+
+def case_band_admittance():
+    runs, (admittance, node_v) = band_run()
+    if abs(node_v - 0.01) > 1e-6:
+        raise AssertionError(f"the switch's node sits at {node_v} V, not at s's 0.01 V")
+    frequency = blocks.expected_frequency()
+    for target in (2.35e9, 2.65e9):
+        k = blocks.index_at(frequency, target)
+        omega = 2*math.pi*frequency[k]
+        branch = 1/(30 + 1/(1j*omega*200e-15))
+        expected = np.array([[branch, -branch], [-branch, branch + 1j*omega*50e-15]])
+        for i in range(2):
+            for j in range(2):
+                assert_close(admittance[k, i, j], expected[i, j], f"band y{i + 1}{j + 1} at {target:.3g} Hz",
+                             magnitude=1e-4, degrees=0.01)
+
+
+def case_band_output_missing_or_garbled():
+    runs, _ = band_run()
+    folder = runs.folder
+    text = (folder / "band_on_s.txt").read_text()
+    lines = text.splitlines(keepends=True)
+    garbled = lines[:5] + [lines[5].replace(lines[5].split()[2], "nan")] + lines[6:]
+    (folder / "band_on_s.txt").write_text("".join(garbled))
+    assert_raises(blocks.read_band, folder, "on")
+    (folder / "band_on_s.txt").write_text("".join(lines[:100]))
+    assert_raises(blocks.read_band, folder, "on")
+    (folder / "band_on_s.txt").unlink()
+    assert_raises(blocks.read_band, folder, "on")
+    (folder / "band_on_s.txt").write_text(text)
+    blocks.read_band(folder, "on")
+    (folder / "band_on_op.txt").write_text("node_v = 0.01.2\n")
+    assert_raises(blocks.read_band, folder, "on")
+    (folder / "band_on_op.txt").unlink()
+    assert_raises(blocks.read_band, folder, "on")
+    assert_raises(blocks.read_band, folder, "off")
+
+
 def case_missing_output():
     folder = run_case("model_rlc_sp.sp")
     assert_raises(blocks.read_complex, folder / "absent.txt", 4)
