@@ -14,6 +14,13 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 COLORS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
 BAND_HZ = (2.6e9, 2.69e9)
 CENTRE_HZ = 2.65e9
+LOW_BAND_HZ = (2.30e9, 2.40e9)
+TABLE_HZ = (2.30e9, 2.35e9, 2.40e9, 2.65e9)
+LOW_FIGURE_HZ = 2.35e9
+BAND_VIEW_HZ = (2.0e9, 3.0e9)
+STATES = (("high", "", "low_band at VSS"), ("low", "_low", "low_band at VDD"))
+TABLE_BEGIN = "<!-- band tables from model/plots.py: begin -->"
+TABLE_END = "<!-- band tables from model/plots.py: end -->"
 # interferer_start of the cw deck
 INTERFERER_START_NS = 1500.0
 
@@ -116,6 +123,74 @@ def read_model_runs(model_folder, corners):
     return runs
 
 
+def read_band_runs(model_folder, corners):
+    """Both states of the model bench at each corner: the model's and the lna's sweeps and the lna's noise."""
+    runs = {}
+    for corner, folder in corner_folders(model_folder, corners).items():
+        runs[corner] = {}
+        for state, suffix, _ in STATES:
+            sweep = read_csv(folder / f"model_sweep{suffix}.csv", SWEEP_COLUMNS)
+            noise = read_csv(folder / f"transistor_noise{suffix}.csv", NOISE_COLUMNS)
+            for data, name in ((sweep, f"model_sweep{suffix}.csv"), (noise, f"transistor_noise{suffix}.csv")):
+                covers(data, "frequency_hz", LOW_BAND_HZ[0], BAND_HZ[1], folder / name)
+            runs[corner][state] = {"sweep": sweep, "noise": noise}
+    return runs
+
+
+def on_grid(data, column, frequency_hz, path):
+    index = int(np.argmin(np.abs(data["frequency_hz"] - frequency_hz)))
+    if abs(data["frequency_hz"][index] - frequency_hz) > 1.0:
+        raise InputError(f"{path}: {frequency_hz / 1e9:g} GHz is not a point of the sweep")
+    return float(data[column][index])
+
+
+def band_figures(runs):
+    """{state: {corner: {frequency: (s21, s11, nf)}}} of the lna, and the model's S21 at 2.35 GHz in the low band."""
+    figures = {state: {} for state, _, _ in STATES}
+    model_low = {}
+    for corner, states in runs.items():
+        for state, run in states.items():
+            figures[state][corner] = {
+                frequency: (on_grid(run["sweep"], "transistor_s21_db", frequency, corner),
+                            on_grid(run["sweep"], "transistor_s11_db", frequency, corner),
+                            on_grid(run["noise"], "transistor_nf_db", frequency, corner))
+                for frequency in TABLE_HZ}
+        model_low[corner] = on_grid(states["low"]["sweep"], "model_s21_db", LOW_FIGURE_HZ, corner)
+    return figures, model_low
+
+
+def band_tables(runs, run_name):
+    """The datasheet's band tables in markdown."""
+    figures, model_low = band_figures(runs)
+    heading = "| Corner | " + " | ".join(f"{frequency / 1e9:.2f} GHz" for frequency in TABLE_HZ) + " |"
+    rule = "|---|" + "---|" * len(TABLE_HZ)
+    lines = [f"Source: {run_name}.", ""]
+    for state, _, words in STATES:
+        for index, (quantity, unit) in enumerate((("S21", "dB"), ("S11", "dB"), ("NF", "dB"))):
+            lines += [f"{quantity} with {words} ({unit}):", "", heading, rule]
+            for corner, values in figures[state].items():
+                lines.append(f"| {corner} | " + " | ".join(f"{values[frequency][index]:.2f}" for frequency in TABLE_HZ) + " |")
+            lines.append("")
+    lines += [f"The model against the same runs at {LOW_FIGURE_HZ / 1e9:.2f} GHz with low_band at VDD:", "",
+              "| Corner | Model S21 (dB) | Transistor S21 (dB) | Difference (dB) |", "|---|---|---|---|"]
+    for corner, model in model_low.items():
+        transistor = figures["low"][corner][LOW_FIGURE_HZ][0]
+        lines.append(f"| {corner} | {model:.2f} | {transistor:.2f} | {abs(model - transistor):.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_tables(path, tables):
+    """The datasheet with the text between the two band table markers replaced."""
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    text = path.read_text()
+    if text.count(TABLE_BEGIN) != 1 or text.count(TABLE_END) != 1 or text.index(TABLE_BEGIN) > text.index(TABLE_END):
+        raise InputError(f"{path}: no single pair of band table markers")
+    head, rest = text.split(TABLE_BEGIN)
+    _, tail = rest.split(TABLE_END)
+    return head + TABLE_BEGIN + "\n" + tables + TABLE_END + tail
+
+
 def read_blocker(path):
     """{corner: [(level_dbm, probe_gain_db), ...]} from signoff sim's printed lines of the blocker bench."""
     if not path.is_file():
@@ -201,6 +276,44 @@ def plot_frequency(runs, path):
     save(figure, path)
 
 
+def plot_band(runs, state, path, run_name):
+    figure, axes = new_figure(3)
+    panels = (("S21 (dB)", "transistor_s21_db", "model_s21_db", "S21"),
+              ("S11 (dB)", "transistor_s11_db", "model_s11_db", "S11"),
+              ("NF (dB)", None, "model_nf_db", "noise figure"))
+    view = (BAND_VIEW_HZ[0] / 1e9, BAND_VIEW_HZ[1] / 1e9)
+
+    for index, (corner, states) in enumerate(runs.items()):
+        run = states[state]
+        color = corner_color(corner, index)
+        sweep_ghz = run["sweep"]["frequency_hz"] / 1e9
+        inside = (sweep_ghz >= view[0]) & (sweep_ghz <= view[1])
+        for axis, (_, transistor, model, _) in zip(axes, panels):
+            if transistor is None:
+                noise_ghz = run["noise"]["frequency_hz"] / 1e9
+                noise_inside = (noise_ghz >= view[0]) & (noise_ghz <= view[1])
+                axis.plot(noise_ghz[noise_inside], run["noise"]["transistor_nf_db"][noise_inside], color=color, linewidth=1)
+            else:
+                axis.plot(sweep_ghz[inside], run["sweep"][transistor][inside], color=color, linewidth=1)
+            axis.plot(sweep_ghz[inside], run["sweep"][model][inside], color=color, linewidth=1, linestyle="--")
+
+    selected = LOW_BAND_HZ if state == "low" else BAND_HZ
+    for axis, (ylabel, _, _, title) in zip(axes, panels):
+        for band in (LOW_BAND_HZ, BAND_HZ):
+            axis.axvspan(band[0] / 1e9, band[1] / 1e9, color="tab:green", alpha=0.25 if band == selected else 0.08,
+                         linewidth=0)
+        axis.set_xlim(*view)
+        label(axis, "frequency (GHz)", ylabel)
+        axis.set_title(title, fontsize=8)
+
+    words = dict((name, text) for name, _, text in STATES)[state]
+    figure.suptitle(f"LNA with {words}: extracted macro, band switch schematic (solid), model (dashed)\n"
+                    f"{run_name}, selected band darker", fontsize=8)
+    corner_legend(figure, runs, (("-", "extracted, switch schematic"), ("--", "model")))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, path)
+
+
 def plot_interferer(runs, path, blocker=None):
     figure, axes = new_figure(3)
     panels = (("s21_db", "gain at 2.65 GHz (dB)", "gain"),
@@ -260,10 +373,17 @@ def main(arguments):
     parser.add_argument("--hbm", type=Path, help="an hbm_pg run folder")
     parser.add_argument("--cw", type=Path, help="a cw run folder")
     parser.add_argument("--blocker", type=Path, help="what signoff sim printed for the blocker bench (make blocker)")
+    parser.add_argument("--band", type=Path, help="the model bench's folder, drawn in both states of low_band")
+    parser.add_argument("--run", default="", help="the runs' name for the band plots and tables, such as their commit")
+    parser.add_argument("--datasheet", type=Path, help="a datasheet whose band tables are rewritten from --band")
     parser.add_argument("--out", type=Path, required=True, help="folder for the png files")
     options = parser.parse_args(arguments)
-    if not (options.model or options.hbm or options.cw):
-        parser.error("name at least one of --model, --hbm and --cw")
+    if not (options.model or options.hbm or options.cw or options.band):
+        parser.error("name at least one of --model, --band, --hbm and --cw")
+    if options.datasheet and not options.band:
+        parser.error("--datasheet takes its tables from --band")
+    if options.band and not options.run:
+        parser.error("--band needs --run to name its runs")
     if options.blocker and not options.model:
         parser.error("--blocker is drawn over the model's interferer curve, which needs --model")
     corners = [corner for corner in options.corners.split(",") if corner]
@@ -273,6 +393,11 @@ def main(arguments):
     # every input is read before anything is drawn, so a bad file leaves no partial set
     try:
         runs = read_model_runs(options.model, corners) if options.model else None
+        band = read_band_runs(options.band, corners) if options.band else None
+        if band is not None:
+            run_name = f"model bench runs in {options.band}, {options.run}"
+            tables = band_tables(band, run_name)
+            datasheet = replace_tables(options.datasheet, tables) if options.datasheet else None
         blocker = read_blocker(options.blocker) if options.blocker else None
         if options.hbm:
             hbm = read_wave(options.hbm / "rfin_wave.txt")
@@ -285,6 +410,14 @@ def main(arguments):
         if runs is not None:
             plot_frequency(runs, options.out / "lna_frequency.png")
             plot_interferer(runs, options.out / "lna_interferer.png", blocker)
+        if band is not None:
+            for state, _, _ in STATES:
+                plot_band(band, state, options.out / f"lna_band_{state}.png", options.run)
+            if datasheet is not None:
+                options.datasheet.write_text(datasheet)
+                print(f"wrote the band tables in {options.datasheet}")
+            else:
+                print(tables, end="")
         if options.hbm:
             plot_wave(hbm, options.out / "lna_hbm.png",
                       f"RFIN during a 2 kV HBM discharge, RFIN positive to VSS (PG), {options.hbm.name}: extracted core in ngspice",

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,8 @@ import blocks
 SPARAMETERS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 REFERENCE_OHM = 50.0
 FIGURE_HZ = 2.65e9
+LOW_BAND_HZ = 2.35e9
+BAND_SELECT = blocks.ROOT / "benches" / "band_select.inc"
 
 
 class InputError(Exception):
@@ -76,13 +79,36 @@ def deembed_input(s, series_ohm):
                            (z - REFERENCE_OHM * identity).swapaxes(-1, -2)).swapaxes(-1, -2)
 
 
-def describe(passives):
+def low_band(environment=os.environ, select=BAND_SELECT):
+    """The run's band: signoff's --at low_band, or else the deck's own default in band_select.inc."""
+    text = environment.get("SIGNOFF_LOW_BAND")
+    source = "SIGNOFF_LOW_BAND"
+    if text is None:
+        if not select.is_file():
+            raise InputError(f"{select}: no such file")
+        match = re.search(r"^\.param\s+low_band\s*=\s*(\S+)", select.read_text(), re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise InputError(f"{select}: no .param low_band")
+        text, source = match.group(1), str(select)
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{source}: low_band is {text!r}, not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise InputError(f"{source}: low_band is {text!r}, not 0 or 1")
+    return value == 1.0
+
+
+def describe(passives, low=False):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     supply = os.environ.get("SIGNOFF_VDD", "unknown")
     temp = os.environ.get("SIGNOFF_TEMP", "unknown")
     feed = (f"VDD is fed from an ideal {supply} V source through {passives['passives.feed_h'] * 1e9:g} nH "
             f"and {passives['passives.feed_ohm']:g} ohm, and IREF is 100 uA with EN at VDD.")
-    heading = f"stoutinput LNA, extracted macro in ngspice, corner {corner} ({supply} V, {temp} C)."
+    heading = (f"stoutinput LNA, extracted macro with the band switch's schematic in ngspice, corner {corner} "
+               f"({supply} V, {temp} C).")
+    state = ("Band: low_band is tied to the VDD source through 1 kohm, which selects the low band (2.30 to 2.40 GHz)."
+             if low else "Band: low_band is tied to VSS through 1 kohm, which selects the band of 2.6 to 2.69 GHz.")
     output = "Port 2 is the RFOUT pin into 50 ohm."
     board = (f"Port 1 is the 50 ohm source ahead of the off-chip Cdc ({passives['passives.cdc_f'] * 1e12:g} pF) "
              f"and Lg ({passives['passives.lg_h'] * 1e9:g} nH, Q {passives['passives.lg_q']:g} at "
@@ -92,8 +118,8 @@ def describe(passives):
             f"({passives['passives.lg_h'] * 1e9:g} nH, Q {passives['passives.lg_q']:g}) were de-embedded from the "
             "simulation with the source ahead of them, so RFIN sits at its own bias through Rb and the input "
             "match is the user's. RFIN must be DC-blocked ahead of port 1.")
-    return {"lna": "\n".join((heading, board, output, feed)),
-            "lna_pins": "\n".join((heading, pins, output, feed))}
+    return {"lna": "\n".join((heading, state, board, output, feed)),
+            "lna_pins": "\n".join((heading, state, pins, output, feed))}
 
 
 def write_network(name, frequency, s, folder, comments):
@@ -129,18 +155,22 @@ def main(arguments):
         return 1
 
     try:
+        low = low_band()
         frequency, s = read_wrdata(folder / "sparameters.txt")
         passives = blocks.read_passives(options.spice)
         s21_peak_db = 20 * math.log10(np.max(np.abs(s[:, 1, 0])))
-        comments = describe(passives)
+        comments = describe(passives, low)
         pins = deembed_input(s, series_impedance(frequency, passives))
         if not np.all(np.isfinite(pins)):
             raise InputError(f"{folder}: de-embedding Cdc and Lg gave non-finite S")
-        written = {"board": write_network("lna", frequency, s, folder, comments["lna"]),
-                   "pins": write_network("lna_pins", frequency, pins, folder, comments["lna_pins"])}
+        suffix = "_low" if low else ""
+        written = {"board": write_network(f"lna{suffix}", frequency, s, folder, comments["lna"]),
+                   "pins": write_network(f"lna_pins{suffix}", frequency, pins, folder, comments["lna_pins"])}
         printed = {}
         for plane, path in written.items():
             printed[f"{plane}_s21_db"], printed[f"{plane}_s11_db"] = figures_at(path)
+            if low:
+                printed[f"{plane}_s21_low_db"], printed[f"{plane}_s11_low_db"] = figures_at(path, LOW_BAND_HZ)
     except (InputError, blocks.MeasurementError, OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

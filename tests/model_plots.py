@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import shutil
 import struct
 import subprocess
@@ -292,6 +293,158 @@ def touchstone_pins_known(work):
     return True, f"typed network back through 5 pF and 4 nH, pins_s21_db = {printed['pins_s21_db']}"
 
 
+# band runs of known straight lines in frequency (GHz): the lna's s21 is 10 + f in the low band and 20 + f
+# in the specification's, s11 is -5 f and -6 f, nf is f / 2 and f / 4, and the model reads 0.25 dB above
+BAND_LINES = {"_low": (10.0, -5.0, 0.5), "": (20.0, -6.0, 0.25)}
+
+
+def band_runs(work, corners=("tt", "slow_hot")):
+    model = work / "band"
+    for corner in corners:
+        folder = model / corner
+        folder.mkdir(parents=True)
+        for suffix, (s21, s11, nf) in BAND_LINES.items():
+            sweep = ["frequency_hz,model_s21_db,model_s11_db,model_nf_db,transistor_s21_db,transistor_s11_db"]
+            for k in range(401):
+                ghz = 1.0 + 0.01 * k
+                sweep.append(f"{ghz * 1e9:.6e},{s21 + ghz + 0.25:.6f},{s11 * ghz:.6f},{nf * ghz:.6f},"
+                             f"{s21 + ghz:.6f},{s11 * ghz:.6f}")
+            (folder / f"model_sweep{suffix}.csv").write_text("\n".join(sweep) + "\n")
+            noise = ["frequency_hz,transistor_nf_db"] + [f"{(1.0 + 0.05 * k) * 1e9:.6e},{nf * (1.0 + 0.05 * k):.6f}"
+                                                         for k in range(81)]
+            (folder / f"transistor_noise{suffix}.csv").write_text("\n".join(noise) + "\n")
+    return model
+
+
+def band_plots(work, model, *extra):
+    return run(PLOTS, "--band", model, "--corners", "tt,slow_hot", "--run", "typed runs", *extra, "--out", work / "png")
+
+
+DATASHEET = "# Datasheet\n\nText before.\n\n{begin}\nold tables\n{end}\n\nText after.\n"
+
+
+def band_tables_known(work):
+    model = band_runs(work)
+    datasheet = work / "datasheet.md"
+    datasheet.write_text(DATASHEET.format(begin="<!-- band tables from model/plots.py: begin -->",
+                                          end="<!-- band tables from model/plots.py: end -->"))
+    code, log = band_plots(work, model, "--datasheet", datasheet)
+    if code != 0:
+        return False, f"exit {code}: {log.strip()}"
+    text = datasheet.read_text()
+    if "old tables" in text or not text.startswith("# Datasheet\n\nText before.") or not text.endswith("Text after.\n"):
+        return False, f"the markers' surroundings changed or the old tables stayed: {text!r}"
+    expected = (("S21 with low_band at VDD", "| slow_hot | 12.30 | 12.35 | 12.40 | 12.65 |"),
+                ("S11 with low_band at VDD", "| tt | -11.50 | -11.75 | -12.00 | -13.25 |"),
+                ("NF with low_band at VDD", "| tt | 1.15 | 1.18 | 1.20 | 1.32 |"),
+                ("S21 with low_band at VSS", "| tt | 22.30 | 22.35 | 22.40 | 22.65 |"),
+                ("S11 with low_band at VSS", "| tt | -13.80 | -14.10 | -14.40 | -15.90 |"),
+                ("NF with low_band at VSS", "| tt | 0.57 | 0.59 | 0.60 | 0.66 |"),
+                ("The model against", "| slow_hot | 12.60 | 12.35 | 0.25 |"))
+    for heading, row in expected:
+        section = text.split(heading, 1)[1].split("\n\n", 2)[1] if heading in text else ""
+        if row not in section:
+            return False, f"no {row!r} under {heading!r}: {section!r}"
+    for name in ("lna_band_low.png", "lna_band_high.png"):
+        path = work / "png" / name
+        if not path.is_file() or png_size(path) != (700, 400) or path.stat().st_size > LARGEST_PNG_BYTES:
+            return False, f"{name} missing or not a small 700 by 400 png"
+    return True, "six tables and the model's low-band S21 read back at 2.30, 2.35, 2.40 and 2.65 GHz"
+
+
+def band_broken(work, change, *words, datasheet_text=None):
+    model = band_runs(work)
+    change(model)
+    extra = ()
+    if datasheet_text is not None:
+        datasheet = work / "datasheet.md"
+        datasheet.write_text(datasheet_text)
+        extra = ("--datasheet", datasheet)
+    outcome = no_png_after(work, must_fail(*band_plots(work, model, *extra), *words))
+    if outcome[0] and datasheet_text is not None and (work / "datasheet.md").read_text() != datasheet_text:
+        return False, "failed but rewrote the datasheet"
+    return outcome
+
+
+def drop_low_noise(model):
+    (model / "slow_hot" / "transistor_noise_low.csv").unlink()
+
+
+def garble_low_sweep(model):
+    path = model / "tt" / "model_sweep_low.csv"
+    lines = path.read_text().splitlines()
+    fields = lines[136].split(",")
+    fields[4] = "1.2x6"
+    lines[136] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def coarse_noise(model):
+    path = model / "tt" / "transistor_noise.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[1::2]) + "\n")
+
+
+# one sweep over both bands: s21 falls and s11 rises with frequency, so each point reads apart
+BAND_S = {hertz: (0.05 + 0.1 * k - 0.1j, 4.0 - 0.4 * k + 1.0j, 0.01 + 0.0j, -0.3 + 0.1j)
+          for k, hertz in enumerate((2.30e9, 2.35e9, 2.40e9, 2.65e9, 2.70e9))}
+
+
+def touchstone_in_band(work, value):
+    folder = work / "run"
+    folder.mkdir()
+    write_sweep(folder / "sparameters.txt", BAND_S)
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_LOW_BAND", None)
+    if value is not None:
+        environment["SIGNOFF_LOW_BAND"] = value
+    result = subprocess.run([sys.executable, str(TOUCHSTONE), str(folder)], capture_output=True, text=True,
+                            timeout=TIMEOUT_SECONDS, cwd=ROOT, env=environment)
+    return folder, result.returncode, result.stdout + result.stderr
+
+
+def touchstone_low_band(work):
+    folder, code, log = touchstone_in_band(work, "1")
+    if code != 0:
+        return False, f"exit {code}: {log.strip()}"
+    written = sorted(path.name for path in folder.glob("*.s2p"))
+    if written != ["lna_low.s2p", "lna_pins_low.s2p"]:
+        return False, f"wrote {written}"
+    for name in written:
+        text = (folder / name).read_text()
+        if "low_band is tied to the VDD source" not in text or "(2.30 to 2.40 GHz)" not in text:
+            return False, f"{name} does not state the low band"
+    printed = dict(line.split(" = ") for line in log.splitlines() if " = " in line)
+    for name, value in (("board_s21_low_db", BAND_S[2.35e9][1]), ("board_s11_low_db", BAND_S[2.35e9][0]),
+                        ("board_s21_db", BAND_S[2.65e9][1])):
+        if name not in printed or abs(float(printed[name]) - 20 * math.log10(abs(value))) > 1e-3:
+            return False, f"{name} = {printed.get(name)}, expected {20 * math.log10(abs(value)):.4f}"
+    return True, f"lna_low.s2p and lna_pins_low.s2p, board_s21_low_db = {printed['board_s21_low_db']}"
+
+
+def touchstone_high_band(work):
+    folder, code, log = touchstone_in_band(work, None)
+    if code != 0:
+        return False, f"exit {code}: {log.strip()}"
+    written = sorted(path.name for path in folder.glob("*.s2p"))
+    if written != ["lna.s2p", "lna_pins.s2p"]:
+        return False, f"wrote {written}"
+    if any("low_band is tied to VSS" not in (folder / name).read_text() for name in written):
+        return False, "the files do not state the band of 2.6 to 2.69 GHz"
+    if "low_db" in log:
+        return False, f"printed low-band figures in the specification's band: {log.strip()}"
+    return True, "lna.s2p and lna_pins.s2p with low_band at VSS from band_select.inc's default"
+
+
+def touchstone_band_garbled(work, value):
+    folder, code, log = touchstone_in_band(work, value)
+    ok, note = must_fail(code, log, "low_band")
+    written = [path.name for path in folder.glob("*.s2p")]
+    if ok and written:
+        return False, f"failed but wrote {', '.join(written)}"
+    return ok, note
+
+
 def touchstone_spice_broken(work, name, old, new, *words):
     spice = work / "spice"
     shutil.copytree(SPICE_CASE, spice)
@@ -333,11 +486,21 @@ CASE_TABLE = (
         work, "blocker tt blocker_dbm=0.0: rfin_op_v=0.57, probe_gain_db=0.7.4\n", "probe_gain_db")),
     ("plots_blocker_none_finished", lambda work: blocker_broken(
         work, "blocker tt blocker_dbm=20.0: ngspice: Timestep too small; time = 3.3e-08\n", "no blocker run")),
+    ("band_tables_known", band_tables_known),
+    ("band_noise_missing", lambda work: band_broken(work, drop_low_noise, "transistor_noise_low.csv")),
+    ("band_sweep_garbled", lambda work: band_broken(work, garble_low_sweep, "model_sweep_low.csv")),
+    ("band_frequency_off_grid", lambda work: band_broken(work, coarse_noise, "2.35 GHz is not a point")),
+    ("band_datasheet_without_markers", lambda work: band_broken(work, lambda model: None, "markers",
+                                                               datasheet_text="# Datasheet\n\nNo tables.\n")),
     ("touchstone_known_values", touchstone_known_values),
     ("touchstone_missing_file", lambda work: touchstone_broken(work, None, "sparameters.txt")),
     ("touchstone_garbled_number", lambda work: touchstone_broken(work, garble, "sparameters.txt:3")),
     ("touchstone_short_header", lambda work: touchstone_broken(work, drop_imaginary, "header")),
     ("touchstone_pins_known", touchstone_pins_known),
+    ("touchstone_low_band", touchstone_low_band),
+    ("touchstone_high_band", touchstone_high_band),
+    ("touchstone_band_two", lambda work: touchstone_band_garbled(work, "2")),
+    ("touchstone_band_garbled", lambda work: touchstone_band_garbled(work, "on")),
     ("touchstone_no_inductors", lambda work: touchstone_spice_broken(work, "inductors.sp", None, None,
                                                                       "inductors.sp")),
     ("touchstone_lg_without_q", lambda work: touchstone_spice_broken(
