@@ -170,6 +170,9 @@ cw_run := build/sweeps/cw/spec/cw/tt
 
 plots: netlists layout extracted venv
 	signoff sim sweeps/lna_sweeps.toml model --corner $(corners) --samples 0 -j 5 --out build/sweeps/model
+	@# the band plots and the datasheet's band tables need the model runs alone
+	$(python) model/plots.py --band $(model_runs) --run "model bench of make plots, commit $$(git describe --always --dirty)" \
+	  --datasheet doc/datasheet.md --out doc
 	@# the hbm_pg and cw rows are missed, so signoff sim exits 1 there; plots.py fails on a
 	@# missing or cut waveform
 	-signoff sim sweeps/lna_sweeps.toml hbm_pg --corner tt --samples 0 --out build/sweeps/hbm_pg
@@ -178,16 +181,23 @@ plots: netlists layout extracted venv
 	  --out doc
 
 # the lna's s-parameters at each corner, 0.1 to 10 GHz, for system simulation: lna_CORNER.s2p with
-# port 1 ahead of cdc and lg, lna_pins_CORNER.s2p with port 1 at the rfin pin
+# port 1 ahead of cdc and lg, lna_pins_CORNER.s2p with port 1 at the rfin pin, and lna_low_CORNER.s2p
+# and lna_pins_low_CORNER.s2p with low_band at vdd
 touchstone_jobs ?= 5
 
 touchstone: netlists layout extracted venv
 	signoff sim sweeps/lna_sweeps.toml touchstone --corner $(corners) --samples 0 -j $(touchstone_jobs) \
 	  --out build/sweeps/touchstone
+	signoff sim sweeps/lna_sweeps.toml touchstone --corner $(corners) --samples 0 --at low_band=1 \
+	  -j $(touchstone_jobs) --out build/sweeps/touchstone_low
 	@mkdir -p build/touchstone
 	for corner in $(subst $(comma), ,$(corners)); do \
 	  for name in lna lna_pins; do \
 	    cp build/sweeps/touchstone/spec/touchstone/$$corner/$$name.s2p build/touchstone/$${name}_$$corner.s2p || exit 1; \
+	  done; \
+	  for name in lna_low lna_pins_low; do \
+	    cp build/sweeps/touchstone_low/spec/touchstone/$${corner}_low_band_1.0/$$name.s2p \
+	      build/touchstone/$${name}_$$corner.s2p || exit 1; \
 	  done; \
 	done
 
