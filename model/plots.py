@@ -159,12 +159,12 @@ def band_figures(runs):
     return figures, model_low
 
 
-def band_tables(runs, run_name):
+def band_tables(runs, source):
     """The datasheet's band tables in markdown."""
     figures, model_low = band_figures(runs)
     heading = "| Corner | " + " | ".join(f"{frequency / 1e9:.2f} GHz" for frequency in TABLE_HZ) + " |"
     rule = "|---|" + "---|" * len(TABLE_HZ)
-    lines = [f"Source: {run_name}.", ""]
+    lines = [f"{source}.", ""]
     for state, _, words in STATES:
         for index, (quantity, unit) in enumerate((("S21", "dB"), ("S11", "dB"), ("NF", "dB"))):
             lines += [f"{quantity} with {words} ({unit}):", "", heading, rule]
@@ -395,8 +395,9 @@ def main(arguments):
         runs = read_model_runs(options.model, corners) if options.model else None
         band = read_band_runs(options.band, corners) if options.band else None
         if band is not None:
-            run_name = f"model bench runs in {options.band}, {options.run}"
-            tables = band_tables(band, run_name)
+            source = (f"Written by `model/plots.py` from the model bench's runs in `{options.band}` ({options.run}), "
+                      "on the extracted macro with the band switch as its schematic")
+            tables = band_tables(band, source)
             datasheet = replace_tables(options.datasheet, tables) if options.datasheet else None
         blocker = read_blocker(options.blocker) if options.blocker else None
         if options.hbm:

@@ -29,6 +29,7 @@ Every figure below names its source and the run that made it.
 | hbm runs | `signoff sim signoff/lna.toml BENCH --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` of hbm_pg, hbm_ng, hbm_pv and hbm_nv on the same circuit, for the clamp-oxide and metal-current figures, which the sign-off run refused for want of their unpowered reason |
 | model run | `make interferer` on commit 02fcd63 (the circuit of a4e7498), which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
 | plot runs | `make plots` on the circuit of a4e7498, which writes the plots with `model/plots.py` from its own model run and from the RFIN waveforms that the hbm_pg and cw benches write at tt |
+| band runs | the model bench (`signoff sim sweeps/lna_sweeps.toml model`, the first step of `make plots`) at the five corners on commit dcd1548, with the band switch as its schematic in an otherwise extracted macro. Each run holds the whole LNA's S-parameters and noise sweep in both states of low_band beside the model's. They give the band mode's tables and plots |
 
 ## Pins
 
@@ -40,6 +41,7 @@ Every figure below names its source and the run that made it.
 | vss | ground | 0 V | reference, substrate |
 | iref | input | the DC level of rfin | 100 uA reference current from the system, into the diode-connected mirror device |
 | en | input | VSS or VDD | enable, high at VDD |
+| low_band | input | VSS or VDD, static | band select: VSS for 2.60 to 2.69 GHz, VDD for 2.30 to 2.40 GHz (Band mode) |
 
 ## Operating conditions
 
@@ -153,6 +155,105 @@ The stage's parameters at three of the corners, from the model run, are these.
 | Clamp turn-on delay | 2.0 ns | 3.2 ns | 1.4 ns |
 
 The protection's Im(Y)/omega at 2.65 GHz is well below its 100 MHz capacitance, because the cards' series resistance is comparable to the junctions' reactance there. The model takes the admittance as it is at each frequency. Equations (1) and (2) leave out the stage's output conductance, Cgd and the body effect, and are printed as design checks beside the S-parameters, which do not use them.
+
+## Band mode
+
+The low_band pin adds the band of 2.30 to 2.40 GHz (TD-LTE band 40) to the specification's 2.60 to 2.69 GHz. Because Lg is off chip and fixed, the input resonance is moved by capacitance across M1's gate and source. The band switch holds Cband (cap_cmim, 12 by 12 um, about 0.21 pF) from M1's gate to the switch's node and an sg13_hv_nmos (180 um by 0.45 um, 36 fingers) from that node to M1's source, with its gate on low_band through 20 kohm of rppd. With low_band at VDD the switch is on (about 30 ohm at tt) and Cband lies beside M1's gate-source capacitance. With low_band at VSS the switch is off, and 41 kohm of rppd holds its node at VDD, so that the node's junction stays reversed while RFIN swings. The off switch still leaves about 17 fF from gate to source and some 26 fF from the gate to ground (model bench, tt).
+
+low_band is a static CMOS level and must be at VSS or at VDD. The benches drive it through 1 kohm. Each table below holds the whole LNA's figures in one state, from the extracted macro with the band switch as its schematic (band runs). The switch is not drawn yet, so its own wiring is not in these figures, and the tables and plots are redrawn by `make plots` once it is.
+
+<!-- band tables from model/plots.py: begin -->
+Written by `model/plots.py` from the model bench's runs in `build/sweeps/model/spec/model` (model bench at the five corners, commit dcd1548), on the extracted macro with the band switch as its schematic.
+
+S21 with low_band at VSS (dB):
+
+| Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
+|---|---|---|---|---|
+| tt | 17.38 | 17.78 | 18.10 | 18.35 |
+| slow_hot | 17.40 | 17.70 | 17.91 | 17.73 |
+| slow_cold | 17.97 | 18.28 | 18.51 | 18.41 |
+| fast_cold | 16.96 | 17.47 | 17.91 | 18.77 |
+| fast_hot | 16.62 | 17.12 | 17.53 | 18.23 |
+
+S11 with low_band at VSS (dB):
+
+| Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
+|---|---|---|---|---|
+| tt | -9.44 | -10.83 | -12.38 | -15.04 |
+| slow_hot | -9.46 | -10.74 | -12.12 | -14.98 |
+| slow_cold | -9.37 | -10.52 | -11.71 | -14.30 |
+| fast_cold | -9.30 | -10.68 | -12.32 | -15.59 |
+| fast_hot | -9.30 | -10.85 | -12.74 | -16.05 |
+
+NF with low_band at VSS (dB):
+
+| Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
+|---|---|---|---|---|
+| tt | 1.35 | 1.36 | 1.38 | 1.49 |
+| slow_hot | 1.65 | 1.66 | 1.68 | 1.80 |
+| slow_cold | 1.06 | 1.07 | 1.08 | 1.18 |
+| fast_cold | 1.03 | 1.04 | 1.06 | 1.15 |
+| fast_hot | 1.60 | 1.61 | 1.62 | 1.74 |
+
+S21 with low_band at VDD (dB):
+
+| Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
+|---|---|---|---|---|
+| tt | 16.20 | 16.51 | 16.75 | 16.74 |
+| slow_hot | 15.95 | 16.15 | 16.27 | 15.78 |
+| slow_cold | 16.63 | 16.85 | 16.99 | 16.60 |
+| fast_cold | 15.97 | 16.40 | 16.77 | 17.42 |
+| fast_hot | 15.58 | 15.99 | 16.32 | 16.78 |
+
+S11 with low_band at VDD (dB):
+
+| Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
+|---|---|---|---|---|
+| tt | -18.23 | -19.18 | -18.27 | -10.67 |
+| slow_hot | -18.58 | -18.08 | -16.55 | -10.20 |
+| slow_cold | -17.03 | -16.98 | -16.06 | -10.52 |
+| fast_cold | -16.18 | -18.06 | -18.85 | -11.32 |
+| fast_hot | -17.84 | -20.57 | -21.10 | -10.88 |
+
+NF with low_band at VDD (dB):
+
+| Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
+|---|---|---|---|---|
+| tt | 1.54 | 1.58 | 1.63 | 1.94 |
+| slow_hot | 2.24 | 2.31 | 2.39 | 2.86 |
+| slow_cold | 1.36 | 1.40 | 1.46 | 1.77 |
+| fast_cold | 1.06 | 1.09 | 1.11 | 1.31 |
+| fast_hot | 1.71 | 1.75 | 1.80 | 2.09 |
+
+The model against the same runs at 2.35 GHz with low_band at VDD:
+
+| Corner | Model S21 (dB) | Transistor S21 (dB) | Difference (dB) |
+|---|---|---|---|
+| tt | 16.68 | 16.51 | 0.17 |
+| slow_hot | 16.30 | 16.15 | 0.14 |
+| slow_cold | 16.96 | 16.85 | 0.11 |
+| fast_cold | 16.60 | 16.40 | 0.20 |
+| fast_hot | 16.22 | 15.99 | 0.24 |
+<!-- band tables from model/plots.py: end -->
+
+![S21, S11 and NF with low_band at VDD](lna_band_low.png)
+
+![S21, S11 and NF with low_band at VSS](lna_band_high.png)
+
+The plots show both states from 2.0 to 3.0 GHz at the five corners, the extracted macro with the switch's schematic in solid lines and the model in dashed lines, from the band runs. The selected band is shaded darker.
+
+Note that the sign-off run, the model run and the blocker figures of this datasheet predate the band switch. With low_band at VSS the off switch lowers S21 at 2.65 GHz at tt from 18.73 dB to 18.35 dB and moves S11 from -12.52 dB to -15.04 dB (band runs against the sign-off run), and the least S21 at 2.65 GHz over the corners is 17.73 dB at slow_hot.
+
+The model takes the switch's admittance between M1's gate and source from a block run of band_switch in each state, with g and s at the levels of the LNA's own run in that state, and puts it in the stage's input match, gain and noise. The project holds the model's S21 at 2.35 GHz with low_band at VDD within 1.0 dB of the transistors at every corner (model_gain_low), as the specification holds it at 2.65 GHz. In the band runs the model's S21 lies 0.11 to 0.24 dB from the transistors' at 2.35 GHz with low_band at VDD and 0.05 to 0.18 dB at 2.65 GHz with low_band at VSS, and its NF within 0.02 dB and 0.02 to 0.06 dB from the .noise sweeps of the same runs. Its S11 reads 2.5 to 4.2 dB deeper than the transistors' at 2.35 GHz in the low band and 2.0 to 3.0 dB deeper at 2.65 GHz, as in the model section.
+
+`make touchstone` writes a second Touchstone set with low_band at VDD (`lna_low_CORNER.s2p` and `lna_pins_low_CORNER.s2p`), at the same planes and with the same supply feed as the first. Each file states its band in its comment lines.
+
+| Set, low_band at VDD | S21 at 2.35 GHz, tt | S11 at 2.35 GHz, tt |
+|---|---|---|
+| Board, port 1 ahead of Cdc and Lg | 16.51 dB | -19.18 dB |
+| Pin, port 1 at RFIN | 13.69 dB | -2.83 dB |
+
+These figures come from `make touchstone` on commit c57d4b6, read back from the files, on the extracted macro with the band switch's schematic.
 
 ## CW interferer
 

@@ -680,3 +680,39 @@ The startup bench (`benches/startup.sp`, run by `make startup`) powers the suppl
 | fast_hot | stopped at 111.4 ns, esd_rfout's VSS probe branch | stopped at 309.6 ns, a Ddn island |
 
 ngspice names either the internal node of a Ddn island (d.xprotect.x388.d1#internal) or the branch of the zero-volt sense source that `.probe` puts on esd_rfout's VSS pin, the unknown with the largest error at the failed step. Why that branch leads at some corners was not traced further. Every stop falls at 83 to 97% of the reference's ramp, where RFIN reaches the knee. The two runs that finished show the bias starting with the reference after the supply at slow_cold and fast_cold, with RFIN and the supply current still settling through Rb and Cdc at 2.5 us. The start-up is therefore listed, not shown, at the other corners, and the powered benches keep the reference up before the supply.
+
+## The model in the low band
+
+The model takes the band switch from two block runs of band_switch (`model/blocks.py`), one with low_band at VSS and one at VDD, each through 1 kohm as in the benches. g and s are held at the levels of the whole LNA's run in the same state, and one AC sweep from each of g and s gives the switch's 2 by 2 nodal admittance on those two pins. The admittance enters the degenerated stage, the nodal equations of the noise figure (with 4 k T times its hermitian part as the noise of a passive network) and the stage's solve under a blocker, and its gate-to-source branch joins Cgs in equations (1) and (2). The model bench also runs the whole LNA's S-parameters and .noise sweep with low_band at VDD, and prints the model's S21 at 2.35 GHz against that run as s21_low_err_db, held to 1.0 dB by the project row model_gain_low. The two block runs take 0.2 s each and the two low-band LNA runs a few seconds, so the bench still takes about 6 minutes a corner, nearly all of it in the protection's blocker runs.
+
+The figures below come from the model bench at the five corners on commit dcd1548 (`signoff sim sweeps/lna_sweeps.toml model`, two corners at a time), on the extracted macro with the band switch's schematic.
+
+| Corner | s21_err_db, 2.65 GHz, low_band at VSS | nf_error_db | s21_low_err_db, 2.35 GHz, low_band at VDD | Switch on | Switch off, gate to source |
+|---|---|---|---|---|---|
+| tt | 0.109 dB | 0.040 dB | 0.173 dB | 29.9 ohm, 213 fF | 17.0 fF |
+| slow_hot | 0.103 dB | 0.059 dB | 0.145 dB | 56.3 ohm, 223 fF | 17.8 fF |
+| slow_cold | 0.052 dB | 0.030 dB | 0.112 dB | 38.3 ohm, 231 fF | 17.4 fF |
+| fast_cold | 0.125 dB | 0.022 dB | 0.198 dB | 16.4 ohm, 194 fF | 16.3 fF |
+| fast_hot | 0.177 dB | 0.047 dB | 0.236 dB | 27.1 ohm, 193 fF | 16.5 fF |
+
+The switch's on-resistance is the real part of the inverse of its gate-to-source branch at 2.35 GHz, and the capacitance its imaginary part over omega, so each includes the branch's share through the switch's node to ground. At slow_hot the switch gives 56 ohm, and the branch's Q at 2.35 GHz falls to about 5, against the 20 that the architecture's band mode asks for. The low band still reaches S11 of -18.1 dB and S21 of 16.2 dB there, but NF rises to 2.31 dB against 1.58 dB at tt.
+
+Equation (2) puts the low band's resonance at 2.07 to 2.16 GHz while the transistors' S11 is deepest near 2.35 GHz, as it puts the specification's band at 2.43 to 2.51 GHz where S11 is deepest near 2.6 GHz. The equation counts the gate's shunt capacitance in series with Lg as if it were Cgs, so it is printed as a design check and not used by the S-parameters.
+
+The model's S11 reads 2.0 to 3.0 dB deeper than the transistors' at 2.65 GHz and 2.5 to 4.2 dB deeper at 2.35 GHz in the low band, which is the gap of the model section (part of the input's real part passes through M2 and vcas), now larger because the model's match centres closer to each band.
+
+### Off switch left out of the model
+
+Once the band switch was placed in lna_core, the whole LNA's runs carried the off switch but the model did not. A model bench run at tt on commit 3bdddc8 gave s21_err_db of 0.53 dB (0.15 dB before the switch), nf_error_db of 0.20 dB and a model S11 of -13.9 dB against the transistors' -15.0 dB. The off switch leaves about 17 fF from gate to source, 26 fF from gate to ground and 0.11 mS at the gate at 2.65 GHz, which lower the input's resonance. With the off state's block run in the model the same corner gave 0.11 dB and 0.04 dB.
+
+### Noise sweep off the band's frequencies
+
+The model bench's .noise sweep had 41 points from 1 to 5 GHz, 100 MHz apart, so neither 2.35 GHz nor 2.65 GHz was a point of it, and the datasheet's NF at 2.35 GHz could not be read from it. It now has 81 points, 50 MHz apart, so 2.30, 2.35, 2.40 and 2.65 GHz are all points of the sweep, and the plots' reader refuses a frequency that is not one.
+
+### A slip patch that no longer applied
+
+The slip g1_as_average patches the line of the blocker's solve that forms the stage's drain current, with the two lines of Kirchhoff's law below it as its context. The band's currents were first written into those two lines, so the patch no longer applied and `make cases` failed on it. The band's currents are now added on lines of their own after the patch's context, and the slip is caught again.
+
+### Gain under a blocker with the switch in place
+
+With the off switch in the model, the model's probe gain under a 0 dBm blocker moved from 0.89 dB to 0.47 dB at tt, 0.68 to 0.26 dB at slow_cold and 0.98 to 0.51 dB at fast_cold. The transistor blocker record of the CW interferer section (0.74, 0.43 and 0.85 dB) was taken before the switch was placed, so the model and the bench were not compared with the switch in both. make blocker was not run again.
