@@ -695,15 +695,15 @@ The figures below come from the model bench at the five corners on commit dcd154
 | fast_cold | 0.125 dB | 0.022 dB | 0.198 dB | 16.4 ohm, 194 fF | 16.3 fF |
 | fast_hot | 0.177 dB | 0.047 dB | 0.236 dB | 27.1 ohm, 193 fF | 16.5 fF |
 
-The switch's on-resistance is the real part of the inverse of its gate-to-source branch at 2.35 GHz, and the capacitance its imaginary part over omega, so each includes the branch's share through the switch's node to ground. At slow_hot the switch gives 56 ohm, and the branch's Q at 2.35 GHz falls to about 5, against the 20 that the architecture's band mode asks for. The low band still reaches S11 of -18.1 dB and S21 of 16.2 dB there, but NF rises to 2.31 dB against 1.58 dB at tt.
+The switch's on-resistance is the real part of the inverse of its gate-to-source branch at 2.35 GHz, and the capacitance its imaginary part over omega, so each includes the branch's share through the switch's node to ground. The branch's Q at 2.35 GHz is about 11 at tt and falls to about 5 at slow_hot, where the switch gives 56 ohm, against the 20 that the architecture's band mode asks for. The low band still reaches S11 of -18.1 dB and S21 of 16.2 dB there, but NF rises to 2.31 dB against 1.58 dB at tt.
 
 Equation (2) puts the low band's resonance at 2.07 to 2.16 GHz while the transistors' S11 is deepest near 2.35 GHz, as it puts the specification's band at 2.43 to 2.51 GHz where S11 is deepest near 2.6 GHz. The equation counts the gate's shunt capacitance in series with Lg as if it were Cgs, so it is printed as a design check and not used by the S-parameters.
 
-The model's S11 reads 2.0 to 3.0 dB deeper than the transistors' at 2.65 GHz and 2.5 to 4.2 dB deeper at 2.35 GHz in the low band, which is the gap of the model section (part of the input's real part passes through M2 and vcas), now larger because the model's match centres closer to each band.
+The model's S11 reads 2.0 to 3.0 dB deeper than the transistors' at 2.65 GHz and 2.5 to 4.2 dB deeper at 2.35 GHz in the low band, against 0.9 to 2.4 dB before the switch (The model). Why the gap grew with the switch was not traced.
 
 ### Off switch left out of the model
 
-Once the band switch was placed in lna_core, the whole LNA's runs carried the off switch but the model did not. A model bench run at tt on commit 3bdddc8 gave s21_err_db of 0.53 dB (0.15 dB before the switch), nf_error_db of 0.20 dB and a model S11 of -13.9 dB against the transistors' -15.0 dB. The off switch leaves about 17 fF from gate to source, 26 fF from gate to ground and 0.11 mS at the gate at 2.65 GHz, which lower the input's resonance. With the off state's block run in the model the same corner gave 0.11 dB and 0.04 dB.
+Once the band switch was placed in lna_core, the whole LNA's runs carried the off switch but the model did not. A model bench run at tt on commit 3bdddc8 gave s21_err_db of 0.53 dB (0.15 dB in the datasheet's model run, before the switch), nf_error_db of 0.20 dB and a model S11 of -13.9 dB against the transistors' -15.0 dB. The off switch leaves about 17 fF from gate to source, 26 fF from gate to ground and 0.13 mS at the gate at 2.65 GHz, which lower the input's resonance. With the off state's block run in the model the same corner gave 0.11 dB and 0.04 dB.
 
 ### Noise sweep off the band's frequencies
 
