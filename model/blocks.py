@@ -447,26 +447,23 @@ Vselect select 0 dc {level}
 Rselect select low_band 1k
 Xband g s low_band vdd 0 band_switch
 
-{CONTROL}op
-let node_v = v(xband.x)
-print node_v > band_{state}_op.txt
-{drives}.endc
+{CONTROL}{drives}.endc
 """
 
 
 def read_band(folder, state):
-    """The band switch's nodal admittance on g and s, [frequency][2][2], and its node's level."""
+    """The band switch's nodal admittance on g and s, [frequency][2][2]."""
     folder = Path(folder)
-    node_v = read_values(folder / f"band_{state}_op.txt", ["node_v"])["node_v"]
     columns = []
     for port in BAND_PORTS:
         _, currents = read_complex(folder / f"band_{state}_{port}.txt", 2)
         columns.append(np.stack(currents, axis=-1))
-    return admittance_from_currents(np.stack(columns, axis=-1)), node_v
+    return admittance_from_currents(np.stack(columns, axis=-1))
 
 
 def band_admittance(runs, state, gate_v, source_v):
-    outputs = [f"band_{state}_op.txt"] + [f"band_{state}_{port}.txt" for port in BAND_PORTS]
+    # only g and s are probed, because the switch's inner node need not keep its name once drawn
+    outputs = [f"band_{state}_{port}.txt" for port in BAND_PORTS]
     runs.run(f"band_{state}", f"admittance of band_switch with low_band {'at vdd' if state == 'on' else 'at vss'}",
              band_deck(gate_v, source_v, state), outputs)
     return read_band(runs.folder, state)
@@ -877,9 +874,8 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
     # band switch in each state, at the levels of its own lna run
     levels = {"off": (gate_v, operating["source_v"]), "on": (operating_low["gate_v"], operating_low["source_v"])}
     for state in BAND_STATES:
-        band, node_v = band_admittance(runs, state, *levels[state])
-        parameters.update({f"band_{state}.y_real": band.real.tolist(), f"band_{state}.y_imag": band.imag.tolist(),
-                           f"band_{state}.node_v": node_v})
+        band = band_admittance(runs, state, *levels[state])
+        parameters.update({f"band_{state}.y_real": band.real.tolist(), f"band_{state}.y_imag": band.imag.tolist()})
     parameters.update({
         "cascode.gate_v": gate_v,
         "cascode.cascode_gate_v": operating["cascode_gate_v"],

@@ -202,9 +202,7 @@ def band_run():
 
 
 def case_band_admittance():
-    runs, (admittance, node_v) = band_run()
-    if abs(node_v - 0.01) > 1e-6:
-        raise AssertionError(f"the switch's node sits at {node_v} V, not at s's 0.01 V")
+    runs, admittance = band_run()
     frequency = blocks.expected_frequency()
     for target in (2.35e9, 2.65e9):
         k = blocks.index_at(frequency, target)
@@ -231,9 +229,7 @@ def case_band_output_missing_or_garbled():
     assert_raises(blocks.read_band, folder, "on")
     (folder / "band_on_s.txt").write_text(text)
     blocks.read_band(folder, "on")
-    (folder / "band_on_op.txt").write_text("node_v = 0.01.2\n")
-    assert_raises(blocks.read_band, folder, "on")
-    (folder / "band_on_op.txt").unlink()
+    (folder / "band_on_g.txt").write_text(text.replace("i(vs)", "i(vx)", 1).splitlines()[0] + "\n")
     assert_raises(blocks.read_band, folder, "on")
     assert_raises(blocks.read_band, folder, "off")
 
