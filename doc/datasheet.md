@@ -242,6 +242,8 @@ The model against the same runs at 2.35 GHz with low_band at VDD:
 
 The plots show both states from 2.0 to 3.0 GHz at the five corners, the extracted macro with the switch's schematic in solid lines and the model in dashed lines, from the band runs. The selected band is shaded darker.
 
+The tables' S-parameters come from the model bench's own run of the whole LNA on a 10 MHz grid, and its NF from a .noise sweep on a 50 MHz grid. The sp bench's runs of `make touchstone` (commit c57d4b6) give the same S21 and S11 at 2.35 GHz with low_band at VDD and at 2.65 GHz with low_band at VSS within 0.005 dB at every corner, and the noise bench run with `--at low_band=1` (commit 399b19a) gives the same NF at 2.65 GHz, 1.31 to 2.86 dB over the corners.
+
 Note that the sign-off run, the model run and the blocker figures of this datasheet predate the band switch. With low_band at VSS the off switch lowers S21 at 2.65 GHz at tt from 18.73 dB to 18.35 dB and moves S11 from -12.52 dB to -15.04 dB (band runs against the sign-off run), and the least S21 at 2.65 GHz over the corners is 17.73 dB at slow_hot.
 
 The model takes the switch's admittance between M1's gate and source from a block run of band_switch in each state, with g and s at the levels of the LNA's own run in that state, and puts it in the stage's input match, gain and noise. The project holds the model's S21 at 2.35 GHz with low_band at VDD within 1.0 dB of the transistors at every corner (model_gain_low), as the specification holds it at 2.65 GHz. In the band runs the model's S21 lies 0.11 to 0.24 dB from the transistors' at 2.35 GHz with low_band at VDD and 0.05 to 0.18 dB at 2.65 GHz with low_band at VSS, and its NF within 0.02 dB and 0.02 to 0.06 dB from the .noise sweeps of the same runs. Its S11 reads 2.5 to 4.2 dB deeper than the transistors' at 2.35 GHz in the low band and 2.0 to 3.0 dB deeper at 2.65 GHz, as in the model section.
