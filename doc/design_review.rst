@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 78 came up while the blocker benches and the model under a blocker were built. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 78 came up while the blocker benches and the model under a blocker were built. Cases 79 to 88 came up while the band switch was sized and drawn, and from a fresh reviewer who read the sized band mode against the specification. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -305,13 +305,13 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 59
      - The off band switch's node follows RFIN and conducts above about -4 dBm at the port, and puts about 3.2 V across an lv oxide at RFIN's peak.
      - serious
-     - Plan fixed: node held at VDD, an hv switch and a row on the node's peak; later work.
-     - Not covered yet.
+     - x is held at VDD through Rhold (41 kohm) while the switch is off, the switch is an sg13_hv_nmos of 360 um, and Cgate holds its gate at RF (case 80).
+     - switch_hold and switch_peak in signoff/band_switch.toml; the cw bench's x peak with low_band at VDD.
    * - 60
      - rfin_cap had 3.3 fF of margin, and metal drawn in lna_core's own cell is in no lna figure.
      - serious
      - The islands gave about 4 fF (70, 70, 70 and 180), the cells abut so that lna_core's own metal is a VDD rail over the cascode and the RFOUT bridge, the cap bench counts the bias's wire with Rb subtracted as drawn, and lna_core has a row on RFIN of the assembled core.
-     - core_rfin_cap in signoff/lna_core.toml; rfin_cap.
+     - core_rfin_cap in signoff/lna_core.toml; rfin_cap. Both take the band switch out with a reference copy of its extraction, so its wire on RFIN stays counted (case 83).
    * - 61
      - The cascode's RFOUT exit had TopVia2 painted 1.6 um tall, where Magic cuts none; the cascode's own LVS passed with the TopMetal2 loose, and only lna_core's LVS found Cout's bottom plate cut off from RFOUT.
      - serious
@@ -402,3 +402,48 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - serious
      - No row rests on the blocker sweep, so the bench leaves the sweep and its figures out where the stage's solve does not converge, and says so. interferer.csv is then missing, which make interferer records as a failed corner.
      - The spiral_values_swapped fault of the lna configuration (signoff run --only faults).
+   * - 79
+     - With only VDD on its gate the hv switch's on-resistance times its off capacitance is 1.7 ps at tt and 3.2 ps at slow_hot, so a branch Q of 20 at 2.35 GHz and an off state that leaves the high band alone cannot both be had. The plan's 120 to 150 fF of Cband also left the low band's S11 minimum at 2.45 GHz, because the input's loaded Q is near 1.
+     - moderate
+     - Cband is 0.22 pF and the switch 360 um (Q 25 at tt, 13 at slow_hot). The off switch leaves about 84 fF across the gate and moves the S11 minimum to 2.525 GHz, while S11 at 2.65 GHz improves to -14.5 dB at tt, and costs 0.7 dB of S21 and 0.15 dB of NF at 2.65 GHz. Lg at 7.5 nH was tried and dropped, because it raised the low band's S11 at 2.30 GHz.
+     - The specification's rows with low_band at VSS; the low band's rows at 2.30, 2.35 and 2.40 GHz; design notes, Band switch.
+   * - 80
+     - Behind Rgate alone the off switch's gate followed x at RF, so under a 2.0 V swing at g (2.6 V at its crest) the switch turned itself on and pulled x from VDD to 0.11 V at tt and fast_hot: the off switch conducted in the specification's band under a blocker.
+     - serious
+     - Cgate, 0.6 pF of MIM from the gate to s, holds the gate. x's mean is 0.986 of VDD or more at every corner of the schematic.
+     - switch_hold (at least 0.9 of VDD) and switch_peak (at most 3.3 V) in signoff/band_switch.toml, with the bench band_switch_hold.
+   * - 81
+     - Cgate taken out of both the schematic and the layout is not caught by switch_hold: the drawn switch, extracted as 72 devices of one finger, holds x at 0.995 of VDD without it, where the schematic's one device of 72 fingers falls to 0.11 V. The kit's model couples x to the gate about twice as strongly through the ng=72 device.
+     - moderate
+     - Cgate stays, because it holds x in either description. The cause in the model was not traced.
+     - The fault band_switch_gate_hold_missing in signoff/band_switch.toml, a listed miss in signoff/pending.
+   * - 82
+     - No row told the two bands apart. A switch stuck off leaves the low band's S11 near -10.5 dB at 2.30 GHz, within the -7 dB rows, and a switch stuck on passes at 2.65 GHz too.
+     - serious
+     - A row holds the S11 minimum within 2.25 to 2.45 GHz with low_band at VDD, where the off switch leaves it at 2.525 GHz.
+     - low_band_centre in signoff/lna.toml, with the fault band_switch_stuck_off.
+   * - 83
+     - If the cap benches took out a reference of the band capacitor alone (218 fF) where RFIN sees 84 fF through the off switch, rfin_cap would read 134 fF low and pass with far more protection.
+     - moderate
+     - The reference is band_switch's whole extraction less the capacitors on g, in the same state (low_band at VSS) and at the same bias as the assembly.
+     - rfin_cap; core_rfin_cap.
+   * - 84
+     - A board that straps low_band to VDD puts VDD on the switch's gate while a pulse lifts the floating VSS, its bulk, above VDD in the PV mode.
+     - moderate
+     - The HBM benches tie low_band to either rail by a parameter and print the switch's gate against its bulk: 1.11 V (PG) and 1.59 V (PV) at tt on the schematics, because the clamp's rail device holds VSS within 1.74 V of VDD.
+     - switch_gate_pg_low and switch_gate_pv_low in signoff/lna.toml.
+   * - 85
+     - low_band has no ESD path of its own: 20 kohm into an hv gate of about 0.8 pF, with nothing to limit the gate's voltage if the pin meets a discharge.
+     - moderate
+     - None. low_band is a pin of the macro driven by the die's own control logic in the same supply domain, not a bond pad, so no HBM model applies to it at the macro's boundary. A die that brings it to a pad must protect it there.
+     - Not covered.
+   * - 86
+     - With low_band at VDD, Rhold draws VDD/41 kohm through the closed switch while EN is low, which the enable bench, run with low_band at VSS, never sees.
+     - minor
+     - None needed: 29.4 uA at tt and 36.7 uA at fast_hot on the schematics, within the 200 uA of disabled_current.
+     - disabled_static_low in signoff/lna.toml (disabled bench).
+   * - 87
+     - rfin_cap had 3.3 fF of margin, and x's wiring between Cband and the switch couples to RFIN through Cband. Counted as wire on RFIN it took rfin_cap to 174.8 fF at slow_hot.
+     - moderate
+     - x's wiring is part of the band capacitor and its switch, so the reference copy takes it out, and the switch's contacts were split so that x runs on the half of each finger away from s. The cell adds 3.2 fF on RFIN (167.6 fF at slow_hot).
+     - rfin_cap; core_rfin_cap; design notes, Band switch layout.
