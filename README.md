@@ -87,6 +87,7 @@ Records too long for CI are make targets. Their last results are in the design n
 | vss | ground | reference |
 | iref | input | 100 uA bias reference from the system |
 | en | input | enable, high at VDD |
+| low_band | input | band select, static: VSS for 2.60 to 2.69 GHz, VDD for 2.30 to 2.40 GHz |
 
 ## Blocks
 
@@ -98,7 +99,8 @@ Records too long for CI are make targets. Their last results are in the design n
 | esd_clamp | `xschem/esd_clamp.sch` | `layout/esd_clamp.tcl` | Rt Ct trigger (190 ns), three hv inverters, MN 5000 um hv, an edge-set hold (Rf Cf near 11 ns, Rh Ch near 760 ns) that keeps the trigger low through an HBM tail, and the rail device MR, 3000 um hv with its gate on VSS, which returns a floating VSS to VDD |
 | esd_rfout | `xschem/esd_rfout.sch` | `layout/esd_rfout.tcl` | dpantenna to VDD and dantenna from VSS, 30 um each, and the 60 um RFOUT pad |
 | decap | `xschem/decap.sch` | `layout/decap.tcl` | 20 pF of cap_cmim with a 6.7 ohm and 40 pF damper, twelve 34 by 98 um capacitors in one row |
-| lna_core | `spice/lna_core.sp` | `layout/lna_core.tcl` | all six blocks, abutting |
+| band_switch | `xschem/band_switch.sch` | `layout/band_switch.tcl` | Cband 0.22 pF of cap_cmim from M1's gate to x, Mswitch 360 um hv from x to M1's source with its gate on low_band through Rgate 20 kohm, Cgate 0.6 pF holding that gate to the source at RF, Rhold 41 kohm holding x at VDD while off |
+| lna_core | `spice/lna_core.sp` | `layout/lna_core.tcl` | all seven blocks, abutting |
 | lna | `spice/lna.sp` | not drawn | lna_core, Ls 1 nH, Ld 6 nH and the stack well's estimate (30 fF) |
 
 The lumped inductors are in `spice/inductors.sp`, because the kit has no inductor model. The bench networks (port, supply feed, HBM network) are in `spice/bench_networks.sp`.
@@ -107,9 +109,9 @@ The lumped inductors are in `spice/inductors.sp`, because the kit has no inducto
 
 ![lna_core](doc/lna_core_layout.png)
 
-The core is 913 by 110 um: decap, esd_clamp, esd_rfin, cascode, bias and esd_rfout abut left to right on Metal3 rails, VSS from y 0 to 10 and VDD from y 100 to 110. The RFIN strap runs on TopMetal1 from the pad over the diode arrays into M1's gate, M1's gate bus meets Rb's end at the cascode's right edge, and RFOUT crosses over the bias on TopMetal2 to its pad. That bridge and a VDD rail over the cascode are the only metal of lna_core's own. `make layout` draws every cell with the kit's device generators in one Magic run of `layout/lna_core.tcl` and writes the GDS to `build/layout/`. `layout/protection.tcl` holds the drawing helpers (pad, diode arrays, rings, rails and ports) that esd_rfin and esd_rfout share. `layout/finish_gds.py` then adds what Magic leaves out (EXTBlock over the rppd resistors and the mark over each whole pad) and splits each cell's GDS from the core's. The picture above is written from that GDS by `make layout-plot`.
+The core is 936.3 by 110 um: decap, esd_clamp, esd_rfin, band_switch, cascode, bias and esd_rfout abut left to right on Metal3 rails, VSS from y 0 to 10 and VDD from y 100 to 110. The RFIN strap runs on TopMetal1 from the pad over the diode arrays and over Cband into M1's gate, M1's gate bus meets Rb's end at the cascode's right edge, and RFOUT crosses over the bias on TopMetal2 to its pad. That bridge and a VDD rail over the cascode are the only metal of lna_core's own. `make layout` draws every cell with the kit's device generators in one Magic run of `layout/lna_core.tcl` and writes the GDS to `build/layout/`. `layout/protection.tcl` holds the drawing helpers (pad, diode arrays, rings, rails and ports) that esd_rfin and esd_rfout share. `layout/finish_gds.py` then adds what Magic leaves out (EXTBlock over the rppd resistors and the mark over each whole pad) and splits each cell's GDS from the core's. The picture above is written from that GDS by `make layout-plot`.
 
-Each drawn block and the assembled core has a configuration of kind analog, with DRC in the kit's KLayout deck, LVS and extraction, and one row on the block alone (two on the core).
+Each drawn block and the assembled core has a configuration of kind analog, with DRC in the kit's KLayout deck, LVS and extraction, and one row on the block alone (two on the core, three on the band switch).
 
 | Configuration | Row | Limit |
 |---|---|---|
@@ -119,8 +121,11 @@ Each drawn block and the assembled core has a configuration of kind analog, with
 | `signoff/bias.toml` | bias_rb, Rb seen from vg with the mirror at 100 uA | 33 to 60 kohm |
 | `signoff/esd_rfout.toml` | rfout_forward, the smaller diode's forward current 1.5 V beyond a rail through 50 ohm | at least 30 uA |
 | `signoff/decap.toml` | decap_capacitance, VDD to VSS at 10 MHz | at least 52 pF |
+| `signoff/band_switch.toml` | band_on_cap, the capacitance at g with the switch closed | at least 150 fF |
+| `signoff/band_switch.toml` | switch_hold, x's mean against VDD with 2.0 V of 2.5 GHz swing at g, switch open | at least 0.9 |
+| `signoff/band_switch.toml` | switch_peak, x's peak in the same swing | at most 3.3 V |
 | `signoff/lna_core.toml` | core_input_cap, RFIN of the assembled core in operation | at least 400 fF |
-| `signoff/lna_core.toml` | core_rfin_cap, RFIN of the assembled core less M1's gate and Rb as drawn | at most 170 fF |
+| `signoff/lna_core.toml` | core_rfin_cap, RFIN of the assembled core less M1's gate, Rb and the band switch as drawn | at most 170 fF |
 
 The lna benches and the core's configuration simulate the cascode, the clamp and the assembled core from `build/folded/`, where `layout/fold_fingers.py` has folded Magic's finger-by-finger transistors back into one device a group with summed widths, junction areas and perimeters. Finger by finger the kit's model gives the input device 32% more gate capacitance, and the transients would take many times longer (design notes, Fingers simulated one by one). The same script writes esd_rfin with its identical islands as one instance of the kit's card a group (m set to the count), which only the blocker sweeps use: ngspice adds gmin once an instance, and the cw bench's gmin carries Ddn's reverse knee only across the 180 separate islands (design notes, The blocker sweeps on folded islands). The cells that the lna configuration and the blocker sweeps share are in `signoff/parts/macro_cells.toml`, and each names its own esd_rfin.
 
