@@ -74,6 +74,13 @@ build/folded/lna_core.spice: build/layout/lna_core.gds build/netlist/lna_core.sp
 	@mkdir -p $(@D)
 	python3 layout/fold_fingers.py build/extracted/lna_core.spice $@
 
+# the band switch from its drawn part alone, because its sign-off configuration names the folded
+# netlist that this writes
+build/folded/band_switch.spice: build/layout/band_switch.gds build/netlist/band_switch.spice layout/band_switch.toml layout/fold_fingers.py
+	signoff extract layout/band_switch.toml band_switch
+	@mkdir -p $(@D)
+	python3 layout/fold_fingers.py build/extracted/band_switch.spice $@
+
 # m1 and m2 as simulated, on nets of their own, for the cap bench to take m1's own gate out
 build/folded/cascode_reference.sp: build/folded/cascode.spice
 	awk '$$6 == "sg13_lv_nmos" && ($$3 == "g" || $$3 == "vcas") { \

@@ -413,10 +413,10 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - Cgate, 0.6 pF of MIM from the gate to s, holds the gate. x's mean is 0.986 of VDD or more at every corner of the schematic.
      - switch_hold (at least 0.9 of VDD) and switch_peak (at most 3.3 V) in signoff/band_switch.toml, with the bench band_switch_hold.
    * - 81
-     - Cgate taken out of both the schematic and the layout is not caught by switch_hold: the drawn switch, extracted as 72 devices of one finger, holds x at 0.995 of VDD without it, where the schematic's one device of 72 fingers falls to 0.11 V. The kit's model couples x to the gate about twice as strongly through the ng=72 device.
+     - Cgate taken out of both the schematic and the layout was not caught by switch_hold on Magic's extraction, where the switch is 72 devices of one finger and holds x at 0.995 of VDD without it. The same switch as one device of 72 fingers, as the schematic writes it and every lna bench simulates it folded, lets x fall to 0.11 V. The kit's model couples x to the gate about twice as strongly through the ng=72 device.
      - moderate
-     - Cgate stays, because it holds x in either description. The cause in the model was not traced.
-     - The fault band_switch_gate_hold_missing in signoff/band_switch.toml, a listed miss in signoff/pending.
+     - band_switch's configuration judges the folded netlist that the lna benches simulate, where the fault is caught. Cgate stays, because it holds x in either description. The cause in the model was not traced.
+     - The fault band_switch_gate_hold_missing in signoff/band_switch.toml.
    * - 82
      - No row told the two bands apart. A switch stuck off leaves the low band's S11 near -10.5 dB at 2.30 GHz, within the -7 dB rows, and a switch stuck on passes at 2.65 GHz too.
      - serious

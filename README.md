@@ -137,7 +137,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 |---|---|
 | `make netlists` | writes the schematic netlists from xschem into `build/netlist/` |
 | `make layout` | draws the core in Magic and writes its GDS and each cell's into `build/layout/`, with the narrowest metal of esd_rfin's ESD paths in `build/layout/esd_rfin_metal.inc` |
-| `make extracted` | extracts the cascode, the clamp and the assembled core and folds their fingers into `build/folded/` |
+| `make extracted` | extracts the cascode, the clamp, the band switch and the assembled core and folds their fingers into `build/folded/` |
 | `make layout-plot` | writes `doc/lna_core_layout.png` from the core's GDS |
 | `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
 | `make venv` | installs the model's pinned packages from PyPI into `build/venv` |

@@ -817,7 +817,7 @@ In HBM, low_band is strapped on the board to one rail and floats with it. The HB
 
 ### The gate hold on the drawn switch
 
-The planted fault band_switch_gate_hold_missing takes Cgate out of both the schematic and the layout, so that LVS still matches, and expects switch_hold to fail. It is not caught. On the drawn switch without Cgate, the band_switch_hold bench gives x's mean at 0.995 to 0.999 of VDD over the four corners, and a hand run of the extracted cell at fast_hot shows the gate swinging 0.45 V peak to peak. The schematic's single device of 72 fingers, in the same deck, swings its gate 1.18 V and lets x fall to 0.11 V. Written as 72 devices of one 5 um finger without junction areas, the schematic holds x too (0.54 V of gate swing). The kit's model therefore couples x to the gate about twice as strongly through a device with ng=72 as through the same fingers written one by one, although the lone devices' gate-to-drain capacitance at 2.5 GHz is 99 fF for the former and 126 fF for the latter. The cause was not traced. Cgate stays, because it holds x in either description, and the fault stays in the configuration as a listed miss in signoff/pending, so band_switch ends SIGNOFF OPEN rather than PASS.
+The planted fault band_switch_gate_hold_missing takes Cgate out of both the schematic and the layout, so that LVS still matches, and expects switch_hold to fail. On Magic's extraction, where the switch is 72 devices of one 5 um finger, it was not caught: x's mean stayed at 0.995 to 0.999 of VDD over the four corners, and a hand run of that netlist at fast_hot showed the gate swinging 0.45 V peak to peak. One device of 72 fingers, as the schematic writes it and as make folds the drawing, swings its gate 1.18 V in the same deck and lets x fall to 0.11 V, and 72 one-finger devices without junction areas hold x too. The kit's model therefore couples x to the gate about twice as strongly through a device with ng=72, although the lone devices' gate-to-drain capacitance at 2.5 GHz is 99 fF for it and 126 fF for the 72 single fingers. The cause was not traced. Every lna bench simulates the folded switch, so band_switch's configuration now judges the same folded netlist (layout/band_switch.toml extracts it, as layout/lna_core.toml does for the core), and there the fault is caught. Cgate stays, because it holds x in either description.
 
 ## The model in the low band
 
