@@ -117,9 +117,10 @@ crossings: netlists
 	  --out build/sweeps/crossings > build/sweeps/crossings.txt 2>&1
 	@grep -E '^row' build/sweeps/crossings.txt
 
+# both bands: with low_band at vss the band switch is off and its node rides on rfin
 cw-record: netlists
 	@mkdir -p build/sweeps
-	-signoff sim sweeps/lna_sweeps.toml cw_record --corner $(corners) --samples 0 -j 5 \
+	-signoff sim sweeps/lna_sweeps.toml cw_record --corner $(corners) --at low_band=0,1 --samples 0 -j 5 \
 	  --out build/sweeps/cw_record > build/sweeps/cw_record.txt 2>&1
 	@cat build/sweeps/cw_record.txt
 

@@ -40,6 +40,28 @@ let peak_wave = v(vcas) - v(d)
 let m2_vgd_peak_v = peak_value
 echo "m2_vgd_peak_v = $&m2_vgd_peak_v"
 
+* m1, gate to source
+let peak_wave = v(rfin) - v(s)
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let m1_vgs_peak_v = peak_value
+echo "m1_vgs_peak_v = $&m1_vgs_peak_v"
+
+* the band switch's node x, against vss and against the switch's gate
+let peak_wave = v(xband.x)
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let band_x_peak_v = peak_value
+echo "band_x_peak_v = $&band_x_peak_v"
+let peak_wave = v(xband.x) - v(xband.gate)
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let band_x_gate_peak_v = peak_value
+echo "band_x_gate_peak_v = $&band_x_gate_peak_v"
+
 * settling check over the last 10 ns
 let peak_wave = v(rfin)
 let peak_from = 1.99u

@@ -33,7 +33,17 @@ let peak_to = 2u
 let vpeak_early_v = peak_value
 echo "vpeak_early_v = $&vpeak_early_v"
 
+* the band switch's node x over the whole interferer
+let peak_wave = v(xband.x)
+let peak_to = 5.51u
+.endc
+.include $ROOT/benches/methods/peak.inc
+.control
+let band_x_peak_v = peak_value
+echo "band_x_peak_v = $&band_x_peak_v"
+
 * settling check over the last 10 ns
+let peak_wave = v(rfin)
 let peak_from = 5.5u
 let peak_to = 5.51u
 .endc

@@ -1,9 +1,10 @@
-power-up with iref and en already up, then a small 2.65 GHz tone through the lna
+power-up with iref and en already up, then a small tone through the lna, 2.65 GHz unless set
 .include $ROOT/benches/powered.inc
-.param tone_start=1.5u
+.param tone_start=1.5u tone_frequency=2.65e9
+.csparam tone_frequency={tone_frequency}
 
 * -30 dBm from the port
-Vport port 0 dc 0 sin(0 0.02 2.65e9 {tone_start})
+Vport port 0 dc 0 sin(0 0.02 {tone_frequency} {tone_start})
 
 .control
 option method=gear reltol=1e-4
@@ -38,9 +39,8 @@ echo "iprot_ua = $&iprot_ua"
 
 * gain of the tone into 50 ohm, from the source's emf
 let tone_wave = v(rfout)
-let tone_frequency = 2.65e9
 let tone_from = 1.504u
-let tone_cycles = 40
+let tone_cycles = floor(15.1n*tone_frequency)
 .endc
 .include $ROOT/benches/methods/tone.inc
 .control

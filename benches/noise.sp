@@ -24,5 +24,19 @@ set num_threads=1
 .include $ROOT/benches/methods/noise_figure.inc
 .control
 echo "nf_db = $&nf_db"
+
+* low band
+set noise_points = 3
+set noise_start = 2.30e9
+set noise_stop = 2.40e9
+.endc
+.include $ROOT/benches/methods/noise_figure_sweep.inc
+.control
+let nf_2300_db = nf_sweep_db[0]
+let nf_2350_db = nf_sweep_db[1]
+let nf_2400_db = nf_sweep_db[2]
+echo "nf_2300_db = $&nf_2300_db"
+echo "nf_2350_db = $&nf_2350_db"
+echo "nf_2400_db = $&nf_2400_db"
 .endc
 .end

@@ -38,5 +38,26 @@ let s21_ripple_db = vecmax(abs(s21 - s21_db))
 echo "s21_db = $&s21_db"
 echo "s11_db = $&s11_db"
 echo "s21_ripple_db = $&s21_ripple_db"
+
+* low band, 2.30 to 2.40 GHz in 10 MHz steps
+sp lin 11 2.30e9 2.40e9 0
+let s21_low = db(s_2_1)
+let s11_low = db(s_1_1)
+let s21_2300_db = s21_low[0]
+let s21_2350_db = s21_low[5]
+let s21_2400_db = s21_low[10]
+let s11_2300_db = s11_low[0]
+let s11_2350_db = s11_low[5]
+let s11_2400_db = s11_low[10]
+let s21_low_min_db = vecmin(s21_low)
+let s21_low_spread_db = vecmax(s21_low) - s21_low_min_db
+echo "s21_2300_db = $&s21_2300_db"
+echo "s21_2350_db = $&s21_2350_db"
+echo "s21_2400_db = $&s21_2400_db"
+echo "s11_2300_db = $&s11_2300_db"
+echo "s11_2350_db = $&s11_2350_db"
+echo "s11_2400_db = $&s11_2400_db"
+echo "s21_low_min_db = $&s21_low_min_db"
+echo "s21_low_spread_db = $&s21_low_spread_db"
 .endc
 .end

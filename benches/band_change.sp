@@ -1,0 +1,106 @@
+band change: the powered lna taken to the low band and back, with a small tone at each band's centre
+.include $ROOT/spice/wiring.sp
+.include $ROOT/spice/lna_core_blocks.sp
+.include $ROOT/spice/lna_blocks.sp
+.include $ROOT/spice/bench_networks.sp
+.param low_edge=1.5u high_edge=4.5u
+.param low_start=1.45u low_stop={low_start + 940/2.35e9}
+.param low_gain_start=3.95u low_gain_stop={low_gain_start + 165/2.35e9}
+.param high_start=4.45u high_stop={high_start + 1060/2.65e9}
+.param high_gain_start=6.95u high_gain_stop={high_gain_start + 186/2.65e9}
+
+* supply with reference and enable up, as in func; the dc value is for the reference
+* operating point
+Vsupply supply 0 dc {vdd} pwl(0 0 100n {vdd})
+Xfeed supply vdd supply_feed
+Vground vss 0 0
+Iref 0 iref 100u
+Venable enable 0 {vdd}
+Renable enable en 1k
+
+* low_band through the board's 1 kohm with 1 ns edges, up at low_edge and down at high_edge
+Vband band 0 pwl(0 0 {low_edge} 0 {low_edge + 1n} {vdd} {high_edge} {vdd} {high_edge + 1n} 0)
+Rband band low_band 1k
+
+* -30 dBm from the port in four bursts: 2.35 GHz across the first edge and 2.5 us after it,
+* 2.65 GHz across the second and 2.5 us after it. each burst ends on an equal tone in
+* antiphase after whole cycles, so the time step can grow between bursts. the search after
+* each edge ends after 300 ns, so a gain still moving there fails the run
+Vport port low_end dc 0 sin(0 0.02 2.35e9 {low_start})
+Vlow_stop low_end low_gain_in dc 0 sin(0 -0.02 2.35e9 {low_stop})
+Vlow_gain low_gain_in low_gain_end dc 0 sin(0 0.02 2.35e9 {low_gain_start})
+Vlow_gain_stop low_gain_end high_in dc 0 sin(0 -0.02 2.35e9 {low_gain_stop})
+Vhigh high_in high_end dc 0 sin(0 0.02 2.65e9 {high_start})
+Vhigh_stop high_end high_gain_in dc 0 sin(0 -0.02 2.65e9 {high_stop})
+Vhigh_gain high_gain_in high_gain_end dc 0 sin(0 0.02 2.65e9 {high_gain_start})
+Vhigh_gain_stop high_gain_end 0 dc 0 sin(0 -0.02 2.65e9 {high_gain_stop})
+Rsource port source 50
+Xinput source rfin input_network
+Rload rfout 0 50
+
+.save v(rfout) v(rfin) i(vsupply) v(xband.x)
+
+.control
+set num_threads=1
+.endc
+.include $ROOT/benches/methods/operating_point.inc
+.control
+option method=gear reltol=1e-4 trtol=1
+tran 10p 7.05u 0 100p
+
+* operating point before the first edge
+let held_from = 1.3u
+let held_to = 1.5u
+.endc
+.include $ROOT/benches/methods/operating_point_held.inc
+.control
+
+* settled gain in the low band
+let tone_wave = v(rfout)
+let tone_frequency = 2.35e9
+let tone_from = 4.0u
+let tone_cycles = 40
+.endc
+.include $ROOT/benches/methods/tone.inc
+.control
+let low_gain_db = 20*log10(2*tone_amplitude/0.02)
+echo "low_gain_db = $&low_gain_db"
+
+* time to the low band's gain
+let wake_wave = v(rfout)
+let wake_frequency = 2.35e9
+let wake_cycles = 4
+let wake_edge = 1.5005u
+let wake_to = 1.8u
+let wake_reference = tone_amplitude
+.endc
+.include $ROOT/benches/methods/wake.inc
+.control
+let to_low_us = wake_time*1e6
+echo "to_low_us = $&to_low_us"
+
+* settled gain in the high band
+let tone_wave = v(rfout)
+let tone_frequency = 2.65e9
+let tone_from = 7.0u
+let tone_cycles = 40
+.endc
+.include $ROOT/benches/methods/tone.inc
+.control
+let high_gain_db = 20*log10(2*tone_amplitude/0.02)
+echo "high_gain_db = $&high_gain_db"
+
+* time to the high band's gain
+let wake_wave = v(rfout)
+let wake_frequency = 2.65e9
+let wake_cycles = 4
+let wake_edge = 4.5005u
+let wake_to = 4.8u
+let wake_reference = tone_amplitude
+.endc
+.include $ROOT/benches/methods/wake.inc
+.control
+let to_high_us = wake_time*1e6
+echo "to_high_us = $&to_high_us"
+.endc
+.end
