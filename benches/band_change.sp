@@ -48,9 +48,9 @@ set num_threads=1
 option method=gear reltol=1e-4 trtol=1
 tran 10p 7.05u 0 100p
 
-* operating point before the first edge
-let held_from = 1.3u
-let held_to = 1.5u
+* operating point before the first burst
+let held_from = 1.25u
+let held_to = 1.45u
 .endc
 .include $ROOT/benches/methods/operating_point_held.inc
 .control
