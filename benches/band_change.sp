@@ -3,11 +3,11 @@ band change: the powered lna taken to the low band and back, with a small tone a
 .include $ROOT/spice/lna_core_blocks.sp
 .include $ROOT/spice/lna_blocks.sp
 .include $ROOT/spice/bench_networks.sp
-.param low_edge=1.5u high_edge=4.5u
-.param low_start=1.45u low_stop={low_start + 940/2.35e9}
-.param low_gain_start=3.95u low_gain_stop={low_gain_start + 165/2.35e9}
-.param high_start=4.45u high_stop={high_start + 1060/2.65e9}
-.param high_gain_start=6.95u high_gain_stop={high_gain_start + 186/2.65e9}
+.param low_edge=2u high_edge=5u
+.param low_start=1.97u low_stop={low_start + 611/2.35e9}
+.param low_gain_start=4.47u low_gain_stop={low_gain_start + 118/2.35e9}
+.param high_start=4.97u high_stop={high_start + 689/2.65e9}
+.param high_gain_start=7.47u high_gain_stop={high_gain_start + 133/2.65e9}
 
 * supply with reference and enable up, as in func; the dc value is for the reference
 * operating point
@@ -18,14 +18,16 @@ Iref 0 iref 100u
 Venable enable 0 {vdd}
 Renable enable en 1k
 
-* low_band through the board's 1 kohm with 1 ns edges, up at low_edge and down at high_edge
+* low_band through the board's 1 kohm with 1 ns edges, up at low_edge and down at high_edge.
+* the first edge waits about five rb cdc after the power-up, which moves rfin through cband as
+* rhold charges x
 Vband band 0 pwl(0 0 {low_edge} 0 {low_edge + 1n} {vdd} {high_edge} {vdd} {high_edge + 1n} 0)
 Rband band low_band 1k
 
 * -30 dBm from the port in four bursts: 2.35 GHz across the first edge and 2.5 us after it,
 * 2.65 GHz across the second and 2.5 us after it. each burst ends on an equal tone in
 * antiphase after whole cycles, so the time step can grow between bursts. the search after
-* each edge ends after 300 ns, so a gain still moving there fails the run
+* each edge ends after 200 ns, so a gain still moving there fails the run
 Vport port low_end dc 0 sin(0 0.02 2.35e9 {low_start})
 Vlow_stop low_end low_gain_in dc 0 sin(0 -0.02 2.35e9 {low_stop})
 Vlow_gain low_gain_in low_gain_end dc 0 sin(0 0.02 2.35e9 {low_gain_start})
@@ -46,11 +48,11 @@ set num_threads=1
 .include $ROOT/benches/methods/operating_point.inc
 .control
 option method=gear reltol=1e-4 trtol=1
-tran 10p 7.05u 0 100p
+tran 10p 7.53u 0 100p
 
 * operating point before the first burst
-let held_from = 1.25u
-let held_to = 1.45u
+let held_from = 1.75u
+let held_to = 1.95u
 .endc
 .include $ROOT/benches/methods/operating_point_held.inc
 .control
@@ -58,7 +60,7 @@ let held_to = 1.45u
 * settled gain in the low band
 let tone_wave = v(rfout)
 let tone_frequency = 2.35e9
-let tone_from = 4.0u
+let tone_from = 4.5u
 let tone_cycles = 40
 .endc
 .include $ROOT/benches/methods/tone.inc
@@ -70,8 +72,8 @@ echo "low_gain_db = $&low_gain_db"
 let wake_wave = v(rfout)
 let wake_frequency = 2.35e9
 let wake_cycles = 4
-let wake_edge = 1.5005u
-let wake_to = 1.8u
+let wake_edge = 2.0005u
+let wake_to = 2.2u
 let wake_reference = tone_amplitude
 .endc
 .include $ROOT/benches/methods/wake.inc
@@ -82,7 +84,7 @@ echo "to_low_us = $&to_low_us"
 * settled gain in the high band
 let tone_wave = v(rfout)
 let tone_frequency = 2.65e9
-let tone_from = 7.0u
+let tone_from = 7.5u
 let tone_cycles = 40
 .endc
 .include $ROOT/benches/methods/tone.inc
@@ -94,8 +96,8 @@ echo "high_gain_db = $&high_gain_db"
 let wake_wave = v(rfout)
 let wake_frequency = 2.65e9
 let wake_cycles = 4
-let wake_edge = 4.5005u
-let wake_to = 4.8u
+let wake_edge = 5.0005u
+let wake_to = 5.2u
 let wake_reference = tone_amplitude
 .endc
 .include $ROOT/benches/methods/wake.inc
