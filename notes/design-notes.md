@@ -680,3 +680,113 @@ The startup bench (`benches/startup.sp`, run by `make startup`) powers the suppl
 | fast_hot | stopped at 111.4 ns, esd_rfout's VSS probe branch | stopped at 309.6 ns, a Ddn island |
 
 ngspice names either the internal node of a Ddn island (d.xprotect.x388.d1#internal) or the branch of the zero-volt sense source that `.probe` puts on esd_rfout's VSS pin, the unknown with the largest error at the failed step. Why that branch leads at some corners was not traced further. Every stop falls at 83 to 97% of the reference's ramp, where RFIN reaches the knee. The two runs that finished show the bias starting with the reference after the supply at slow_cold and fast_cold, with RFIN and the supply current still settling through Rb and Cdc at 2.5 us. The start-up is therefore listed, not shown, at the other corners, and the powered benches keep the reference up before the supply.
+
+## Low band benches
+
+With low_band at VDD the band switch puts Cband across M1's gate and source and moves the input match to 2.30 to 2.40 GHz. The benches judge that band with project rows at `at = {low_band = 1}`, which signoff appends after the deck's own `.param low_band=0` from band_select.inc, so it wins. A `signoff sim signoff/lna.toml sp --corner tt` printed the low_band rows on a run of their own beside the default one, with the same figures as a run given `--at low_band=1`, so a row's `at` reaches the deck.
+
+| Bench | What it adds for the low band |
+|---|---|
+| sp | S21 and S11 at 2.30, 2.35 and 2.40 GHz (`s21_2300_db` and so on), the least S21 over 2.30 to 2.40 GHz in 10 MHz steps (`s21_low_min_db`) and its spread (`s21_low_spread_db`, largest less least) |
+| noise | NF at the three frequencies (`nf_2300_db` and so on) from one .noise sweep (`benches/methods/noise_figure_sweep.inc`) |
+| func | the tone's frequency as the deck parameter `tone_frequency` (2.65 GHz unless set), with the whole cycles that fit in 15.1 ns in the gain window (40 at 2.65 GHz, as before, and 35 at 2.35 GHz) |
+| band_change | the powered and settled LNA taken to the low band at 2 us and back at 5 us, through the board's 1 kohm with 1 ns edges, with a -30 dBm tone at the new band's centre across each edge and again 2.5 us after it |
+| cw | the peak of the band switch's node x (`band_x_peak_v`), of x against the switch's gate (`band_x_gate_peak_v`) and of M1's gate to source (`m1_vgs_peak_v`) |
+| cw_record | x's peak over the whole 4 us, and `make cw-record` runs it in both bands |
+
+The band change's times are read by `wake.inc`, as the enable bench reads its wake-up, against the gain 2.5 us after the edge. The search after each edge ends 200 ns after it, so a gain that is still moving there fails the run instead of passing. The bench prints its operating point before the first tone burst against one under ngspice's default options.
+
+The rows are these. Every row holds at every corner unless a corner is named.
+
+| Row | Figure | Limit |
+|---|---|---|
+| low_s21_2300, low_s21_2350, low_s21_2400 | sp.s21_2300_db and so on | at least 12 dB |
+| low_s11_2300, low_s11_2350, low_s11_2400 | sp.s11_2300_db and so on | at most -7 dB |
+| low_nf_2300, low_nf_2350, low_nf_2400 | noise.nf_2300_db and so on | at most 4.0 dB |
+| low_stability | sp.kmin, 0.1 to 10 GHz | above 1 |
+| low_s21_mismatch | sp.s21_low_min_db, 10 samples at tt | at least 12 dB |
+| low_s21_flat (stretch) | sp.s21_low_spread_db | at most 2 dB |
+| low_function | func.gain_db at 2.35 GHz | at least 12 dB |
+| low_func_operating_point | func.supply_shift_pct | at most 2% |
+| band_change_to_low, band_change_to_high | band_change.to_low_us, to_high_us | at most 50 us |
+| band_change_operating_point | band_change.supply_shift_pct | at most 2% |
+| band_switch_cw | cw.band_x_peak_v with low_band at VSS | at most 3.3 V |
+| band_switch_cw_low | cw.band_x_peak_v, tt | at most 3.3 V |
+| cw_low_operating_point | cw.supply_shift_pct, tt | at most 2% |
+
+### Figures in the low band
+
+Every figure below comes from `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` with low_band at VDD, on the band switch's schematic and the extraction of every other cell. The sp, noise and func figures were run on the benches of commit bac55a7.
+
+| Corner | S21 at 2.30 / 2.35 / 2.40 GHz (dB) | S11 (dB) | NF (dB) | K, least | S21 spread (dB) |
+|---|---|---|---|---|---|
+| tt | 16.20 / 16.51 / 16.75 | -18.23 / -19.18 / -18.27 | 1.54 / 1.58 / 1.63 | 1.94 | 0.55 |
+| slow_hot | 15.95 / 16.15 / 16.27 | -18.58 / -18.08 / -16.56 | 2.24 / 2.31 / 2.39 | 2.11 | 0.32 |
+| slow_cold | 16.63 / 16.85 / 17.00 | -17.03 / -16.98 / -16.06 | 1.36 / 1.40 / 1.46 | 2.10 | 0.37 |
+| fast_cold | 15.98 / 16.40 / 16.77 | -16.18 / -18.06 / -18.85 | 1.06 / 1.09 / 1.11 | 1.84 | 0.79 |
+| fast_hot | 15.58 / 15.99 / 16.32 | -17.84 / -20.57 / -21.10 | 1.71 / 1.75 / 1.80 | 1.82 | 0.74 |
+
+In ten mismatch samples at tt (`--samples 10`) the least S21 over the band was 15.92 to 16.30 dB, the lowest in sample 8. The noise figure is highest at slow_hot, 2.24 to 2.39 dB against 1.65 to 1.68 dB at the same frequencies with low_band at VSS.
+
+The band change bench ran on commit 6b138a0. The times to each band are printed in microseconds and given here in nanoseconds.
+
+| Corner | func gain at 2.35 GHz (dB) | func supply current against default options | Time to the low band (ns) | Time to the high band (ns) | Settled gain, low / high band (dB) | band_change supply current against default options |
+|---|---|---|---|---|---|---|
+| tt | 16.56 | 0.31% | 5.74 | 5.69 | 16.52 / 18.24 | 0.54% |
+| slow_hot | 16.13 | 1.27% | 7.94 | 4.70 | 16.13 / 17.61 | 0.08% |
+| slow_cold | 16.87 | 0.35% | 8.97 | 3.97 | 16.84 / 18.29 | 0.79% |
+| fast_cold | 16.50 | 0.29% | 4.26 | 6.58 | 16.46 / 18.68 | 0.37% |
+| fast_hot | 16.07 | 0.22% | 4.12 | 7.31 | 16.03 / 18.11 | 0.33% |
+
+The band settles within 4 to 9 ns at every corner. From then until the end of the search, 200 ns after the edge, every window stayed within 1 dB of the gain 2.5 us after the edge.
+
+With low_band at VSS the same sp and noise runs gave S21 of 18.35 dB, S11 of -15.04 dB and NF of 1.49 dB at 2.65 GHz at tt, and S11 of -9.3 to -9.5 dB at 2.30 GHz over the five corners.
+
+### CPU time at tt
+
+The runs below shared the machine with a sign-off run and the other work on it (a load of about 10 on 8 cores), so they read high. Each is the CPU time of one run of `signoff sim` at tt.
+
+| Run | CPU time |
+|---|---|
+| sp, with the low band's sweep | 10 s a band |
+| noise, with the low band's sweep | 8 s a band |
+| func at 2.35 GHz | 148 s |
+| band_change | 180 s |
+| cw, low_band at VDD | about 330 s (653 s for both bands) |
+
+The func and band change runs add about 5.5 CPU minutes a corner to CI, and the cw run in the low band about 5.5 minutes at tt. Over the five corners the band change took 170 to 193 s and the func run at 2.35 GHz 126 to 150 s. The first cut of the band change, with 950 ns bursts across each edge and 120 to 150 ns bursts for the settled gain, took 265 s at tt.
+
+### The band switch under the interferer
+
+The rows band_switch_cw and band_switch_cw_low fail. Under the 30 dBm interferer at tt the cw bench put x at 11.44 V with low_band at VSS and at 9.59 V with low_band at VDD, against the sg13_hv_nmos's 3.3 V, with 6.2 V and 3.7 V between x and the switch's gate. Cband couples RFIN's swing onto x. While the switch is off, only Rhold holds x at VDD, and x follows RFIN's 23.9 V peak to about half of it. While the switch is on, x still reaches 9.59 V, so the switch does not hold it at M1's source against the current that Cband then passes. The interferer reaches the switch only because RFIN's own peak misses cw_peak by an order of magnitude on the kit's antenna cards, on an LNA whose bias the cw bench's gmin has pulled down. At RFIN's 2.6 V limit x would reach about 1.2 V plus 0.8 of 2.6 V, which is the rating itself (architecture, Band mode). No fix was made. The rows stay pending until the protection meets cw_peak or the switch gets a clamp of its own on x.
+
+Every figure below comes from `signoff sim signoff/lna.toml cw --corner CORNER --samples 0` with `--at low_band=0` or `--at low_band=1`, on the cw bench of commit bac55a7, the band switch's schematic and the extraction of every other cell. Every run that finished covered the whole 500 ns of interferer, on the bias that the bench's gmin pulls down (the last column).
+
+| Corner | low_band | band_x_peak_v (V) | band_x_gate_peak_v (V) | vpeak_v (V) | m1_vgs_peak_v (V) | Supply current against default options |
+|---|---|---|---|---|---|---|
+| tt | VSS | 11.44 | 6.21 | 23.94 | 24.37 | 95.7% |
+| slow_hot | VSS | 11.90 | 6.53 | 23.33 | 23.75 | 98.2% |
+| slow_cold | VSS | 10.97 | 5.95 | 23.25 | 23.89 | 99.7% |
+| fast_cold | VSS | 11.07 | 5.85 | 24.59 | 24.98 | 91.4% |
+| fast_hot | VSS | stopped at 1.50202 us |  |  |  |  |
+| tt | VDD | 9.59 | 3.68 | 24.16 | 24.43 | 95.3% |
+| slow_hot | VDD | 10.01 | 4.35 | 23.37 | 23.52 | 97.8% |
+| slow_cold | VDD | 9.45 | 3.98 | 23.33 | 23.66 | 99.3% |
+| fast_cold | VDD | 9.24 | 3.01 | 25.18 | 25.58 | 91.0% |
+| fast_hot | VDD | 9.78 | 3.36 | 25.05 | 25.13 | 72.2% |
+
+### The cw bench stops at fast_hot on the band capacitor
+
+With low_band at VSS the cw bench at fast_hot stopped at 1.50202 us, in the interferer's first cycle, with timestep too small at Cband's inner node (xband.xcband.1, between the card's series resistor and its capacitor), after 62 s of CPU. Without the switch every corner had covered the whole 500 ns of interferer with the same settings. Two copies of the run folder's deck were run by hand at fast_hot. rshunt=1e9 added to the bench's settings stopped at the same time and node, and reltol=1e-4 in place of 1e-3 stopped there at 1.50009 us. No fix was made here, so cw_peak, cw_operating_point and band_switch_cw have no figure at fast_hot while the switch stands as it is.
+
+### The off switch lowers the high band's CW peak
+
+With low_band at VSS the cw bench at tt gave vpeak_v = 23.94 V, where the last sign-off run without the switch gave 30.57 to 30.92 V over the five corners. A copy of the same run folder's deck with the band switch's instance left out, run by hand with ngspice, gave 30.76 V at tt. The off switch is therefore a path from RFIN under the interferer, through Cband and the switch, and it takes about a fifth off RFIN's peak. That path is not part of the protection and has no rating for it, so the lower peak is no gain for cw_peak. The HBM figures are unchanged: hbm_pg at tt gave 344.18 V with the switch (`signoff sim signoff/lna.toml hbm_pg --corner tt --samples 0` on commit bac55a7) and 344.21 V from the same deck with the switch left out, inside the last sign-off run's 343.7 to 344.5 V. The other HBM modes were not run.
+
+### A node missing from .noise reads as 0 dB
+
+ngspice gives an output node that is not in the circuit zero noise and zero gain, and no error, so a noise figure taken there reads 0 dB. noise_figure_sweep.inc fails when the output noise is not above zero, and the case noise_sweep_missing_node holds that.
+
+### The band change's operating point after the power-up
+
+The first cut of the band change bench took its operating point from 1.25 to 1.45 us, as the other powered benches do before their stimulus, and gave 2.23% at slow_cold against the row's 2%. With low_band at VSS, Rhold charges x to VDD at the power-up and Cband moves RFIN by that charge, which then recovers through Rb and Cdc (0.41 us). The func bench at tt shows the same, 1.47% with low_band at VSS against 0.31% at VDD, where x is not charged. The edges were moved to 2 and 5 us, and the operating point is now taken from 1.75 to 1.95 us. The func bench with low_band at VSS gave 2.01% at slow_cold, so its own row func_operating_point misses there too. The enable bench takes its operating point in the same window and was not run.
