@@ -25,7 +25,9 @@ set num_threads=1
 .control
 echo "nf_db = $&nf_db"
 
-* low band
+* low band. the sweep leaves its own plot current, so the 2.65 GHz plot is set again after
+* it for the model bench, which prints nf_db at the end of this deck
+set noise_centre_plot = $curplot
 set noise_points = 3
 set noise_start = 2.30e9
 set noise_stop = 2.40e9
@@ -38,5 +40,6 @@ let nf_2400_db = nf_sweep_db[2]
 echo "nf_2300_db = $&nf_2300_db"
 echo "nf_2350_db = $&nf_2350_db"
 echo "nf_2400_db = $&nf_2400_db"
+setplot $noise_centre_plot
 .endc
 .end

@@ -789,4 +789,8 @@ ngspice gives an output node that is not in the circuit zero noise and zero gain
 
 ### The band change's operating point after the power-up
 
-The first cut of the band change bench took its operating point from 1.25 to 1.45 us, as the other powered benches do before their stimulus, and gave 2.23% at slow_cold against the row's 2%. With low_band at VSS, Rhold charges x to VDD at the power-up and Cband moves RFIN by that charge, which then recovers through Rb and Cdc (0.41 us). The func bench at tt shows the same, 1.47% with low_band at VSS against 0.31% at VDD, where x is not charged. The edges were moved to 2 and 5 us, and the operating point is now taken from 1.75 to 1.95 us. The func bench with low_band at VSS gave 2.01% at slow_cold, so its own row func_operating_point misses there too. The enable bench takes its operating point in the same window and was not run.
+The first cut of the band change bench took its operating point from 1.25 to 1.45 us, as the other powered benches do before their stimulus, and gave 2.23% at slow_cold against the row's 2%. With low_band at VSS, Rhold charges x to VDD at the power-up and Cband moves RFIN by that charge, which then recovers through Rb and Cdc (0.41 us). The func bench at tt shows the same, 1.47% with low_band at VSS against 0.31% at VDD, where x is not charged. The edges were moved to 2 and 5 us, and the operating point is now taken from 1.75 to 1.95 us. The func bench with low_band at VSS gave 2.01% at slow_cold, so its own row func_operating_point misses there too. The enable bench, which takes its operating point in the same window, gave 2.01% at slow_cold with low_band at VSS (`signoff sim signoff/lna.toml enable --corner slow_cold --samples 0` on commit 5d07344), so enable_operating_point misses there as well.
+
+### The noise sweep left its own plot current
+
+The model bench runs the noise bench's deck with a print of nf_db appended after its last line. The low band's sweep left its own spectrum plot current, where nf_db does not exist, so that print would have failed and taken the model's rows with it. The noise bench now sets the 2.65 GHz plot current again after the sweep. A copy of the noise bench's run folder at tt with that print appended wrote nf_db = 1.4879, as the bench prints it.
