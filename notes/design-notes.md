@@ -740,7 +740,7 @@ The band change bench ran on commit 6b138a0. The times to each band are printed 
 
 The band settles within 4 to 9 ns at every corner. From then until the end of the search, 200 ns after the edge, every window stayed within 1 dB of the gain 2.5 us after the edge.
 
-With low_band at VSS the same sp and noise runs gave S21 of 18.35 dB, S11 of -15.04 dB and NF of 1.49 dB at 2.65 GHz at tt, and S11 of -9.3 to -9.5 dB at 2.30 GHz over the five corners.
+At tt the func bench with its tone's frequency as a parameter, and a copy of its run folder's deck with the old tone lines put back and run by hand, gave the same figures to six digits (gain_db 18.2218 dB, p_mw 7.79406 mW, supply_shift_pct 1.46924% and iprot_ua 0.0410047 uA). With low_band at VSS the same sp and noise runs gave S21 of 18.35 dB, S11 of -15.04 dB and NF of 1.49 dB at 2.65 GHz at tt, and S11 of -9.3 to -9.5 dB at 2.30 GHz over the five corners.
 
 ### CPU time at tt
 
@@ -793,4 +793,4 @@ The first cut of the band change bench took its operating point from 1.25 to 1.4
 
 ### The noise sweep left its own plot current
 
-The model bench runs the noise bench's deck with a print of nf_db appended after its last line. The low band's sweep left its own spectrum plot current, where nf_db does not exist, so that print would have failed and taken the model's rows with it. The noise bench now sets the 2.65 GHz plot current again after the sweep. A copy of the noise bench's run folder at tt with that print appended wrote nf_db = 1.4879, as the bench prints it.
+The model bench runs the noise bench's deck with a print of nf_db appended after its last line. The low band's sweep left its own spectrum plot current, where nf_db does not exist, so that print would have failed and taken the model's rows with it. The noise bench now sets the 2.65 GHz plot current again after the sweep. A copy of the noise bench's run folder at tt with that print appended wrote nf_db = 1.4879, as the bench prints it, and the model bench at tt (`signoff sim signoff/lna.toml model --corner tt --samples 0` on commit 2b36013, 292 s of CPU) took transistor_nf_db = 1.4879 from it and met model_s21 (0.53 dB), model_gain and model_noise (0.20 dB).
