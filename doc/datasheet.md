@@ -163,76 +163,76 @@ The low_band pin adds the band of 2.30 to 2.40 GHz (TD-LTE band 40) to the speci
 low_band is a static CMOS level and must be at VSS or at VDD. The benches drive it through 1 kohm. Each table below holds the whole LNA's figures in one state, from the extracted macro with the band switch as its schematic (band runs). The switch is not drawn yet, so its own wiring is not in these figures, and the tables and plots are redrawn by `make plots` once it is.
 
 <!-- band tables from model/plots.py: begin -->
-Written by `model/plots.py` from the model bench's runs in `build/sweeps/model/spec/model` (model bench at the five corners, commit dcd1548), on the extracted macro with the band switch as its schematic.
+Written by `model/plots.py` from the model bench's runs in `build/sweeps/model/spec/model` (model bench of make plots, commit 50cd5a7), on the extracted macro with the band switch as its schematic.
 
 S21 with low_band at VSS (dB):
 
 | Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
 |---|---|---|---|---|
-| tt | 17.38 | 17.78 | 18.10 | 18.35 |
-| slow_hot | 17.40 | 17.70 | 17.91 | 17.73 |
-| slow_cold | 17.97 | 18.28 | 18.51 | 18.41 |
-| fast_cold | 16.96 | 17.47 | 17.91 | 18.77 |
-| fast_hot | 16.62 | 17.12 | 17.53 | 18.23 |
+| tt | 17.16 | 17.55 | 17.84 | 18.02 |
+| slow_hot | 17.19 | 17.47 | 17.66 | 17.39 |
+| slow_cold | 17.74 | 18.03 | 18.24 | 18.06 |
+| fast_cold | 16.75 | 17.24 | 17.65 | 18.45 |
+| fast_hot | 16.42 | 16.89 | 17.29 | 17.91 |
 
 S11 with low_band at VSS (dB):
 
 | Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
 |---|---|---|---|---|
-| tt | -9.44 | -10.83 | -12.38 | -15.04 |
-| slow_hot | -9.46 | -10.74 | -12.12 | -14.98 |
-| slow_cold | -9.37 | -10.52 | -11.71 | -14.30 |
-| fast_cold | -9.30 | -10.68 | -12.32 | -15.59 |
-| fast_hot | -9.30 | -10.85 | -12.74 | -16.05 |
+| tt | -11.16 | -12.86 | -14.77 | -15.02 |
+| slow_hot | -11.43 | -13.08 | -14.83 | -15.36 |
+| slow_cold | -11.14 | -12.53 | -13.94 | -14.78 |
+| fast_cold | -10.74 | -12.39 | -14.35 | -15.26 |
+| fast_hot | -10.87 | -12.77 | -15.16 | -15.37 |
 
 NF with low_band at VSS (dB):
 
 | Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
 |---|---|---|---|---|
-| tt | 1.35 | 1.36 | 1.38 | 1.49 |
-| slow_hot | 1.65 | 1.66 | 1.68 | 1.80 |
-| slow_cold | 1.06 | 1.07 | 1.08 | 1.18 |
-| fast_cold | 1.03 | 1.04 | 1.06 | 1.15 |
-| fast_hot | 1.60 | 1.61 | 1.62 | 1.74 |
+| tt | 1.29 | 1.30 | 1.31 | 1.43 |
+| slow_hot | 1.57 | 1.58 | 1.60 | 1.73 |
+| slow_cold | 1.01 | 1.02 | 1.04 | 1.14 |
+| fast_cold | 0.98 | 1.00 | 1.01 | 1.11 |
+| fast_hot | 1.52 | 1.53 | 1.55 | 1.67 |
 
 S21 with low_band at VDD (dB):
 
 | Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
 |---|---|---|---|---|
-| tt | 16.20 | 16.51 | 16.75 | 16.74 |
-| slow_hot | 15.95 | 16.15 | 16.27 | 15.78 |
-| slow_cold | 16.63 | 16.85 | 16.99 | 16.60 |
-| fast_cold | 15.97 | 16.40 | 16.77 | 17.42 |
-| fast_hot | 15.58 | 15.99 | 16.32 | 16.78 |
+| tt | 16.22 | 16.53 | 16.76 | 16.75 |
+| slow_hot | 16.05 | 16.25 | 16.36 | 15.84 |
+| slow_cold | 16.68 | 16.90 | 17.04 | 16.64 |
+| fast_cold | 15.95 | 16.38 | 16.74 | 17.39 |
+| fast_hot | 15.58 | 15.99 | 16.32 | 16.76 |
 
 S11 with low_band at VDD (dB):
 
 | Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
 |---|---|---|---|---|
-| tt | -18.23 | -19.18 | -18.27 | -10.67 |
-| slow_hot | -18.58 | -18.08 | -16.55 | -10.20 |
-| slow_cold | -17.03 | -16.98 | -16.06 | -10.52 |
-| fast_cold | -16.18 | -18.06 | -18.85 | -11.32 |
-| fast_hot | -17.84 | -20.57 | -21.10 | -10.88 |
+| tt | -19.14 | -20.40 | -19.27 | -10.85 |
+| slow_hot | -20.89 | -20.03 | -17.78 | -10.40 |
+| slow_cold | -18.26 | -18.24 | -17.06 | -10.77 |
+| fast_cold | -16.50 | -18.59 | -19.54 | -11.48 |
+| fast_hot | -18.37 | -21.64 | -22.32 | -11.01 |
 
 NF with low_band at VDD (dB):
 
 | Corner | 2.30 GHz | 2.35 GHz | 2.40 GHz | 2.65 GHz |
 |---|---|---|---|---|
-| tt | 1.54 | 1.58 | 1.63 | 1.94 |
-| slow_hot | 2.24 | 2.31 | 2.39 | 2.86 |
-| slow_cold | 1.36 | 1.40 | 1.46 | 1.77 |
-| fast_cold | 1.06 | 1.09 | 1.11 | 1.31 |
-| fast_hot | 1.71 | 1.75 | 1.80 | 2.09 |
+| tt | 1.40 | 1.43 | 1.47 | 1.73 |
+| slow_hot | 1.91 | 1.96 | 2.02 | 2.40 |
+| slow_cold | 1.18 | 1.21 | 1.25 | 1.51 |
+| fast_cold | 1.01 | 1.03 | 1.06 | 1.23 |
+| fast_hot | 1.60 | 1.63 | 1.67 | 1.92 |
 
 The model against the same runs at 2.35 GHz with low_band at VDD:
 
 | Corner | Model S21 (dB) | Transistor S21 (dB) | Difference (dB) |
 |---|---|---|---|
-| tt | 16.68 | 16.51 | 0.17 |
-| slow_hot | 16.30 | 16.15 | 0.14 |
-| slow_cold | 16.96 | 16.85 | 0.11 |
-| fast_cold | 16.60 | 16.40 | 0.20 |
+| tt | 16.71 | 16.53 | 0.18 |
+| slow_hot | 16.40 | 16.25 | 0.15 |
+| slow_cold | 17.02 | 16.90 | 0.12 |
+| fast_cold | 16.58 | 16.38 | 0.20 |
 | fast_hot | 16.22 | 15.99 | 0.24 |
 <!-- band tables from model/plots.py: end -->
 
