@@ -59,5 +59,14 @@ echo "s11_2350_db = $&s11_2350_db"
 echo "s11_2400_db = $&s11_2400_db"
 echo "s21_low_min_db = $&s21_low_min_db"
 echo "s21_low_spread_db = $&s21_low_spread_db"
+
+* where the input match sits, 2.0 to 3.0 GHz in 5 MHz steps
+sp lin 201 2.0e9 3.0e9 0
+let minimum_wave = db(s_1_1)
+.endc
+.include $ROOT/benches/methods/minimum_frequency.inc
+.control
+let s11_minimum_ghz = minimum_ghz
+echo "s11_minimum_ghz = $&s11_minimum_ghz"
 .endc
 .end

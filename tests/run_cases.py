@@ -21,6 +21,10 @@ def attenuator_nf_db(celsius):
 # name: (deck, temperature in C, {figure: (low, high)}), or a window of None where the deck must fail
 CASE_TABLE = {
     "hbm_short": ("hbm_short.sp", 27, {"ipeak_a": (1.2, 1.48)}),
+    "minimum_rlc_22": ("minimum_rlc_22.sp", 27, {"minimum_ghz": (2.195, 2.205)}),
+    "minimum_rlc_28": ("minimum_rlc_28.sp", 27, {"minimum_ghz": (2.795, 2.805)}),
+    "minimum_below_sweep": ("minimum_below_sweep.sp", 27, None),
+    "minimum_two_points": ("minimum_two_points.sp", 27, None),
     "noise_attenuator_27": ("noise_attenuator.sp", 27,
                             {"nf_db": (attenuator_nf_db(27) - 0.05, attenuator_nf_db(27) + 0.05)}),
     "noise_attenuator_85": ("noise_attenuator.sp", 85,
