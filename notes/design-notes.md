@@ -968,3 +968,20 @@ The first cut of the band change bench took its operating point from 1.25 to 1.4
 ### The noise sweep left its own plot current
 
 The model bench runs the noise bench's deck with a print of nf_db appended after its last line. The low band's sweep left its own spectrum plot current, where nf_db does not exist, so that print would have failed and taken the model's rows with it. The noise bench now sets the 2.65 GHz plot current again after the sweep. A copy of the noise bench's run folder at tt with that print appended wrote nf_db = 1.4879, as the bench prints it, and the model bench at tt (`signoff sim signoff/lna.toml model --corner tt --samples 0` on commit 2b36013, 292 s of CPU) took transistor_nf_db = 1.4879 from it and met model_s21 (0.53 dB), model_gain and model_noise (0.20 dB).
+
+### The cw bench stops on the drawn switch
+
+With the switch at 360 um, Cgate in place and the cell drawn (commit 6f2aed8's circuit), the cw bench stops at every corner within 1.5 ns of the interferer's start (`signoff sim signoff/lna.toml cw --corner tt,slow_hot,slow_cold,fast_cold,fast_hot`), with timestep too small at s or at the cascode's inner node. The 180 um schematic switch without Cgate had stopped at fast_hot only. Under the interferer RFIN swings by some 24 V, because the protection misses cw_peak on the kit's antenna cards, Cband drives x well below s and VSS, and the switch's drain junction and its channel, now with x as the source, conduct hard. Copies of the tt deck, run by hand to 1.56 or 1.6 us:
+
+| Change to the tt deck | Result |
+|---|---|
+| none | stops at 1.50124 us at s |
+| Cgate left out | stops at 1.50124 us at x |
+| Cgate to VSS in place of s | stops at 1.50011 us at esd_rfout's VSS branch |
+| 5 ohm in series between Cband and x | stops at 1.50044 us at s |
+| 20 ohm in series between Cband and x | stops at 1.50081 us at the cascode's inner node |
+| interferer ramped over 20 ns, gear | stops at 1.5083 us at the ground source's branch |
+| interferer ramped over 20 ns, trapezoidal | stops at 1.50432 us at s |
+| the switch's transistor left out | runs on past the interferer's start |
+
+No setting was found that carries the bench past the switch's conduction, so cw_peak, cw_operating_point and the switch's cw rows have no figure while the protection lets RFIN swing this far. At the specification's 2.6 V limit the band_switch_hold bench shows the off switch holding x at 0.99 of VDD with a peak near 2.5 V.
