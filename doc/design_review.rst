@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 78 came up while the blocker benches and the model under a blocker were built. Cases 79 to 88 came up while the band switch was sized and drawn, and from a fresh reviewer who read the sized band mode against the specification. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 78 came up while the blocker benches and the model under a blocker were built. Cases 79 to 90 came up while the band switch was sized, drawn and benched, and from a fresh reviewer who read the sized band mode against the specification. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +447,18 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - moderate
      - x's wiring is part of the band capacitor and its switch, so the reference copy takes it out, and the switch's contacts were split so that x runs on the half of each finger away from s. The cell adds 3.2 fF on RFIN (167.6 fF at slow_hot).
      - rfin_cap; core_rfin_cap; design notes, Band switch layout.
+   * - 88
+     - Under the 30 dBm interferer the off switch is a path from RFIN through Cband: x's junction and the switch's channel conduct, and the cw bench's RFIN peak at tt fell from 30.76 V to 23.94 V with the 180 um schematic switch. The protection figures of the high band are therefore not left as they were, and x reached 11.9 V against the hv devices' 3.3 V.
+     - serious
+     - None while the protection misses cw_peak on the kit's antenna cards, because RFIN's own 24 V swing is what drives x. At the specification's 2.6 V limit the off switch holds x at 0.99 of VDD with a peak near 2.5 V (switch_hold, switch_peak). The HBM PG peak was unchanged (344.18 V with the switch, 344.21 V without, at tt).
+     - band_switch_cw and band_switch_cw_low in signoff/lna.toml, pending; design notes, The off switch lowers the high band's CW peak.
+   * - 89
+     - With the drawn 360 um switch and Cgate the cw bench stops within 1.5 ns of the interferer at every corner, at s or at the cascode's inner node, where the switch conducts with x far below VSS. Seven changes to the tt deck (Cgate out or to VSS, a series resistor of 5 or 20 ohm, a ramped interferer with either integration) stop as well.
+     - serious
+     - None found. cw_peak, cw_operating_point and the switch's cw rows have no figure and stand pending with the last figures and the cause.
+     - cw bench in CI; design notes, The cw bench stops on the drawn switch.
+   * - 90
+     - With low_band at VSS, Rhold charges x to VDD at power-up, and the func and enable benches' supply current just before their stimulus moved 2.01% from the default options at slow_cold, past their 2% rows.
+     - moderate
+     - None yet. The windows were not moved, because that moves the tone under the locked rows. Both rows stand pending with their figures.
+     - func_operating_point and enable_operating_point in signoff/lna.toml.

@@ -307,9 +307,9 @@ def plot_band(runs, state, path, run_name):
         axis.set_title(title, fontsize=8)
 
     words = dict((name, text) for name, _, text in STATES)[state]
-    figure.suptitle(f"LNA with {words}: extracted macro, band switch schematic (solid), model (dashed)\n"
+    figure.suptitle(f"LNA with {words}: extracted macro (solid), model (dashed)\n"
                     f"{run_name}, selected band darker", fontsize=8)
-    corner_legend(figure, runs, (("-", "extracted, switch schematic"), ("--", "model")))
+    corner_legend(figure, runs, (("-", "extracted"), ("--", "model")))
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, path)
 
@@ -396,7 +396,7 @@ def main(arguments):
         band = read_band_runs(options.band, corners) if options.band else None
         if band is not None:
             source = (f"Written by `model/plots.py` from the model bench's runs in `{options.band}` ({options.run}), "
-                      "on the extracted macro with the band switch as its schematic")
+                      "on the extracted macro, the band switch drawn and folded")
             tables = band_tables(band, source)
             datasheet = replace_tables(options.datasheet, tables) if options.datasheet else None
         blocker = read_blocker(options.blocker) if options.blocker else None

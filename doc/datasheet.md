@@ -158,9 +158,18 @@ The protection's Im(Y)/omega at 2.65 GHz is well below its 100 MHz capacitance, 
 
 ## Band mode
 
-The low_band pin adds the band of 2.30 to 2.40 GHz (TD-LTE band 40) to the specification's 2.60 to 2.69 GHz. Because Lg is off chip and fixed, the input resonance is moved by capacitance across M1's gate and source. The band switch holds Cband (cap_cmim, 12 by 12 um, about 0.21 pF) from M1's gate to the switch's node and an sg13_hv_nmos (180 um by 0.45 um, 36 fingers) from that node to M1's source, with its gate on low_band through 20 kohm of rppd. With low_band at VDD the switch is on (about 30 ohm at tt) and Cband lies beside M1's gate-source capacitance. With low_band at VSS the switch is off, and 41 kohm of rppd holds its node at VDD, so that the node's junction stays reversed while RFIN swings. The off switch still leaves about 17 fF from gate to source and some 26 fF from the gate to ground (model bench, tt).
+The low_band pin adds the band of 2.30 to 2.40 GHz (TD-LTE band 40) to the specification's 2.60 to 2.69 GHz. Because Lg is off chip and fixed, the input resonance is moved by capacitance across M1's gate and source. The band switch holds Cband (cap_cmim, 12 by 12 um, about 0.22 pF) from M1's gate to the switch's node x and an sg13_hv_nmos (360 um by 0.45 um, 72 fingers) from x to M1's source. The switch's gate comes from low_band through 20 kohm of rppd and is held to M1's source at RF by Cgate (0.6 pF). With low_band at VDD the switch is on (12 ohm at tt, 23 ohm at slow_hot, a branch Q of 25 and 13 at 2.35 GHz) and Cband lies beside M1's gate-source capacitance. With low_band at VSS the switch is off, and 41 kohm of rppd holds x at VDD, so that x's junction stays reversed while RFIN swings up to the specification's CW limit.
 
-low_band is a static CMOS level and must be at VSS or at VDD. The benches drive it through 1 kohm. Each table below holds the whole LNA's figures in one state, from the extracted macro with the band switch as its schematic (band runs). The switch is not drawn yet, so its own wiring is not in these figures, and the tables and plots are redrawn by `make plots` once it is.
+| State | low_band | Input match (S11 minimum, tt) | Band |
+|---|---|---|---|
+| high band | VSS | 2.515 GHz | 2.60 to 2.69 GHz |
+| low band | VDD | 2.35 GHz | 2.30 to 2.40 GHz |
+
+low_band is a static CMOS level and must be at VSS or at VDD. The benches drive it through 1 kohm. It is a pin of the macro for the die's own control logic, not a bond pad, and has no ESD protection of its own. With low_band at VDD the switch passes VDD/41 kohm through Rhold to M1's source, 29 to 37 uA, whether the LNA is enabled or not. A change of low_band while the LNA is powered settles within 10 ns (band change bench).
+
+The off switch leaves about 84 fF across M1's gate and source, which moves the high band's S11 minimum from 2.65 to near 2.52 GHz. S11 at 2.65 GHz is deeper than without the switch, because the added capacitance lowers the input's real part toward 50 ohm, but S21 at 2.65 GHz is some 0.7 dB lower and NF some 0.15 dB higher than without it (design notes, Band switch).
+
+Each table below holds the whole LNA's figures in one state, from the extracted macro with the band switch drawn (band runs).
 
 <!-- band tables from model/plots.py: begin -->
 Written by `model/plots.py` from the model bench's runs in `build/sweeps/model/spec/model` (model bench of make plots, commit 50cd5a7), on the extracted macro with the band switch as its schematic.
@@ -244,7 +253,7 @@ The plots show both states from 2.0 to 3.0 GHz at the five corners, the extracte
 
 The tables' S-parameters come from the model bench's own run of the whole LNA on a 10 MHz grid, and its NF from a .noise sweep on a 50 MHz grid. The sp bench's runs of `make touchstone` (commit c57d4b6) give the same S21 and S11 at 2.35 GHz with low_band at VDD and at 2.65 GHz with low_band at VSS within 0.005 dB at every corner, and the noise bench run with `--at low_band=1` (commit 399b19a) gives the same NF at 2.65 GHz, 1.31 to 2.86 dB over the corners.
 
-Note that the sign-off run, the model run and the blocker figures of this datasheet predate the band switch. With low_band at VSS the off switch lowers S21 at 2.65 GHz at tt from 18.73 dB to 18.35 dB and moves S11 from -12.52 dB to -15.04 dB (band runs against the sign-off run), and the least S21 at 2.65 GHz over the corners is 17.73 dB at slow_hot.
+Note that the blocker figures of this datasheet predate the band switch, and that under the 30 dBm interferer the cw bench gives no figure with the switch in place (CW interferer).
 
 The model takes the switch's admittance between M1's gate and source from a block run of band_switch in each state, with g and s at the levels of the LNA's own run in that state, and puts it in the stage's input match, gain and noise. The project holds the model's S21 at 2.35 GHz with low_band at VDD within 1.0 dB of the transistors at every corner (model_gain_low), as the specification holds it at 2.65 GHz. In the band runs the model's S21 lies 0.11 to 0.24 dB from the transistors' at 2.35 GHz with low_band at VDD and 0.05 to 0.18 dB at 2.65 GHz with low_band at VSS, and its NF within 0.02 dB and 0.02 to 0.06 dB from the .noise sweeps of the same runs. Its S11 reads 2.5 to 4.2 dB deeper than the transistors' at 2.35 GHz in the low band and 2.0 to 3.0 dB deeper at 2.65 GHz, as in the model section.
 
