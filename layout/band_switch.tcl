@@ -33,27 +33,6 @@ proc band_switch_stack {x1 y1 x2 y2 first last} {
     }
 }
 
-# diffusion tap under metal1, contacts as 0.4 um squares along its length
-proc band_switch_tap {x1 y1 x2 y2} {
-    band_switch_rect psd $x1 $y1 $x2 $y2
-    band_switch_rect m1 $x1 $y1 $x2 $y2
-    set vertical [expr {($y2 - $y1) > ($x2 - $x1)}]
-    set length [expr {$vertical ? $y2 - $y1 : $x2 - $x1}]
-    set count [expr {int(($length - 0.3) / 0.8)}]
-    set start [expr {($length - 0.8 * $count + 0.4) / 2}]
-    for {set index 0} {$index < $count} {incr index} {
-        set offset [expr {$start + 0.8 * $index}]
-        if {$vertical} {
-            set cx [expr {($x1 + $x2) / 2}]
-            set cy [expr {$y1 + $offset}]
-        } else {
-            set cx [expr {$x1 + $offset}]
-            set cy [expr {($y1 + $y2) / 2}]
-        }
-        band_switch_rect psc [expr {$cx - 0.2}] [expr {$cy - 0.2}] [expr {$cx + 0.2}] [expr {$cy + 0.2}]
-    }
-}
-
 # contacts of the switch's diffusion columns redrawn over half the finger, the sources below
 # the channel's middle and x above it, so that no x metal runs beside s metal or a gate bar
 proc band_switch_contacts {cell columns pitch} {
@@ -86,12 +65,12 @@ proc draw_band_switch {} {
     # rails, the vss one over a substrate tap that the taps beside the switch rise from
     band_switch_rect m3 0 0 $width 10
     band_switch_rect m3 0 100 $width 110
-    band_switch_tap 2.2 1.2 [expr {$width - 2.2}] 3.0
+    esd_clamp_tap psd psc 2.2 1.2 [expr {$width - 2.2}] 3.0
     band_switch_rect m2 2.4 1.4 [expr {$width - 2.4}] 2.8
     band_switch_rect via1 2.5 1.5 [expr {$width - 2.5}] 2.7
     band_switch_rect via2 2.5 1.5 [expr {$width - 2.5}] 2.7
-    band_switch_tap 3.3 1.2 4.1 49.0
-    band_switch_tap 19.0 1.2 19.8 49.0
+    esd_clamp_tap psd psc 3.3 1.2 4.1 49.0
+    esd_clamp_tap psd psc 19.0 1.2 19.8 49.0
 
     # switch: six rows of twelve 5 um fingers, sources on the even diffusion columns. Each
     # row has an x bus above its middle and an s bus below on metal2, and gate bars on metal1
