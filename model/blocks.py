@@ -834,6 +834,15 @@ class Runs:
         return self.folder / name
 
 
+def transistor_figures(prefix, operating, s, at):
+    """The whole lna's S-parameters, and its drain current where an operating point is given."""
+    figures = {f"{prefix}.s_real": s.real.tolist(), f"{prefix}.s_imag": s.imag.tolist(),
+               f"{prefix}.s21_db": db(s[at, 1, 0]), f"{prefix}.s11_db": db(s[at, 0, 0])}
+    if operating is not None:
+        figures[f"{prefix}.drain_current_a"] = operating["drain_current_a"]
+    return figures
+
+
 def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=None,
                      blocker_levels_dbm=BLOCKER_LEVELS_DBM):
     runs = Runs(folder, header, netlist)
@@ -861,15 +870,9 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
     _, (s11_low, s21_low, s12_low, s22_low) = read_complex(runs.path("transistor_s_low.txt"), 4)
     s_low = s_matrix(s11_low, s21_low, s12_low, s22_low)
     at_low = index_at(frequency, LOW_BAND_FREQUENCY_HZ)
-    parameters.update({
-        "transistor_low.gate_v": operating_low["gate_v"],
-        "transistor_low.source_v": operating_low["source_v"],
-        "transistor_low.drain_current_a": operating_low["drain_current_a"],
-        "transistor_low.s_real": s_low.real.tolist(),
-        "transistor_low.s_imag": s_low.imag.tolist(),
-        "transistor_low.s21_db": db(s21_low[at_low]),
-        "transistor_low.s11_db": db(s11_low[at_low]),
-    })
+    parameters.update(transistor_figures("transistor_low", operating_low, s_low, at_low))
+    parameters.update({"transistor_low.gate_v": operating_low["gate_v"],
+                       "transistor_low.source_v": operating_low["source_v"]})
 
     # band switch in each state, at the levels of its own lna run
     levels = {"off": (gate_v, operating["source_v"]), "on": (operating_low["gate_v"], operating_low["source_v"])}
@@ -882,11 +885,8 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
         "cascode.drain_v": operating["drain_v"],
         "cascode.drain_current_a": operating["drain_current_a"],
         "cascode.source_v": operating["source_v"],
-        "transistor.s_real": s.real.tolist(),
-        "transistor.s_imag": s.imag.tolist(),
-        "transistor.s21_db": db(s21[at]),
-        "transistor.s11_db": db(s11[at]),
     })
+    parameters.update(transistor_figures("transistor", None, s, at))
 
     # cascode alone
     runs.run("cascode", "port admittances of the cascode at the lna's operating point",

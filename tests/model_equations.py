@@ -481,19 +481,25 @@ def test_diode_describing_function():
 
 # interferer
 
-def test_interferer_linear_protection():
-    # a linear cell and a protection of 500 ohm at every amplitude: the blocker solves the small-signal
-    # network, rfin keeps its bias, and the probe sees the small-signal S21
-    case = ideal_case()
-    case["cascode"]["gm_s"] = 0.05
+def linear_protection_parameters(case, resistance):
+    # the protection a plain resistance at every frequency, amplitude and blocker level
     parameters = build_parameters(case)
-    resistance = 500.0
     put_complex(parameters, "protection.y", np.full(len(FREQUENCY_HZ), 1 / resistance + 0j))
     put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"],
                      square_law=False)
     parameters["protection_blocker.y_real"] = [1 / resistance] * 3
     parameters["protection_blocker.y_imag"] = [0.0] * 3
     parameters["protection_blocker.mean_current_a"] = [0.0] * 3
+    return parameters
+
+
+def test_interferer_linear_protection():
+    # a linear cell and a protection of 500 ohm at every amplitude: the blocker solves the small-signal
+    # network, rfin keeps its bias, and the probe sees the small-signal S21
+    case = ideal_case()
+    case["cascode"]["gm_s"] = 0.05
+    resistance = 500.0
+    parameters = linear_protection_parameters(case, resistance)
 
     omega = 2 * math.pi * 2.5e9
     lg = case["passives"]["lg_h"]
@@ -519,14 +525,8 @@ def test_interferer_linear_with_band():
     # as the linear case above with the off band's branch beside cgs: the blocker's solve must see it
     case = band_case(off={"branch_f": 0.3e-12})
     case["cascode"]["gm_s"] = 0.05
-    parameters = build_parameters(case)
     resistance = 500.0
-    put_complex(parameters, "protection.y", np.full(len(FREQUENCY_HZ), 1 / resistance + 0j))
-    put_large_signal(parameters, case, parameters["protection.y_real"], parameters["protection.y_imag"],
-                     square_law=False)
-    parameters["protection_blocker.y_real"] = [1 / resistance] * 3
-    parameters["protection_blocker.y_imag"] = [0.0] * 3
-    parameters["protection_blocker.mean_current_a"] = [0.0] * 3
+    parameters = linear_protection_parameters(case, resistance)
 
     omega = 2 * math.pi * 2.5e9
     gate = 1 / stage_impedance(2.5e9, 1e-12, 0.05, 1e-9, 1j * omega * 0.3e-12)
