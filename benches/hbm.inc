@@ -6,10 +6,11 @@
 .include $ROOT/spice/bench_networks.sp
 
 * low_band tied on the board to vss, or with low_band=1 to vdd, and floating with its rail.
-* the untied end is left open through 1 tohm
+* the untied end is left open through 1 gohm, as rshunt leaves every node: 1 tohm there
+* stopped hbm_nv at slow_cold 28 ns into the pulse
 .param low_band=0
-Rband_vss low_band vss {1k + 1t*low_band}
-Rband_vdd low_band vdd {1k + 1t*(1 - low_band)}
+Rband_vss low_band vss {1k + 1g*low_band}
+Rband_vdd low_band vdd {1k + 1g*(1 - low_band)}
 
 .probe i(xhbm,1) i(xprotect,2) i(xprotect,3)
 
