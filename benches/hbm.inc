@@ -6,11 +6,15 @@
 .include $ROOT/spice/bench_networks.sp
 
 * low_band tied on the board to vss, or with low_band=1 to vdd, and floating with its rail.
-* the untied end is left open through 1 gohm, as rshunt leaves every node: 1 tohm there
-* stopped hbm_nv at slow_cold 28 ns into the pulse
+* a strap chosen by .if, because the untied end left open through 1 tohm or 1 gohm stopped
+* hbm_nv or hbm_pv at slow_cold within 30 ns of the pulse. band_strap carries the row's value into the .if
 .param low_band=0
-Rband_vss low_band vss {1k + 1g*low_band}
-Rband_vdd low_band vdd {1k + 1g*(1 - low_band)}
+.param band_strap={low_band}
+.if (band_strap == 1)
+Rband low_band vdd 1k
+.else
+Rband low_band vss 1k
+.endif
 
 .probe i(xhbm,1) i(xprotect,2) i(xprotect,3)
 

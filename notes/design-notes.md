@@ -985,3 +985,7 @@ With the switch at 360 um, Cgate in place and the cell drawn (commit 6f2aed8's c
 | the switch's transistor left out | runs on past the interferer's start |
 
 No setting was found that carries the bench past the switch's conduction, so cw_peak, cw_operating_point and the switch's cw rows have no figure while the protection lets RFIN swing this far. At the specification's 2.6 V limit the band_switch_hold bench shows the off switch holding x at 0.99 of VDD with a peak near 2.5 V.
+
+### The HBM benches' band strap
+
+The HBM benches first tied low_band to both rails, the untied end through 1 tohm. In the sign-off run of 6f2aed8 hbm_nv then stopped at slow_cold 28 ns into the pulse, with timestep too small at esd_rfin's VSS pin, and clamp_oxide_nv and metal_nv lost their figure there. A copy of the deck without that resistor ran the whole 2 us. With 1 gohm, hbm_nv finished but hbm_pv stopped at slow_cold at 11.4 ns. The benches now place a single 1 kohm strap to VSS or to VDD through an .if on the row's parameter, which leaves the low_band=0 deck as it was before the parameter, and all four modes covered the whole 2 us at the five corners in both states (`signoff sim signoff/lna.toml hbm_pg hbm_ng hbm_nv hbm_pv`, every corner, with low_band=1 for pg and pv).
