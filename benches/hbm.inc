@@ -7,7 +7,8 @@
 
 * low_band tied on the board to vss, or with low_band=1 to vdd, and floating with its rail.
 * a strap chosen by .if, because the untied end left open through 1 tohm or 1 gohm stopped
-* hbm_nv or hbm_pv at slow_cold within 30 ns of the pulse. band_strap carries the row's value into the .if
+* hbm_nv or hbm_pv at slow_cold within 30 ns of the pulse. band_strap carries the row's
+* value into the .if
 .param low_band=0
 .param band_strap={low_band}
 .if (band_strap == 1)
