@@ -17,48 +17,70 @@ The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and e
 
 ## Results
 
-Every block is drawn, and every row below is simulated on the extraction of each cell, with the cascode's and the clamp's fingers folded into one device a group (`make extracted`). The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification on commit a4e7498 (a whole run of d6d2f9f, whose powered benches start the supply ramp from 0 V instead of stepping the settled supply to 0 V at its start, gave every figure within 0.02%), with 10 mismatch samples at tt for the S21 and power rows, except the clamp-oxide and metal-current rows, which come from `signoff sim signoff/lna.toml BENCH --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` of the four HBM benches on the same circuit (the sign-off run had refused those rows for want of their unpowered reason, added in the next commit). Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn macro leaves (70 Dup, 70 Ds1, 70 Ds2 and 180 Ddn islands).
+Every block is drawn, and every row below is simulated on the extraction of each cell, with the cascode's, the clamp's and the band switch's fingers folded into one device a group (`make extracted`). The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification on commit 6f2aed8, with 10 mismatch samples at tt for the S21 and power rows, except the HBM NV figures, which come from `signoff sim signoff/lna.toml hbm_nv --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` on the next commits' HBM benches (in the sign-off run hbm_nv stopped at slow_cold on the band strap's 1 tohm, design notes, The HBM benches' band strap). Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The rows with low_band at VSS are the specification's band, and the low band's rows run with low_band at VDD. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn macro leaves (70 Dup, 70 Ds1, 70 Ds2 and 180 Ddn islands).
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.65 GHz | at least 12 dB | 18.11 dB | slow_hot | extracted macro, `sp` | met |
-| S21 in 10 mismatch samples | at least 12 dB | 18.64 dB | tt, sample 7 | extracted macro, `sp` | met |
-| Noise figure at 2.65 GHz | at most 4.0 dB | 1.65 dB | slow_hot | extracted macro, `noise` | met |
-| S11 at 2.65 GHz | at most -7 dB | -11.32 dB | slow_cold | extracted macro, `sp` | met |
-| Peak RFIN under 30 dBm CW | at most 2.6 V | 30.92 V, with the bias pulled down by gmin | fast_cold | extracted macro, `cw` | unmet, out of reach, three attempts recorded |
+| S21 at 2.65 GHz | at least 12 dB | 17.39 dB | slow_hot | extracted macro, `sp` | met |
+| S21 in 10 mismatch samples | at least 12 dB | 17.83 dB | tt, sample 10 | extracted macro, `sp` | met |
+| Noise figure at 2.65 GHz | at most 4.0 dB | 1.73 dB | slow_hot | extracted macro, `noise` | met |
+| S11 at 2.65 GHz | at most -7 dB | -14.78 dB | slow_cold | extracted macro, `sp` | met |
+| Peak RFIN under 30 dBm CW | at most 2.6 V | no figure: the run stops on the band switch; 30.92 V before it | | extracted macro, `cw` | unmet, out of reach, three attempts recorded |
 | Peak RFIN, HBM PG | at most 5.0 V | 344.5 V | slow_hot | extracted macro, `hbm_pg` | unmet, out of reach, three attempts recorded |
-| Peak RFIN, HBM NG | at most 5.0 V | 446.3 V | slow_hot | extracted macro, `hbm_ng` | unmet, out of reach, three attempts recorded |
-| Peak RFIN, HBM PV | at most 5.0 V | 345.5 V | slow_hot | extracted macro, `hbm_pv` | unmet, out of reach, three attempts recorded |
-| Peak RFIN, HBM NV | at most 5.0 V | 447.7 V | slow_hot | extracted macro, `hbm_nv` | unmet, out of reach, three attempts recorded |
-| Supply power | at most 14 mW | 8.09 mW in the worst of 10 mismatch samples | tt | extracted macro, `func` | met |
-| Transient gain, tt | at least 12 dB | 18.59 dB | tt | extracted macro, `func` | met |
-| Transient gain, every corner | at least 12 dB | 17.94 dB | slow_hot | extracted macro, `func` | met |
+| Peak RFIN, HBM NG | at most 5.0 V | 446.4 V | slow_hot | extracted macro, `hbm_ng` | unmet, out of reach, three attempts recorded |
+| Peak RFIN, HBM PV | at most 5.0 V | 345.4 V | slow_hot | extracted macro, `hbm_pv` | unmet, out of reach, three attempts recorded |
+| Peak RFIN, HBM NV | at most 5.0 V | 447.8 V | slow_hot | extracted macro, `hbm_nv` | unmet, out of reach, three attempts recorded |
+| Supply power | at most 14 mW | 8.39 mW in the worst of 10 mismatch samples | tt | extracted macro, `func` | met |
+| Transient gain, tt | at least 12 dB | 17.89 dB | tt | extracted macro, `func` | met |
+| Transient gain, every corner | at least 12 dB | 17.22 dB | slow_hot | extracted macro, `func` | met |
 | Protection supply current | at most 10 uA | 0.161 uA | fast_hot | extracted macro, `func` | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.54 | fast_hot | extracted macro, `sp` | met |
-| RFIN capacitance | at most 170 fF | 164.3 fF | slow_hot | extracted macro, `cap` | met |
-| Model S21 against transistors | within 1.0 dB | 0.23 dB | fast_hot | model against the extracted macro, `model` | met |
-| S21 flatness, 2.6 to 2.69 GHz (stretch) | at most 2 dB | 0.14 dB | slow_hot | extracted macro, `sp` | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.68 | fast_hot | extracted macro, `sp` | met |
+| RFIN capacitance | at most 170 fF | 167.6 fF | slow_hot | extracted macro, `cap` | met |
+| Model S21 against transistors | within 1.0 dB | 0.17 dB | fast_hot | model against the extracted macro, `model` | met |
+| S21 flatness, 2.6 to 2.69 GHz (stretch) | at most 2 dB | 0.18 dB | slow_hot | extracted macro, `sp` | met |
 | M1's dc gate current at 2.6 V (project) | at most 3.5 mA | 4.8 uA | fast_hot | extracted macro, `gate` | met |
 | M1's dc gate current at 5.0 V (project) | at most 13.3 mA | 15.2 uA | fast_hot | extracted macro, `gate` | met |
 | Supply current with EN low, reference included (project) | at most 200 uA | 101.2 uA | fast_hot | extracted macro, `enable` | met |
 | The same after an enabled period (project) | at most 200 uA | 101.2 uA | fast_hot | extracted macro, `enable` | met |
-| Wake-up to within 1 dB of the enabled gain (project) | at most 7 us | 0.141 us | slow_cold | extracted macro, `enable` | met |
-| The model's own S21 at 2.65 GHz (project) | at least 12 dB | 18.25 dB | slow_hot | model, `model` | met |
-| Supply current before the tone against default options (project) | within 2% | 1.17% | slow_hot | extracted macro, `func` | met |
-| The same before EN falls (project) | within 2% | 1.17% | slow_hot | extracted macro, `enable` | met |
-| The same before the interferer (project) | within 2% | 99.7% | slow_cold | extracted macro, `cw` | unmet, three attempts recorded |
-| The model's NF against the noise bench (project) | within 0.5 dB | 0.11 dB | slow_hot | model against the extracted macro, `model` (make interferer on commit 053697a, slow_cold on 1602c8d's finer gmin steps) | met |
+| Wake-up to within 1 dB of the enabled gain (project) | at most 7 us | 0.145 us | slow_cold | extracted macro, `enable` | met |
+| The model's own S21 at 2.65 GHz (project) | at least 12 dB | 17.50 dB | slow_hot | model, `model` | met |
+| The model's NF against the noise bench (project) | within 0.5 dB | 0.02 dB | slow_hot | model against the extracted macro, `model` | met |
+| Supply current before the tone against default options (project) | within 2% | 2.035% | slow_cold | extracted macro, `func` | unmet |
+| The same before EN falls (project) | within 2% | 2.035% | slow_cold | extracted macro, `enable` | unmet |
+| The same before the interferer (project) | within 2% | no figure: the run stops on the band switch | | extracted macro, `cw` | unmet, three attempts recorded |
 | The model's probe gain under a 0 dBm blocker against the blocker bench (project) | within 2 dB | see `signoff/pending` | | model against the extracted macro, `blocker` (make blocker) | pending, not run in CI |
 | The same under a 20 dBm blocker, tt (project) | within 3 dB | see `signoff/pending` | tt | model against the extracted macro, `blocker_high` (make blocker) | pending, not run in CI |
 | Supply current before the 0 dBm blocker against default options (project) | within 2% | see `signoff/pending` | | extracted macro, `blocker` (make blocker) | pending, not run in CI |
 | The same before the 20 dBm blocker, tt (project) | within 2% | 2.55% | tt | extracted macro, `blocker_high` (make blocker) | unmet |
 | Input 1 dB compression point at 2.65 GHz (project) | at least -25 dBm | not measured | | extracted macro, `compression` | pending, ngspice stops past -20 dBm |
 | Largest voltage across the clamp's nodes in HBM (project, four rows) | at most 3.3 V | 2.56 V | NV, slow_hot | extracted macro, `hbm_*` | met |
-| Current per um of the narrowest ESD metal in HBM (project, four rows) | at most 0.15 A/um | 0.145 A/um | NG, slow_hot | extracted macro, `hbm_*` | met |
+| Current per um of the narrowest ESD metal in HBM (project, four rows) | at most 0.15 A/um | 0.145 A/um | NG and NV, slow_hot | extracted macro, `hbm_*` | met |
+
+The low band's project rows, all with low_band at VDD and the specification's limits:
+
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| S21 at 2.30, 2.35 and 2.40 GHz | at least 12 dB | 15.58 dB (2.30 GHz) | fast_hot | extracted macro, `sp` | met |
+| S21 in 10 mismatch samples, 2.30 to 2.40 GHz | at least 12 dB | 15.98 dB | tt, sample 10 | extracted macro, `sp` | met |
+| NF at 2.30, 2.35 and 2.40 GHz | at most 4.0 dB | 2.02 dB (2.40 GHz) | slow_hot | extracted macro, `noise` | met |
+| S11 at 2.30, 2.35 and 2.40 GHz | at most -7 dB | -16.5 dB (2.30 GHz) | fast_cold | extracted macro, `sp` | met |
+| S11's minimum from 2.0 to 3.0 GHz | 2.25 to 2.45 GHz | 2.40 GHz | fast_cold | extracted macro, `sp` | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.81 | fast_hot | extracted macro, `sp` | met |
+| S21 flatness, 2.30 to 2.40 GHz (stretch) | at most 2 dB | 0.79 dB | fast_cold | extracted macro, `sp` | met |
+| Transient gain of a 2.35 GHz tone | at least 12 dB | 16.07 dB | fast_hot | extracted macro, `func` | met |
+| Supply current before that tone against default options | within 2% | 1.29% | slow_hot | extracted macro, `func` | met |
+| The model's S21 at 2.35 GHz against the transistors | within 1.0 dB | 0.24 dB | fast_hot | model against the extracted macro, `model` | met |
+| Band change to the low band, gain at 2.35 GHz within 1 dB | at most 50 us | 0.028 us | slow_cold | extracted macro, `band_change` | met |
+| Band change to the high band, gain at 2.65 GHz within 1 dB | at most 50 us | 0.022 us | fast_hot | extracted macro, `band_change` | met |
+| Supply current before the band change against default options | within 2% | 0.80% | slow_cold | extracted macro, `band_change` | met |
+| Static supply current with EN low | at most 200 uA | 36.7 uA | fast_hot | extracted macro, `disabled` | met |
+| The switch's gate against its bulk in HBM PG and PV | at most 3.3 V | 1.68 V (PV) | slow_hot | extracted macro, `hbm_pg`, `hbm_pv` | met |
+| x's peak under 30 dBm CW, both bands | at most 3.3 V | no figure: the run stops on the switch; 11.9 V on its schematic | | extracted macro, `cw` | unmet |
+| Supply current before the interferer, low band | within 2% | no figure: the run stops on the switch | tt | extracted macro, `cw` | unmet |
 
 The rows not met are listed in `signoff/pending`, each with its best figure and the reason. The protection is built from the kit's dantenna and dpantenna cards, which are written for reverse bias. Their forward paths are hundreds of ohms even with the capacitance budget filled with small islands, so the HBM and CW rows miss by two orders of magnitude, and the junction models are coarse at high injection. The stack's n-well to substrate junction and its vertical PNP are in no kit card. The HBM and cw benches reach every corner only with simulator settings that carry ngspice past the dantenna card's reverse knee (design notes, HBM benches and the dantenna knee), and each figure there was compared with a tighter run where one finishes.
 
-Every powered transient bench takes an operating point under ngspice's default options before it sets its own, and project rows hold the supply current just before its stimulus within 2% of it. The cw bench cannot pass the dantenna card's reverse knee without gmin=1e-7, which pulls RFIN down through Rb and leaves the LNA a few percent of its current before the interferer, so its cw figure is that of an unbiased LNA and its row stays open (design notes, Operating points under simulator options).
+Every powered transient bench takes an operating point under ngspice's default options before it sets its own, and project rows hold the supply current just before its stimulus within 2% of it. The cw bench cannot pass the dantenna card's reverse knee without gmin=1e-7, which pulls RFIN down through Rb and leaves the LNA a few percent of its current before the interferer, so its cw figure is that of an unbiased LNA and its row stays open (design notes, Operating points under simulator options). With the band switch in place the cw bench stops within 1.5 ns of the interferer at every corner: RFIN's swing of some 24 V drives the switch's node far below VSS, and ngspice does not carry the switch's conduction (design notes, The cw bench stops on the drawn switch). At the specification's 2.6 V the band switch's own bench holds x within the hv devices' rating (`signoff/band_switch.toml`).
 
 The enable bench takes the settled LNA through EN low, high and low. While disabled, only the cascode gate is pulled down and the mirror keeps RFIN at its bias, so the stage wakes in about the time of the vcas filter. The powered benches func and cw start with IREF and EN already up, because a reference raised after the supply would drag RFIN slowly through Ddn's reverse knee, where ngspice 45 stalls.
 
@@ -66,7 +88,7 @@ Records too long for CI are make targets. Their last results are in the design n
 
 | Command | What it runs |
 |---|---|
-| `make cw-record` | the 4 us cw interferer at the five corners (`cw_record` bench of `sweeps/lna_sweeps.toml`) |
+| `make cw-record` | the 4 us cw interferer at the five corners in both bands (`cw_record` bench of `sweeps/lna_sweeps.toml`) |
 | `make crossings` | the shortest benches of every block at the crossings of the specification's ranges |
 | `make interferer` | the model bench at the five corners, with the model's gain, NF and RFIN peak from 0 to 31 dBm of CW at 2.5 GHz, recorded in `build/sweeps/interferer.md` |
 | `make blocker` | the blocker bench at 0, 10, 20 and 30 dBm at the five corners, with the model's probe gain beside each run, recorded with any stopped run in `build/sweeps/blocker.md` (`sweeps/blocker_sweeps.toml`, esd_rfin's islands folded) |
