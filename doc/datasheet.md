@@ -19,17 +19,17 @@ Every figure below names its source and the run that made it.
 
 | Source | Meaning |
 |---|---|
-| extracted macro | ngspice 45 on the kit's models, with every block as Magic extracts it (capacitance only, the cascode's and the clamp's fingers folded into one device a group). Ld and Ls are the project's lumped models with Q 10, and the stack well is a 30 fF estimate |
+| extracted macro | ngspice 45 on the kit's models, with every block as Magic extracts it (capacitance only, the cascode's, the clamp's and the band switch's fingers folded into one device a group). Ld and Ls are the project's lumped models with Q 10, and the stack well is a 30 fF estimate |
 | model | the Python model of `model/`, whose parameters come from block runs on the extracted macro at the same corner |
 | schematic | ngspice 45 on the schematic netlists |
 
 | Run | What it is |
 |---|---|
-| sign-off run | a whole `signoff run signoff/lna.toml` on commit a4e7498, the last change to the circuit. Its powered benches started the transient with the supply at its settled value and stepped it to 0 V before the 100 ns ramp; commit d6d2f9f starts them from 0 V, and a whole sign-off run of d6d2f9f gave every figure within 0.02% of these |
+| sign-off run | a whole `signoff run signoff/lna.toml` on commit 6f2aed8, with the band switch drawn. Where a figure predates the band switch, the text names the earlier run of commit a4e7498 |
 | hbm runs | `signoff sim signoff/lna.toml BENCH --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` of hbm_pg, hbm_ng, hbm_pv and hbm_nv on the same circuit, for the clamp-oxide and metal-current figures, which the sign-off run refused for want of their unpowered reason |
 | model run | `make interferer` on commit 02fcd63 (the circuit of a4e7498), which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
 | plot runs | `make plots` on the circuit of a4e7498, which writes the plots with `model/plots.py` from its own model run and from the RFIN waveforms that the hbm_pg and cw benches write at tt |
-| band runs | the model bench (`signoff sim sweeps/lna_sweeps.toml model`, the first step of `make plots`) at the five corners on commit dcd1548, with the band switch as its schematic in an otherwise extracted macro. Each run holds the whole LNA's S-parameters and noise sweep in both states of low_band beside the model's. They give the band mode's tables and plots |
+| band runs | the model bench (`signoff sim sweeps/lna_sweeps.toml model`, the first step of `make plots`) at the five corners on commit 50cd5a7, with the band switch drawn. Each run holds the whole LNA's S-parameters and noise sweep in both states of low_band beside the model's. They give the band mode's tables and plots |
 
 ## Pins
 
@@ -71,24 +71,24 @@ Each value is the worst over the five corners, from the extracted macro in the s
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| S21 at 2.65 GHz | at least 12 dB | 18.11 dB | slow_hot | extracted macro |
-| S21 at 2.65 GHz, 10 mismatch samples | at least 12 dB | 18.64 dB | tt, sample 7 | extracted macro |
-| S21 flatness, 2.60 to 2.69 GHz | at most 2 dB (stretch) | 0.14 dB | slow_hot | extracted macro |
-| Noise figure at 2.65 GHz, protection in place | at most 4.0 dB | 1.65 dB | slow_hot | extracted macro |
-| S11 at 2.65 GHz | at most -7 dB | -11.32 dB | slow_cold | extracted macro |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.54 | fast_hot | extracted macro |
-| RFIN capacitance, all protection with pad and wiring, at 100 MHz | at most 170 fF | 164.3 fF | slow_hot | extracted macro |
-| Transient gain of a -30 dBm tone after power-up | at least 12 dB | 17.94 dB | slow_hot | extracted macro |
+| S21 at 2.65 GHz | at least 12 dB | 17.39 dB | slow_hot | extracted macro |
+| S21 at 2.65 GHz, 10 mismatch samples | at least 12 dB | 17.83 dB | tt, sample 10 | extracted macro |
+| S21 flatness, 2.60 to 2.69 GHz | at most 2 dB (stretch) | 0.18 dB | slow_hot | extracted macro |
+| Noise figure at 2.65 GHz, protection in place | at most 4.0 dB | 1.73 dB | slow_hot | extracted macro |
+| S11 at 2.65 GHz | at most -7 dB | -14.78 dB | slow_cold | extracted macro |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.68 | fast_hot | extracted macro |
+| RFIN capacitance, all protection with pad and wiring, at 100 MHz | at most 170 fF | 167.6 fF | slow_hot | extracted macro |
+| Transient gain of a -30 dBm tone after power-up | at least 12 dB | 17.22 dB | slow_hot | extracted macro |
 
 | Corner | S21 | S11 | NF | Rollett K | RFIN capacitance |
 |---|---|---|---|---|---|
-| tt | 18.73 dB | -12.52 dB | 1.37 dB | 1.61 | 147.5 fF |
-| slow_hot | 18.11 dB | -11.80 dB | 1.65 dB | 1.69 | 164.3 fF |
-| slow_cold | 18.77 dB | -11.32 dB | 1.07 dB | 1.70 | 139.6 fF |
-| fast_cold | 19.15 dB | -13.57 dB | 1.05 dB | 1.57 | 139.0 fF |
-| fast_hot | 18.64 dB | -14.33 dB | 1.61 dB | 1.54 | 163.6 fF |
+| tt | 18.02 dB | -15.02 dB | 1.43 dB | 1.78 | 150.7 fF |
+| slow_hot | 17.39 dB | -15.36 dB | 1.73 dB | 1.89 | 167.6 fF |
+| slow_cold | 18.06 dB | -14.78 dB | 1.14 dB | 1.91 | 142.8 fF |
+| fast_cold | 18.45 dB | -15.26 dB | 1.11 dB | 1.72 | 142.3 fF |
+| fast_hot | 17.91 dB | -15.37 dB | 1.67 dB | 1.68 | 166.9 fF |
 
-The RFIN capacitance counts the protection, the pad, the stack well's estimate and every wire on RFIN, the bias's included, with M1's gate and Rb subtracted as drawn. The same figure on the assembled core, where the core's own metal counts too, is 164.0 fF at slow_hot (core_rfin_cap, in the sign-off run of the core's configuration on the circuit of a4e7498).
+These figures hold with low_band at VSS. The off band switch lowers S21 at 2.65 GHz by some 0.7 dB and raises NF by some 0.1 dB against the run of commit a4e7498 without it (18.73 dB and 1.37 dB at tt), and deepens S11 (Band mode). The RFIN capacitance counts the protection, the pad, the stack well's estimate and every wire on RFIN, the bias's and the band capacitor's included, with M1's gate, Rb and the band switch subtracted as drawn. The same figure on the assembled core, where the core's own metal counts too, is 166.7 fF at slow_hot (core_rfin_cap, in the band switch's layout runs of commit 951f2ea).
 
 ![S21, S11 and NF against frequency](lna_frequency.png)
 
