@@ -28,8 +28,8 @@ Every figure below names its source and the run that made it.
 | sign-off run | a whole `signoff run signoff/lna.toml` on commit 6f2aed8, with the band switch drawn. Where a figure predates the band switch, the text names the earlier run of commit a4e7498 |
 | hbm runs | `signoff sim signoff/lna.toml BENCH --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` of hbm_pg, hbm_ng, hbm_pv and hbm_nv on the same circuit, for the clamp-oxide and metal-current figures, which the sign-off run refused for want of their unpowered reason |
 | model run | `make interferer` on commit 02fcd63 (the circuit of a4e7498), which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
-| plot runs | `make plots` on the circuit of a4e7498, which writes the plots with `model/plots.py` from its own model run and from the RFIN waveforms that the hbm_pg and cw benches write at tt |
-| band runs | the model bench (`signoff sim sweeps/lna_sweeps.toml model`, the first step of `make plots`) at the five corners on commit 50cd5a7, with the band switch drawn. Each run holds the whole LNA's S-parameters and noise sweep in both states of low_band beside the model's. They give the band mode's tables and plots |
+| plot runs | `model/plots.py` on the model bench's runs of the sign-off run (6f2aed8) and on the RFIN waveform of hbm_pg at tt from the HBM runs of commit e8f26d6, the steps of `make plots`. The CW waveform plot comes from `make plots` on the circuit of a4e7498, before the band switch, since the cw bench gives no waveform with it |
+| band runs | the model bench of the sign-off run at the five corners, with the band switch drawn. Each run holds the whole LNA's S-parameters and noise sweep in both states of low_band beside the model's. They give the band mode's tables and plots |
 
 ## Pins
 
@@ -92,7 +92,7 @@ These figures hold with low_band at VSS. The off band switch lowers S21 at 2.65 
 
 ![S21, S11 and NF against frequency](lna_frequency.png)
 
-The plot shows S21, S11 and NF from 1 to 5 GHz at the five corners, the extracted macro in solid lines and the model in dashed lines (model run). The transistor NF comes from a .noise sweep of the whole LNA in the same run. S-parameters of the extracted LNA from 0.1 to 10 GHz at each corner are written by `make touchstone` as two Touchstone sets into `build/touchstone/`, for system simulation. Both are referenced to 50 ohm, with port 2 at the RFOUT pin and VDD fed from an ideal supply through 1 nH and 0.2 ohm, the supply feed of every bench. In the board set (`lna_CORNER.s2p`) port 1 is the 50 ohm source ahead of the off-chip Cdc (10 pF) and Lg (8.0 nH, Q 30), so the input match is already inside the file and must not be added again. In the pin set (`lna_pins_CORNER.s2p`) port 1 is the RFIN pin. Cdc and Lg are de-embedded from the board set, so the RFIN bias through Rb is as in operation, and a match designed for the pin set must block DC ahead of RFIN. Each file names its corner, planes and feed in its comment lines.
+The plot shows S21, S11 and NF from 1 to 5 GHz at the five corners, the extracted macro in solid lines and the model in dashed lines (plot runs). The transistor NF comes from a .noise sweep of the whole LNA in the same run. S-parameters of the extracted LNA from 0.1 to 10 GHz at each corner are written by `make touchstone` as two Touchstone sets into `build/touchstone/`, for system simulation. Both are referenced to 50 ohm, with port 2 at the RFOUT pin and VDD fed from an ideal supply through 1 nH and 0.2 ohm, the supply feed of every bench. In the board set (`lna_CORNER.s2p`) port 1 is the 50 ohm source ahead of the off-chip Cdc (10 pF) and Lg (8.0 nH, Q 30), so the input match is already inside the file and must not be added again. In the pin set (`lna_pins_CORNER.s2p`) port 1 is the RFIN pin. Cdc and Lg are de-embedded from the board set, so the RFIN bias through Rb is as in operation, and a match designed for the pin set must block DC ahead of RFIN. Each file names its corner, planes and feed in its comment lines.
 
 | Set | S21 at 2.65 GHz, tt | S11 at 2.65 GHz, tt |
 |---|---|---|
@@ -172,7 +172,7 @@ The off switch leaves about 84 fF across M1's gate and source, which moves the h
 Each table below holds the whole LNA's figures in one state, from the extracted macro with the band switch drawn (band runs).
 
 <!-- band tables from model/plots.py: begin -->
-Written by `model/plots.py` from the model bench's runs in `build/sweeps/model/spec/model` (model bench of make plots, commit 50cd5a7), on the extracted macro with the band switch as its schematic.
+Written by `model/plots.py` from the model bench's runs in `build/signoff/lna/spec/model` (model bench of the sign-off run, commit 6f2aed8), on the extracted macro, the band switch drawn and folded.
 
 S21 with low_band at VSS (dB):
 
@@ -249,7 +249,7 @@ The model against the same runs at 2.35 GHz with low_band at VDD:
 
 ![S21, S11 and NF with low_band at VSS](lna_band_high.png)
 
-The plots show both states from 2.0 to 3.0 GHz at the five corners, the extracted macro with the switch's schematic in solid lines and the model in dashed lines, from the band runs. The selected band is shaded darker.
+The plots show both states from 2.0 to 3.0 GHz at the five corners, the extracted macro in solid lines and the model in dashed lines, from the band runs. The selected band is shaded darker.
 
 The tables' S-parameters come from the model bench's own run of the whole LNA on a 10 MHz grid, and its NF from a .noise sweep on a 50 MHz grid. The sp bench's runs of `make touchstone` (commit c57d4b6) give the same S21 and S11 at 2.35 GHz with low_band at VDD and at 2.65 GHz with low_band at VSS within 0.005 dB at every corner, and the noise bench run with `--at low_band=1` (commit 399b19a) gives the same NF at 2.65 GHz, 1.31 to 2.86 dB over the corners.
 
