@@ -26,7 +26,7 @@ Every figure below names its source and the run that made it.
 | Run | What it is |
 |---|---|
 | sign-off run | a whole `signoff run signoff/lna.toml` on commit 6f2aed8, with the band switch drawn. Where a figure predates the band switch, the text names the earlier run of commit a4e7498 |
-| hbm runs | `signoff sim signoff/lna.toml BENCH --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` of hbm_pg, hbm_ng, hbm_pv and hbm_nv on the same circuit, for the clamp-oxide and metal-current figures, which the sign-off run refused for want of their unpowered reason |
+| hbm runs | `signoff sim signoff/lna.toml hbm_pg hbm_ng hbm_pv hbm_nv --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` on commit e8f26d6 (the circuit of the sign-off run), whose band strap let hbm_nv finish at slow_cold, where the sign-off run's had stopped, with low_band=1 for hbm_pg and hbm_pv as well |
 | model run | `make interferer` on commit 02fcd63 (the circuit of a4e7498), which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
 | plot runs | `model/plots.py` on the model bench's runs of the sign-off run (6f2aed8) and on the RFIN waveform of hbm_pg at tt from the HBM runs of commit e8f26d6, the steps of `make plots`. The CW waveform plot comes from `make plots` on the circuit of a4e7498, before the band switch, since the cw bench gives no waveform with it |
 | band runs | the model bench of the sign-off run at the five corners, with the band switch drawn. Each run holds the whole LNA's S-parameters and noise sweep in both states of low_band beside the model's. They give the band mode's tables and plots |
@@ -296,9 +296,11 @@ The model solves the stage at the blocker's first three harmonics from the casco
 
 The input 1 dB compression point at 2.65 GHz is not measured on the transistors. The compression bench stops on the reverse knee of esd_rfout's lower diode once the tone passes about -20 dBm, and up to -28 dBm the gain stays within 0.02 dB of its small-signal value. A held-out transient gave about -18.7 dBm at tt, and the model gives about -20 dBm.
 
-RFIN's peak under the 30 dBm interferer is 33.4 to 33.7 V in the model (make interferer) and 30.6 to 30.9 V in the cw bench, whose gmin of 1e-7 leaves the LNA a few percent of its bias current (Protection). Both are an order of magnitude above the 2.6 V limit.
+RFIN's peak under the 30 dBm interferer is 33.4 to 33.7 V in the model (make interferer) and 30.6 to 30.9 V in the cw bench, whose gmin of 1e-7 leaves the LNA a few percent of its bias current (Protection). Both are an order of magnitude above the 2.6 V limit. These blocker and cw figures predate the band switch. With the switch in place the cw bench stops within 1.5 ns of the interferer at every corner, because RFIN's swing of some 24 V drives the switch's node x far below VSS and the switch conducts, which ngspice does not carry (design notes, The cw bench stops on the drawn switch). On the 180 um schematic switch, before Cgate, the bench ran at four corners and gave RFIN's peak as 23.3 to 24.6 V: the off switch is a path from RFIN through Cband, and x reached 11 to 12 V against the hv devices' 3.3 V. At the specification's 2.6 V the off switch holds x at 0.99 of VDD with a peak near 2.5 V (band_switch_hold bench).
 
 ![Gain under a blocker, transistors and model](lna_interferer.png)
+
+The plot's model curves come from the plot runs with the band switch drawn and low_band at VSS, and its transistor points from the blocker record before the switch.
 
 Under the interferer M2's drain swings 2.8 to 3.3 V from its source and 2.7 to 3.5 V from its gate (cw bench, sign-off run, worst at fast_cold: 3.26 V and 3.50 V), above the 1.5 V that the kit's lv card gives as its maximum drain-source voltage, with the same caveat on the bias.
 
@@ -307,17 +309,17 @@ Under the interferer M2's drain swings 2.8 to 3.3 V from its source and 2.7 to 3
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Peak RFIN, 30 dBm CW at 2.5 GHz (\*) | at most 2.6 V | 30.92 V, bias pulled down by gmin | fast_cold | extracted macro |
+| Peak RFIN, 30 dBm CW at 2.5 GHz (\*) | at most 2.6 V | no figure with the band switch; 30.92 V before it, bias pulled down by gmin | fast_cold | extracted macro, run of a4e7498 |
 | Peak RFIN, 2 kV HBM, RFIN positive to VSS (PG) (\*) | at most 5.0 V | 344.5 V | slow_hot | extracted macro |
-| Peak RFIN, 2 kV HBM, RFIN negative to VSS (NG) (\*) | at most 5.0 V | 446.3 V | slow_hot | extracted macro |
-| Peak RFIN, 2 kV HBM, RFIN positive to VDD (PV) (\*) | at most 5.0 V | 345.5 V | slow_hot | extracted macro |
-| Peak RFIN, 2 kV HBM, RFIN negative to VDD (NV) (\*) | at most 5.0 V | 447.7 V | slow_hot | extracted macro |
+| Peak RFIN, 2 kV HBM, RFIN negative to VSS (NG) (\*) | at most 5.0 V | 446.4 V | slow_hot | extracted macro |
+| Peak RFIN, 2 kV HBM, RFIN positive to VDD (PV) (\*) | at most 5.0 V | 345.4 V | slow_hot | extracted macro |
+| Peak RFIN, 2 kV HBM, RFIN negative to VDD (NV) (\*) | at most 5.0 V | 447.8 V | slow_hot | extracted macro, hbm runs |
 | M1's DC gate current at 2.6 V on the gate | at most 3.5 mA | 4.8 uA | fast_hot | extracted macro |
 | M1's DC gate current at 5.0 V on the gate | at most 13.3 mA | 15.2 uA | fast_hot | extracted macro |
 | Largest voltage between two of the supply clamp's nodes in HBM | at most 3.3 V | 2.56 V | NV, slow_hot | extracted macro, hbm runs |
-| Peak current per um of the narrowest metal on esd_rfin's paths | at most 0.15 A/um | 0.145 A/um | NG, slow_hot | extracted macro, hbm runs |
+| Peak current per um of the narrowest metal on esd_rfin's paths | at most 0.15 A/um | 0.145 A/um | NG and NV, slow_hot | extracted macro, hbm runs |
 
-(\*) The figure rests on the cards' corner term. Every figure from the sign-off run but the last two, from the hbm runs.
+(\*) The figure rests on the cards' corner term. The figures come from the sign-off run with the band switch, but the CW figure, from the run of a4e7498 before it, and those marked hbm runs, from `signoff sim` of the four HBM benches at the five corners on commit e8f26d6, whose band strap let hbm_nv finish at slow_cold. With the band switch the HBM peaks moved by under 0.3 V.
 
 The five protection rows are not met. Each was taken through three recorded attempts at the protection (the first cut, the capacitance budget filled with the most conductance per femtofarad, and the split between the upper diode, the stack and the lower diode set for the worst mode), and each is listed with its best figure in `signoff/pending`. The protection is built from the kit's dantenna and dpantenna cards in 0.48 um square islands (70 Dup, 70 Ds1, 70 Ds2 and 180 Ddn). Its forward paths are about 320 ohm to VSS and VDD and about 460 ohm through Ddn (the schematic's paths bench, scaled to the drawn islands), against about 3 ohm that 5.0 V at 1.33 A would need, so the HBM peaks are set by the HBM source and the CW peak by the source and the input resonance.
 
@@ -335,8 +337,10 @@ M1's gate oxide is not what holds any peak. Its DC gate current with 2.6 V and 5
 
 ![RFIN under a 30 dBm CW interferer](lna_cw.png)
 
+The CW waveform is that of the run of a4e7498, before the band switch, because the cw bench stops with the switch in place (CW interferer).
+
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)
 
-The drawn macro is 913 by 110 um and holds every block on silicon, abutting left to right on Metal3 rails (VSS from y 0 to 10, VDD from y 100 to 110): decap, esd_clamp, esd_rfin, cascode, bias and esd_rfout. The RFIN and RFOUT pads are 60 um of TopMetal2 with nothing beneath. RFIN runs on TopMetal1 from its pad over the diode arrays into M1's gate, and RFOUT on TopMetal2 from the output capacitor over the bias to its pad. Each cell and the assembled core passed the kit's DRC with zero errors and matched their schematics in LVS in their analog configurations' sign-off runs made in this work on the circuit of commit a4e7498. The picture is written from the core's GDS by `make layout-plot`. Ld (6 nH) and Ls (1 nH) are not drawn. They are lumped models with Q 10, and a drawn spiral must be checked against them. The extraction is capacitance only, so the rails' resistance between the decap, the clamp and the cascode is in no figure.
+The drawn macro is 936.3 by 110 um and holds every block on silicon, abutting left to right on Metal3 rails (VSS from y 0 to 10, VDD from y 100 to 110): decap, esd_clamp, esd_rfin, band_switch, cascode, bias and esd_rfout. The RFIN and RFOUT pads are 60 um of TopMetal2 with nothing beneath. RFIN runs on TopMetal1 from its pad over the diode arrays and over the band capacitor into M1's gate, and RFOUT on TopMetal2 from the output capacitor over the bias to its pad. Each cell and the assembled core passed the kit's DRC with zero errors and matched their schematics in LVS in their analog configurations' sign-off runs on the circuit of commit a4e7498, and band_switch and the core with it again on the circuit of 6f2aed8. The picture is written from the core's GDS by `make layout-plot`. Ld (6 nH) and Ls (1 nH) are not drawn. They are lumped models with Q 10, and a drawn spiral must be checked against them. The extraction is capacitance only, so the rails' resistance between the decap, the clamp and the cascode is in no figure.
