@@ -96,10 +96,10 @@ The plot shows S21, S11 and NF from 1 to 5 GHz at the five corners, the extracte
 
 | Set | S21 at 2.65 GHz, tt | S11 at 2.65 GHz, tt |
 |---|---|---|
-| Board, port 1 ahead of Cdc and Lg | 18.73 dB | -12.52 dB |
-| Pin, port 1 at RFIN | 15.64 dB | -2.50 dB |
+| Board, port 1 ahead of Cdc and Lg | 18.02 dB | -15.02 dB |
+| Pin, port 1 at RFIN | 15.26 dB | -2.84 dB |
 
-These figures come from `make touchstone` on the extracted macro at commit d1ee582, read back from the files.
+These figures come from `make touchstone` on the extracted macro with the band switch drawn, on the circuit of 6f2aed8, read back from the files, with low_band at VSS.
 
 ## Supply and enable
 
@@ -251,7 +251,7 @@ The model against the same runs at 2.35 GHz with low_band at VDD:
 
 The plots show both states from 2.0 to 3.0 GHz at the five corners, the extracted macro in solid lines and the model in dashed lines, from the band runs. The selected band is shaded darker.
 
-The tables' S-parameters come from the model bench's own run of the whole LNA on a 10 MHz grid, and its NF from a .noise sweep on a 50 MHz grid. The sp bench's runs of `make touchstone` (commit c57d4b6) give the same S21 and S11 at 2.35 GHz with low_band at VDD and at 2.65 GHz with low_band at VSS within 0.005 dB at every corner, and the noise bench run with `--at low_band=1` (commit 399b19a) gives the same NF at 2.65 GHz, 1.31 to 2.86 dB over the corners.
+The tables' S-parameters come from the model bench's own run of the whole LNA on a 10 MHz grid, and its NF from a .noise sweep on a 50 MHz grid. The sp bench's runs of `make touchstone` on the same circuit give the same S21 and S11 at 2.35 GHz with low_band at VDD and at 2.65 GHz with low_band at VSS within 0.01 dB at every corner, and the noise bench of the sign-off run gives the same NF at 2.30 to 2.40 GHz with low_band at VDD (1.91 to 2.02 dB at slow_hot).
 
 Note that the blocker figures of this datasheet predate the band switch, and that under the 30 dBm interferer the cw bench gives no figure with the switch in place (CW interferer).
 
@@ -261,10 +261,10 @@ The model takes the switch's admittance between M1's gate and source from a bloc
 
 | Set, low_band at VDD | S21 at 2.35 GHz, tt | S11 at 2.35 GHz, tt |
 |---|---|---|
-| Board, port 1 ahead of Cdc and Lg | 16.51 dB | -19.18 dB |
-| Pin, port 1 at RFIN | 13.69 dB | -2.83 dB |
+| Board, port 1 ahead of Cdc and Lg | 16.53 dB | -20.40 dB |
+| Pin, port 1 at RFIN | 13.63 dB | -2.77 dB |
 
-These figures come from `make touchstone` on commit c57d4b6, read back from the files, on the extracted macro with the band switch's schematic.
+These figures come from the same `make touchstone` run, read back from the files.
 
 ## CW interferer
 
