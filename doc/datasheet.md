@@ -255,7 +255,7 @@ The tables' S-parameters come from the model bench's own run of the whole LNA on
 
 Note that the blocker figures of this datasheet predate the band switch, and that under the 30 dBm interferer the cw bench gives no figure with the switch in place (CW interferer).
 
-The model takes the switch's admittance between M1's gate and source from a block run of band_switch in each state, with g and s at the levels of the LNA's own run in that state, and puts it in the stage's input match, gain and noise. The project holds the model's S21 at 2.35 GHz with low_band at VDD within 1.0 dB of the transistors at every corner (model_gain_low), as the specification holds it at 2.65 GHz. In the band runs the model's S21 lies 0.11 to 0.24 dB from the transistors' at 2.35 GHz with low_band at VDD and 0.05 to 0.18 dB at 2.65 GHz with low_band at VSS, and its NF within 0.02 dB and 0.02 to 0.06 dB from the .noise sweeps of the same runs. Its S11 reads 2.5 to 4.2 dB deeper than the transistors' at 2.35 GHz in the low band and 2.0 to 3.0 dB deeper at 2.65 GHz, as in the model section.
+The model takes the switch's admittance between M1's gate and source from a block run of band_switch in each state, with g and s at the levels of the LNA's own run in that state, and puts it in the stage's input match, gain and noise. The project holds the model's S21 at 2.35 GHz with low_band at VDD within 1.0 dB of the transistors at every corner (model_gain_low), as the specification holds it at 2.65 GHz. In the band runs the model's S21 lies 0.12 to 0.24 dB from the transistors' at 2.35 GHz with low_band at VDD and 0.05 to 0.17 dB at 2.65 GHz with low_band at VSS, and its NF at 2.65 GHz within 0.02 dB of the noise bench's. On the schematic switch (model bench of commit dcd1548) the model's S11 read 2.0 to 4.2 dB deeper than the transistors' in either band. This gap was not traced and no row holds it.
 
 `make touchstone` writes a second Touchstone set with low_band at VDD (`lna_low_CORNER.s2p` and `lna_pins_low_CORNER.s2p`), at the same planes and with the same supply feed as the first. Each file states its band in its comment lines.
 
