@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 78 came up while the blocker benches and the model under a blocker were built. Cases 79 to 90 came up while the band switch was sized, drawn and benched, and from a fresh reviewer who read the sized band mode against the specification. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
+The plan was reviewed before any circuit was designed, by hand calculation against the kit's model cards. A second reading of the plan added cases 13 to 15. The first circuit was then reviewed as netlists, waveforms and re-runs, and the revised plan read once more, which added cases 16 to 27. The change that drew the core was read by a fresh reviewer from the specification and the plan alone, which added cases 28 to 36, and cases 37 to 40 came up while drawing. Cases 41 to 45 came up while the model was fitted to the transistors. A third review of the built specification, with held-out runs on copies of the sign-off run folders, and a reading of the plan's new parts gave cases 46 to 60. Cases 61 to 72 came up while the whole macro was drawn, and from a fresh reviewer who read the changed plan against the specification. Cases 73 to 78 came up while the blocker benches and the model under a blocker were built. Cases 79 to 91 came up while the band switch was sized, drawn and benched, and from a fresh reviewer who read the sized band mode against the specification. Each finding below gives the case that fails, its severity, what was done and the test or run that covers it now. A finding with no covering run is marked as not covered.
 
 .. list-table::
    :header-rows: 1
@@ -462,3 +462,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - moderate
      - None yet. The windows were not moved, because that moves the tone under the locked rows. Both rows stand pending with their figures.
      - func_operating_point and enable_operating_point in signoff/lna.toml.
+   * - 91
+     - The HBM benches first tied low_band to both rails with the untied end open through 1 tohm (later 1 gohm), and hbm_nv and then hbm_pv stopped at slow_cold within 30 ns of the pulse, so clamp_oxide_nv and metal_nv lost their figure there.
+     - moderate
+     - The benches place one 1 kohm strap to VSS or to VDD through an .if on the row's parameter, which leaves the specification's deck as it was.
+     - The four HBM benches at the five corners in both states (design notes, The HBM benches' band strap); clamp_oxide_* and metal_* rows.
