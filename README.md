@@ -163,8 +163,8 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make layout-plot` | writes `doc/lna_core_layout.png` from the core's GDS |
 | `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
 | `make venv` | installs the model's pinned packages from PyPI into `build/venv` |
-| `make touchstone` | writes the S-parameters of the extracted LNA from 0.1 to 10 GHz at the five corners into `build/touchstone/`, one set with port 1 ahead of Cdc and Lg and one at the RFIN pin |
-| `make plots` | runs the model bench at the five corners and the hbm_pg and cw benches at tt, and writes the datasheet's plots into `doc/` |
+| `make touchstone` | writes the S-parameters of the extracted LNA from 0.1 to 10 GHz at the five corners into `build/touchstone/`, one set with port 1 ahead of Cdc and Lg and one at the RFIN pin, each with low_band at VSS and at VDD |
+| `make plots` | runs the model bench at the five corners and the hbm_pg bench at tt, and writes the datasheet's plots and band tables into `doc/` |
 | `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of d231f65, with an empty HOME and a read-only copy of the shared folder beside it, took 46.8 minutes on 8 cores that other simulations shared (158.6 CPU minutes), and one of 1602c8d with the machine to itself 32.6 minutes (144 CPU minutes). The band mode adds the low band's runs and the band switch's configuration. In a sign-off run of the lna configuration alone on 6f2aed8 its spec check took 16.4 minutes and its three planted faults 13.7 minutes on 8 cores. The lna benches' five corners run side by side, so a machine with 2 cores should need about three to four times as long (an estimate from these runs, not a run).
