@@ -143,7 +143,7 @@ cw-record: netlists
 # a failed corner as a failed line
 interferer: netlists layout extracted venv
 	@mkdir -p build/sweeps
-	-signoff sim sweeps/lna_sweeps.toml model --corner $(corners) --samples 0 -j 5 \
+	-signoff sim sweeps/lna_sweeps.toml model_interferer --corner $(corners) --samples 0 -j 5 \
 	  --out build/sweeps/model > build/sweeps/model.txt 2>&1
 	-$(python) model/record.py build/sweeps/model > build/sweeps/interferer.md
 	@cat build/sweeps/model.txt build/sweeps/interferer.md
@@ -180,11 +180,11 @@ startup: netlists layout extracted
 # the datasheet's plots: the model bench at the five corners with the transistor blocker record of
 # make blocker over it, and one hbm waveform at tt
 comma := ,
-model_runs := build/sweeps/model/spec/model
+model_runs := build/sweeps/model/spec/model_interferer
 hbm_run := build/sweeps/hbm_pg/spec/hbm_pg/tt
 
 plots: netlists layout extracted venv
-	signoff sim sweeps/lna_sweeps.toml model --corner $(corners) --samples 0 -j 5 --out build/sweeps/model
+	signoff sim sweeps/lna_sweeps.toml model_interferer --corner $(corners) --samples 0 -j 5 --out build/sweeps/model
 	@# the band plots and the datasheet's band tables need the model runs alone
 	$(python) model/plots.py --band $(model_runs) --run "model bench of make plots, commit $$(git describe --always --dirty)" \
 	  --datasheet doc/datasheet.md --out doc

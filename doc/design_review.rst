@@ -467,3 +467,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - moderate
      - The benches place one 1 kohm strap to VSS or to VDD through an .if on the row's parameter, which leaves the specification's deck as it was.
      - The four HBM benches at the five corners in both states (design notes, The HBM benches' band strap); clamp_oxide_* and metal_* rows.
+   * - 92
+     - With the band mode CI took 51.4 minutes on 8 cores, and a machine with 2 cores would have come near the 120 minute stop. The model bench spent some 400 s a corner in the protection's blocker runs, on which no CI row rests, and the fault spiral_values_swapped ran it three rounds deep.
+     - moderate
+     - The model bench of signoff/lna.toml computes the small-signal figures alone; the blocker sweep is the model_interferer bench of make interferer and make plots.
+     - CI run of the change (README, CI); design notes, CI time with the band mode.

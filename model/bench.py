@@ -121,10 +121,18 @@ def write_csv(path, header, rows):
             writer.writerow([f"{value:.6g}" for value in row])
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    unknown = [argument for argument in arguments if argument != "--interferer"]
+    if unknown:
+        print(f"model: unknown argument {' '.join(unknown)}; the one option is --interferer", file=sys.stderr)
+        return 2
+    sweep = "--interferer" in arguments
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    rows = None
     try:
-        parameters = blocks.environment_parameters()
+        parameters = blocks.environment_parameters(
+            blocker_levels_dbm=blocks.BLOCKER_LEVELS_DBM if sweep else ())
         (folder / "parameters.json").write_text(json.dumps(parameters))
         noise = transistor_noise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         noise_low = transistor_noise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -153,14 +161,14 @@ def main():
         band_off = amplifier.band_branch(amplifier.band_state(parameters, low_band=False), amplifier.CENTRE_HZ)
         low_error = s21_low_error_db(float(model_low["s21_db"]), float(parameters["transistor_low.s21_db"]))
 
-        # no row rests on the blocker sweep, so a level at which the stage's solve does not converge
-        # (a planted fault's circuit, say) leaves the sweep out and says so, and interferer.csv is
-        # not written, which make interferer records as a failed corner
-        try:
-            rows = amplifier.interferer(parameters)
-        except RuntimeError as problem:
-            print(f"model: the blocker sweep stopped: {problem}", file=sys.stderr)
-            rows = None
+        # the blocker sweep runs with --interferer alone (make interferer and make plots); no row
+        # rests on it, so a level at which the stage's solve does not converge leaves the sweep out
+        # and says so, and interferer.csv is not written, which make interferer records as a failed corner
+        if sweep:
+            try:
+                rows = amplifier.interferer(parameters)
+            except RuntimeError as problem:
+                print(f"model: the blocker sweep stopped: {problem}", file=sys.stderr)
         if rows is not None:
             write_csv(folder / "interferer.csv",
                       ["level_dbm", "rfin_peak_v", "rfin_bias_v", "rfin_amplitude_v", "protection_conductance_ms",

@@ -964,7 +964,9 @@ def block_parameters(folder, header, netlist, corner, vdd_v, temp_c, seconds=Non
     parameters["clamp.delay_s"] = delay
 
     parameters.update(read_passives())
-    large_signal_parameters(runs, parameters, blocker_levels_dbm)
+    # the protection's blocker runs take some five cpu minutes a corner; the small-signal figures need none
+    if blocker_levels_dbm:
+        large_signal_parameters(runs, parameters, blocker_levels_dbm)
     if seconds is not None:
         seconds.update(runs.seconds)
     return parameters

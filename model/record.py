@@ -9,7 +9,7 @@ COLUMNS = ("level_dbm", "rfin_peak_v", "rfin_trough_v", "s21_db", "nf_db")
 
 
 def read_corner(root, corner):
-    path = Path(root) / "spec" / "model" / corner / "interferer.csv"
+    path = Path(root) / "spec" / "model_interferer" / corner / "interferer.csv"
     with open(path, newline="") as file:
         reader = csv.DictReader(file)
         missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]

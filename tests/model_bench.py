@@ -126,11 +126,19 @@ def bench_without_run_folder():
     assert "s21_err_db" not in result.stdout, "bench.py printed a figure without a simulation"
 
 
+def bench_unknown_argument():
+    for arguments in (["--interferers"], ["--interferer", "0"]):
+        result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py"), *arguments],
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 2, f"bench.py {arguments} returned {result.returncode}"
+        assert "unknown argument" in result.stderr, result.stderr
+
+
 HEADER = "level_dbm,rfin_peak_v,rfin_bias_v,rfin_amplitude_v,conductance_ms,average_conductance_ms,s21_db,s11_db,nf_db,rfin_trough_v\n"
 
 
 def write_corner(root, corner, rows):
-    folder = Path(root) / "spec" / "model" / corner
+    folder = Path(root) / "spec" / "model_interferer" / corner
     folder.mkdir(parents=True)
     (folder / "interferer.csv").write_text(HEADER + "".join(rows))
 
@@ -170,6 +178,7 @@ case("noise deck from the noise bench", noise_deck_is_the_noise_bench)
 case("noise deck from a missing or broken noise bench", noise_deck_broken)
 case("noise figure file garbled or missing", noise_figure_unreadable)
 case("model bench without its run folder", bench_without_run_folder)
+case("model bench with an unknown argument", bench_unknown_argument)
 case("interferer record, worst corner in both orders", record_picks_worst_corner)
 case("interferer record, missing and garbled corners", record_marks_missing_and_garbled)
 

@@ -90,14 +90,14 @@ Records too long for CI are make targets. Their last results are in the design n
 |---|---|
 | `make cw-record` | the 4 us cw interferer at the five corners in both bands (`cw_record` bench of `sweeps/lna_sweeps.toml`) |
 | `make crossings` | the shortest benches of every block at the crossings of the specification's ranges |
-| `make interferer` | the model bench at the five corners, with the model's gain, NF and RFIN peak from 0 to 31 dBm of CW at 2.5 GHz, recorded in `build/sweeps/interferer.md` |
+| `make interferer` | the model bench with its blocker sweep (`model_interferer` of `sweeps/lna_sweeps.toml`) at the five corners, with the model's gain, NF and RFIN peak from 0 to 31 dBm of CW at 2.5 GHz, recorded in `build/sweeps/interferer.md` |
 | `make blocker` | the blocker bench at 0, 10, 20 and 30 dBm at the five corners, with the model's probe gain beside each run, recorded with any stopped run in `build/sweeps/blocker.md` (`sweeps/blocker_sweeps.toml`, esd_rfin's islands folded) |
 | `make supply-ramp` | the power-up with supply ramps of 1 ns to 1 us, the clamp's current and release (`supply_ramp` bench) |
 | `make startup` | the power-up with IREF rising with the supply and after it, recorded with the node where each run stops (`startup` bench) |
 
 ## Model
 
-`model/` holds the Python model of the LNA (numpy, scipy and scikit-rf, pinned in `model/requirements.txt`). The model bench (`model/bench.py`, the `model` bench of `signoff/lna.toml`) runs the blocks on the extracted core at the corner (`model/blocks.py`), takes the stage's parameters from the cascode cell's port admittances, the admittances of the protection, the bias, the output protection and the supply node, the protection's DC I-V and the clamp's turn-on delay, and then computes S21, S11 and NF from 1 to 5 GHz and the response to a CW interferer (`model/amplifier.py`). It also simulates the whole LNA for the transistor S21 that the model is held to, and runs the noise bench's deck for the transistor NF that the model's NF is held to within 0.5 dB (the project row model_noise). Under a 2.5 GHz blocker the model solves the stage at three harmonics from the cascode cell's tabulated drain current and takes the protection from transient block runs at 0 and 20 dBm. `model/blocker_model.py`, the post script of the blocker benches, computes the model's probe gain at each transistor run's own level and corner. The datasheet gives the model's equations, its parameters at the corners and its agreement with the transistors.
+`model/` holds the Python model of the LNA (numpy, scipy and scikit-rf, pinned in `model/requirements.txt`). The model bench (`model/bench.py`, the `model` bench of `signoff/lna.toml`) runs the blocks on the extracted core at the corner (`model/blocks.py`), takes the stage's parameters from the cascode cell's port admittances, the admittances of the protection, the bias, the output protection and the supply node, the protection's DC I-V and the clamp's turn-on delay, and then computes S21, S11 and NF from 1 to 5 GHz and the response to a CW interferer (`model/amplifier.py`). It also simulates the whole LNA for the transistor S21 that the model is held to, and runs the noise bench's deck for the transistor NF that the model's NF is held to within 0.5 dB (the project row model_noise). Under a 2.5 GHz blocker the model solves the stage at three harmonics from the cascode cell's tabulated drain current and takes the protection from transient block runs at 0 and 20 dBm. Those runs take some five CPU minutes a corner and no row rests on them, so the model bench of `signoff/lna.toml` computes the small-signal figures alone, and the same bench with `--interferer` (`model_interferer` of `sweeps/lna_sweeps.toml`) adds the blocker sweep for `make interferer` and `make plots`. `model/blocker_model.py`, the post script of the blocker benches, computes the model's probe gain at each transistor run's own level and corner. The datasheet gives the model's equations, its parameters at the corners and its agreement with the transistors.
 
 ## Ports
 
@@ -164,7 +164,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make signoff` | builds all of the above and runs `signoff run` on each configuration in `signoff/` |
 | `make venv` | installs the model's pinned packages from PyPI into `build/venv` |
 | `make touchstone` | writes the S-parameters of the extracted LNA from 0.1 to 10 GHz at the five corners into `build/touchstone/`, one set with port 1 ahead of Cdc and Lg and one at the RFIN pin, each with low_band at VSS and at VDD |
-| `make plots` | runs the model bench at the five corners and the hbm_pg bench at tt, and writes the datasheet's plots and band tables into `doc/` |
+| `make plots` | runs the model bench with its blocker sweep at the five corners and the hbm_pg bench at tt, and writes the datasheet's plots and band tables into `doc/` |
 | `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of d231f65, with an empty HOME and a read-only copy of the shared folder beside it, took 46.8 minutes on 8 cores that other simulations shared (158.6 CPU minutes), and one of 1602c8d with the machine to itself 32.6 minutes (144 CPU minutes). The band mode adds the low band's runs and the band switch's configuration. In a sign-off run of the lna configuration alone on 6f2aed8 its spec check took 16.4 minutes and its three planted faults 13.7 minutes on 8 cores. The lna benches' five corners run side by side, so a machine with 2 cores should need about three to four times as long (an estimate from these runs, not a run).

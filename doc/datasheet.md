@@ -28,7 +28,7 @@ Every figure below names its source and the run that made it.
 | sign-off run | a whole `signoff run signoff/lna.toml` on commit 6f2aed8, with the band switch drawn. Where a figure predates the band switch, the text names the earlier run of commit a4e7498 |
 | hbm runs | `signoff sim signoff/lna.toml hbm_pg hbm_ng hbm_pv hbm_nv --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` on commit e8f26d6 (the circuit of the sign-off run), whose band strap let hbm_nv finish at slow_cold, where the sign-off run's had stopped, with low_band=1 for hbm_pg and hbm_pv as well |
 | model run | `make interferer` on commit 02fcd63 (the circuit of a4e7498), which runs the model bench (`signoff sim sweeps/lna_sweeps.toml model`) at the five corners |
-| plot runs | `model/plots.py` on the model bench's runs of the sign-off run (6f2aed8) and on the RFIN waveform of hbm_pg at tt from the HBM runs of commit e8f26d6, the steps of `make plots`. The CW waveform plot comes from `make plots` on the circuit of a4e7498, before the band switch, since the cw bench gives no waveform with it |
+| plot runs | `model/plots.py` on the model bench's runs of the sign-off run (6f2aed8, when that bench still ran the blocker sweep that `model_interferer` of `make plots` runs now) and on the RFIN waveform of hbm_pg at tt from the HBM runs of commit e8f26d6, the steps of `make plots`. The CW waveform plot comes from `make plots` on the circuit of a4e7498, before the band switch, since the cw bench gives no waveform with it |
 | band runs | the model bench of the sign-off run at the five corners, with the band switch drawn. Each run holds the whole LNA's S-parameters and noise sweep in both states of low_band beside the model's. They give the band mode's tables and plots |
 
 ## Pins

@@ -930,6 +930,10 @@ The runs below shared the machine with a sign-off run and the other work on it (
 
 The func and band change runs add about 5.5 CPU minutes a corner to CI, and the cw run in the low band about 5.5 minutes at tt. Over the five corners the band change took 170 to 193 s and the func run at 2.35 GHz 126 to 150 s. The first cut of the band change, with 950 ns bursts across each edge and 120 to 150 ns bursts for the settled gain, took 265 s at tt.
 
+### CI time with the band mode
+
+A CI run in a fresh clone of a1e724f (empty HOME, 8 cores) passed in 51.4 minutes, over the 30 minutes that CI aims at, and a machine with 2 cores would have come near the 120 minute stop. The cases took 8.3 minutes, the lna's spec check 22.8 minutes and its three planted faults 17.6 minutes. The model bench took some 400 s a corner, nearly all of it in the protection's transient block runs under a 0 and a 20 dBm blocker, and the fault spiral_values_swapped runs that bench at five corners with only two running at a time beside the other faults, so it took three rounds of 350 s. No row rests on the blocker sweep: the probe-gain rows compare the blocker bench, which is not in CI. The model bench of signoff/lna.toml now computes the small-signal figures alone, and `model/bench.py --interferer` is the model_interferer bench of the sweep configuration, which make interferer and make plots run. At tt the model bench then took 17.5 s instead of 412 s, with the same figures to the printed digit (`signoff sim signoff/lna.toml model --corner tt --samples 0` on the CI clone's build: s21_err_db 0.103734, nf_error_db 0.00777618, s21_low_err_db 0.175082).
+
 ### The band switch under the interferer
 
 The rows band_switch_cw and band_switch_cw_low fail. Under the 30 dBm interferer at tt the cw bench put x at 11.44 V with low_band at VSS and at 9.59 V with low_band at VDD, against the sg13_hv_nmos's 3.3 V, with 6.2 V and 3.7 V between x and the switch's gate. Cband couples RFIN's swing onto x. While the switch is off, only Rhold holds x at VDD, and x follows RFIN's 23.9 V peak to about half of it. While the switch is on, x still reaches 9.59 V, so the switch does not hold it at M1's source against the current that Cband then passes. The interferer reaches the switch only because RFIN's own peak misses cw_peak by an order of magnitude on the kit's antenna cards, on an LNA whose bias the cw bench's gmin has pulled down. At RFIN's 2.6 V limit x would reach about 1.2 V plus 0.8 of 2.6 V, which is the rating itself (architecture, Band mode). No fix was made. The rows stay pending until the protection meets cw_peak or the switch gets a clamp of its own on x.
