@@ -471,4 +471,4 @@ The plan was reviewed before any circuit was designed, by hand calculation again
      - With the band mode CI took 51.4 minutes on 8 cores, and a machine with 2 cores would have come near the 120 minute stop. The model bench spent some 400 s a corner in the protection's blocker runs, on which no CI row rests, and the fault spiral_values_swapped ran it three rounds deep.
      - moderate
      - The model bench of signoff/lna.toml computes the small-signal figures alone; the blocker sweep is the model_interferer bench of make interferer and make plots.
-     - CI run of the change (README, CI); design notes, CI time with the band mode.
+     - CI run of d4f522d, 28.3 minutes on 8 cores (README, CI); design notes, CI time with the band mode.

@@ -167,4 +167,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make plots` | runs the model bench with its blocker sweep at the five corners and the hbm_pg bench at tt, and writes the datasheet's plots and band tables into `doc/` |
 | `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of d231f65, with an empty HOME and a read-only copy of the shared folder beside it, took 46.8 minutes on 8 cores that other simulations shared (158.6 CPU minutes), and one of 1602c8d with the machine to itself 32.6 minutes (144 CPU minutes). The band mode adds the low band's runs and the band switch's configuration. In a sign-off run of the lna configuration alone on 6f2aed8 its spec check took 16.4 minutes and its three planted faults 13.7 minutes on 8 cores. The lna benches' five corners run side by side, so a machine with 2 cores should need about three to four times as long (an estimate from these runs, not a run).
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of d4f522d, with an empty HOME and a read-only copy of the shared folder beside it, took 28.3 minutes on 8 cores: 8.3 minutes to the first sign-off (packages, netlists, cases, layout and extraction), 18.2 minutes for the lna's spec check, 44 s for its three planted faults, and the cells' and the core's configurations the rest. The run of a1e724f before it took 51.4 minutes, because the model bench then ran the protection's blocker runs at every corner in the spec check and in the planted fault spiral_values_swapped (design notes, CI time with the band mode). The lna benches' five corners run side by side, so a machine with 2 cores should need about three to four times as long for the spec check (an estimate from these runs, not a run).

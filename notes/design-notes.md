@@ -932,7 +932,7 @@ The func and band change runs add about 5.5 CPU minutes a corner to CI, and the 
 
 ### CI time with the band mode
 
-A CI run in a fresh clone of a1e724f (empty HOME, 8 cores) passed in 51.4 minutes, over the 30 minutes that CI aims at, and a machine with 2 cores would have come near the 120 minute stop. The cases took 8.3 minutes, the lna's spec check 22.8 minutes and its three planted faults 17.6 minutes. The model bench took some 400 s a corner, nearly all of it in the protection's transient block runs under a 0 and a 20 dBm blocker, and the fault spiral_values_swapped runs that bench at five corners with only two running at a time beside the other faults, so it took three rounds of 350 s. No row rests on the blocker sweep: the probe-gain rows compare the blocker bench, which is not in CI. The model bench of signoff/lna.toml now computes the small-signal figures alone, and `model/bench.py --interferer` is the model_interferer bench of the sweep configuration, which make interferer and make plots run. At tt the model bench then took 17.5 s instead of 412 s, with the same figures to the printed digit (`signoff sim signoff/lna.toml model --corner tt --samples 0` on the CI clone's build: s21_err_db 0.103734, nf_error_db 0.00777618, s21_low_err_db 0.175082).
+A CI run in a fresh clone of a1e724f (empty HOME, 8 cores) passed in 51.4 minutes, over the 30 minutes that CI aims at, and a machine with 2 cores would have come near the 120 minute stop. The cases took 8.3 minutes, the lna's spec check 22.8 minutes and its three planted faults 17.6 minutes. The model bench took some 400 s a corner, nearly all of it in the protection's transient block runs under a 0 and a 20 dBm blocker, and the fault spiral_values_swapped runs that bench at five corners with only two running at a time beside the other faults, so it took three rounds of 350 s. No row rests on the blocker sweep: the probe-gain rows compare the blocker bench, which is not in CI. The model bench of signoff/lna.toml now computes the small-signal figures alone, and `model/bench.py --interferer` is the model_interferer bench of the sweep configuration, which make interferer and make plots run. At tt the model bench then took 17.5 s instead of 412 s, with the same figures to the printed digit (`signoff sim signoff/lna.toml model --corner tt --samples 0` on the CI clone's build: s21_err_db 0.103734, nf_error_db 0.00777618, s21_low_err_db 0.175082). The model_interferer bench at tt took 355 s of CPU and printed the blocker figures of the old model bench (blocker_0dbm_gain_db 0.267549, interferer_s21_db -16.718), and `model/record.py` read its run. The CI run of d4f522d then passed in 28.3 minutes, with the lna's spec check in 18.2 minutes and its faults in 44 s.
 
 ### The band switch under the interferer
 
