@@ -3,9 +3,11 @@ enable: the powered lna taken through en low, high and low, with a small 2.65 GH
 .include $ROOT/spice/lna_core_blocks.sp
 .include $ROOT/spice/lna_blocks.sp
 .include $ROOT/spice/bench_networks.sp
-.param off_edge=1.5u on_edge=4.5u off_again_edge=7.1u
-.param wake_start=4.4u wake_stop={wake_start + 2385/2.65e9}
-.param gain_start=6.9u gain_stop={gain_start + 398/2.65e9}
+* en first falls five rb cdc (2.2 us) after the supply's ramp, when rfin has settled from the
+* power-up and from the charge that rhold puts on the band switch's node through cband
+.param off_edge=2.5u on_edge=5.5u off_again_edge=8.1u
+.param wake_start=5.4u wake_stop={wake_start + 2385/2.65e9}
+.param gain_start=7.9u gain_stop={gain_start + 398/2.65e9}
 
 * supply with reference and enable up, as in func; the dc value is for the reference
 * operating point
@@ -39,19 +41,19 @@ set num_threads=1
 .include $ROOT/benches/methods/operating_point.inc
 .control
 option method=gear reltol=1e-4 trtol=1
-tran 10p 10u 0 100p
+tran 10p 11u 0 100p
 
 * operating point before en falls
-let held_from = 1.3u
-let held_to = 1.5u
+let held_from = 2.3u
+let held_to = 2.5u
 .endc
 .include $ROOT/benches/methods/operating_point_held.inc
 .control
 
 * disabled supply current 2.5 us after the edge, alone and with the reference
 let average_wave = -i(vsupply)
-let average_from = 4.0u
-let average_to = 4.5u
+let average_from = 5.0u
+let average_to = 5.5u
 .endc
 .include $ROOT/benches/methods/average.inc
 .control
@@ -63,7 +65,7 @@ echo "off_ua = $&off_ua"
 * gain of the tone into 50 ohm, from the source's emf
 let tone_wave = v(rfout)
 let tone_frequency = 2.65e9
-let tone_from = 7.0u
+let tone_from = 8.0u
 let tone_cycles = 40
 .endc
 .include $ROOT/benches/methods/tone.inc
@@ -75,8 +77,8 @@ echo "gain_db = $&gain_db"
 let wake_wave = v(rfout)
 let wake_frequency = 2.65e9
 let wake_cycles = 4
-let wake_edge = 4.5005u
-let wake_to = 5.25u
+let wake_edge = 5.5005u
+let wake_to = 6.25u
 let wake_reference = tone_amplitude
 .endc
 .include $ROOT/benches/methods/wake.inc
@@ -85,8 +87,8 @@ let wake_us = wake_time*1e6
 echo "wake_us = $&wake_us"
 
 * disabled again after the tone
-let average_from = 9.6u
-let average_to = 10u
+let average_from = 10.6u
+let average_to = 11u
 .endc
 .include $ROOT/benches/methods/average.inc
 .control

@@ -460,8 +460,8 @@ The plan was reviewed before any circuit was designed, by hand calculation again
    * - 90
      - With low_band at VSS, Rhold charges x to VDD at power-up, and the func and enable benches' supply current just before their stimulus moved 2.01% from the default options at slow_cold, past their 2% rows.
      - moderate
-     - None yet. The windows were not moved, because that moves the tone under the locked rows. Both rows stand pending with their figures.
-     - func_operating_point and enable_operating_point in signoff/lna.toml.
+     - The func bench's tone and windows and the enable bench's edges and windows moved 1 us later, so that each window starts five Rb Cdc after the supply's ramp, where RFIN has settled (0.26% at slow_cold in both). The locked rows keep their limits and are measured on the settled LNA.
+     - func_operating_point and enable_operating_point in signoff/lna.toml; design notes, The band change's operating point after the power-up.
    * - 91
      - The HBM benches first tied low_band to both rails with the untied end open through 1 tohm (later 1 gohm), and hbm_nv and then hbm_pv stopped at slow_cold within 30 ns of the pulse, so clamp_oxide_nv and metal_nv lost their figure there.
      - moderate

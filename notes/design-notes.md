@@ -27,7 +27,7 @@ The cards' series resistance has no temperature coefficient, so the forward figu
 
 With EN low, MV and Rc pull vcas to VSS, so M2 turns off and the stage draws only leakage. The mirror keeps running, and RFIN stays at its operating level of about 0.62 V through Rb. The reference's 100 uA still flows, as it did when the mirror's gate was pulled down, because it comes from the system. Two things follow from keeping RFIN at its bias. Ddn's reverse bias never passes through its knee near 78 mV, where ngspice 45 stalls on the kit's dantenna card. The stage also wakes in about the time of the Rc Cc filter (85 ns) instead of several Rb Cdc (0.4 us each) while RFIN recharges.
 
-The enable bench takes the powered and settled LNA through EN low at 1.5 us, high at 4.5 us and low again at 7.1 us, with 1 ns edges through 1 kohm. Each measuring window starts 2.5 us after its edge. A -30 dBm tone runs in two bursts, from 4.4 us to 5.3 us across the enable edge and from 6.9 us to 7.05 us for the enabled gain 2.5 us after the edge. The wake-up time is read from the first burst's fundamental in windows of four cycles, each dated by its end, against the gain of the second.
+The enable bench takes the powered and settled LNA through EN low at 2.5 us, high at 5.5 us and low again at 8.1 us, with 1 ns edges through 1 kohm (1.5, 4.5 and 7.1 us until the band switch, below). Each measuring window starts 2.5 us after its edge. A -30 dBm tone runs in two bursts, from 5.4 us to 6.3 us across the enable edge and from 7.9 us to 8.05 us for the enabled gain 2.5 us after the edge. The wake-up time is read from the first burst's fundamental in windows of four cycles, each dated by its end, against the gain of the second.
 
 ### Enable bench too slow on the islands
 
@@ -968,6 +968,9 @@ ngspice gives an output node that is not in the circuit zero noise and zero gain
 ### The band change's operating point after the power-up
 
 The first cut of the band change bench took its operating point from 1.25 to 1.45 us, as the other powered benches do before their stimulus, and gave 2.23% at slow_cold against the row's 2%. With low_band at VSS, Rhold charges x to VDD at the power-up and Cband moves RFIN by that charge, which then recovers through Rb and Cdc (0.41 us). The func bench at tt shows the same, 1.47% with low_band at VSS against 0.31% at VDD, where x is not charged. The edges were moved to 2 and 5 us, and the operating point is now taken from 1.75 to 1.95 us. The func bench with low_band at VSS gave 2.01% at slow_cold, so its own row func_operating_point misses there too. The enable bench, which takes its operating point in the same window, gave 2.01% at slow_cold with low_band at VSS (`signoff sim signoff/lna.toml enable --corner slow_cold --samples 0` on commit 5d07344), so enable_operating_point misses there as well.
+
+
+The func and enable benches' windows then stood 1.2 to 1.4 us after the supply's ramp, under three Rb Cdc, so RFIN had not settled from the power-up when their operating point was taken. The func bench now starts its tone at 2.5 us and takes its operating point, power and protection current from 2.3 to 2.5 us, and the enable bench's edges moved 1 us later with every window (EN falls at 2.5 us, rises at 5.5 us and falls again at 8.1 us), so each starts five Rb Cdc after the ramp, as the enable bench's windows after its edges already did. With those windows the func bench gave 0.26% at slow_cold and 0.16% at tt, against 2.035% and 1.49% before, and the enable bench 0.26% at slow_cold (`signoff sim signoff/lna.toml func --corner slow_cold,tt --samples 0` and `signoff sim signoff/lna.toml enable --corner slow_cold --samples 0` on the build of d4f522d with the new decks). RFIN was 2.0 mV from the operating point at slow_cold before and 0.26 mV after. The func run takes some 75% longer, because the step stays at 10 ps over the added microsecond, about 5 more CPU minutes in CI over its 20 runs.
 
 ### The noise sweep left its own plot current
 
