@@ -9,8 +9,10 @@ power-up with iref and en already up, then a small tone through the lna, 2.65 GH
 Vport port 0 dc 0 sin(0 0.02 {tone_frequency} {tone_start})
 
 .control
-option method=gear reltol=1e-4
-tran 10p 2.52u
+* the step may grow to 100 ps over the settled microsecond before the tone; trtol=1 holds it
+* short on the tone, as in the enable and band change benches
+option method=gear reltol=1e-4 trtol=1
+tran 10p 2.52u 0 100p
 
 * operating point before the tone
 let held_from = 2.3u

@@ -970,7 +970,14 @@ ngspice gives an output node that is not in the circuit zero noise and zero gain
 The first cut of the band change bench took its operating point from 1.25 to 1.45 us, as the other powered benches do before their stimulus, and gave 2.23% at slow_cold against the row's 2%. With low_band at VSS, Rhold charges x to VDD at the power-up and Cband moves RFIN by that charge, which then recovers through Rb and Cdc (0.41 us). The func bench at tt shows the same, 1.47% with low_band at VSS against 0.31% at VDD, where x is not charged. The edges were moved to 2 and 5 us, and the operating point is now taken from 1.75 to 1.95 us. The func bench with low_band at VSS gave 2.01% at slow_cold, so its own row func_operating_point misses there too. The enable bench, which takes its operating point in the same window, gave 2.01% at slow_cold with low_band at VSS (`signoff sim signoff/lna.toml enable --corner slow_cold --samples 0` on commit 5d07344), so enable_operating_point misses there as well.
 
 
-The func and enable benches' windows then stood 1.2 to 1.4 us after the supply's ramp, under three Rb Cdc, so RFIN had not settled from the power-up when their operating point was taken. The func bench now starts its tone at 2.5 us and takes its operating point, power and protection current from 2.3 to 2.5 us, and the enable bench's edges moved 1 us later with every window (EN falls at 2.5 us, rises at 5.5 us and falls again at 8.1 us), so each starts five Rb Cdc after the ramp, as the enable bench's windows after its edges already did. With those windows the func bench gave 0.26% at slow_cold and 0.16% at tt, against 2.035% and 1.49% before, and the enable bench 0.26% at slow_cold (`signoff sim signoff/lna.toml func --corner slow_cold,tt --samples 0` and `signoff sim signoff/lna.toml enable --corner slow_cold --samples 0` on the build of d4f522d with the new decks). RFIN was 2.0 mV from the operating point at slow_cold before and 0.26 mV after. The func run takes some 75% longer, because the step stays at 10 ps over the added microsecond, about 5 more CPU minutes in CI over its 20 runs.
+The func and enable benches' windows then stood 1.2 to 1.4 us after the supply's ramp, under three Rb Cdc, so RFIN had not settled from the power-up when their operating point was taken. The func bench now starts its tone at 2.5 us and takes its operating point, power and protection current from 2.3 to 2.5 us, and the enable bench's edges moved 1 us later with every window (EN falls at 2.5 us, rises at 5.5 us and falls again at 8.1 us), so each starts five Rb Cdc after the ramp, as the enable bench's windows after its edges already did. With those windows the func bench gave 0.26% at slow_cold and 0.16% at tt, against 2.035% and 1.49% before, and the enable bench 0.26% at slow_cold (`signoff sim signoff/lna.toml func --corner slow_cold,tt --samples 0` and `signoff sim signoff/lna.toml enable --corner slow_cold --samples 0` on the build of d4f522d with the new decks). RFIN was 2.0 mV from the operating point at slow_cold before and 0.26 mV after. With the step held at 10 ps over the added microsecond the func runs took 80% longer (6168 CPU-s over their 20 runs in the CI run of 5f3b30b, against 3436 before), and that CI run took 36.4 minutes. The func bench now sets a 100 ps largest step with trtol=1, as the enable and band change benches do, and its runs take some 40 s each. The operating point, the power and the protection current are the same to the printed digit, and the tone's gain moves by some 0.04 dB between the settings, within their spread (`signoff sim signoff/lna.toml func` on the build of 5f3b30b, with the deck's settings changed):
+
+| Step settings | Gain at 2.65 GHz, tt | slow_hot | Gain at 2.35 GHz, tt | slow_hot |
+|---|---|---|---|---|
+| 10 ps largest step, default trtol (5f3b30b) | 17.872 dB | 17.216 dB | 16.571 dB | 16.243 dB |
+| 10 ps largest step, trtol=1 | 17.923 dB | | 16.567 dB | |
+| 20 ps largest step, trtol=1 | 17.908 dB | 17.257 dB | 16.543 dB | 16.220 dB |
+| 100 ps largest step, trtol=1 (kept) | 17.908 dB | 17.257 dB | 16.543 dB | 16.220 dB |
 
 ### The noise sweep left its own plot current
 
