@@ -17,7 +17,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and e
 
 ## Results
 
-Every block is drawn, and every row below is simulated on the extraction of each cell, with the cascode's, the clamp's and the band switch's fingers folded into one device a group (`make extracted`). The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification on commit 6f2aed8, with 10 mismatch samples at tt for the S21 and power rows, except the HBM NV figures, which come from `signoff sim signoff/lna.toml hbm_nv --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` on the next commits' HBM benches (in the sign-off run hbm_nv stopped at slow_cold on the band strap's 1 tohm, design notes, The HBM benches' band strap). Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The rows with low_band at VSS are the specification's band, and the low band's rows run with low_band at VDD. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn macro leaves (70 Dup, 70 Ds1, 70 Ds2 and 180 Ddn islands).
+Every block is drawn, and every row below is simulated on the extraction of each cell, with the cascode's, the clamp's and the band switch's fingers folded into one device a group (`make extracted`). The figures were printed by a whole `signoff run signoff/lna.toml` over the five corners of the specification on commit 6f2aed8, with 10 mismatch samples at tt for the S21 and power rows, except the HBM NV figures, which come from `signoff sim signoff/lna.toml hbm_nv --corner tt,slow_hot,slow_cold,fast_cold,fast_hot` on the next commits' HBM benches (in the sign-off run hbm_nv stopped at slow_cold on the band strap's 1 tohm, design notes, The HBM benches' band strap), and the func and enable figures, which come from the CI run of 954c1bb after those benches' windows moved to five Rb Cdc after the power-up (design notes, The band change's operating point after the power-up). Each value is the worst over the corners, and the corner table of the last run is written to `build/signoff/lna/spec/table.md`. The rows with low_band at VSS are the specification's band, and the low band's rows run with low_band at VDD. The protection is the third of three recorded attempts, scaled to the capacitance that the drawn macro leaves (70 Dup, 70 Ds1, 70 Ds2 and 180 Ddn islands).
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -30,10 +30,10 @@ Every block is drawn, and every row below is simulated on the extraction of each
 | Peak RFIN, HBM NG | at most 5.0 V | 446.4 V | slow_hot | extracted macro, `hbm_ng` | unmet, out of reach, three attempts recorded |
 | Peak RFIN, HBM PV | at most 5.0 V | 345.4 V | slow_hot | extracted macro, `hbm_pv` | unmet, out of reach, three attempts recorded |
 | Peak RFIN, HBM NV | at most 5.0 V | 447.8 V | slow_hot | extracted macro, `hbm_nv` | unmet, out of reach, three attempts recorded |
-| Supply power | at most 14 mW | 8.39 mW in the worst of 10 mismatch samples | tt | extracted macro, `func` | met |
-| Transient gain, tt | at least 12 dB | 17.89 dB | tt | extracted macro, `func` | met |
-| Transient gain, every corner | at least 12 dB | 17.22 dB | slow_hot | extracted macro, `func` | met |
-| Protection supply current | at most 10 uA | 0.161 uA | fast_hot | extracted macro, `func` | met |
+| Supply power | at most 14 mW | 8.29 mW in the worst of 10 mismatch samples | tt | extracted macro, `func` | met |
+| Transient gain, tt | at least 12 dB | 17.91 dB | tt | extracted macro, `func` | met |
+| Transient gain, every corner | at least 12 dB | 17.26 dB | slow_hot | extracted macro, `func` | met |
+| Protection supply current | at most 10 uA | 0.152 uA | fast_hot | extracted macro, `func` | met |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1.68 | fast_hot | extracted macro, `sp` | met |
 | RFIN capacitance | at most 170 fF | 167.6 fF | slow_hot | extracted macro, `cap` | met |
 | Model S21 against transistors | within 1.0 dB | 0.17 dB | fast_hot | model against the extracted macro, `model` | met |
@@ -45,8 +45,8 @@ Every block is drawn, and every row below is simulated on the extraction of each
 | Wake-up to within 1 dB of the enabled gain (project) | at most 7 us | 0.145 us | slow_cold | extracted macro, `enable` | met |
 | The model's own S21 at 2.65 GHz (project) | at least 12 dB | 17.50 dB | slow_hot | model, `model` | met |
 | The model's NF against the noise bench (project) | within 0.5 dB | 0.02 dB | slow_hot | model against the extracted macro, `model` | met |
-| Supply current before the tone against default options (project) | within 2% | 2.035% | slow_cold | extracted macro, `func` | unmet |
-| The same before EN falls (project) | within 2% | 2.035% | slow_cold | extracted macro, `enable` | unmet |
+| Supply current before the tone against default options (project) | within 2% | 0.26% | slow_cold | extracted macro, `func` | met |
+| The same before EN falls (project) | within 2% | 0.26% | slow_cold | extracted macro, `enable` | met |
 | The same before the interferer (project) | within 2% | no figure: the run stops on the band switch | | extracted macro, `cw` | unmet, three attempts recorded |
 | The model's probe gain under a 0 dBm blocker against the blocker bench (project) | within 2 dB | see `signoff/pending` | | model against the extracted macro, `blocker` (make blocker) | pending, not run in CI |
 | The same under a 20 dBm blocker, tt (project) | within 3 dB | see `signoff/pending` | tt | model against the extracted macro, `blocker_high` (make blocker) | pending, not run in CI |
@@ -67,8 +67,8 @@ The low band's project rows, all with low_band at VDD and the specification's li
 | S11's minimum from 2.0 to 3.0 GHz | 2.25 to 2.45 GHz | 2.40 GHz | fast_cold | extracted macro, `sp` | met |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1.81 | fast_hot | extracted macro, `sp` | met |
 | S21 flatness, 2.30 to 2.40 GHz (stretch) | at most 2 dB | 0.79 dB | fast_cold | extracted macro, `sp` | met |
-| Transient gain of a 2.35 GHz tone | at least 12 dB | 16.07 dB | fast_hot | extracted macro, `func` | met |
-| Supply current before that tone against default options | within 2% | 1.29% | slow_hot | extracted macro, `func` | met |
+| Transient gain of a 2.35 GHz tone | at least 12 dB | 16.03 dB | fast_hot | extracted macro, `func` | met |
+| Supply current before that tone against default options | within 2% | 0.17% | slow_hot | extracted macro, `func` | met |
 | The model's S21 at 2.35 GHz against the transistors | within 1.0 dB | 0.24 dB | fast_hot | model against the extracted macro, `model` | met |
 | Band change to the low band, gain at 2.35 GHz within 1 dB | at most 50 us | 0.028 us | slow_cold | extracted macro, `band_change` | met |
 | Band change to the high band, gain at 2.65 GHz within 1 dB | at most 50 us | 0.022 us | fast_hot | extracted macro, `band_change` | met |
@@ -167,4 +167,4 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make plots` | runs the model bench with its blocker sweep at the five corners and the hbm_pg bench at tt, and writes the datasheet's plots and band tables into `doc/` |
 | `make test` | runs the method and fold cases and the model's tests in `tests/`, then `make signoff` |
 
-`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of d4f522d, with an empty HOME and a read-only copy of the shared folder beside it, took 28.3 minutes on 8 cores: 8.3 minutes to the first sign-off (packages, netlists, cases, layout and extraction), 18.2 minutes for the lna's spec check, 44 s for its three planted faults, and the cells' and the core's configurations the rest. The run of a1e724f before it took 51.4 minutes, because the model bench then ran the protection's blocker runs at every corner in the spec check and in the planted fault spiral_values_swapped (design notes, CI time with the band mode). The lna benches' five corners run side by side, so a machine with 2 cores should need about three to four times as long for the spec check (an estimate from these runs, not a run).
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. A whole run in a fresh clone of 954c1bb, with an empty HOME and a read-only copy of the shared folder beside it, took 26.7 minutes on 8 cores, 14.8 minutes of it the lna's spec check and 52 s its three planted faults. The run of a1e724f took 51.4 minutes, because the model bench then ran the protection's blocker runs at every corner in the spec check and in the planted fault spiral_values_swapped (design notes, CI time with the band mode). The lna benches' five corners run side by side, so a machine with 2 cores should need about three to four times as long for the spec check (an estimate from these runs, not a run).

@@ -78,7 +78,7 @@ Each value is the worst over the five corners, from the extracted macro in the s
 | S11 at 2.65 GHz | at most -7 dB | -14.78 dB | slow_cold | extracted macro |
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 1.68 | fast_hot | extracted macro |
 | RFIN capacitance, all protection with pad and wiring, at 100 MHz | at most 170 fF | 167.6 fF | slow_hot | extracted macro |
-| Transient gain of a -30 dBm tone after power-up | at least 12 dB | 17.22 dB | slow_hot | extracted macro |
+| Transient gain of a -30 dBm tone after power-up | at least 12 dB | 17.26 dB | slow_hot | extracted macro, CI run of 954c1bb |
 
 | Corner | S21 | S11 | NF | Rollett K | RFIN capacitance |
 |---|---|---|---|---|---|
@@ -107,13 +107,13 @@ Each value is the worst over the five corners, from the sign-off run.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Supply power, IREF included | at most 14 mW | 8.09 mW | tt, worst of 10 mismatch samples | extracted macro |
-| Protection supply current once VDD has settled | at most 10 uA | 0.161 uA | fast_hot | extracted macro |
-| Supply current with EN low, IREF included | at most 200 uA | 101.2 uA | fast_hot | extracted macro |
-| The same after an enabled period | at most 200 uA | 101.2 uA | fast_hot | extracted macro |
-| Wake-up to within 1 dB of the enabled gain | at most 7 us | 0.141 us | slow_cold | extracted macro |
+| Supply power, IREF included | at most 14 mW | 8.29 mW | tt, worst of 10 mismatch samples | extracted macro, CI run of 954c1bb |
+| Protection supply current once VDD has settled | at most 10 uA | 0.152 uA | fast_hot | extracted macro, CI run of 954c1bb |
+| Supply current with EN low, IREF included | at most 200 uA | 101.2 uA | fast_hot | extracted macro, CI run of 954c1bb |
+| The same after an enabled period | at most 200 uA | 101.2 uA | fast_hot | extracted macro, CI run of 954c1bb |
+| Wake-up to within 1 dB of the enabled gain | at most 7 us | 0.145 us | slow_cold | extracted macro, CI run of 954c1bb |
 
-The powered benches take an operating point under ngspice's default options before they set their own, and the supply current just before the stimulus lies within 1.17% of it (slow_hot, func and enable). The supply current in that operating point is 5.67 mA (slow_cold) to 7.02 mA (fast_hot).
+The powered benches take an operating point under ngspice's default options before they set their own, and the supply current just before the stimulus lies within 0.26% of it in the func and enable benches (slow_cold, CI run of 954c1bb), whose windows start five Rb Cdc after the supply's ramp. The supply current in that operating point is 5.67 mA (slow_cold) to 7.02 mA (fast_hot).
 
 ### Power-up
 

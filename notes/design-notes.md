@@ -27,7 +27,7 @@ The cards' series resistance has no temperature coefficient, so the forward figu
 
 With EN low, MV and Rc pull vcas to VSS, so M2 turns off and the stage draws only leakage. The mirror keeps running, and RFIN stays at its operating level of about 0.62 V through Rb. The reference's 100 uA still flows, as it did when the mirror's gate was pulled down, because it comes from the system. Two things follow from keeping RFIN at its bias. Ddn's reverse bias never passes through its knee near 78 mV, where ngspice 45 stalls on the kit's dantenna card. The stage also wakes in about the time of the Rc Cc filter (85 ns) instead of several Rb Cdc (0.4 us each) while RFIN recharges.
 
-The enable bench takes the powered and settled LNA through EN low at 2.5 us, high at 5.5 us and low again at 8.1 us, with 1 ns edges through 1 kohm (1.5, 4.5 and 7.1 us until the band switch, below). Each measuring window starts 2.5 us after its edge. A -30 dBm tone runs in two bursts, from 5.4 us to 6.3 us across the enable edge and from 7.9 us to 8.05 us for the enabled gain 2.5 us after the edge. The wake-up time is read from the first burst's fundamental in windows of four cycles, each dated by its end, against the gain of the second.
+The enable bench takes the powered and settled LNA through EN low at 2.5 us, high at 5.5 us and low again at 8.1 us, with 1 ns edges through 1 kohm (1.5, 4.5 and 7.1 us before the band switch; The band change's operating point after the power-up, below). Each measuring window starts 2.5 us after its edge. A -30 dBm tone runs in two bursts, from 5.4 us to 6.3 us across the enable edge and from 7.9 us to 8.05 us for the enabled gain 2.5 us after the edge. The wake-up time is read from the first burst's fundamental in windows of four cycles, each dated by its end, against the gain of the second.
 
 ### Enable bench too slow on the islands
 
@@ -978,6 +978,8 @@ The func and enable benches' windows then stood 1.2 to 1.4 us after the supply's
 | 10 ps largest step, trtol=1 | 17.923 dB | | 16.567 dB | |
 | 20 ps largest step, trtol=1 | 17.908 dB | 17.257 dB | 16.543 dB | 16.220 dB |
 | 100 ps largest step, trtol=1 (kept) | 17.908 dB | 17.257 dB | 16.543 dB | 16.220 dB |
+
+The CI run of 954c1bb then passed in 26.7 minutes on 8 cores, the lna's spec check in 14.8 minutes.
 
 ### The noise sweep left its own plot current
 
