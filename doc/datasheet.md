@@ -103,7 +103,7 @@ These figures come from `make touchstone` on the extracted macro with the band s
 
 ## Supply and enable
 
-Each value is the worst over the five corners, from the sign-off run.
+Each value is the worst over the five corners, from the extracted macro in the CI run of 954c1bb.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
